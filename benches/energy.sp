@@ -1,0 +1,73 @@
+* energy: energy per decision drawn from VDD and from VCLK, the supply of the clock drivers, as the
+* mean over 8 decisions of alternating sign at dVin 1 mV, after 2 cycles of settling.
+* energy_str_load_fj is the part VCLK spends charging the cell's STR1 and STR2 nets, for the hand
+* check of tests/test_clock_energy.py.
+* Every one of the 8 decisions is checked for its sign; one wrong prints energy_fj = failed.
+* Counts (docs/budget.md): 1 transient, 10 cycles of 1/fclk, 8 decisions measured.
+
+.include benches/clocks.spice
+.include build/netlist/dstr.spice
+
+.param dvin = 1m
+.param tedge = 20p
+
+VDDA vdd 0 {vdd}
+VCLK vclk 0 {vdd}
+VCK ck 0 pulse(0 {vdd} {0.5/fclk} {tedge} {tedge} {0.5/fclk - tedge} {1/fclk})
+VCAL cal 0 0
+* The sign alternates each cycle: positive in the evaluation halves of even cycles. The inputs move a
+* quarter period into each reset half.
+VINP inp 0 pulse({vcm - dvin/2} {vcm + dvin/2} {0.25/fclk} {tedge} {tedge} {1/fclk - tedge} {2/fclk})
+VINN inn 0 pulse({vcm + dvin/2} {vcm - dvin/2} {0.25/fclk} {tedge} {tedge} {1/fclk - tedge} {2/fclk})
+
+XCK ck str1d str2d vclk 0 lus_clockgen
+* Ammeters between the drivers and the cell: the charge that charges the cell's STR1 and STR2 nets.
+VAM1 str1d str1 0
+VAM2 str2d str2 0
+XDUT inp inn str1 str2 cal cal qp qn vdd 0 comparator
+CQP qp 0 {cload}
+CQN qn 0 {cload}
+
+VTPER tper 0 {1/fclk}
+.tran 1p {10/fclk}
+
+.control
+run
+let vh = 0.5 * v(vdd)[0]
+let vs = v(vdd)[0]
+let tp = v(tper)[0]
+let dq = v(qp) - v(qn)
+let ta = 2 * tp
+let tb = 10 * tp
+meas tran qdd integ i(vdda) from=$&ta to=$&tb
+meas tran qclk integ i(vclk) from=$&ta to=$&tb
+* Charge into the cell's clock nets on their rising edges only: E = VDD * Q is what VCLK spends on them.
+let i1pos = (i(vam1) + abs(i(vam1))) / 2
+let i2pos = (i(vam2) + abs(i(vam2))) / 2
+meas tran qstr1 integ i1pos from=$&ta to=$&tb
+meas tran qstr2 integ i2pos from=$&ta to=$&tb
+let wrong = 0
+let m = 2
+while m < 10
+  let tchk = (m + 0.975) * tp
+  meas tran dend find dq at=$&tchk
+  let want = 1 - 2 * (m - 2 * floor(m / 2))
+  if dend * want < vh
+    let wrong = wrong + 1
+  end
+  let m = m + 1
+end
+if wrong = 0
+  let energy_fj = -vs * (qdd + qclk) / 8 * 1e15
+  let energy_vdd_fj = -vs * qdd / 8 * 1e15
+  let energy_clk_fj = -vs * qclk / 8 * 1e15
+  print energy_fj
+  print energy_vdd_fj
+  print energy_clk_fj
+  let energy_str_load_fj = vs * (qstr1 + qstr2) / 8 * 1e15
+  print energy_str_load_fj
+else
+  echo "energy_fj = failed"
+end
+.endc
+.end
