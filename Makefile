@@ -4,7 +4,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 DESIGN := designs/comparator.toml
 
-.PHONY: all venv build test unit signoff clean
+.PHONY: all venv build extract test unit signoff clean
 
 all: build
 
@@ -19,10 +19,14 @@ venv: $(VENV)/.installed
 build: venv
 	$(PY) -m luslatch.cli build $(DESIGN) --out build
 
-# The unit tests, then the whole sign-off run; either failing fails the target.
-test: build unit signoff
+# The extracted netlist that the clock-energy hand check reads (signoff's own extraction).
+extract: build
+	signoff extract signoff/luslatch.toml comparator
 
-unit: venv
+# The unit tests, then the whole sign-off run; either failing fails the target.
+test: build extract unit signoff
+
+unit: venv extract
 	$(PY) -m pytest -q
 
 signoff: build

@@ -3,6 +3,8 @@
 * of the last decision); cycle 2 decides the measured sign. The delay runs from STR1 rising through
 * VDD/2 until the outputs differ by VDD/2 with the right sign. A wrong sign, or a decision not made
 * within the evaluation half-period, prints delay_ps = failed: never a value.
+* It also prints dstr_ps, the measured STR1-to-STR2 delay, and str_fall_order_ps (STR1's fall after
+* STR2's), both from the transistor-level clock drivers at this corner.
 * Counts (docs/budget.md): 1 transient, 2 cycles of 1/fclk, 2 decisions measured.
 
 .include benches/clocks.spice
@@ -72,6 +74,11 @@ let dpos = (tgoodp - t1p) * 1e12
 let dneg = (tgoodn - t1n) * 1e12
 meas tran dstrrise when v(str2p)=$&vh rise=1 td=$&t0
 let dstr_ps = (dstrrise - t1p) * 1e12
+* The order of the falling edges: STR1 must fall after STR2 (a positive figure), or TIP/TIN would be
+* recharged under a live latch.
+meas tran t2fall when v(str2p)=$&vh fall=1 td=$&t0
+meas tran t1fall when v(str1p)=$&vh fall=1 td=$&t0
+let str_fall_order_ps = (t1fall - t2fall) * 1e12
 if ok = 1
   let delay_ps = dpos
   if dneg > dpos
@@ -79,6 +86,7 @@ if ok = 1
   end
   print delay_ps
   print dstr_ps
+  print str_fall_order_ps
 else
   echo "delay_ps = failed"
 end

@@ -1,0 +1,68 @@
+"""The energy bench's clock part against a hand calculation, C_gate * VDD^2 of the extracted STR1/STR2 nets.
+
+The extracted netlist is the one `signoff extract` writes (make extract, before the unit tests).
+"""
+
+from pathlib import Path
+
+import pytest
+
+from luslatch import handcalc, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+EXTRACTED = ROOT / "build" / "extracted" / "comparator.spice"
+COX_N = handcalc.EPS_OX / 4.148e-9
+COX_P = handcalc.EPS_OX / 4.23e-9
+
+
+def test_small_netlist_sums_gates_and_wiring():
+    farads, joules = handcalc.load_file(CASES / "clock_nets_small.spice", ["STR1", "STR2"], 1.8)
+    str1 = 2e-6 * 0.15e-6 * COX_N + 2e-6 * 2 * 2.449068e-10 + 1e-6 * 0.15e-6 * COX_P + 1e-6 * 2 * 5.248925e-11 + 1.5e-15
+    str2 = 2 * (1e-6 * 0.15e-6 * COX_N + 1e-6 * 2 * 2.449068e-10)
+    assert farads == pytest.approx(str1 + str2, rel=1e-9)
+    assert joules == pytest.approx((str1 + str2) * 1.8**2, rel=1e-9)
+
+
+def test_a_capacitor_off_the_nets_is_not_counted():
+    alone, _ = handcalc.load_file(CASES / "clock_nets_small.spice", ["STR2"], 1.8)
+    assert alone == pytest.approx(2 * (1e-6 * 0.15e-6 * COX_N + 1e-6 * 2 * 2.449068e-10), rel=1e-9)
+
+
+def test_garbled_width_fails():
+    with pytest.raises(handcalc.HandCalcError, match="not a number: 'wide'"):
+        handcalc.load_file(CASES / "clock_nets_garbled.spice", ["STR1"], 1.8)
+
+
+def test_net_without_gate_fails():
+    with pytest.raises(handcalc.HandCalcError, match="no gate of a 1.8 V device on STR2"):
+        handcalc.load_file(CASES / "clock_nets_no_str2.spice", ["STR1", "STR2"], 1.8)
+
+
+def test_missing_netlist_fails():
+    with pytest.raises(handcalc.HandCalcError, match="no netlist there"):
+        handcalc.load_file(CASES / "no_such_netlist.spice", ["STR1"], 1.8)
+
+
+@pytest.mark.parametrize("ratio, inside", [(handcalc.AGREE_LOW - 0.01, False), (handcalc.AGREE_LOW + 0.01, True),
+                                           (handcalc.AGREE_HIGH - 0.01, True), (handcalc.AGREE_HIGH + 0.01, False),
+                                           (0.5, False), (2.0, False)])
+def test_agreement_window_edges(ratio, inside):
+    assert handcalc.agrees(ratio * 40e-15, 40e-15) is inside
+
+
+def test_agreement_refuses_a_zero_figure():
+    with pytest.raises(handcalc.HandCalcError):
+        handcalc.agrees(0.0, 40e-15)
+
+
+def test_extracted_clock_energy_matches_hand_calculation(tmp_path):
+    """One tt run of benches/energy.sp on the extracted netlist; its clock-load energy against C * VDD^2."""
+    assert EXTRACTED.is_file(), f"{EXTRACTED} is missing: run `make extract` first"
+    vdd = 1.8
+    _, hand = handcalc.load_file(EXTRACTED, ["STR1", "STR2"], vdd)
+    deck = "* energy bench on the extracted comparator\n" + spice.header("tt", vdd) + EXTRACTED.read_text()
+    deck += spice.bench_body(ROOT / "benches" / "energy.sp")
+    values = spice.run(deck, tmp_path)
+    simulated = values["energy_str_load_fj"] * 1e-15
+    assert handcalc.agrees(simulated, hand), f"simulated {simulated * 1e15:.1f} fJ, hand {hand * 1e15:.1f} fJ"

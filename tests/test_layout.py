@@ -1,0 +1,84 @@
+"""The comparator's GDS, read back from the file: ports on metal, finger counts, area."""
+
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from luslatch import design
+from luslatch.layout import comparator
+
+ROOT = Path(__file__).resolve().parents[1]
+POINT = ROOT / "designs" / "comparator.toml"
+PORTS = ("INP", "INN", "STR1", "STR2", "CALP", "CALN", "QP", "QN", "VDD", "VSS")
+# label layer -> the metal it names (the kit's map: 68/5 over met1 68/20, 69/5 over met2 69/20)
+LABELS = {(68, 5): (68, 20), (69, 5): (69, 20)}
+DUMMIES = 8      # two at the ends of each of the four input and calibration rows
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    point = design.load(POINT)
+    gds = tmp_path_factory.mktemp("gds") / "comparator.gds"
+    figures = comparator.build(point, gds)
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    return point, figures, layout
+
+
+def _region(layout, layer):
+    top = layout.top_cell()
+    index = layout.find_layer(*layer)
+    return kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index))
+
+
+def test_top_cell_and_units(built):
+    _, _, layout = built
+    assert layout.top_cell().name == "comparator"
+    assert layout.dbu == pytest.approx(0.001)
+
+
+def test_every_port_is_labelled_on_its_metal_in_the_top_cell(built):
+    _, _, layout = built
+    top = layout.top_cell()
+    found = set()
+    for label, metal in LABELS.items():
+        index = layout.find_layer(*label)
+        if index is None:
+            continue
+        metal_region = _region(layout, metal)
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                point = shape.text.trans.disp
+                spot = kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+                if not (spot & metal_region).is_empty():
+                    found.add(shape.text.string)
+    assert found >= set(PORTS), f"not on metal: {sorted(set(PORTS) - found)}"
+
+
+def test_finger_counts_match_the_design_point(built):
+    point, _, layout = built
+    gates = (_region(layout, (66, 20)) & _region(layout, (65, 20))).merged()
+    nwell = _region(layout, (64, 20))
+    pmos = gates.inside(nwell)
+    nmos = gates.outside(nwell)
+    assert pmos.count() == sum(d.nf for d in point.devices if not d.is_nmos)
+    assert nmos.count() == sum(d.nf for d in point.devices if d.is_nmos) + DUMMIES
+    # total PMOS gate width: each gate's extent along the poly is its finger width
+    width_nm = sum(p.bbox().height() for p in pmos.each())
+    assert width_nm / 1000 == pytest.approx(sum(d.w_um for d in point.devices if not d.is_nmos), abs=0.01)
+
+
+def test_area_is_the_bounding_box(built):
+    _, figures, layout = built
+    box = layout.top_cell().bbox()
+    width, height = box.width() * layout.dbu, box.height() * layout.dbu
+    assert figures["width_um"] == pytest.approx(width, abs=1e-6)
+    assert figures["height_um"] == pytest.approx(height, abs=1e-6)
+    assert figures["area_um2"] == pytest.approx(width * height, abs=1e-3)
+    assert figures["area_um2"] <= 600
+
+
+def test_floorplan_gives_the_built_figures(built):
+    point, figures, _ = built
+    assert comparator.floorplan(point) == figures
