@@ -1,12 +1,16 @@
 * Shared clock drivers of every luslatch bench (one include; design review O1 and the second review's case 3).
 * STR1 and STR2 come from one clock CK through transistor-level gates on their own supply VCLK, so the
 * clock energy is drawn from VCLK and the edges are real.
-* - STR1 rises two gates after CKP (NOR, inverter).
-* - STR2 rises after the dSTR delay line (lus_dstr_line, generated from the design point into
-*   build/netlist/dstr.spice), then a NAND and an inverter: dSTR follows the corner as a gate delay does.
-* - STR2 falls two gates after CKP falls; STR1 falls only once STR2 is low (NOR of CKP and STR2),
+* - STR1 rises two gates after CK (NOR, inverter).
+* - STR2 rises after STR1 has risen at the cell, through the dSTR line (lus_dstr_line, generated from
+*   the design point into build/netlist/dstr.spice), a NAND and an inverter: dSTR follows the corner
+*   and the extracted loads as gate delays do, and is never negative.
+* - STR2 falls two gates after CK falls; STR1 falls only once STR2 is low (NOR of CK and STR2),
 *   so the state STR1 = 0 with STR2 = 1, which would recharge TIP/TIN under a live latch, never occurs.
-* Gate sizes give a fan-out of about 4 at each stage into the comparator's clock loads.
+* - CK drives only the NOR and NAND inputs: the bench's clock stands for the system clock, and the
+*   gates that make STR1 and STR2 from it are the clock drivers whose energy VCLK counts.
+* XI2 and XI3 drive the comparator's clock loads at a fan-out of about 4; the gates before them are
+* minimum or near it.
 
 .subckt lus_inv A Y VCLK VSS wn=0.42 wp=0.84
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1
@@ -27,19 +31,26 @@ XMPA X A VCLK VCLK sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf=1
 XMPB Y B X VCLK sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf=1
 .ends lus_nor2
 
-* CK: the bench's clock, 0 to {vdd}. STR1, STR2: to the comparator.
+* CK: the bench's clock, 0 to {vdd}, with the edge its source gives. STR1, STR2: to the comparator.
 .subckt lus_clockgen CK STR1 STR2 VCLK VSS
-XI0 CK CKB VCLK VSS lus_inv wn=0.42 wp=0.84
-XI1 CKB CKP VCLK VSS lus_inv wn=0.84 wp=1.68
-XDL CKP DP VCLK VSS lus_dstr_line
-XNA CKP DP S2B VCLK VSS lus_nand2 wn=0.84 wp=0.84
-XI2 S2B STR2 VCLK VSS lus_inv wn=1.26 wp=2.52
-XNO CKP STR2 S1B VCLK VSS lus_nor2 wn=0.42 wp=1.68
-XI3 S1B STR1 VCLK VSS lus_inv wn=1.68 wp=3.36
+* Sizes (docs/design.md, "Clock drivers"): small, since every fF switched here costs VCLK^2 a cycle;
+* XI2 and XI3 at a fan-out of about 4 into the cell's STR2 and STR1 loads.
+* STR1 = CK OR STR2: it rises with CK and falls only once STR2 is low.
+* A wide NOR pull-up shortens the time STR2 is low while STR1 is still high: in that time VDD feeds
+* M10 -> M6 -> M1 -> M5 to ground.
+XNO CK STR2 S1B VCLK VSS lus_nor2 wn=0.42 wp=2.52
+XI3 S1B STR1 VCLK VSS lus_inv wn=0.58 wp=0.87
+* STR2 = CK AND (STR1 through the dSTR line). The line starts at the cell's own STR1 net, so STR2
+* rises only after STR1 has risen there, whatever the extracted load of either net: dSTR > 0.
+XDL STR1 DP VCLK VSS lus_dstr_line
+XNA CK DP S2B VCLK VSS lus_nand2 wn=0.84 wp=0.84
+XI2 S2B STR2 VCLK VSS lus_inv wn=1.04 wp=2.08
 .ends lus_clockgen
 
-* One inverter of the dSTR line (luslatch/clocking.py sets the number of pairs).
+* One inverter of the dSTR line (luslatch/clocking.py sets the number of pairs). L 0.25 um rather than
+* 0.5 um: the kit's pfet_01v8 at L 0.5 um has |Vth| near 0.95 V, and a pair of those added 280 ps at tt,
+* too coarse a step for dSTR. PMOS twice the NMOS width for even edges.
 .subckt lus_inv_slow A Y VCLK VSS
-XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
-XMP Y A VCLK VCLK sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.25 nf=1
+XMP Y A VCLK VCLK sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 nf=1
 .ends lus_inv_slow

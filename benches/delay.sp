@@ -4,7 +4,8 @@
 * VDD/2 until the outputs differ by VDD/2 with the right sign. A wrong sign, or a decision not made
 * within the evaluation half-period, prints delay_ps = failed: never a value.
 * It also prints dstr_ps, the measured STR1-to-STR2 delay, and str_fall_order_ps (STR1's fall after
-* STR2's), both from the transistor-level clock drivers at this corner.
+* STR2's), both from the transistor-level clock drivers at this corner. Clocks whose STR1 falls before
+* STR2 break the bench's conditions: delay_ps = failed (fault str1_falls_first).
 * Counts (docs/budget.md): 1 transient, 2 cycles of 1/fclk, 2 decisions measured.
 
 .include benches/clocks.spice
@@ -74,11 +75,18 @@ let dpos = (tgoodp - t1p) * 1e12
 let dneg = (tgoodn - t1n) * 1e12
 meas tran dstrrise when v(str2p)=$&vh rise=1 td=$&t0
 let dstr_ps = (dstrrise - t1p) * 1e12
+* STR2 before STR1 is no phase 1 at all: the bench's conditions do not hold.
+if dstr_ps < 0
+  let ok = 0
+end
 * The order of the falling edges: STR1 must fall after STR2 (a positive figure), or TIP/TIN would be
 * recharged under a live latch.
 meas tran t2fall when v(str2p)=$&vh fall=1 td=$&t0
 meas tran t1fall when v(str1p)=$&vh fall=1 td=$&t0
 let str_fall_order_ps = (t1fall - t2fall) * 1e12
+if str_fall_order_ps < 0
+  let ok = 0
+end
 if ok = 1
   let delay_ps = dpos
   if dneg > dpos

@@ -14,11 +14,33 @@ PORTS = ("INP", "INN", "STR1", "STR2", "CALP", "CALN", "QP", "QN", "VDD", "VSS")
 # label layer -> the metal it names (the kit's map: 68/5 over met1 68/20, 69/5 over met2 69/20)
 LABELS = {(68, 5): (68, 20), (69, 5): (69, 20)}
 DUMMIES = 8      # two at the ends of each of the four input and calibration rows
+# A second design point: every width x 1.5, with odd nf for M5 and the latch NMOS (finger widths
+# 0.5 um to 2 um), so that the generator is not tuned to one point.
+SCALED = {"M1": (6.0, 4), "M2": (6.0, 4), "M1c": (0.75, 1), "M2c": (0.75, 1), "M3": (1.5, 1),
+          "M4": (1.5, 1), "M5": (6.0, 3), "M6": (3.0, 3), "M7": (3.0, 3), "M8": (3.0, 2),
+          "M9": (3.0, 2), "M10": (1.5, 1), "M11": (1.5, 1), "M12": (1.5, 1), "M13": (1.5, 1)}
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    point = design.load(POINT)
+def _point_text(sizes):
+    """The committed design point's text with the given (w_um, nf) per device."""
+    lines, device = [], None
+    for line in POINT.read_text().splitlines():
+        if line.startswith("[device."):
+            device = line[len("[device."):-1]
+        elif device in sizes and line.startswith("w_um"):
+            line = f"w_um = {sizes[device][0]}"
+        elif device in sizes and line.startswith("nf"):
+            line = f"nf = {sizes[device][1]}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture(scope="module", params=["committed", "scaled"])
+def built(request, tmp_path_factory):
+    if request.param == "committed":
+        point = design.load(POINT)
+    else:
+        point = design.parse(_point_text(SCALED), "scaled")
     gds = tmp_path_factory.mktemp("gds") / "comparator.gds"
     figures = comparator.build(point, gds)
     layout = kdb.Layout()
@@ -82,3 +104,26 @@ def test_area_is_the_bounding_box(built):
 def test_floorplan_gives_the_built_figures(built):
     point, figures, _ = built
     assert comparator.floorplan(point) == figures
+
+
+def test_devices_are_mirrored_about_the_axis(built):
+    _, _, layout = built
+    flip = kdb.Trans(kdb.Trans.M0)
+    for layer in ((65, 20), (66, 20), (65, 44)):
+        region = _region(layout, layer).merged()
+        assert (region ^ region.transformed(flip)).is_empty(), f"layer {layer} is not mirrored"
+
+
+def test_tail_switch_is_one_row_across_the_axis(built):
+    point, _, layout = built
+    gates = (_region(layout, (66, 20)) & _region(layout, (65, 20))).merged()
+    across = [g for g in gates.each() if g.bbox().bottom < 0 < g.bbox().top]
+    m5 = point.device("M5")
+    assert len(across) == m5.nf
+    assert all(g.bbox().height() / 1000 == pytest.approx(m5.finger_w_um, abs=0.01) for g in across)
+
+
+def test_even_nf_of_the_calibration_loads_fails_with_a_message():
+    point = design.parse(_point_text({"M1c": (1.0, 2), "M2c": (1.0, 2)}), "even")
+    with pytest.raises(ValueError, match="nf 2 is even"):
+        comparator.floorplan(point)

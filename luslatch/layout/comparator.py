@@ -1,8 +1,10 @@
-"""Layout of the comparator: placement, channel wiring, guard rings and ports, from a design point.
+"""Layout of the comparator: placement, wiring, guard rings and ports, from a design point.
 
 The cell is mirror-symmetric about the horizontal axis y = 0. The upper half is drawn with its own
 connection table (below); the lower half is its mirror with the differential nets swapped. The
 input pair sits in two common-centroid rows, ABBA above the axis and BAAB below it, with dummies.
+Each half holds one row of devices; M5 is drawn once across the axis. Source/drain buses run in the
+channel along the axis, gate buses above the rows, each only as long as its pins and lanes span.
 Coordinates are nm until they are written (dbu 0.001 um).
 """
 
@@ -27,17 +29,11 @@ UPPER = {
     "M10": ("QN", "STR2", "VDD"),
     "M12": ("TIP", "STR2", "VSS"),
 }
-# The lower half holds each upper device's partner: M2 for M1, M7 for M6, and so on.
-PARTNER = {"M1": "M2", "M1c": "M2c", "M3": "M4", "M6": "M7", "M8": "M9", "M10": "M11", "M12": "M13"}
-SHARED = ("M5",)                # split between the halves
 SWAP = {"TIP": "TIN", "TIN": "TIP", "QP": "QN", "QN": "QP", "INP": "INN", "INN": "INP",
         "CALP": "CALN", "CALN": "CALP"}
 PORTS = ("INP", "INN", "STR1", "STR2", "CALP", "CALN", "QP", "QN", "VDD", "VSS")
 RAILS = ("VSS", "VDD")
 
-LANE_MARGIN = 350
-COLUMN_GAP = 800
-ROW_TO_RING = 800               # from the outer rows to the ring's tap
 CONTENT_TO_RING = 300           # from the top of the wiring to the ring's tap
 PMOS_TO_RING = 500
 
@@ -90,9 +86,10 @@ def _common_centroid(point, a, b):
 
 
 def _pair_row(point, a, b):
-    """The calibration loads: common centroid when nf is even, else one per half (mirror pair)."""
+    """The calibration loads: one per half (mirror pair), each with a dummy at both ends."""
     if point.device(a).nf % 2 == 0:
-        return _common_centroid(point, a, b)
+        # a common-centroid row puts CALP and CALN in both halves; their gate crossing is not drawn
+        raise ValueError(f"{a}/{b}: nf {point.device(a).nf} is even; this generator draws odd nf only")
     fa = _fingers(point, a)
     return [(_with_dummies(fa, fa[0].drain), fa[0].drain)]
 
@@ -131,22 +128,38 @@ def _fresh(fingers):
     raise ValueError(f"fingers of {fingers[0].device} cannot share diffusion")
 
 
-def _columns(point):
-    """Columns left to right, each {row index: Row}; row 1 is next to the axis."""
-    return [
-        ("input", {1: build_row(_common_centroid(point, "M1", "M2")),
-                   2: build_row(_pair_row(point, "M1c", "M2c"))}),
-        ("tail", {1: build_row([_fresh_start(_half(point, "M5"), "VSS")])}),
-        ("latch", {1: build_row([_fresh_start(_fingers(point, "M6"), "TIP")]),
-                   2: build_row([_fresh_start(_fingers(point, "M12"), "TIP")])}),
-        ("pmos", {1: build_row(_chain([_fingers(point, "M10"), _fingers(point, "M8")]), nmos=False),
-                  2: build_row([_fresh_start(_fingers(point, "M3"), "TIP")], nmos=False)}),
-    ]
+def _tail_fingers(point):
+    """M5 drawn once across the axis: nf fingers of full width, the upper half of each drawn here."""
+    dev = point.device("M5")
+    d, g, s = UPPER["M5"]
+    return [Finger("M5", g, d, s, _nm(dev.finger_w_um / 2), _nm(dev.l_um)) for _ in range(dev.nf)]
 
 
 def _fresh_start(fingers, net):
     regions(fingers, net)
     return (fingers, net)
+
+
+# Columns left to right. The order follows the nets: the input pair, the calibration loads and the
+# tail share TAIL and TIP; the latch NMOS shares TIP and QN with the PMOS beside it.
+def _columns(point):
+    return [
+        ("input", build_row(_common_centroid(point, "M1", "M2"))),
+        ("cal", build_row(_pair_row(point, "M1c", "M2c"))),
+        ("tail", build_row([_fresh_start(_tail_fingers(point), "VSS")], straddle=True)),
+        ("latch", build_row(_chain([_fingers(point, "M6"), _fingers(point, "M12")]))),
+        ("pmos", build_row(_chain([_fingers(point, "M3"), _fingers(point, "M10"), _fingers(point, "M8")]),
+                           nmos=False)),
+    ]
+
+
+HALF = R.MET1_WIDTH // 2          # 130: half a strap, lane or bus
+VIA_REACH = 160                   # via centre to the end of its metal (via.5a, m2.5)
+LANE_EDGE = 300                   # diffusion edge to a lane's centre: strap inset, m1.2, half a lane
+SD_PITCH = 400                    # axis channel track pitch
+TRACK0 = 400                      # first channel track above the axis; y = 0 holds only a shared net
+MIN_ROW_Y = 240                   # poly end caps of a row and its mirror keep poly.2
+GATE_CLEAR = 250                  # top of the highest gate contact to the first gate track
 
 
 class Layout:
@@ -155,7 +168,7 @@ class Layout:
     def __init__(self, point):
         self.point = point
         self.columns = _columns(point)
-        self.rows = sorted({r for _, rows in self.columns for r in rows})
+        self.row = dict(self.columns)
         self.upper = []        # shapes of the upper half
         self.whole = []        # shapes drawn once (rings, wells, implants, crossings)
         self.buses = []        # (net, box) of the upper half
@@ -165,162 +178,144 @@ class Layout:
         self._rings()
         self._labels()
 
-    # -- x: columns, lane gaps, rings ------------------------------------------------------
+    # -- x: rows, lane gaps, rings -------------------------------------------------------
     def _place_x(self):
-        pins = self._pins_by_channel(dry=True)
-        chans = {}
-        for key, net, _x, _col in pins:
-            chans.setdefault(net, set()).add(key)
-        nets_upper = set(chans)
-        self.crossing = sorted(n for n in nets_upper if n in SWAP and SWAP[n] in nets_upper and n < SWAP[n])
-        self.crossing = [n for pair in self.crossing for n in (pair, SWAP[pair])]
-        self.lanes = sorted(n for n in nets_upper if n not in RAILS and
-                            (len(chans[n]) > 1 or swap(n) == n))
-        self.lowest = {n: min(chans[n], key=_order) for n in nets_upper}
-        # Crossings break the mirror: each pair sits nested (INP TIP TIN INN) between two lanes of
-        # one shared net, so that the two nets of a pair see the same neighbours.
-        pairs_a = [p for p in (("INP", "INN"), ("TIP", "TIN")) if p[0] in self.crossing]
-        pairs_c = [(a, b) for a, b in zip(self.crossing[::2], self.crossing[1::2])
-                   if (a, b) not in pairs_a and (b, a) not in pairs_a]
-        shared = [n for n in self.lanes if swap(n) == n and n != "TAIL"]
-        tail = [n for n in self.lanes if n == "TAIL"]
-        gap_a = tail + _nested(pairs_a) + tail
-        gap_c = [n for n in self.lanes if swap(n) != n] + shared[1:] + shared[:1] + _nested(pairs_c) + shared[:1]
-        layout = [("col", "input"), ("lanes", gap_a), ("col", "tail"), ("gap", COLUMN_GAP),
-                  ("col", "latch"), ("lanes", gap_c), ("pring", None), ("col", "pmos")]
-        self.ring_p_left = 0
-        x = R.TAP_WIDTH + R.IMPLANT_OVER_DIFF + ROW_TO_RING - R.IMPLANT_OVER_DIFF
+        """x of every row and lane. Lanes sit in the gaps that their nets pass anyway."""
+        # A shield (VSS, full height) on the inner side of a crossing pair gives its inner lane the
+        # neighbour that the ring gives the outer one, so that the pair's capacitances stay equal.
+        gaps = {"input": ["x:INP", "x:INN", "shield:in"], "cal": ["x:TIP", "x:TIN"], "tail": [],
+                "latch": [], "pmos": ["shield:q", "x:QN", "x:QP"]}
+        self.lane_x = {}
         self.col_x = {}
-        self.lane_x = {}       # crossing lanes
-        self.lane_xs = {}      # lanes of the upper half: a net may have two, one each side of a crossing pair
-        widths = {name: max(row.width for row in rows.values()) for name, rows in self.columns}
-        for kind, what in layout:
-            if kind == "col":
-                self.col_x[what] = x
-                x += widths[what]
-            elif kind == "lanes":
-                x += LANE_MARGIN + R.MET1_WIDTH // 2
-                for i, n in enumerate(what):
-                    if n.startswith("x:"):
-                        self.lane_x[n] = x + i * R.LANE_PITCH
-                    else:
-                        self.lane_xs.setdefault(n, []).append(x + i * R.LANE_PITCH)
-                x += max(0, len(what) - 1) * R.LANE_PITCH + R.MET1_WIDTH // 2 + LANE_MARGIN
-            elif kind == "gap":
-                x += what
-            elif kind == "pring":
-                x += ROW_TO_RING - LANE_MARGIN
-                self.ring_p_right = x                    # left edge of the p ring's right tap
-                x += R.TAP_WIDTH
+        self.ring_p_left = 0
+        inner = R.TAP_WIDTH
+        x = inner + R.IMPLANT_OVER_DIFF * 2            # diffusion clear of the ring's implant
+        first = True
+        for name, row in self.columns:
+            lanes = gaps[name]
+            if name == "pmos":
+                # the QN and QP crossings sit between the latch and the p ring, where both buses pass
+                lx = x - R.DIFF_SPACE - 60 + LANE_EDGE
+                for i, n in enumerate(lanes):
+                    self.lane_x[n] = lx + i * R.LANE_PITCH
+                lx += (len(lanes) - 1) * R.LANE_PITCH
+                self.ring_p_right = lx + HALF + R.METAL_SPACE + 20
+                x = self.ring_p_right + R.TAP_WIDTH
                 self.nwell_left = x + R.IMPLANT_OVER_DIFF + 25
                 self.ring_n_left = self.nwell_left + R.NWELL_OVER_DIFF
                 x = self.ring_n_left + R.TAP_WIDTH + PMOS_TO_RING
-        self.ring_n_right = x + PMOS_TO_RING              # left edge of the n ring's right tap
+            elif lanes:
+                base = (inner + R.METAL_SPACE + HALF) if first else (x - R.DIFF_SPACE - 60 + LANE_EDGE)
+                for i, n in enumerate(lanes):
+                    self.lane_x[n] = base + i * R.LANE_PITCH
+                x = max(x, base + (len(lanes) - 1) * R.LANE_PITCH + LANE_EDGE)
+            first = False
+            self.col_x[name] = x
+            x += row.width + R.DIFF_SPACE + 60
+        x -= R.DIFF_SPACE + 60
+        self.ring_n_right = x + PMOS_TO_RING
         self.nwell_right = self.ring_n_right + R.TAP_WIDTH + R.NWELL_OVER_DIFF
-        self.x_max = self.nwell_right
-        self.rail_x = {"VSS": self.ring_p_left + R.TAP_WIDTH // 2,
+        self.rail_x = {"VSS": self.ring_p_right + R.TAP_WIDTH // 2,
                        "VDD": self.ring_n_right + R.TAP_WIDTH // 2}
 
-    def _pins_by_channel(self, dry=False):
-        """(channel, net, x, pin) of every pin of the upper half; channel is ('sd'|'gate', row)."""
-        out = []
-        for name, rows in self.columns:
-            x0 = 0 if dry else self.col_x[name]
-            for r, row in rows.items():
-                for p in row.pins:
-                    out.append(((p.kind, r), p.net, x0 + p.x, (name, r, p)))
-        return out
+    def _pins(self, kind):
+        """(net, x, name, pin) of the upper half's pins of one kind ('sd' or 'gate')."""
+        return [(p.net, self.col_x[name] + p.x, name, p)
+                for name, row in self.columns for p in row.pins if p.kind == kind]
 
     # -- wiring ------------------------------------------------------------------------------
     def _route(self):
-        pins = self._pins_by_channel()
-        wanted = {}
-        for key, net, x, _ in pins:
-            wanted.setdefault((key, net), set()).add(x)
-        for (key, net), xs in wanted.items():
-            xs.update(self.lane_xs.get(net, ()))
-            if net in RAILS:
-                xs.add(self.rail_x[net])
-            if net in self.crossing and self.lowest[net] == key:
-                xs.add(self.lane_x["x:" + net])
-                xs.add(self.lane_x["x:" + SWAP[net]])
-        # the partner's lowest bus must reach this net's crossing too: both lowest buses hold both xs
-        tracks = {}
-        for key in sorted({k for k, _ in wanted}, key=_order):
-            segs = sorted(((min(xs) - 160, max(xs) + 160, net) for (k, net), xs in wanted.items() if k == key))
-            ends = []
-            for lo, hi, net in segs:
-                for t, end in enumerate(ends):
-                    if end + R.METAL_SPACE <= lo:
-                        ends[t] = hi
-                        break
-                else:
-                    t = len(ends)
-                    ends.append(hi)
-                tracks[(key, net)] = (t, lo, hi)
-        count = {}
-        for (key, _), (t, _, _) in tracks.items():
-            count[key] = max(count.get(key, 0), t + 1)
-        # y of rows and tracks
-        self.row_y, track_y = {}, {}
-        gate_top = {r: max(rows[r].gate_top for _, rows in self.columns if r in rows) for r in self.rows}
-        top = None
-        for r in self.rows:
-            n_sd = count.get(("sd", r), 0)
-            if top is None:
-                y = 540 + max(0, n_sd - 1) * R.TRACK_PITCH
-            else:
-                y = top + R.METAL_SPACE + 130 + 300 + max(0, n_sd - 1) * R.TRACK_PITCH if n_sd else top + 400
-            self.row_y[r] = y
-            for t in range(n_sd):
-                track_y[(("sd", r), t)] = y - 300 - t * R.TRACK_PITCH
-            n_g = count.get(("gate", r), 0)
-            base = y + gate_top[r] + 300
-            for t in range(n_g):
-                track_y[(("gate", r), t)] = base + t * R.TRACK_PITCH
-            top = base + (n_g - 1) * R.TRACK_PITCH + 130 if n_g else y + gate_top[r] + 100
-        self.content_top = top
+        sd = self._pins("sd")
+        gate = self._pins("gate")
+        lx = self.lane_x
+        # x extents each net's bus must cover; a crossing pair's buses cover both lanes of the pair
+        want_sd, want_g = {}, {}
+        for net, x, _, _ in sd:
+            want_sd.setdefault(net, set()).add(x)
+        for net, x, _, _ in gate:
+            want_g.setdefault(net, set()).add(x)
+        want_sd["TIP"] |= {lx["x:TIP"], lx["x:TIN"]}
+        want_sd["TIN"] |= {lx["x:TIP"], lx["x:TIN"]}
+        want_sd["QN"] |= {lx["x:QN"], lx["x:QP"]}
+        want_g["QP"] |= {lx["x:QN"], lx["x:QP"]}
+        for n in ("INP", "INN"):
+            want_g[n] |= {lx["x:INP"], lx["x:INN"]}
+        for net in RAILS:
+            if net in want_sd:
+                want_sd[net].add(self.rail_x[net])
+        # axis channel: TAIL on the axis (it is its own mirror), the rest packed on tracks above
+        self.sd_y = {"TAIL": 0}
+        # the tail's straps span its half width only, so VSS takes the lowest track it can share
+        order = ["TIN", "VSS", "VDD", "TIP", "QN"]
+        _all_placed(want_sd, order + ["TAIL"])
+        self.sd_y.update(_pack({n: want_sd[n] for n in order if n in want_sd}, order, TRACK0,
+                               pitch=SD_PITCH))
+        # rows: low enough that every strap reaches its track, clear of the mirror
+        self.row_y = {}
+        for name, row in self.columns:
+            if name == "tail":
+                self.row_y[name] = 0
+                continue
+            y = MIN_ROW_Y
+            for p in row.pins:
+                if p.kind == "sd":
+                    y = max(y, self.sd_y[p.net] + VIA_REACH - p.y)
+            self.row_y[name] = snap(y)
+        # a gate bus sits just above the gate contacts of the rows it passes over
+        floor = {}
+        for n, xs in want_g.items():
+            lo, hi = min(xs) - VIA_REACH, max(xs) + VIA_REACH
+            floor[n] = max(self.row_y[c] + r.gate_top for c, r in self.columns
+                           if self.col_x[c] - 300 < hi and self.col_x[c] + r.width + 300 > lo) + GATE_CLEAR
+        base = min(floor.values())
+        # STR1 first: the tail's pad is the lowest; then QP, whose crossing is the longest lane
+        gorder = ["STR1", "QP", "STR2", "INP", "INN", "CALP"]
+        _all_placed(want_g, gorder)
+        self.g_y = _pack({n: want_g[n] for n in gorder if n in want_g}, gorder, base,
+                         {n: floor[n] for n in gorder if n in floor})
+        self.content_top = max(self.g_y.values()) + HALF
         # rows
-        for name, rows in self.columns:
-            for r, row in rows.items():
-                dx, dy = self.col_x[name], self.row_y[r]
-                for layer, (x1, y1, x2, y2) in row.shapes:
-                    self.upper.append((layer, (x1 + dx, y1 + dy, x2 + dx, y2 + dy)))
-        # straps and pads down or up to their tracks, with a via
-        self.bus_y = {}
-        for (key, net), (t, lo, hi) in tracks.items():
-            y = track_y[(key, t)]
-            self.bus_y[(key, net)] = y
-            box = (lo, y - R.MET2_WIDTH // 2, hi, y + R.MET2_WIDTH // 2)
-            self.upper.append((R.MET2, box))
-            self.buses.append((net, box))
-        for key, net, x, (name, r, p) in pins:
-            y = self.bus_y[(key, net)]
-            y_pin = self.row_y[r] + p.y
-            if p.kind == "sd":
-                box = (x - R.MET1_WIDTH // 2, y - 160, x + R.MET1_WIDTH // 2, y_pin)
-            else:
-                box = (x - R.MET1_WIDTH // 2, y_pin, x + R.MET1_WIDTH // 2, y + 160)
-            self.upper.append((R.MET1, box))
+        for name, row in self.columns:
+            dx, dy = self.col_x[name], self.row_y[name]
+            for layer, (x1, y1, x2, y2) in row.shapes:
+                self.upper.append((layer, (x1 + dx, y1 + dy, x2 + dx, y2 + dy)))
+        # buses
+        for table, want in ((self.sd_y, want_sd), (self.g_y, want_g)):
+            for net, y in table.items():
+                xs = want[net]
+                box = (min(xs) - VIA_REACH, y - HALF, max(xs) + VIA_REACH, y + HALF)
+                self.upper.append((R.MET2, box))
+                self.buses.append((net, box))
+        # straps down to their tracks, pads up to theirs
+        for net, x, name, p in sd:
+            y = self.sd_y[net]
+            top = self.row_y[name] + p.y
+            if name != "tail":
+                # a strap already over its track keeps its length; one above it extends down
+                bottom = min(y - VIA_REACH, top - R.MET1_WIDTH) if y > 0 else 0
+                self.upper.append((R.MET1, (x - HALF, bottom, x + HALF, top)))
             self._via(self.upper, x, y)
-        # lanes
-        for net, xs in self.lane_xs.items():
-            ys = [y for (key, n), y in self.bus_y.items() if n == net]
-            lo = 0 if swap(net) == net else min(ys) - 160
-            for x in xs:
-                self.upper.append((R.MET1, (x - R.MET1_WIDTH // 2, lo, x + R.MET1_WIDTH // 2, max(ys) + 160)))
-                for y in ys:
-                    self._via(self.upper, x, y)
-        # rails: vias onto the ring's side
-        for (key, net), y in self.bus_y.items():
-            if net in RAILS:
-                self._via(self.upper, self.rail_x[net], y)
-        # crossings: upper bus of the net to the mirror of the partner's lowest bus
-        for net in self.crossing:
-            x = self.lane_x["x:" + net]
-            y_hi = self.bus_y[(self.lowest[net], net)]
-            y_lo = -self.bus_y[(self.lowest[SWAP[net]], SWAP[net])]
-            self.whole.append((R.MET1, (x - R.MET1_WIDTH // 2, y_lo - 160, x + R.MET1_WIDTH // 2, y_hi + 160)))
+        for net, x, name, p in gate:
+            y = self.g_y[net]
+            self.upper.append((R.MET1, (x - HALF, self.row_y[name] + p.y, x + HALF, y + VIA_REACH)))
+            self._via(self.upper, x, y)
+        # rails onto the ring sides
+        for net in RAILS:
+            if net in self.sd_y:
+                self._via(self.upper, self.rail_x[net], self.sd_y[net])
+        # STR2: the poly of M12 and M10 runs down to the axis and meets that of M13 and M11
+        for name in ("latch", "pmos"):
+            for xl, f in self.row[name].fingers:
+                if f.gate == "STR2":
+                    x = self.col_x[name] + xl
+                    self.upper.append((R.POLY, (x, 0, x + f.l, self.row_y[name])))
+        # crossings: each net's upper bus to the mirror of its partner's bus
+        cross = [("TIP", self.sd_y["TIP"], -self.sd_y["TIN"]), ("TIN", self.sd_y["TIN"], -self.sd_y["TIP"]),
+                 ("QN", self.sd_y["QN"], -self.g_y["QP"]), ("QP", self.g_y["QP"], -self.sd_y["QN"]),
+                 ("INP", self.g_y["INP"], -self.g_y["INN"]), ("INN", self.g_y["INN"], -self.g_y["INP"])]
+        for net, y_hi, y_lo in cross:
+            x = lx["x:" + net]
+            self.whole.append((R.MET1, (x - HALF, y_lo - VIA_REACH, x + HALF, y_hi + VIA_REACH)))
             self._via(self.whole, x, y_hi)
             self._via(self.whole, x, y_lo)
 
@@ -336,6 +331,11 @@ class Layout:
         yt = self.y_ring
         self._ring(self.ring_p_left, self.ring_p_right + R.TAP_WIDTH, yt, R.PSDM)
         self._ring(self.ring_n_left, self.ring_n_right + R.TAP_WIDTH, yt, R.NSDM)
+        # a shield is as wide as the ring side it stands for; on the ring's left it grows rightwards
+        for n, x in self.lane_x.items():
+            if n.startswith("shield"):
+                x1 = x - HALF if n == "shield:in" else x + HALF - R.TAP_WIDTH
+                self.whole.append((R.MET1, (x1, -yt, x1 + R.TAP_WIDTH, yt)))
         imp = R.IMPLANT_OVER_DIFF
         w = R.TAP_WIDTH
         # NMOS implant fills the p ring's inside; PMOS implant the n ring's inside
@@ -441,9 +441,31 @@ def _others(whole, layer, hole):
     return reg & hole
 
 
-def _nested(pairs):
-    """Crossing lanes of pairs (a, b) ordered a1 a2 ... b2 b1, which the swap maps onto its reverse."""
-    return ["x:" + a for a, _ in pairs] + ["x:" + b for _, b in reversed(pairs)]
+def _all_placed(want, order):
+    extra = sorted(set(want) - set(order))
+    if extra:
+        raise ValueError(f"nets {extra} have pins in the upper half but no place in the channels")
+
+
+def _pack(want, order, y0, floor=None, pitch=R.TRACK_PITCH):
+    """Tracks by first fit, in the given order: y of each net's bus, pitch R.TRACK_PITCH from y0.
+
+    floor: lowest y a net's bus may take (its track is the first free one at or above it).
+    """
+    spans = {}           # track index: list of (lo, hi)
+    out = {}
+    for net in order:
+        if net not in want:
+            continue
+        lo, hi = min(want[net]) - VIA_REACH, max(want[net]) + VIA_REACH
+        t = 0
+        if floor:
+            t = max(0, -(-(floor[net] - y0) // pitch))
+        while not all(hi + R.METAL_SPACE <= a or lo >= b + R.METAL_SPACE for a, b in spans.get(t, [])):
+            t += 1
+        spans.setdefault(t, []).append((lo, hi))
+        out[net] = y0 + t * pitch
+    return out
 
 
 def _squares(lo, hi, size, space, margin):
@@ -452,11 +474,6 @@ def _squares(lo, hi, size, space, margin):
     span = n * size + (n - 1) * space
     a = snap(lo + margin + (room - span) / 2)
     return [(a + i * (size + space), a + i * (size + space) + size) for i in range(n)]
-
-
-def _order(key):
-    kind, r = key
-    return 2 * r - 2 if kind == "sd" else 2 * r - 1
 
 
 def floorplan(point):

@@ -79,8 +79,11 @@ def _levels(segments):
     return [level[i] for i in range(len(segments))]
 
 
-def build_row(runs, nmos=True, run_gap=R.DIFF_SPACE + 60):
+def build_row(runs, nmos=True, run_gap=R.DIFF_SPACE + 60, straddle=False):
     """A row of runs; each run is (fingers, start_net) on one continuous diffusion.
+
+    straddle: the row is the upper half of a device drawn across the mirror axis (local y = 0 on the
+    axis); the mirror completes it, so contacts are centred on the axis and straps reach it.
 
     Every source/drain region gets a licon column, an li strip, mcons and a met1 strap (a pin).
     Every gate net gets one li segment per level over its poly pads and one met1 pad (a pin).
@@ -110,7 +113,7 @@ def build_row(runs, nmos=True, run_gap=R.DIFF_SPACE + 60):
                 cx = x + width - R.LICON_TO_GATE - R.CONTACT // 2
             else:
                 cx = x + R.LICON_TO_GATE + R.CONTACT // 2
-            _sd_contacts(row, cx, w, net)
+            _sd_contacts(row, cx, w, net, straddle)
             if end_left and fingers[0].device == "dummy":
                 outer[len(poly_x)] = (cx, w)
             if end_right and fingers[-1].device == "dummy":
@@ -128,8 +131,30 @@ def build_row(runs, nmos=True, run_gap=R.DIFF_SPACE + 60):
     return row
 
 
-def _sd_contacts(row, cx, w, net):
+def _axis_column(top, size, space):
+    """Squares centred on the axis and up from it; the mirror completes the first."""
+    out, c = [], 0
+    while c + size // 2 <= top or not out:
+        out.append((c - size // 2, c + size // 2))
+        c += size + space
+    return out
+
+
+def _sd_contacts(row, cx, w, net, straddle=False):
     x1, x2 = cx - R.CONTACT // 2, cx + R.CONTACT // 2
+    if straddle:
+        licons = _axis_column(w - R.DIFF_OVER_LICON, R.CONTACT, R.LICON_SPACE)
+        li_hi = licons[-1][1] + R.LI_OVER_LICON_END
+        for y1, y2 in licons:
+            row.shapes.append((R.LICON, (x1, y1, x2, y2)))
+        row.shapes.append((R.LI, (x1, 0, x2, li_hi)))
+        mcons = _axis_column(min(li_hi, w - 20), R.CONTACT, R.MCON_SPACE)
+        for y1, y2 in mcons:
+            row.shapes.append((R.MCON, (x1, y1, x2, y2)))
+        top = mcons[-1][1] + R.MET1_OVER_MCON_END
+        row.shapes.append((R.MET1, (cx - R.MET1_WIDTH // 2, 0, cx + R.MET1_WIDTH // 2, top)))
+        row.pins.append(Pin(cx, net, top, "sd"))
+        return
     licons = _column(0, w, R.CONTACT, R.LICON_SPACE, R.DIFF_OVER_LICON, R.DIFF_OVER_LICON)
     for y1, y2 in licons:
         row.shapes.append((R.LICON, (x1, y1, x2, y2)))

@@ -1,0 +1,54 @@
+"""Times each stage of the flow on this machine and prints the rows of docs/budget.md.
+
+Run from the project's root after `make build`: .venv/bin/python benchmarks/budget.py
+It times wall-clock seconds of whole commands; it is a benchmark, never a test.
+"""
+
+import os
+import subprocess
+import sys
+import time
+import tomllib
+from datetime import date
+
+CONFIG = "signoff/luslatch.toml"
+
+
+def timed(command):
+    start = time.monotonic()
+    done = subprocess.run(command, capture_output=True, text=True)
+    seconds = time.monotonic() - start
+    if done.returncode != 0:
+        sys.exit(f"budget: {' '.join(command)} failed (exit {done.returncode}):\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return seconds, done.stdout
+
+
+def main():
+    limits = tomllib.loads(open("signoff/luslatch.limits.toml").read())
+    corners = [corner["name"] for corner in limits["corner"]]
+    benches = [bench["name"] for bench in tomllib.loads(open(CONFIG).read()).get("bench", [])]
+    rows = []
+    seconds, _ = timed([sys.executable, "-m", "luslatch.cli", "build", "designs/comparator.toml", "--out", "build"])
+    rows.append(("build (netlist, dSTR line, layout)", seconds))
+    seconds, _ = timed(["signoff", "extract", CONFIG, "comparator"])
+    rows.append(("signoff extract comparator", seconds))
+    for check in ("drc", "lvs", "pex"):
+        seconds, _ = timed(["signoff", "run", CONFIG, "--only", check])
+        rows.append((f"signoff run --only {check}", seconds))
+    for bench in benches:
+        for corner in corners:
+            seconds, _ = timed(["taskset", "-c", "0", "signoff", "sim", CONFIG, bench, "--corner", corner])
+            rows.append((f"signoff sim {bench} --corner {corner} (one core)", seconds))
+    seconds, _ = timed([sys.executable, "-m", "pytest", "-q"])
+    rows.append(("unit tests (pytest)", seconds))
+    seconds, _ = timed(["signoff", "run", CONFIG])
+    rows.append((f"signoff run whole ({os.cpu_count()} cores)", seconds))
+    print(f"Measured by `.venv/bin/python benchmarks/budget.py` on {date.today()}, {os.cpu_count()} cores.\n")
+    print("| stage | seconds |")
+    print("|---|---|")
+    for name, seconds in rows:
+        print(f"| {name} | {seconds:.1f} |")
+
+
+if __name__ == "__main__":
+    main()

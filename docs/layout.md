@@ -6,17 +6,67 @@ Top cell `comparator`; units um; dbu 0.001 um; every vertex on the 5 nm grid.
 The code is in `luslatch/layout/`: `rules.py` (layers, rules), `mos.py` (MOS rows), `comparator.py` (placement, wiring, rings, ports).
 The wiring follows the layout's own connection table (`UPPER` in `comparator.py`), not `luslatch/topology.py`.
 
-## Figures (designs/comparator.toml, as of this page)
+## Figures (committed designs/comparator.toml of 05164b2)
 
 | figure | value | condition |
 |---|---|---|
-| bounding box | 17.125 um x 19.62 um | rings, dummies and implants included |
-| area | 336.0 um2 | bound 600 um2 |
-| wiring capacitance | 66.3 fF | signoff pex, parasitics "c" |
-| C(TIP) - C(TIN) | 0.01 % of 11.73 fF | extracted wiring, all couplings summed |
-| C(QP) - C(QN) | 0.03 % of 6.86 fF | extracted wiring |
-| C(INP) - C(INN) | 0.35 % of 5.06 fF | extracted wiring |
-| largest unequal coupling pair | INP-TIP 0.438 fF, INN-TIN 0.416 fF | extracted wiring |
+| bounding box | 16.45 um x 8.67 um | rings, dummies and implants included |
+| area | 142.7 um2 | bound 600 um2; 336.0 um2 before the one-row floorplan |
+| wiring capacitance | 40.72 fF | signoff pex, parasitics "c"; 66.29 fF before |
+| C(TIP) - C(TIN) | 0.45 % of 6.84 fF | extracted wiring, all couplings summed |
+| C(QP) - C(QN) | 0.001 % of 6.35 fF | extracted wiring |
+| C(INP) - C(INN) | 0.54 % of 4.34 fF | extracted wiring |
+| second point (every width x 1.5, nf of M5 and M6/M7 odd) | 17.95 um x 10.16 um, 48.17 fF | drc, lvs, pex pass |
+
+## Wiring capacitance per net
+
+Sum of every Cw line that touches the net, fF. Command: `signoff run signoff/luslatch.toml --only drc,lvs,pex -v`
+(build/signoff/luslatch/netlists/comparator.spice), 2026-12-25, designs/comparator.toml.
+
+| net | before (two rows a half, channel router) | after (one row a half) | goal |
+|---|---|---|---|
+| TIP | 11.73 | 6.81 | at most 5 |
+| TIN | 11.73 | 6.84 | at most 5 |
+| TAIL | 14.23 | 4.93 | at most 6 |
+| STR1 | 10.14 | 3.96 | at most 4 |
+| STR2 | 8.06 | 4.32 | at most 4 |
+| QP | 6.86 | 6.35 | at most 3.5 |
+| QN | 6.86 | 6.35 | at most 3.5 |
+| switching nets, summed | 69.60 | 39.55 | at most 34.80 (half) |
+| INP | 5.07 | 4.34 | |
+| INN | 5.05 | 4.31 | |
+| CALP | 0.40 | 0.38 | |
+| CALN | 0.40 | 0.39 | |
+| VDD | 19.29 | 11.44 | |
+| VSS | 32.78 | 21.02 | |
+| all Cw lines | 66.29 | 40.72 | |
+
+Same command, 2026-12-25, at the design point of the working tree that day (M1/M2 10 um nf 4, M8/M9 5 um nf 5, dSTR 22 ps),
+before = the committed generator (05164b2), after = this one; both pass drc and lvs.
+
+| net | before | after |
+|---|---|---|
+| TIP / TIN | 14.27 / 14.27 | 9.69 / 9.72 |
+| TAIL | 17.18 | 7.09 |
+| STR1 | 11.36 | 4.43 |
+| STR2 | 9.58 | 5.36 |
+| QP / QN | 9.52 / 9.52 | 9.11 / 9.11 |
+| switching nets, summed | 85.68 | 54.51 |
+| all Cw lines | 86.36 | 59.28 |
+| area | 439.4 um2 | 226.9 um2 |
+
+## Where the capacitance comes from (after)
+
+| source | fF |
+|---|---|
+| TIP-VSS | 2.0: VSS bus under the TIP bus from M5 to the p ring; M12's source beside TIP in the latch row |
+| TIP-TAIL | 1.5: neighbouring regions of the input rows |
+| TIP-TIN | 1.3: TIN stub under the TIP bus; crossing lanes side by side |
+| QN-VDD, QP-VDD | 1.4 each: QN regions between VDD regions in the PMOS row; QN bus over the VDD bus |
+| QN-QP | 1.1: the two crossing lanes side by side, 3.8 um each |
+| QN-VSS, QP-VSS | about 1 each: the crossing lanes between the shield and the p ring |
+| STR1-STR2 | 1.2: parallel gate buses from the tail and latch to the PMOS |
+| a met1 or met2 line 0.26 um wide | about 0.09 fF/um to ground, plus coupling to lines up to several um away |
 
 ## Layers
 
@@ -51,40 +101,46 @@ The wiring follows the layout's own connection table (`UPPER` in `comparator.py`
 | gate li segment | at least 0.35 um long | li.6 (0.0561 um2) |
 | met1 strap and pad width | 0.26 um | via.4a (0.055 um each side of the via) |
 | met1 strap end | 0.04 um past diffusion at most | m1.2 (0.14 um) to the gate pads above |
-| met2 track pitch | 0.40 um | m2.4 (0.26 um wide), m2.2 (0.14 um) |
+| met2 track pitch | 0.40 um | m2.4 (0.26 um wide), m2.2 (0.14 um); 0.5 um and 0.6 um in the axis channel gave no gain (TIP -0.4 fF, lanes +0.4 fF) |
 | met1 lane pitch | 0.40 um | via.4a, m1.2 |
+| lane to diffusion edge | 0.30 um | strap inset 0.02 um, m1.2, half a lane |
+| row above the axis | at least 0.24 um | poly.2 between the end caps of a row and its mirror; higher where a strap must reach its track |
+| contacts of M5 | centred on the axis, 0.34 um (licon) and 0.36 um (mcon) pitch | the mirror completes the squares on the axis |
 | via end | 0.085 um of metal past the via | via.5a, m2.5 |
 | ring tap | 0.29 um wide | licon.1 with 0.06 um each side; 0.12 um at the ends (licon.7) |
 | implant | 0.125 um past diffusion and tap | nsd.5a, psd.5a; nsdm and psdm abut, never overlap |
 | n-well | 0.18 um past the n+ ring tap | difftap.10 |
-| rows to ring | 0.8 um | difftap.3 with room for gate pads and straps |
+| rows to ring | 0.25 um of diffusion inside the ring's implant edge at least; 0.3 um past the nearest lane | nsd.5a, psd.5a, difftap.3 |
 
 ## Placement
 
 | part | drawn |
 |---|---|
 | mirror axis | horizontal, y = 0; the lower half is the upper half mirrored with TIP/TIN, QP/QN, INP/INN, CALP/CALN swapped |
+| rows | one row a half, source/drain side towards the axis, gates away from it |
+| columns, left to right | INP/INN lanes and a shield; input pair; TIP/TIN lanes; M1c; M5; latch NMOS; shield and QN/QP lanes; p ring side; n ring side; PMOS |
 | input pair | row above the axis: dummy M1 M2 M2 M1 dummy (TIP A TAIL B TIN B TAIL A TIP); row below: dummy M2 M1 M1 M2 dummy |
 | input pair, other nf | nf/2 fingers of each per row, pattern ABBAABBA...; an odd nf draws nf fingers of half width per row |
-| M1c, M2c | nf odd (now nf = 1): M1c above the axis, M2c below, mirror pair with a dummy at each end; nf even: common centroid as the input pair |
+| M1c, M2c | nf odd (now nf = 1): M1c above the axis, M2c below, beside the input pair, a dummy at each end; nf even fails with a message |
 | dummies | end fingers; gate, drain and source tied in li1 to the outer diffusion (TIP, TIN or TAIL) |
-| M5 | half its fingers each side of the axis (one 2 um finger each now) |
-| latch NMOS | M6 above the axis, M7 below; M12 above, M13 below |
-| PMOS | one n-well: M10 M8 next to the axis (QN STR2 VDD QP QN QP VDD), M3 further out; M11 M9 and M4 mirrored below |
-| columns, left to right | input rows; lanes; M5; latch NMOS; lanes; p+ ring side; n+ ring and PMOS |
+| M5 | one row across the axis: nf fingers of full width w/nf, gate pads above and below; it joins TAIL and STR1 of the two halves |
+| latch NMOS | M6 and M12 on one diffusion (TIP QN TIP VSS now); M7 and M13 mirrored below |
+| PMOS | M3, M10 and M8 on one diffusion (TIP VDD QN VDD QN now), TIP next to the NMOS; M4, M11, M9 mirrored; one n-well across the axis |
 | guard rings | p+ tap ring (psdm) around the NMOS, VSS; n+ tap ring (nsdm) in the n-well around the PMOS, VDD; each with li1 and a closed met1 ring |
-| supplies | VSS buses end on the p+ ring's left side, VDD buses on the n+ ring's right side, each through a via |
+| supplies | the VSS bus ends on the p ring's right side, the VDD bus on the n ring's right side, each through a via |
 
 ## Wiring
 
 | part | drawn |
 |---|---|
-| source/drain | one licon column, li1 strip and met1 strap per region; the strap runs towards the axis to its net's met2 bus |
-| gates | poly runs away from the axis to a pad on its gate level; one li1 segment per net and level; one met1 pad per segment up to its met2 bus |
-| channels | between rows: the gate buses of the inner row, then the source/drain buses of the outer row; tracks by left-edge interval packing |
-| lanes | met1 verticals in the gaps between columns join one net's buses of different channels; lanes of shared nets (TAIL, STR1, STR2) reach the axis and meet their mirror |
-| crossings | each differential net crosses the axis once on its own met1 lane (INP TIP TIN INN in one gap, QN QP in the other), nested so the swap reverses their order |
-| crossing neighbours | each nested group sits between two lanes of one shared net (TAIL; STR1) |
+| source/drain | one licon column, li1 strip and met1 strap per region; the strap reaches its bus in the axis channel, over the row where it can |
+| axis channel | y = 0: TAIL; tracks from 0.4 um: TIN stub, VSS, VDD (shared by x), TIP, QN; first fit, each bus only as long as its pins and lanes span |
+| gates | one li1 segment per net and level; one met1 pad per segment up to its met2 bus |
+| gate buses | each just above the gate contacts of the rows it passes over; order STR1, QP, STR2, INP, INN, CALP |
+| STR2 | the poly of M12 and M10 runs down to the axis and meets that of M13 and M11; no lane |
+| STR1, TAIL | joined across the axis by M5 itself |
+| crossings | INP/INN left of the input pair, TIP/TIN between the input pair and M1c, QN/QP between the latch and the p ring; one met1 lane a net, each from its upper bus to the mirror of its partner's bus |
+| shields | a VSS met1 line as wide as the ring side, full height, on the inner side of the INP/INN and QN/QP lanes, so both lanes of a pair see the same neighbours |
 
 ## LVS facts found
 
@@ -98,10 +154,13 @@ The wiring follows the layout's own connection table (`UPPER` in `comparator.py`
 
 | item | state |
 |---|---|
+| TIP, TIN goal (5 fF) | 6.8 fF |
+| QP, QN goal (3.5 fF) | 6.35 fF; the crossing lanes (3.8 um each) and the shield cost about 2 fF of it |
+| STR2 goal (4 fF) | 4.32 fF |
+| switching nets halved | 39.55 fF against 34.80 fF |
+| M1c/M2c at even nf | fails with a message: a common-centroid row needs a CALP/CALN gate crossing |
 | M1c/M2c common centroid at nf = 1 | a mirror pair: their centroids lie 2 rows apart in y |
-| crossings | the six crossing lanes are the only parts off the mirror; INP-TIP and INN-TIN couplings differ by 0.02 fF |
-| router | channel router with fixed lane gaps; no rip-up, no met3 |
-| odd nf of M5 | drawn as nf fingers of half width each side; fails with a message when that width is under 0.42 um |
+| crossings | the six crossing lanes are the only parts off the mirror |
 | LEF, xschem symbol, Verilog model | not built |
 | own checks (centroid, guard ring) and the planted faults | not built (luslatch/checks/) |
 | density, antennas | not checked by signoff for this cell |
