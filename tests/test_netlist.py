@@ -42,6 +42,9 @@ def test_dstr_line_rounds_to_the_nearest_pair_both_ways():
 
 
 def test_dstr_line_keeps_polarity():
-    for dstr in (0, 60, 200):
-        stages = [line for line in clocking.line(dstr).split("\n") if line.startswith("XD")]
-        assert len(stages) % 2 == 0 and stages
+    for dstr in (0, 150, 300):
+        text = clocking.line(dstr)
+        stages = [line for line in text.split("\n") if line.startswith("XS")]
+        assert len(stages) == 2 * clocking.pairs_for(dstr)
+        assert ("RW A Y" in text) == (not stages)
+    assert clocking.pairs_for(300) == 3
