@@ -14,11 +14,14 @@ from datetime import date
 CONFIG = "signoff/luslatch.toml"
 
 
-def timed(command):
+def timed(command, judged=False):
+    """Seconds of a command. A judged command (signoff sim, signoff run) may exit 1 for a missed row,
+    but must still print its verdict."""
     start = time.monotonic()
     done = subprocess.run(command, capture_output=True, text=True)
     seconds = time.monotonic() - start
-    if done.returncode != 0:
+    verdict = any(line.startswith(("row ", "SIGNOFF ")) for line in done.stdout.split("\n"))
+    if done.returncode != 0 and not (judged and done.returncode == 1 and verdict):
         sys.exit(f"budget: {' '.join(command)} failed (exit {done.returncode}):\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
     return seconds, done.stdout
 
@@ -33,15 +36,18 @@ def main():
     seconds, _ = timed(["signoff", "extract", CONFIG, "comparator"])
     rows.append(("signoff extract comparator", seconds))
     for check in ("drc", "lvs", "pex"):
-        seconds, _ = timed(["signoff", "run", CONFIG, "--only", check])
+        seconds, _ = timed(["signoff", "run", CONFIG, "--only", check], judged=True)
         rows.append((f"signoff run --only {check}", seconds))
     for bench in benches:
-        for corner in corners:
-            seconds, _ = timed(["taskset", "-c", "0", "signoff", "sim", CONFIG, bench, "--corner", corner])
+        # A bench runs at the corners its rows name; a row without corners runs at every corner.
+        rows_of = [row for row in limits["spec"] if row["figure"].split(".")[0] == bench]
+        named = {corner for row in rows_of for corner in row.get("corners", corners)}
+        for corner in [corner for corner in corners if corner in named]:
+            seconds, _ = timed(["taskset", "-c", "0", "signoff", "sim", CONFIG, bench, "--corner", corner], judged=True)
             rows.append((f"signoff sim {bench} --corner {corner} (one core)", seconds))
     seconds, _ = timed([sys.executable, "-m", "pytest", "-q"])
     rows.append(("unit tests (pytest)", seconds))
-    seconds, _ = timed(["signoff", "run", CONFIG])
+    seconds, _ = timed(["signoff", "run", CONFIG], judged=True)
     rows.append((f"signoff run whole ({os.cpu_count()} cores)", seconds))
     print(f"Measured by `.venv/bin/python benchmarks/budget.py` on {date.today()}, {os.cpu_count()} cores.\n")
     print("| stage | seconds |")

@@ -22,7 +22,7 @@ Both work on a fresh clone with an empty HOME. `.ci/run` is CI: it installs what
 | `signoff` | the machine's sign-off command. It is the project's sign-off. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item stands in `signoff/pending`. |
 | ngspice, Magic, Netgen, KLayout | the machine's EDA tools, on PATH |
 | sky130A | the process kit under `$PDK_ROOT` |
-| Python 3.11 with numpy, scipy, optuna, spicelib, klayout, pytest | PyPI, into `.venv` by `make` |
+| Python 3.11 with numpy, scipy, optuna, spicelib, klayout, pytest | PyPI, into `.venv` by `make`; each of them is served there, so none is replaced |
 
 ## What is where
 

@@ -12,3 +12,46 @@ extracted netlist of the comparator (signoff's pex, parasitics "c") and name the
 | offset (not built) | | 40: tt, one mismatch sample each | 1 | at most 12 coarse decisions and a fine ramp of at most 0.1 mV steps over the last coarse step | planned |
 | calibration (not built) | | 40: tt, one mismatch sample each | 1 | at most 70 calibration cycles, then the offset search | planned |
 | noise (not built) | | 1 or more: tt | planned | about 1,050 decisions at 9 points | planned |
+
+## Measured time of each stage
+
+Measured by `.venv/bin/python benchmarks/budget.py` on 2026-12-25, on this 8-core machine, on the
+extracted netlist of commit 787f213's layout (226.9 um2, 40.7 fF of wiring). Each `signoff sim` ran on
+one core (taskset -c 0); a delay run at a corner holds three ngspice runs (27 C, -40 C, 125 C).
+
+| stage | seconds |
+|---|---|
+| build (netlist, dSTR line, layout) | 0.3 |
+| signoff extract comparator | 1.7 |
+| signoff run --only drc | 6.3 |
+| signoff run --only lvs | 1.7 |
+| signoff run --only pex | 1.6 |
+| signoff sim delay --corner tt (one core) | 14.2 |
+| signoff sim delay --corner ss_1v62 (one core) | 17.6 |
+| signoff sim delay --corner ss_1v98 (one core) | 12.8 |
+| signoff sim delay --corner ff_1v62 (one core) | 15.1 |
+| signoff sim delay --corner ff_1v98 (one core) | 15.4 |
+| signoff sim delay --corner sf_1v62 (one core) | 16.1 |
+| signoff sim delay --corner sf_1v98 (one core) | 12.8 |
+| signoff sim delay --corner fs_1v62 (one core) | 13.3 |
+| signoff sim delay --corner fs_1v98 (one core) | 14.5 |
+| signoff sim energy --corner tt (one core) | 11.8 |
+| unit tests (pytest) | 68.6 |
+| signoff run whole (8 cores) | 32.6 |
+
+| stage | seconds | how it was measured |
+|---|---|---|
+| install (.venv from PyPI, empty HOME) and the rest of CI | see the whole-CI row | |
+
+## Per-cycle cost and projection (design review B1)
+
+| figure | value | source |
+|---|---|---|
+| one ngspice run of the delay deck (2.25 cycles, two instances), one core | about 4.7 s | 14.2 s for the three runs of `signoff sim delay --corner tt` |
+| one ngspice run of the energy deck (10 cycles, one instance), one core | 11.8 s | `signoff sim energy --corner tt` |
+| cost of one cycle of one extracted instance, one core | about 0.9 s | energy deck, less about 3 s of model loading, over 10 cycles |
+| offset bench, projected: 40 samples of at most 12 coarse decisions and about 8 fine steps | about 40 x (20 x 0.9 s + 3 s) = 840 s of one core; 420 s on 2 cores | planned counts of architecture section 6 |
+| calibration bench, projected: 40 samples of at most 70 calibration cycles and the offset search | about 40 x (90 x 0.9 s + 3 s) = 3,360 s of one core; 1,680 s on 2 cores | planned counts |
+| noise bench, projected: about 1,050 decisions | about 950 s of one core; 475 s on 2 cores if split into two runs | planned counts |
+| whole CI today, projected on 2 cores | about 4 minutes: install, build, unit tests (69 s), signoff run (about 150 s of one core, so about 80 s on 2 cores) | rows above |
+| whole CI with the 40-sample benches, projected on 2 cores | about 4 + 7 + 28 + 8 = 47 minutes | under the 60-minute bound, with little room: the calibration bench's count is the one to watch |
