@@ -41,7 +41,7 @@ one core (taskset -c 0); a delay run at a corner holds three ngspice runs (27 C,
 
 | stage | seconds | how it was measured |
 |---|---|---|
-| install (.venv from PyPI, empty HOME) and the rest of CI | see the whole-CI row | |
+| whole CI on 2 cores: install of .venv from PyPI with an empty HOME, build, extract, unit tests, signoff run | 174 | `taskset -c 6,7 bash .ci/run` on a clean clone of commit 47f0f00 with an empty HOME, 2026-12-25; it ended SIGNOFF OPEN and exit 0 |
 
 ## Per-cycle cost and projection (design review B1)
 
@@ -53,5 +53,4 @@ one core (taskset -c 0); a delay run at a corner holds three ngspice runs (27 C,
 | offset bench, projected: 40 samples of at most 12 coarse decisions and about 8 fine steps | about 40 x (20 x 0.9 s + 3 s) = 840 s of one core; 420 s on 2 cores | planned counts of architecture section 6 |
 | calibration bench, projected: 40 samples of at most 70 calibration cycles and the offset search | about 40 x (90 x 0.9 s + 3 s) = 3,360 s of one core; 1,680 s on 2 cores | planned counts |
 | noise bench, projected: about 1,050 decisions | about 950 s of one core; 475 s on 2 cores if split into two runs | planned counts |
-| whole CI today, projected on 2 cores | about 4 minutes: install, build, unit tests (69 s), signoff run (about 150 s of one core, so about 80 s on 2 cores) | rows above |
-| whole CI with the 40-sample benches, projected on 2 cores | about 4 + 7 + 28 + 8 = 47 minutes | under the 60-minute bound, with little room: the calibration bench's count is the one to watch |
+| whole CI with the 40-sample benches, projected on 2 cores | about 3 + 7 + 28 + 8 = 46 minutes | under the 60-minute bound, with little room: the calibration bench's count is the one to watch |
