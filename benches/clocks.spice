@@ -9,42 +9,48 @@
 *   so the state STR1 = 0 with STR2 = 1, which would recharge TIP/TIN under a live latch, never occurs.
 * - CK drives only the NOR and NAND inputs: the bench's clock stands for the system clock, and the
 *   gates that make STR1 and STR2 from it are the clock drivers whose energy VCLK counts.
-* XI2 and XI3 drive the comparator's clock loads at a fan-out of about 4; the gates before them are
-* minimum or near it.
+* XI2 and XI3 drive the comparator's clock loads at a fan-out of about 2 to 3 (STR1 about 11 fF, STR2
+* about 17 fF on the extracted cell): at fan-out 4 the slower edges cost more delay than they saved.
 
 .subckt lus_inv A Y VCLK VSS wn=0.42 wp=0.84
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1
 XMP Y A VCLK VCLK sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf=1
 .ends lus_inv
 
-.subckt lus_nand2 A B Y VCLK VSS wn=0.84 wp=0.84
-XMNA Y A X VSS sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1
-XMNB X B VSS VSS sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1
-XMPA Y A VCLK VCLK sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf=1
-XMPB Y B VCLK VCLK sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf=1
+* A next to the output, B next to VSS; each device sized on its own.
+.subckt lus_nand2 A B Y VCLK VSS wna=0.84 wnb=0.84 wpa=0.84 wpb=0.84
+XMNA Y A X VSS sky130_fd_pr__nfet_01v8 W={wna} L=0.15 nf=1
+XMNB X B VSS VSS sky130_fd_pr__nfet_01v8 W={wnb} L=0.15 nf=1
+XMPA Y A VCLK VCLK sky130_fd_pr__pfet_01v8 W={wpa} L=0.15 nf=1
+XMPB Y B VCLK VCLK sky130_fd_pr__pfet_01v8 W={wpb} L=0.15 nf=1
 .ends lus_nand2
 
-.subckt lus_nor2 A B Y VCLK VSS wn=0.42 wp=1.68
-XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1
-XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1
-XMPA X A VCLK VCLK sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf=1
-XMPB Y B X VCLK sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf=1
+* A's PMOS next to VCLK, B's next to the output; each device sized on its own.
+.subckt lus_nor2 A B Y VCLK VSS wna=0.42 wnb=0.42 wpa=1.68 wpb=1.68
+XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 W={wna} L=0.15 nf=1
+XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 W={wnb} L=0.15 nf=1
+XMPA X A VCLK VCLK sky130_fd_pr__pfet_01v8 W={wpa} L=0.15 nf=1
+XMPB Y B X VCLK sky130_fd_pr__pfet_01v8 W={wpb} L=0.15 nf=1
 .ends lus_nor2
 
 * CK: the bench's clock, 0 to {vdd}, with the edge its source gives. STR1, STR2: to the comparator.
 .subckt lus_clockgen CK STR1 STR2 VCLK VSS
-* Sizes (docs/design.md, "Clock drivers"): small, since every fF switched here costs VCLK^2 a cycle;
-* XI2 and XI3 at a fan-out of about 4 into the cell's STR2 and STR1 loads.
+* Sizes (docs/design.md, "Clock drivers"). CK is the ideal system clock: gates on CK cost VCLK nothing,
+* so the devices that CK drives are the wide ones. Gates on STR1, STR2 and the internal nodes cost
+* VCLK^2 a cycle each, so they are small.
 * STR1 = CK OR STR2: it rises with CK and falls only once STR2 is low.
-* A wide NOR pull-up shortens the time STR2 is low while STR1 is still high: in that time VDD feeds
-* M10 -> M6 -> M1 -> M5 to ground.
-XNO CK STR2 S1B VCLK VSS lus_nor2 wn=0.42 wp=2.52
-XI3 S1B STR1 VCLK VSS lus_inv wn=0.58 wp=0.87
+* A small NOR output node (PMOS 1.0 um) lets STR1 rise sooner. The price is a longer gap between STR2's
+* fall and STR1's: it costs no energy, but it shortens the reset (docs/design.md, "Decision memory").
+XNO CK STR2 S1B VCLK VSS lus_nor2 wna=1.0 wnb=0.42 wpa=1.0 wpb=1.0
+* XI3's PMOS makes STR1's rising edge, which starts both the delay and dSTR.
+XI3 S1B STR1 VCLK VSS lus_inv wn=0.7 wp=2.4
 * STR2 = CK AND (STR1 through the dSTR line). The line starts at the cell's own STR1 net, so STR2
 * rises only after STR1 has risen there, whatever the extracted load of either net: dSTR > 0.
 XDL STR1 DP VCLK VSS lus_dstr_line
-XNA CK DP S2B VCLK VSS lus_nand2 wn=0.84 wp=0.84
-XI2 S2B STR2 VCLK VSS lus_inv wn=1.04 wp=2.08
+* DP, the late input, on the NMOS next to the output: the NMOS on CK has already emptied the node
+* between them. The NMOS on CK is wide (its gate is free); the PMOS on DP is minimum (it loads STR1).
+XNA DP CK S2B VCLK VSS lus_nand2 wna=1.6 wnb=4.0 wpa=0.42 wpb=0.84
+XI2 S2B STR2 VCLK VSS lus_inv wn=1.0 wp=3.0
 .ends lus_clockgen
 
 * One inverter of the dSTR line (luslatch/clocking.py sets the number of pairs). L 0.25 um rather than

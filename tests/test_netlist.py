@@ -42,9 +42,10 @@ def test_dstr_line_rounds_to_the_nearest_pair_both_ways():
 
 
 def test_dstr_line_keeps_polarity():
-    for dstr in (0, 150, 300):
+    two_pairs = clocking.PS_AT_NO_PAIR_TT + 2 * clocking.PS_PER_PAIR_TT
+    for dstr in (0, clocking.PS_AT_NO_PAIR_TT + clocking.PS_PER_PAIR_TT, two_pairs):
         text = clocking.line(dstr)
         stages = [line for line in text.split("\n") if line.startswith("XS")]
         assert len(stages) == 2 * clocking.pairs_for(dstr)
         assert ("RW A Y" in text) == (not stages)
-    assert clocking.pairs_for(300) == 3
+    assert clocking.pairs_for(two_pairs) == 2

@@ -2,6 +2,8 @@
 * the comparator's own STR1 and STR2 loads, at the corner and {vdd} it is run at; prints dstr_ps and
 * str_fall_order_ps (STR1's fall after STR2's). The caller supplies the models and the cell, as for
 * the sign-off benches. Counts: 1 transient, 2 cycles of 1/fclk.
+* The input is held at +1 mV, so cycle 2 repeats cycle 1's sign: repeat_sign_right = 0 shows that the
+* last decision outweighs 1 mV (docs/design.md, "Decision memory").
 
 .include benches/clocks.spice
 .include build/netlist/dstr.spice
@@ -31,7 +33,15 @@ meas tran t2f when v(str2)=$&vh fall=1 td=$&t0
 meas tran t1f when v(str1)=$&vh fall=1 td=$&t0
 let dstr_ps = (t2r - t1r) * 1e12
 let str_fall_order_ps = (t1f - t2f) * 1e12
+let dq = v(qp) - v(qn)
+let tsign = 1.975 * t0
+meas tran dqend find dq at=$&tsign
+let repeat_sign_right = 0
+if dqend > vh
+  let repeat_sign_right = 1
+end
 print dstr_ps
 print str_fall_order_ps
+print repeat_sign_right
 .endc
 .end
