@@ -36,6 +36,9 @@ def main(argv=None):
     except design.DesignError as error:
         print(f"luslatch: {error}", file=sys.stderr)
         return 2
+    except ValueError as error:  # the layout generator refuses what it cannot draw
+        print(f"luslatch: layout: {error}", file=sys.stderr)
+        return 2
     print(f"netlist   {made['netlist']}")
     print(f"dSTR line {made['dstr']}")
     print(f"layout    {made['gds']}  {made['width_um']:.2f} um x {made['height_um']:.2f} um = {made['area_um2']:.1f} um2")

@@ -38,16 +38,11 @@ def test_committed_point_matches(tmp_path):
     assert code == 0 and "wrote build/extracted/comparator.spice" in out, out[-2000:]
 
 
-@pytest.mark.xfail(reason="M5 in 2 fingers of 0.5 um: the generator lets STR1 touch VSS", strict=True)
-def test_m5_two_narrow_fingers(tmp_path):
-    code, out = extract(design.load(CASES / "design_layout_m5_nf2_narrow.toml"), tmp_path)
-    assert code == 0, out[-2000:]
-
-
-@pytest.mark.xfail(reason="M5 in 2 fingers of 0.8 um: the generator draws an extra nfet and splits TAIL", strict=True)
-def test_m5_two_mid_fingers(tmp_path):
-    code, out = extract(design.load(CASES / "design_layout_m5_nf2_mid.toml"), tmp_path)
-    assert code == 0, out[-2000:]
+@pytest.mark.parametrize("case", ["design_layout_m5_nf2_narrow.toml", "design_layout_m5_nf2_mid.toml"])
+def test_tail_too_short_for_its_track_is_refused(case):
+    # These once drew STR1 onto VSS (0.5 um fingers) or an extra nfet (0.8 um); now they are refused.
+    with pytest.raises(ValueError, match="M5: its straps end .* short of the VSS track's via"):
+        layout.floorplan(design.load(CASES / case))
 
 
 @pytest.mark.xfail(reason="M1 and M2 in 2 fingers of 4 um: the generator leaves TIP and TIN open", strict=True)

@@ -76,12 +76,20 @@ def _with_dummies(fingers, start):
 
 
 def _common_centroid(point, a, b):
-    """ABBA... row of the upper half; the mirror makes BAAB... below the axis."""
+    """ABBA... row of the upper half; the mirror makes BAAB... below the axis.
+
+    With an even number of fingers a half, each letter is a pair of fingers around a shared drain, so
+    the row ends on the common source: the dummies then sit on TAIL, not on TIP or TIN, whose
+    capacitance sets the first stage's gain and energy.
+    """
     fa, fb = _half(point, a), _half(point, b)
+    size = 2 if len(fa) % 2 == 0 and len(fa) == len(fb) else 1
+    ua = [fa[i:i + size] for i in range(0, len(fa), size)]
+    ub = [fb[i:i + size] for i in range(0, len(fb), size)]
     seq = []
-    for i in range(len(fa) + len(fb)):
-        seq.append(fa.pop() if i % 4 in (0, 3) else fb.pop())
-    start = seq[0].drain
+    for i in range(len(ua) + len(ub)):
+        seq.extend(ua.pop() if i % 4 in (0, 3) else ub.pop())
+    start = seq[0].source if size == 2 else seq[0].drain
     return [(_with_dummies(seq, start), start)]
 
 
@@ -294,6 +302,11 @@ class Layout:
                 # a strap already over its track keeps its length; one above it extends down
                 bottom = min(y - VIA_REACH, top - R.MET1_WIDTH) if y > 0 else 0
                 self.upper.append((R.MET1, (x - HALF, bottom, x + HALF, top)))
+            elif y + VIA_REACH > top:
+                # The tail's straps start on the axis and end at its half-finger; a strap drawn past
+                # that would crowd the gate pad above it, so such a tail is refused, not drawn.
+                raise ValueError(f"M5: its straps end {top} nm above the axis, short of the {net} track's via "
+                                 f"({y + VIA_REACH} nm); draw M5 with wider fingers")
             self._via(self.upper, x, y)
         for net, x, name, p in gate:
             y = self.g_y[net]

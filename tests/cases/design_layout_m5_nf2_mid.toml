@@ -1,5 +1,5 @@
 # The committed design point of 2026-12-25 with M5 at 1.6 um in 2 fingers of 0.8 um: the layout
-# generator draws an extra nfet and splits TAIL (a listed miss, docs/misses.md).
+# generator once drew an extra nfet and split TAIL; it now refuses it with a message.
 cell = "comparator"
 # The shortest line (no slow pair), 62.6 ps at tt on the extracted cell: each slow pair made the delay
 # longer at every corner tried (docs/design.md, "Attempts").

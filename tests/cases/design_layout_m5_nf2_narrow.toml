@@ -1,5 +1,5 @@
 # The committed design point of 2026-12-25 with M5 at 1.0 um in 2 fingers of 0.5 um: the layout
-# generator draws it so that STR1 touches VSS (a listed miss, docs/misses.md).
+# generator once drew it so that STR1 touched VSS; it now refuses it with a message.
 cell = "comparator"
 # The shortest line (no slow pair), 62.6 ps at tt on the extracted cell: each slow pair made the delay
 # longer at every corner tried (docs/design.md, "Attempts").

@@ -164,3 +164,10 @@ before = the committed generator (05164b2), after = this one; both pass drc and 
 | LEF, xschem symbol, Verilog model | not built |
 | own checks (centroid, guard ring) and the planted faults | not built (luslatch/checks/) |
 | density, antennas | not checked by signoff for this cell |
+
+## Changes of 2026-12-25, afternoon
+
+| change | why | figure |
+|---|---|---|
+| With an even number of input-pair fingers a half, each letter of ABBA is a pair of fingers around a shared drain | the row ends on TAIL, so the end dummies sit on TAIL, not on TIP/TIN | TIP wiring 8.4 fF before, 7.2 fF after, and two dummy gates and one end diffusion a side off TIP (signoff run --only drc,lvs,pex, 2026-12-25, M1 7.5 um nf 4) |
+| A tail (M5) whose straps end short of the VSS track's via is refused with a message | a 1 um M5 had passed through the sizing runs (which run no DRC) with via.4a and via.5a errors; the straps of a straddling finger end at about 505 nm whatever the width up to about 2 um | M5 of 2 um, nf 1, drawn; 1.6 um refused |
