@@ -7,8 +7,9 @@ extracted netlist of the comparator (signoff's pex, parasitics "c") and name the
 
 | bench | deck | runs per whole signoff run | transients a run | cycles of 1/fclk a run | decisions measured a run |
 |---|---|---|---|---|---|
-| delay | benches/delay.sp | 27: 9 corners at 27 C (row delay) and 18 at -40 C and 125 C (stretch row delay_temperature) | 1 | 2.25, two instances | 2 (+1 mV and -1 mV, after a decision of the opposite sign) |
+| delay | benches/delay.sp | 27: 9 corners at 27 C (row delay) and 18 at -40 C and 125 C (stretch row delay_temperature) | 1 | 2.25, four instances | 4 (+1 mV and -1 mV, each after a decision of the same and of the opposite sign) |
 | energy | benches/energy.sp | 1: tt | 1 | 10 | 8 (alternating sign, after 2 cycles of settling) |
+| clock_order | benches/clock_order.sp | 9: every corner at 27 C | 1 | 2 | none: the clock edges only |
 | offset (not built) | | 40: tt, one mismatch sample each | 1 | at most 12 coarse decisions and a fine ramp of at most 0.1 mV steps over the last coarse step | planned |
 | calibration (not built) | | 40: tt, one mismatch sample each | 1 | at most 70 calibration cycles, then the offset search | planned |
 | noise (not built) | | 1 or more: tt | planned | about 1,050 decisions at 9 points | planned |
