@@ -28,7 +28,7 @@ States: answered (a test or run holds it), open (the part is not built yet; its 
 |---|---|---|---|
 | 1 | The noise bench leaves out M6/M7 and M10/M11, which conduct in phase 1. | The case holds: between STR1 and STR2 rising, M6 carries 13.7 uA on average against M1's 123 uA (schematic, tt, benches/delay.sp with current probes on M1, M6, M10, ngspice-45, 2026-12-25). The noise bench is not built; its pending row carries the rule: sources of M6, M7, M10, M11 on through phase 1, sized at a point late in dSTR with M6/M7 conducting, and that point in the static check | open: unbuilt:bench:noise |
 | 2 | The residual rows can pass with a charge pump that has no layout. | the charge pump is not built; its pending row and the residual rows' rows carry the rule: the residual rows stay pending until the calibration bench runs the extracted pump with the extracted comparator | open: unbuilt:cell:charge_pump |
-| 3 | dSTR is an ideal interval, equal at every corner, and no circuit makes it; the falling edges are undefined. | The case held for the plan. benches/clocks.spice now makes STR2 from the cell's own STR1 net through a transistor-level delay line (lus_dstr_line, from the design point), a NAND and an inverter, so dSTR follows the corner and the extracted loads and is never negative; STR1 is the OR of the clock and STR2, so STR2 always falls first; all of it draws from VCLK. benches/delay.sp prints dstr_ps and str_fall_order_ps at every corner and fails a run where either is negative; the [[fault]] str1_falls_first in signoff/luslatch.toml plants clocks whose STR1 falls first and must fail spec:delay | answered |
+| 3 | dSTR is an ideal interval, equal at every corner, and no circuit makes it; the falling edges are undefined. | The case held for the plan. benches/clocks.spice now makes STR2 from the cell's own STR1 net through a transistor-level delay line (lus_dstr_line, from the design point), a NAND and an inverter, so dSTR follows the corner and the extracted loads and is never negative; STR1 is the OR of the clock and STR2, so STR2 always falls first; all of it draws from VCLK. The case is kept as two rows of the project's own configuration (signoff/luslatch.toml): clock_dstr_positive and clock_fall_order, binding at every corner on the extracted cell (benches/clock_order.sp). benches/delay.sp also fails a run where either figure is negative. The [[fault]] str1_falls_first plants clocks whose STR1 falls first; signoff's run of 2026-12-25 caught it by spec:clock_fall_order (-170 ps at ss_1v62) | answered |
 
 ## Findings of the project's own runs
 
