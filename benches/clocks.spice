@@ -39,11 +39,13 @@ XMPB Y B X VCLK sky130_fd_pr__pfet_01v8 W={wpb} L=0.15 nf=1
 * so the devices that CK drives are the wide ones. Gates on STR1, STR2 and the internal nodes cost
 * VCLK^2 a cycle each, so they are small.
 * STR1 = CK OR STR2: it rises with CK and falls only once STR2 is low.
-* A small NOR output node (PMOS 1.0 um) lets STR1 rise sooner. The price is a longer gap between STR2's
-* fall and STR1's: it costs no energy, but it shortens the reset (docs/design.md, "Decision memory").
-XNO CK STR2 S1B VCLK VSS lus_nor2 wna=1.0 wnb=0.42 wpa=1.0 wpb=1.0
+* The NOR's PMOS (2.52 um) and XI3's NMOS (1.4 um) make STR1's fall: a short gap after STR2's fall
+* leaves M10 less time to charge the losing side's TIP or TIN through M6/M7 while M3/M4 are off, and
+* gives M3/M4 a longer reset (docs/design.md, "Decision memory"). A still shorter gap (3.5 um, 2.0 um)
+* was 20 ps slower at ss 1.62 V (attempt u03).
+XNO CK STR2 S1B VCLK VSS lus_nor2 wna=1.0 wnb=0.42 wpa=2.52 wpb=2.52
 * XI3's PMOS makes STR1's rising edge, which starts both the delay and dSTR.
-XI3 S1B STR1 VCLK VSS lus_inv wn=0.7 wp=2.4
+XI3 S1B STR1 VCLK VSS lus_inv wn=1.4 wp=2.4
 * STR2 = CK AND (STR1 through the dSTR line). The line starts at the cell's own STR1 net, so STR2
 * rises only after STR1 has risen there, whatever the extracted load of either net: dSTR > 0.
 XDL STR1 DP VCLK VSS lus_dstr_line

@@ -11,13 +11,15 @@ build/netlist/dstr.spice.
 END_WN_UM = 0.42
 END_WP_UM = 0.84
 # dSTR of lus_clockgen into the design point's extracted comparator at tt, 1.8 V, 27 C, at no pair, and
-# what one pair of lus_inv_slow (L 0.25 um) adds. Measured with benches/char/dstr_line.sp on 2026-12-25:
+# what one pair of lus_inv_slow (L 0.25 um) adds. Re-measured for the loads of the M3/M4 1.4 um point with
+# benches/char/dstr_line.sp on 2026-12-25:
 #   the deck after the header of signoff's own tt run (build/signoff/luslatch.sim.delay/spec/delay/tt/
 #   run.sp up to its cells include: models, `.temp 27`, `.param vdd=1.8 vcm=0.9 cload=1e-14
 #   fclk=500000000.0`) and signoff's extracted cell of designs/comparator.toml; `ngspice -b`, one thread.
-#   pairs 0, 1, 2 -> dstr_ps 62.6, 160.4, 256.0. Other corners: docs/design.md, "Clock drivers".
-PS_AT_NO_PAIR_TT = 62.6
-PS_PER_PAIR_TT = 96.7
+#   pairs 0, 1, 2 -> dstr_ps 80.3, 181.0, 276.1; the step is the mean of the two.
+#   Other corners: docs/design.md, "Clock drivers".
+PS_AT_NO_PAIR_TT = 80.3
+PS_PER_PAIR_TT = 97.9
 
 
 def pairs_for(dstr_ps):

@@ -3,44 +3,59 @@
 ## Hand sizing
 
 Design point: `designs/comparator.toml`. Clock drivers: `benches/clocks.spice`. Figures from signoff's
-own extraction of the layout that `luslatch build` draws from this point (18.77 um x 9.47 um, 177.8 um2).
+own extraction of the layout that `luslatch build` draws from this point (20.50 um x 11.07 um, 226.9 um2).
 SKY130 tt/ss/ff/sf/fs, 27 C, VCM = VDD/2, 10 fF on each output, 500 MHz, ngspice-45, one thread a run.
+This point is attempt f02: n01 (M3/M4 1.4 um, shorter reset gap) with M5 4 um, M8/M9 4 um, M12/M13 4 um.
+- Open: these figures come from the layout generator before commit b51d245 (input-pair dummies on TIP).
+  The current generator refuses M5 4 um nf 4 ("straps end 505 nm above the axis"). Its neighbour M5 4 um
+  nf 2 under the current generator: no value at ss 1.62 V (np) and fs 1.62 V (np, pp); 605.5 ps at
+  sf 1.62 V, 373.0 ps at tt; 523.5 fJ at tt (check c01, 2026-12-25). The point must be re-found there.
 
 ### Extracted figures at the design point
 
 Commands, 2026-12-25: `.venv/bin/python -m luslatch.cli build designs/comparator.toml --out build`, then
 `taskset -c 2-5 signoff sim signoff/luslatch.toml delay --corner tt,ss_1v62,ss_1v98,ff_1v62,ff_1v98,sf_1v62,sf_1v98,fs_1v62,fs_1v98`
-and `taskset -c 2-5 signoff sim signoff/luslatch.toml energy --corner tt`. Extracted netlists, not a sign-off.
+and `taskset -c 2-5 signoff sim signoff/luslatch.toml energy --corner tt`. Delay bench with four
+histories (benches/delay.sp: +1/-1, -1/+1, +1/+1, -1/-1 mV; the slowest of the four). Extracted netlists,
+not a sign-off.
 
 | corner | VDD | delay_ps | dstr_ps | STR1 fall after STR2 fall, ps | delay_ps at -40 C | delay_ps at 125 C |
 |---|---|---|---|---|---|---|
-| tt | 1.80 | 332.9 | 62.6 | 147.4 | 327.0 | 347.1 |
-| ss | 1.62 | 297.4 | 88.2 | 214.7 | 264.7 | 347.8 |
-| ss | 1.98 | 297.0 | 60.8 | 148.9 | 280.4 | 320.2 |
-| ff | 1.62 | 380.8 | 67.5 | 152.0 | 386.9 | 386.9 |
-| ff | 1.98 | 278.6 | 49.6 | 111.7 | 266.1 | 300.3 |
-| sf | 1.62 | 330.5 | 80.5 | 185.9 | 277.4 | 362.1 |
-| sf | 1.98 | 294.3 | 56.2 | 130.9 | 284.2 | 312.5 |
-| fs | 1.62 | 380.5 | 73.4 | 178.3 | 366.5 | 394.0 |
-| fs | 1.98 | 308.8 | 52.6 | 126.9 | 297.1 | 330.5 |
+| tt | 1.80 | 346.2 | 80.3 | 102.8 | 368.5 | 343.4 |
+| ss | 1.62 | 681.7 | 113.6 | 148.7 | failed | 548.0 |
+| ss | 1.98 | 328.7 | 77.4 | 102.5 | 330.0 | 338.9 |
+| ff | 1.62 | 383.8 | 87.4 | 105.5 | 436.6 | 366.5 |
+| ff | 1.98 | 239.5 | 64.0 | 77.0 | 229.4 | 257.6 |
+| sf | 1.62 | 513.7 | 105.1 | 128.7 | failed | 425.7 |
+| sf | 1.98 | 269.3 | 72.8 | 90.7 | 265.8 | 281.1 |
+| fs | 1.62 | 518.8 | 93.7 | 123.6 | 686.7 | 460.3 |
+| fs | 1.98 | 286.0 | 66.6 | 87.1 | 277.3 | 304.7 |
 
-- Delay row (450 ps): met at every corner by the delay bench. Margin (382 ps): met; worst 380.8 ps at ff 1.62 V.
-- Delay at -40 C and 125 C (stretch row, 450 ps): worst 394.0 ps at fs 1.62 V, 125 C.
-- ss 1.62 V is faster than tt. That is not a property of the devices: see "Decision memory".
+- Every history decides with the right sign at all nine corners at 27 C. No figure rests on the
+  memory of the last decision ("Decision memory").
+- Delay row (450 ps): missed at ss 1.62 V (681.7 ps), fs 1.62 V (518.8 ps) and sf 1.62 V (513.7 ps).
+  Met at the other six corners.
+- Slowest history: -1 mV after +1 mV (pn) at ss and sf 1.62 V, -1 mV twice (nn) at fs 1.62 V. The four
+  histories lie within 71 ps of each other at ss 1.62 V.
+- Delay at -40 C and 125 C (stretch row): ss 1.62 V and sf 1.62 V at -40 C give no value. All four
+  histories decide with the right sign there, but not to VDD/2 within the evaluation half-period.
+- The previous point (0.7 um M3/M4, attempt m02) read 380.8 ps worst under the two-history bench. Under
+  the four-history bench it gives no value at tt: its figures rested on the memory.
 
 Energy at tt, 1.8 V (same command, energy bench):
 
 | part | fJ per decision |
 |---|---|
-| energy_fj (VDD and VCLK) | 450.1 |
-| from VDD | 297.7 |
-| from VCLK | 152.3 |
-| of VCLK, into the cell's STR1 and STR2 nets | 85.3 |
+| energy_fj (VDD and VCLK) | 558.1 |
+| from VDD | 344.2 |
+| from VCLK | 213.9 |
+| of VCLK, into the cell's STR1 and STR2 nets | 132.9 |
 
-- Energy row (300 fJ): missed by 150 fJ. Margin (255 fJ): missed by 195 fJ.
-- Against the previous point (541.2 fJ; 420.4 ps at fs 1.62 V): 91 fJ and 40 ps less.
+- Energy row (300 fJ): missed by 258 fJ. Margin (255 fJ): missed by 303 fJ.
+- Against the previous point (450.1 fJ): 108 fJ more. M3/M4, M5, M8/M9 and M12/M13 load the clock nets
+  (STR1 and STR2 charge 85.3 -> 132.9 fJ) and add diffusion on TIP/TIN and QP/QN.
 
-### Where the energy goes (tt, 1.8 V, extracted)
+### Where the energy goes (tt, 1.8 V, extracted; the previous point m02, not re-measured)
 
 Made by: the energy bench's deck from signoff's run directory, with 0 V ammeters on the VDD side of each
 PMOS group and a supply of its own for each clock gate; ngspice-45, one thread, 2026-12-25.
@@ -80,19 +95,19 @@ PMOS group and a supply of its own for each clock gate; ngspice-45, one thread, 
 
 | device | W / L / nf | why |
 |---|---|---|
-| M1, M2 | 7.5 um / 0.15 um / 4 | W*L 1.125 um2 (floor 0.9 um2); nf even for the ABBA rows. 8 -> 7.5 um: -5 fJ, +10 ps at ff 1.62 V. nf 8 instead of 4: less TIP diffusion, 19 fJ less but 30 ps slower (narrow fingers). |
+| M1, M2 | 7.5 um / 0.15 um / 4 | W*L 1.125 um2 (floor 0.9 um2); nf even for the ABBA rows. At this point 6 um (nf 4) was 131 ps and 10 um 121 ps slower at ss 1.62 V (v01, t06); 6 um nf 2 made no decision there (v02). |
 | M1c, M2c | 0.5 / 0.15 / 1 | Unchanged. Off in these benches (CALP = CALN = 0). Sized with the charge pump later. |
-| M3, M4 | 0.7 / 0.15 / 1 | Unchanged. 0.42 um: 386 mV of TIP precharge missing at ss 1.62 V. 1.0 um and more: 100 ps slower at tt (see "Decision memory"). |
-| M5 | 1.0 / 0.15 / 1 | 4 -> 1 um in four steps: about 25 fJ less, about 10 ps more. nf 2 with fingers under 1 um breaks the layout generator. |
-| M6, M7 | 3 / 0.15 / 2 | 3 -> 2.5 um saved 7 fJ and cost 27 ps. |
-| M8, M9 | 2 / 0.15 / 2 | 1 um fingers (lowest |Vth| of pfet_01v8). 5 -> 3 um: 20 fJ less, 6 ps faster; 3 -> 2 um: 12 fJ less, no slower. 1 um was 24 ps slower. |
-| M10, M11 | 1.5 / 0.15 / 2 | Unchanged. 1.0 um failed the delay bench at tt, ss 1.62 V and sf 1.62 V (opposite-sign cycle carried over). |
-| M12, M13 | 2 / 0.15 / 2 | The latch's pull-down path. 2.5 um: -17 ps, +8 fJ; 1.5 um: +35 ps, -9 fJ. |
-| dSTR | 62.6 ps at tt (no slow pair) | Set by the clock drivers, not the line. Each slow pair made the delay longer (attempts p01, p02). |
+| M3, M4 | 1.4 / 0.15 / 2 | Precharge ends before phase 1 ("Decision memory"). 1.2 um: no decision at ss 1.62 V (r05). 1.7 and 2.0 um with M10/M11 2.0 um: no faster (u01, u02). |
+| M5 | 4.0 / 0.15 / 4 | 1 um fingers. 1 -> 2 -> 4 um: 825 -> 766 -> 739 ps at ss 1.62 V (attempts q00, q06, r02). nf 2 with fingers under 1 um breaks the layout generator. |
+| M6, M7 | 3 / 0.15 / 2 | 4 um: 32 ps slower at ss 1.62 V (t05). |
+| M8, M9 | 4 / 0.15 / 2 | 2 um fingers. With M12/M13 at 4 um: 27 ps faster than with M12/M13 at 2 um (w01). 3 um (nf 3) or 6 um (nf 4) with M12/M13 equal: slower or undecided (t04, s03). |
+| M10, M11 | 1.5 / 0.15 / 2 | Unchanged. 1.0 and 1.2 um: the alternating histories decide the wrong sign at ss 1.62 V (q07, r04). 2.0 um: +1 mV twice undecided at ss 1.62 V (t02). |
+| M12, M13 | 4 / 0.15 / 2 | The latch's pull-down path. 4 um with M8/M9 at 2 um: no decision at ss 1.62 V (w02). |
+| dSTR | 80.3 ps at tt (no slow pair) | Set by the clock drivers, not the line. One slow pair: 88 ps slower at ss 1.62 V (t03). |
 
-- First-stage gain at this dSTR: TIN - TIP grows by about 1.9 mV per mV of input from STR1's rise to
-  STR2's at tt (dstr_line deck, 1 mV held). The start imbalance of "Decision memory" makes this rough.
-  Less dSTR, less gain: a risk to the noise row and to the latch terms of the offset rows.
+- First-stage gain: not re-measured at this point. At ss 1.62 V TIP and TIN do not leave VDD before STR2
+  rises: STR1 rises over about 125 ps and M3/M4 conduct through most of it. The first stage adds
+  little; the seed is the input pair's current while M12/M13 pull TIP/TIN down.
 
 ### Offset contributions (estimate, A_VT about 5 mV*um for both device types)
 
@@ -116,8 +131,8 @@ PMOS group and a supply of its own for each clock gate; ngspice-45, one thread, 
 - The previous decision stays on TIP/TIN. In the gap, M10 recharges the losing output through M6 into
   TIP (M5 carries almost nothing then). M3/M4 at 0.7 um do not finish the precharge within the reset.
 - So TIP and TIN start phase 1 unequal, and the imbalance favours the opposite of the previous decision.
-- Measured with benches/char/dstr_line.sp (+1 mV held every cycle) on the extracted design point,
-  2026-12-25: TIN - TIP at STR1's rise (10 % of VDD) of cycle 2, and the sign cycle 2 decides.
+- Measured with benches/char/dstr_line.sp (+1 mV held every cycle) on the extracted previous point
+  (attempt m02, M3/M4 0.7 um), 2026-12-25: TIN - TIP at STR1's rise (10 % of VDD) of cycle 2, and the sign cycle 2 decides.
 
 | corner | VDD | TIP below VDD, mV | TIN - TIP, mV | cycle 2 with +1 mV repeated |
 |---|---|---|---|---|
@@ -131,18 +146,46 @@ PMOS group and a supply of its own for each clock gate; ngspice-45, one thread, 
 | fs | 1.62 | 5.5 | -34.4 | wrong sign |
 | fs | 1.98 | -5.1 | -4.6 | right sign |
 
-- The previous point (M3/M4 0.7 um, old clocks) shows the same: -19.3 mV and a wrong sign at tt,
+- The point before it (attempt a00, M3/M4 0.7 um, old clocks) shows the same: -19.3 mV and a wrong sign at tt,
   -154.3 mV and a wrong sign at ss 1.62 V. With -1 mV repeated, cycle 2 is wrong too; cycle 3 is right.
   The comparator alternates under a held input of 1 mV.
-- The delay and energy benches alternate the sign, which is the case this memory helps. Their delay
-  figures at the slow corners are optimistic for that reason. The delay bench's comment ("the worst
-  memory of the last decision") does not hold for this mechanism. A same-sign case is needed there.
-- M3/M4 at 1.4 um (nf 2) with a shorter gap (NOR PMOS 2.52 um, XI3 NMOS 1.4 um) remove it: TIN - TIP
-  under 2.1 mV at every 1.62 V corner tried, right sign at tt, ss, fs 1.62 V. That point takes 767 ps at
-  ss 1.62 V and 480.6 fJ (attempt n01). Longer dSTR or larger devices did not bring it under 450 ps
-  (attempts p01-p03: 632-795 ps).
-- The delay row is met only with the memory's help. This is open, and it decides whether the rows can
-  be met at all in this topology.
+- The delay bench now measures all four histories (benches/delay.sp). With M3/M4 at 0.7 um it gives no
+  value at tt: +1 mV twice and -1 mV twice decide the wrong sign.
+
+### What fixed it (the design point, attempt f02)
+
+- M3/M4 1.4 um (nf 2): the precharge of TIP/TIN nearly ends within the reset.
+- A shorter reset gap: NOR PMOS 1.0 -> 2.52 um, XI3 NMOS 0.7 -> 1.4 um. STR1 falls 102.8 ps after STR2 at
+  tt (147.4 ps before). M10 has less time to charge the losing side's TIP or TIN through M6/M7.
+- A second memory has the other sign. When QP/QN are not fully recharged, the last decision is
+  favoured again: the alternating histories then decide the wrong sign. M10/M11 at 1.0 or 1.2 um (q07,
+  r04) and M8/M9 with M12/M13 at 6 um (s03) show it. M10/M11 at 2.0 um strengthen the first memory
+  instead (t02). M10/M11 stay at 1.5 um.
+
+TIN - TIP at STR1's rise (10 % of VDD) of the measured cycle, by the last decision. Made by: signoff's
+delay deck of each corner (build/signoff/luslatch.sim.delay/spec/delay/CORNER/run.sp, the extracted
+design point) with `meas` of v(xdut_*.tip) and v(xdut_*.tin) added, `ngspice -b`, one thread, 2026-12-25.
+Last decision +1 mV: instances pp and pn. Last decision -1 mV: nn and np. A negative TIN - TIP favours a
+negative decision.
+
+| corner | VDD | TIP above VDD, mV (pp) | TIN - TIP after +1 mV, mV (pp / pn) | TIN - TIP after -1 mV, mV (nn / np) | all four histories |
+|---|---|---|---|---|---|
+| tt | 1.80 | 9.2 | -0.05 / -0.07 | 0.05 / 0.06 | right sign |
+| ss | 1.62 | 4.0 | -5.55 / -5.57 | 5.45 / 5.48 | right sign |
+| ss | 1.98 | 9.4 | -0.17 / -0.18 | 0.16 / 0.17 | right sign |
+| ff | 1.62 | 8.9 | -0.02 / -0.04 | 0.02 / 0.04 | right sign |
+| ff | 1.98 | 10.7 | 0.00 / -0.01 | -0.01 / 0.01 | right sign |
+| sf | 1.62 | 9.1 | -0.67 / -0.68 | 0.64 / 0.65 | right sign |
+| sf | 1.98 | 11.6 | -0.02 / -0.03 | 0.02 / 0.02 | right sign |
+| fs | 1.62 | 7.1 | -0.34 / -0.37 | 0.34 / 0.36 | right sign |
+| fs | 1.98 | 8.7 | 0.00 / -0.02 | 0.00 / 0.02 | right sign |
+
+- TIP starts above VDD at 10 % of STR1: STR1's edge couples through the gate-drain capacitance of M3.
+- ss 1.62 V keeps 5.5 mV of memory at 10 % of STR1. It still decides right: M3/M4 conduct through most
+  of STR1's slow rise there and pull TIP/TIN closer before M5 draws current. It is the thinnest case:
+  1.2 um M3/M4 (r05) and M10/M11 2.0 um (t02) fail there.
+- At -40 C the delay bench gives no value at ss 1.62 V and sf 1.62 V. All four histories decide with
+  the right sign but too slowly (ss 1.62 V: QP - QN at 0.11 to 0.98 V at the end of the half-period).
 
 ## M12/M13
 
@@ -166,23 +209,24 @@ PMOS group and a supply of its own for each clock gate; ngspice-45, one thread, 
 - STR2 = DP AND CK: NAND of the dSTR line's output DP (STR1 at the cell) and CK, then XI2.
 - dSTR > 0: STR2 cannot rise before the NAND sees STR1 rise at the cell's own net.
 - STR2 falls before STR1: the NOR holds STR1 high until it sees STR2 low. Lag, STR1's fall after STR2's:
-  112 ps (ff 1.98 V) to 215 ps (ss 1.62 V).
+  77.0 ps (ff 1.98 V) to 148.7 ps (ss 1.62 V) at the design point.
 - CK is the ideal system clock. Gates on CK cost VCLK nothing. So the NMOS on CK are wide (NAND 4.0 um,
   NOR 1.0 um). Gates on STR1, STR2, S1B and S2B cost VCLK^2 a cycle each, so those are small.
 - NAND input order: DP on the NMOS next to the output, CK on the NMOS next to VSS. The node between
   them is already empty when DP rises. This order, with the NAND sizes of attempt c01, took 16 ps off
   fs 1.62 V at no energy.
-- NOR: PMOS 1.0 um each. A small output node lets STR1 rise sooner (-14 ps against 1.68 um). The gap
-  grows (147 ps at tt), which costs no energy but shortens the reset ("Decision memory").
-- Fan-out: XI3 (0.7/2.4 um) into STR1 about 9 fF of cell and the NAND's DP input; XI2 (1.0/3.0 um) into
+- NOR: PMOS 2.52 um each, XI3 NMOS 1.4 um. They make STR1's fall, so the reset gap is short (102.8 ps
+  at tt) and M3/M4 get a longer reset ("Decision memory"). NOR PMOS 3.5 um with XI3 NMOS 2.0 um: 20 ps
+  slower at ss 1.62 V (u03). XI2 1.4/4.0 um: 3 ps slower there (s04).
+- Fan-out (loads of the previous point): XI3 (0.7/2.4 um) into STR1 about 9 fF of cell and the NAND's DP input; XI2 (1.0/3.0 um) into
   STR2 about 17 fF and the NOR's STR2 input. About 2 to 3. The previous drivers, near fan-out 4, made
   dSTR 131 ps at tt (attempt a00). A smaller XI3 cost 2 ps a fJ (attempt h02).
 - Sizes, um (wn / wp; NAND and NOR per device):
 
 | gate | devices |
 |---|---|
-| XNO (NOR) | NMOS on CK 1.0, NMOS on STR2 0.42, PMOS on CK 1.0 (to VCLK), PMOS on STR2 1.0 (to S1B) |
-| XI3 | 0.7 / 2.4 |
+| XNO (NOR) | NMOS on CK 1.0, NMOS on STR2 0.42, PMOS on CK 2.52 (to VCLK), PMOS on STR2 2.52 (to S1B) |
+| XI3 | 1.4 / 2.4 |
 | XNA (NAND) | NMOS on DP 1.6 (to S2B), NMOS on CK 4.0 (to VSS), PMOS on DP 0.42, PMOS on CK 0.84 |
 | XI2 | 1.0 / 3.0 |
 
@@ -194,22 +238,24 @@ point), 2026-12-25:
 
 | corner | VDD | slow pairs | dstr_ps | STR1 fall after STR2 fall, ps |
 |---|---|---|---|---|
-| tt | 1.80 | 0 | 62.6 | 147.4 |
-| tt | 1.80 | 1 | 160.4 | 147.9 |
-| tt | 1.80 | 2 | 256.0 | 147.9 |
-| ss | 1.62 | 0 | 88.2 | 214.7 |
-| ss | 1.62 | 1 | 231.3 | 215.1 |
-| ss | 1.62 | 2 | 370.0 | 215.2 |
-| ff | 1.98 | 0 | 49.9 | 111.8 |
-| ff | 1.98 | 1 | 122.2 | 112.2 |
-| ff | 1.98 | 2 | 193.5 | 112.2 |
+| tt | 1.80 | 0 | 80.3 | 102.8 |
+| tt | 1.80 | 1 | 181.0 | 102.9 |
+| tt | 1.80 | 2 | 276.1 | 102.9 |
+| ss | 1.62 | 0 | 113.6 | 148.7 |
+| ss | 1.62 | 1 | 260.3 | 148.7 |
+| ss | 1.62 | 2 | 398.9 | 148.7 |
+| ff | 1.98 | 0 | 64.4 | 77.0 |
+| ff | 1.98 | 1 | 139.2 | 77.1 |
+| ff | 1.98 | 2 | 208.9 | 77.1 |
 
 - Command: the deck after the header of signoff's own run of that corner
   (build/signoff/luslatch.sim.delay/spec/delay/CORNER/run.sp up to its cells include: models, `.temp 27`,
   `.param vdd=VDD vcm=VDD/2 cload=1e-14 fclk=500000000.0`) and signoff's extracted cell of
-  designs/comparator.toml; `ngspice -b`, one thread. Pairs set by dstr_ps = 22, 117, 212 in a copy.
-- The rows with 0 pairs agree with the delay bench's dstr_ps at each corner to 0.1 ps.
-- Step of one slow pair: 96.7 ps at tt, 140.9 ps at ss 1.62 V, 71.8 ps at ff 1.98 V.
+  designs/comparator.toml; `ngspice -b`, one thread. Lines of 0, 1 and 2 pairs written by
+  luslatch.clocking.line in a copy.
+- The rows with 0 pairs agree with the delay bench's dstr_ps at each corner to 0.4 ps.
+- Step of one slow pair: 97.9 ps at tt, 142.7 ps at ss 1.62 V, 72.3 ps at ff 1.98 V (mean of two steps).
+- luslatch/clocking.py holds the tt figures: PS_AT_NO_PAIR_TT 80.3, PS_PER_PAIR_TT 97.9.
 
 ## Attempts
 
@@ -287,8 +333,47 @@ point), 2026-12-25:
 | 65 | p01 | n01 + one slow pair (dSTR 165 ps at tt) | 4 | 794.5 (ss 1.62 V) | 494.4 |  |
 | 66 | p02 | n01 + two slow pairs (dSTR 260 ps at tt) | 4 | 739.5 (fs 1.62 V); 1 of 4 undecided | 512.4 | no decision at ss 1.62 V |
 | 67 | p03 | p01 + M1 10, M6 4, M8 3 (nf 3), M12 3, M5 2 um | 4 | 632.4 (ss 1.62 V) | 576.0 |  |
+| 68 | q00 | n01 under the four-history bench | 5 | 824.7 (ss 1.62 V) | 480.6 | memory-free at 5 corners; ss 1.62 V -40 C no value |
+| 69 | q01 | n01 + XI3 PMOS 4.0 um | 5 | 827.3 (ss 1.62 V) | 489.7 | memory-free; gap longer (149 ps at ss 1.62 V) |
+| 70 | q02 | n01 + M6/M7 4 um, M8/M9 and M12/M13 3 um nf 3 | 5 | 573.7 (fs 1.62 V); 2 of 5 no value | 538.5 | ss 1.62 V: pn undecided; sf 1.62 V: pn wrong sign |
+| 71 | q03 | n01 + M6/M7 5 um, M8/M9 and M12/M13 4 um nf 4 | 5 | 537.9 (fs 1.62 V); 2 of 5 no value | 585.0 | ss, sf 1.62 V: np, pn wrong sign (same-sign memory) |
+| 72 | q04 | n01 + M8/M9 and M12/M13 1.0 um nf 1 | 5 | 761.1 (fs 1.62 V); 1 of 5 no value | 451.0 | ss 1.62 V: no history decided in time |
+| 73 | q05 | n01 + M8/M9 and M12/M13 3 um nf 2 | 5 | 812.0 (ss 1.62 V) | 507.6 | memory-free |
+| 74 | q06 | n01 + M5 2 um nf 2 | 5 | 765.5 (ss 1.62 V) | 487.0 | memory-free |
+| 75 | q07 | n01 + M10/M11 1.0 um | 5 | 487.4 (ff 1.62 V); 3 of 5 no value | 480.8 | ss, sf 1.62 V: np, pn wrong sign; fs 1.62 V: pn |
+| 76 | q08 | n01 + M1/M2 10 um | 5 | 689.4 (fs 1.62 V); 1 of 5 no value | 508.3 | ss 1.62 V: nn wrong sign |
+| 77 | r01 | q06 + M8/M9 and M12/M13 3 um nf 2 | 5 | 723.0 (ss 1.62 V) | 512.8 | memory-free |
+| 78 | r02 | n01 + M5 4 um nf 4 | 5 | 738.7 (ss 1.62 V) | 502.8 | memory-free |
+| 79 | r04 | q06 + M10/M11 1.2 um | 5 | 590.0 (fs 1.62 V); 2 of 5 no value | 484.7 | ss 1.62 V: np, pn wrong sign; sf 1.62 V: pn |
+| 80 | r05 | q06 with M3/M4 1.2 um | 5 | 591.6 (fs 1.62 V); 1 of 5 no value | 483.8 | ss 1.62 V: nn wrong sign, pp undecided |
+| 81 | s01 | r02 + M8/M9 and M12/M13 3 um nf 2 | 5 | 706.4 (ss 1.62 V) | 527.7 | memory-free |
+| 82 | s02 | r02 + M8/M9 and M12/M13 4 um nf 2 | 5 | 681.7 (ss 1.62 V) | 558.1 | memory-free |
+| 83 | s03 | r02 + M8/M9 and M12/M13 6 um nf 4 | 5 | 521.9 (fs 1.62 V); 2 of 5 no value | 614.6 | ss, sf 1.62 V: np or pn wrong sign |
+| 84 | s04 | s02 + XI2 1.4/4.0 um | 5 | 684.6 (ss 1.62 V) | 567.6 | memory-free |
+| 85 | t01 | s02 with M8/M9, M12/M13 6 um nf 4, M10/M11 2.0 um | 5 | 536.2 (fs 1.62 V); 1 of 5 no value | 621.3 | ss 1.62 V: pp, nn wrong sign |
+| 86 | t02 | s02 + M10/M11 2.0 um | 5 | 528.1 (fs 1.62 V); 1 of 5 no value | 565.5 | ss 1.62 V: pp undecided, nn wrong sign |
+| 87 | t03 | s02 + one slow pair (dstr_ps 160) | 5 | 769.7 (ss 1.62 V) | 569.7 | memory-free |
+| 88 | t04 | s02 with M8/M9 and M12/M13 3 um nf 3 | 5 | 707.1 (ss 1.62 V) | 540.7 | memory-free |
+| 89 | t05 | s02 + M6/M7 4 um | 5 | 714.1 (ss 1.62 V) | 572.2 | memory-free |
+| 90 | t06 | s02 + M1/M2 10 um | 5 | 802.9 (ss 1.62 V) | 586.9 | memory-free |
+| 91 | u01 | s02 + M3/M4 1.7 um, M10/M11 2.0 um | 5 | 697.6 (ss 1.62 V) | 568.8 | memory-free |
+| 92 | u02 | s02 + M3/M4 2.0 um, M10/M11 2.0 um, M8/M9 and M12/M13 6 um nf 4 | 5 | 682.0 (ss 1.62 V) | 627.1 | memory-free |
+| 93 | u03 | s02 + NOR PMOS 3.5 um each, XI3 NMOS 2.0 um | 5 | 701.6 (ss 1.62 V) | 566.3 | memory-free; gap 140 ps at ss 1.62 V |
+| 94 | v01 | s02 + M1/M2 6 um nf 4 | 5 | 812.8 (ss 1.62 V) | 541.3 | memory-free |
+| 95 | v02 | r02 + M1/M2 6 um nf 2, M12/M13 4 um | 5 | 560.1 (fs 1.62 V); 1 of 5 no value | 541.5 | ss 1.62 V no value |
+| 96 | v03 | r02 + M1/M2 6 um nf 4, M8/M9 3 um nf 3, M12/M13 4 um | 5 | 757.2 (ss 1.62 V) | 534.8 | memory-free |
+| 97 | w01 | r02 + M8/M9 4 um nf 2 | 5 | 708.5 (ss 1.62 V) | 523.6 | memory-free |
+| 98 | w02 | r02 + M12/M13 4 um nf 2 | 5 | 552.8 (fs 1.62 V); 1 of 5 no value | 538.4 | ss 1.62 V no value |
+| 99 | f02 | s02, all nine corners: the design point | 9 | 681.7 (ss 1.62 V) | 558.1 | memory-free at 9 corners; -40 C no value at ss, sf 1.62 V |
 
 - Names: rows 2-7 start from row 1; rows 8 on start from row 7 (M5 3 um).
+- Rows 68 on: the delay bench with four histories (benches/delay.sp), screened at 5 corners (tt, ss, sf,
+  fs, ff at 1.62 V) or all 9; energy bench at tt. Sizes: W um, nf; L 0.15 um throughout. Memory-free:
+  every history decides with the right sign at every corner run at 27 C. np: -1 mV then +1 mV; pn: +1 mV
+  then -1 mV; pp, nn: the same sign twice.
+- Rows 70-73, 77, 81-83, 85, 88, 92: M8/M9 and M12/M13 moved together. A fault of the editing script
+  (both blocks had the same text) set both; the rows give the sizes that were run. w01 and w02 part them.
+- Runs kept in /tmp/mem-work/x/ID only.
 - Points the layout generator could not draw or signoff could not extract (no simulation):
   - M5 0.84 um or 1.0 um with nf 2 (fingers 0.42-0.5 um, half fingers under 0.25 um): extraction stops,
     "the ports STR1 and VSS are shorted".
