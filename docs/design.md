@@ -5,11 +5,46 @@
 Design point: `designs/comparator.toml`. Clock drivers: `benches/clocks.spice`. Figures from signoff's
 own extraction of the layout that `luslatch build` draws from this point (20.50 um x 11.07 um, 226.9 um2).
 SKY130 tt/ss/ff/sf/fs, 27 C, VCM = VDD/2, 10 fF on each output, 500 MHz, ngspice-45, one thread a run.
-This point is attempt f02: n01 (M3/M4 1.4 um, shorter reset gap) with M5 4 um, M8/M9 4 um, M12/M13 4 um.
-- Open: these figures come from the layout generator before commit b51d245 (input-pair dummies on TIP).
-  The current generator refuses M5 4 um nf 4 ("straps end 505 nm above the axis"). Its neighbour M5 4 um
-  nf 2 under the current generator: no value at ss 1.62 V (np) and fs 1.62 V (np, pp); 605.5 ps at
-  sf 1.62 V, 373.0 ps at tt; 523.5 fJ at tt (check c01, 2026-12-25). The point must be re-found there.
+The committed point is attempt g4: f02 (below) drawn by the current layout generator, with M5 4 um in one
+finger (the generator refuses 1 um fingers), M3/M4 1.7 um nf 2 and M10/M11 2.0 um nf 2.
+- The tables under "Extracted figures at the design point" are those of f02 on the earlier generator
+  (input-pair dummies on TIP); g4's own figures are in "The committed point, g4".
+
+### The committed point, g4
+
+Commands, 2026-12-25: `.venv/bin/python -m luslatch.cli build designs/comparator.toml --out build`, then
+`signoff sim signoff/luslatch.toml delay --corner C` for each corner and
+`signoff sim signoff/luslatch.toml energy --corner tt`. Extracted netlist, 212.6 um2, 27 C.
+
+| corner | delay_ps | note |
+|---|---|---|
+| tt 1.80 V | 372.2 | |
+| ss 1.62 V | 812.6 | over 450 ps |
+| ss 1.98 V | 350.7 | |
+| ff 1.62 V | 417.5 | |
+| ff 1.98 V | 253.4 | |
+| sf 1.62 V | 518.7 | over 450 ps |
+| sf 1.98 V | 283.4 | |
+| fs 1.62 V | no value | -1 mV decides right in 452 ps in both histories; +1 mV decides wrong in both (QP - QN at the end of evaluation: -0.47 V after -1 mV, -0.14 V after +1 mV) |
+| fs 1.98 V | 309.3 | |
+
+- Energy at tt: 531.7 fJ per decision: 316.7 fJ from VDD, 215.0 fJ from VCLK, of which 134.1 fJ charges
+  the cell's STR1 and STR2 nets.
+- The schematic of the same point decides all four histories at fs 1.62 V in 362.2 ps
+  (`signoff sim ... delay --corner fs_1v62 --schematic`). The extracted cell's failure there is a
+  systematic offset of more than 1 mV, not memory: the wrong sign comes after either history.
+
+### Systematic offset of the extracted layout
+
+- The budget is 0.05 mV (architecture section 2). The extracted cell of g4 misses it by more than 20 times.
+- Its wiring is not exactly mirrored (signoff's pex netlist, Cw lines summed per pair of nets, 2026-12-25):
+  TIP 7.665 fF against TIN 7.589 fF; TAIL-TIP 2.385 fF against TAIL-TIN 2.299 fF; INP-VSS 1.965 fF
+  against INN-VSS 1.924 fF. Devices and their diffusions are mirrored exactly.
+- TIP carries 1 % more capacitance, so it falls later, as if INN were higher: it favours a negative
+  decision, as seen at fs 1.62 V. At a first-stage gain near 2, 1 % of a 0.3 V swing is about 1.5 mV
+  at the input.
+- Part of what the sizing rounds took for decision memory may be this offset: it decides the same way
+  whatever the history, and the slow corners, where the latch starts from the smallest seed, show it first.
 
 ### Extracted figures at the design point
 
@@ -381,3 +416,23 @@ point), 2026-12-25:
   - M5 with nf 1 at 1.0 um and 1.5 um draws and extracts.
   - M1/M2 8 um with nf 2: the layout grows to 13.47 um tall and signoff's extraction writes no netlist.
   - The generator raised no message in any of these cases. They are bugs of luslatch/layout/ to report.
+
+### Rows 100 on: the current layout generator (input-pair dummies on TAIL, M5 fingers of 2 um or more)
+
+Screened at tt, ss 1.62 V, sf 1.62 V, fs 1.62 V and ff 1.62 V with the four-history delay bench
+(`/tmp/var/try.sh`, which builds a copy, copies the netlist into cells/ and runs `signoff sim` at each
+corner), 2026-12-25. Sizes: W um, nf.
+
+| # | id | what changed from f02 | worst delay, ps | tt delay, ps | note |
+|---|---|---|---|---|---|
+| 100 | c01 | M5 4, 4 (f02 as it was) | refused | | the generator refuses M5 fingers of 1 um |
+| 101 | a | M5 4, 1; M10/M11 2.0, 2 | no value at ss and fs 1.62 V | 371.4 | sf 1.62 V 517.0 |
+| 102 | b | M5 4, 1; M10/M11 2.5, 2 | 737.6 (fs 1.62 V); ss 1.62 V no value | 372.3 | |
+| 103 | c | M5 4, 1; M3/M4 1.0, 1 | 776.9 (ss 1.62 V); fs 1.62 V no value (pp) | 366.0 | |
+| 104 | d | M5 4, 1; M10/M11 2.0, 2; M3/M4 1.0, 1 | no value at ss and fs 1.62 V (pp) | 367.9 | |
+| 105 | g1 | M5 4, 1; M3/M4 1.4, 2 (f02's) | no value at ss and fs 1.62 V (np) | 370.6 | sf 1.62 V 598.5 |
+| 106 | g2 | g1 with M10/M11 2.0, 2 | no value at ss and fs 1.62 V | 371.4 | |
+| 107 | g3 | M5 4, 1; M3/M4 1.7, 2 | no value at ss and fs 1.62 V (np) | 371.2 | |
+| 108 | g4 | g3 with M10/M11 2.0, 2: the committed point | 812.6 (ss 1.62 V); fs 1.62 V no value (np, pp) | 372.2 | 531.7 fJ at tt; see "The committed point, g4" |
+| 109 | g5 | M5 4, 1; M3/M4 2.0, 2 | no value at ss and fs 1.62 V (np) | 372.0 | |
+| 110 | g6 | g5 with M10/M11 2.0, 2 | 817.3 (ss 1.62 V); fs 1.62 V no value (np, pp) | 371.5 | |
