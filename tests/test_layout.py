@@ -127,3 +127,28 @@ def test_even_nf_of_the_calibration_loads_fails_with_a_message():
     point = design.parse(_point_text({"M1c": (1.0, 2), "M2c": (1.0, 2)}), "even")
     with pytest.raises(ValueError, match="nf 2 is even"):
         comparator.floorplan(point)
+
+
+def test_each_crossing_pair_is_a_rotation_image_between_equal_shields(built):
+    # The lanes of a crossing pair break the mirror about the axis. Their two lanes and the shields
+    # beside them must map onto each other under the half-turn about the pair's centre on the axis,
+    # so that both nets of a pair see the same met1 and li1 there.
+    _, _, layout = built
+    met1, li = _region(layout, (68, 20)).merged(), _region(layout, (67, 20)).merged()
+    off_mirror = (met1 ^ met1.transformed(kdb.Trans(kdb.Trans.M0))).merged()
+    lanes = sorted({(p.bbox().left + p.bbox().right) // 2 for p in off_mirror.each()})
+    assert len(lanes) == 6, f"lanes off the mirror at x = {lanes}"
+    box = layout.top_cell().bbox()
+    for left, right in zip(lanes[0::2], lanes[1::2]):
+        assert right - left == 400
+        centre = (left + right) // 2
+        # lanes at 200 nm, shields at 600 nm from the centre, each 260 nm wide
+        window = kdb.Region(kdb.Box(centre - 730, box.bottom, centre + 730, box.top))
+        half_turn = kdb.Trans(2, False, 2 * centre, 0)
+        for name, region in (("met1", met1), ("li1", li)):
+            part = region & window
+            assert (part ^ part.transformed(half_turn)).is_empty(), f"{name} around x = {centre} nm"
+        # inside the ring, the li1 and met1 of the window are the two shields, 260 nm wide
+        band = kdb.Region(kdb.Box(centre - 730, box.bottom + 1000, centre + 730, box.top - 1000))
+        shields = sorted((p.bbox().left, p.bbox().right) for p in (met1 & li & band).merged().each())
+        assert shields == [(centre - 730, centre - 470), (centre + 470, centre + 730)], f"shields around x = {centre} nm"

@@ -178,7 +178,7 @@ class Layout:
         self.columns = _columns(point)
         self.row = dict(self.columns)
         self.upper = []        # shapes of the upper half
-        self.whole = []        # shapes drawn once (rings, wells, implants, crossings)
+        self.whole = []        # shapes drawn once (rings, wells, implants, crossings, shields)
         self.buses = []        # (net, box) of the upper half
         self.labels = []       # (net, layer, pin layer, box)
         self._place_x()
@@ -189,10 +189,14 @@ class Layout:
     # -- x: rows, lane gaps, rings -------------------------------------------------------
     def _place_x(self):
         """x of every row and lane. Lanes sit in the gaps that their nets pass anyway."""
-        # A shield (VSS, full height) on the inner side of a crossing pair gives its inner lane the
-        # neighbour that the ring gives the outer one, so that the pair's capacitances stay equal.
-        gaps = {"input": ["x:INP", "x:INN", "shield:in"], "cal": ["x:TIP", "x:TIN"], "tail": [],
-                "latch": [], "pmos": ["shield:q", "x:QN", "x:QP"]}
+        # Each crossing pair stands between two equal shields (VSS, full height), so that each lane has
+        # a shield on one side and its partner on the other: the two lanes are images of each other
+        # under the half-turn about the pair's centre on the axis, and the rows and the ring beyond the
+        # shields reach them only weakly. With one shield beside INP/INN and none beside TIP/TIN,
+        # INP-VSS stood 2.1 % and TIP-TAIL 3.6 % apart in the extracted wiring.
+        gaps = {"input": ["shield:i0", "x:INP", "x:INN", "shield:i1"],
+                "cal": ["shield:t0", "x:TIP", "x:TIN", "shield:t1"], "tail": [], "latch": [],
+                "pmos": ["shield:q0", "x:QN", "x:QP", "shield:q1"]}
         self.lane_x = {}
         self.col_x = {}
         self.ring_p_left = 0
@@ -207,13 +211,15 @@ class Layout:
                 for i, n in enumerate(lanes):
                     self.lane_x[n] = lx + i * R.LANE_PITCH
                 lx += (len(lanes) - 1) * R.LANE_PITCH
-                self.ring_p_right = lx + HALF + R.METAL_SPACE + 20
+                # the last shield's li1 keeps li.3 to the ring's li1
+                self.ring_p_right = lx + HALF + R.LI_SPACE + 20
                 x = self.ring_p_right + R.TAP_WIDTH
                 self.nwell_left = x + R.IMPLANT_OVER_DIFF + 25
                 self.ring_n_left = self.nwell_left + R.NWELL_OVER_DIFF
                 x = self.ring_n_left + R.TAP_WIDTH + PMOS_TO_RING
             elif lanes:
-                base = (inner + R.METAL_SPACE + HALF) if first else (x - R.DIFF_SPACE - 60 + LANE_EDGE)
+                # the first shield's li1 keeps li.3 to the ring's li1
+                base = (inner + R.LI_SPACE + HALF) if first else (x - R.DIFF_SPACE - 60 + LANE_EDGE)
                 for i, n in enumerate(lanes):
                     self.lane_x[n] = base + i * R.LANE_PITCH
                 x = max(x, base + (len(lanes) - 1) * R.LANE_PITCH + LANE_EDGE)
@@ -248,6 +254,10 @@ class Layout:
         want_g["QP"] |= {lx["x:QN"], lx["x:QP"]}
         for n in ("INP", "INN"):
             want_g[n] |= {lx["x:INP"], lx["x:INN"]}
+        # The INP/INN lanes see the TAIL bus above them from the right only; the bus runs on to the
+        # left until its end mirrors its start about the pair, so that both lanes see the same TAIL.
+        centre = (lx["x:INP"] + lx["x:INN"]) // 2
+        want_sd["TAIL"].add(2 * centre - min(want_sd["TAIL"]) + 2 * VIA_REACH)
         for net in RAILS:
             if net in want_sd:
                 want_sd[net].add(self.rail_x[net])
@@ -344,11 +354,12 @@ class Layout:
         yt = self.y_ring
         self._ring(self.ring_p_left, self.ring_p_right + R.TAP_WIDTH, yt, R.PSDM)
         self._ring(self.ring_n_left, self.ring_n_right + R.TAP_WIDTH, yt, R.NSDM)
-        # a shield is as wide as the ring side it stands for; on the ring's left it grows rightwards
+        # A shield is li1 under met1, both as wide as a lane; it meets the ring's top and bottom sides.
+        # The li1 takes the lanes' fringe to the rows (without it INP-VSS stayed 0.8 % apart).
         for n, x in self.lane_x.items():
             if n.startswith("shield"):
-                x1 = x - HALF if n == "shield:in" else x + HALF - R.TAP_WIDTH
-                self.whole.append((R.MET1, (x1, -yt, x1 + R.TAP_WIDTH, yt)))
+                for layer in (R.MET1, R.LI):
+                    self.whole.append((layer, (x - HALF, -yt, x + HALF, yt)))
         imp = R.IMPLANT_OVER_DIFF
         w = R.TAP_WIDTH
         # NMOS implant fills the p ring's inside; PMOS implant the n ring's inside

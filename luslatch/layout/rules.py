@@ -40,6 +40,7 @@ NPC_OVER_LICON = 100          # licon.15
 LEVEL_PITCH = 470             # pad of the next gate level: poly.2 across the diagonal of two pads
 LI_OVER_LICON_END = 80        # li.5
 LI_MIN_LENGTH = 350           # li.6: 0.0561 um2 at 0.17 um width
+LI_SPACE = 170                # li.3
 MET1_WIDTH = 260              # via.4a: 0.055 um each side of a 0.15 um via
 MET1_OVER_MCON_END = 60       # m1.5
 VIA_SIZE = 150                # via.1a

@@ -104,6 +104,8 @@ before = the committed generator (05164b2), after = this one; both pass drc and 
 | met2 track pitch | 0.40 um | m2.4 (0.26 um wide), m2.2 (0.14 um); 0.5 um and 0.6 um in the axis channel gave no gain (TIP -0.4 fF, lanes +0.4 fF) |
 | met1 lane pitch | 0.40 um | via.4a, m1.2 |
 | lane to diffusion edge | 0.30 um | strap inset 0.02 um, m1.2, half a lane |
+| shield to lane | 0.40 um | m1.2 (0.14 um) between 0.26 um lines; also the lane pitch, so a shield stands where a lane would |
+| first and last shield to the p ring | 0.17 um of li1 | li.3 (0.17 um) between the shield's li1 and the ring's li1 |
 | row above the axis | at least 0.24 um | poly.2 between the end caps of a row and its mirror; higher where a strap must reach its track |
 | contacts of M5 | centred on the axis, 0.34 um (licon) and 0.36 um (mcon) pitch | the mirror completes the squares on the axis |
 | via end | 0.085 um of metal past the via | via.5a, m2.5 |
@@ -118,7 +120,7 @@ before = the committed generator (05164b2), after = this one; both pass drc and 
 |---|---|
 | mirror axis | horizontal, y = 0; the lower half is the upper half mirrored with TIP/TIN, QP/QN, INP/INN, CALP/CALN swapped |
 | rows | one row a half, source/drain side towards the axis, gates away from it |
-| columns, left to right | INP/INN lanes and a shield; input pair; TIP/TIN lanes; M1c; M5; latch NMOS; shield and QN/QP lanes; p ring side; n ring side; PMOS |
+| columns, left to right | shield, INP/INN lanes, shield; input pair; shield, TIP/TIN lanes, shield; M1c; M5; latch NMOS; shield, QN/QP lanes, shield; p ring side; n ring side; PMOS |
 | input pair | row above the axis: dummy M1 M2 M2 M1 dummy (TIP A TAIL B TIN B TAIL A TIP); row below: dummy M2 M1 M1 M2 dummy |
 | input pair, other nf | nf/2 fingers of each per row, pattern ABBAABBA...; an odd nf draws nf fingers of half width per row |
 | M1c, M2c | nf odd (now nf = 1): M1c above the axis, M2c below, beside the input pair, a dummy at each end; nf even fails with a message |
@@ -135,12 +137,15 @@ before = the committed generator (05164b2), after = this one; both pass drc and 
 |---|---|
 | source/drain | one licon column, li1 strip and met1 strap per region; the strap reaches its bus in the axis channel, over the row where it can |
 | axis channel | y = 0: TAIL; tracks from 0.4 um: TIN stub, VSS, VDD (shared by x), TIP, QN; first fit, each bus only as long as its pins and lanes span |
+| TAIL bus, left end | runs on over the INP/INN lanes to the mirror of its start about the pair's centre line (x = 0.30 um), so that both lanes see the same TAIL above them |
 | gates | one li1 segment per net and level; one met1 pad per segment up to its met2 bus |
 | gate buses | each just above the gate contacts of the rows it passes over; order STR1, QP, STR2, INP, INN, CALP |
 | STR2 | the poly of M12 and M10 runs down to the axis and meets that of M13 and M11; no lane |
 | STR1, TAIL | joined across the axis by M5 itself |
 | crossings | INP/INN left of the input pair, TIP/TIN between the input pair and M1c, QN/QP between the latch and the p ring; one met1 lane a net, each from its upper bus to the mirror of its partner's bus |
-| shields | a VSS met1 line as wide as the ring side, full height, on the inner side of the INP/INN and QN/QP lanes, so both lanes of a pair see the same neighbours |
+| crossing pair | its two lanes are images of each other under the half-turn about the pair's centre on the axis (0.40 um apart) |
+| shields | two a crossing pair, 0.40 um outside each lane: li1 under met1, 0.26 um wide, full height, joined to the p ring's top and bottom sides (VSS) |
+| why li1 in a shield | without it INP-VSS stayed 0.016 fF (0.8 %) apart: the lanes' fringe reached the ring on one side and the input row on the other |
 
 ## LVS facts found
 
@@ -155,12 +160,13 @@ before = the committed generator (05164b2), after = this one; both pass drc and 
 | item | state |
 |---|---|
 | TIP, TIN goal (5 fF) | 6.8 fF |
-| QP, QN goal (3.5 fF) | 6.35 fF; the crossing lanes (3.8 um each) and the shield cost about 2 fF of it |
+| QP, QN goal (3.5 fF) | 8.49 fF at the working tree's point (2026-12-25); the crossing lanes and the two shields cost about 2.3 fF of it |
 | STR2 goal (4 fF) | 4.32 fF |
 | switching nets halved | 39.55 fF against 34.80 fF |
 | M1c/M2c at even nf | fails with a message: a common-centroid row needs a CALP/CALN gate crossing |
 | M1c/M2c common centroid at nf = 1 | a mirror pair: their centroids lie 2 rows apart in y |
-| crossings | the six crossing lanes are the only parts off the mirror |
+| crossings | the six crossing lanes are the only parts off the mirror; each pair is balanced by its half-turn symmetry and its shields, not by the mirror |
+| systematic offset of the extracted cell | not measured after the change; the offset bench without mismatch was not run |
 | LEF, xschem symbol, Verilog model | not built |
 | own checks (centroid, guard ring) and the planted faults | not built (luslatch/checks/) |
 | density, antennas | not checked by signoff for this cell |
@@ -171,3 +177,62 @@ before = the committed generator (05164b2), after = this one; both pass drc and 
 |---|---|---|
 | With an even number of input-pair fingers a half, each letter of ABBA is a pair of fingers around a shared drain | the row ends on TAIL, so the end dummies sit on TAIL, not on TIP/TIN | TIP wiring 8.4 fF before, 7.2 fF after, and two dummy gates and one end diffusion a side off TIP (signoff run --only drc,lvs,pex, 2026-12-25, M1 7.5 um nf 4) |
 | A tail (M5) whose straps end short of the VSS track's via is refused with a message | a 1 um M5 had passed through the sizing runs (which run no DRC) with via.4a and via.5a errors; the straps of a straddling finger end at about 505 nm whatever the width up to about 2 um | M5 of 2 um, nf 1, drawn; 1.6 um refused |
+
+## Pair balance
+
+Every Cw line of signoff's pex netlist summed per net pair, fF; X against its partner X', and X-Y against X'-Y'
+(Y' the partner of Y, or Y itself). Tolerance 0.002 fF or 0.05 %, whichever is larger.
+Command: `signoff run signoff/luslatch.toml --only drc,lvs,pex -v`, then `.venv/bin/python benchmarks/pair_balance.py`
+(build/signoff/luslatch/netlists/comparator.spice), 2026-12-25, designs/comparator.toml of the working tree
+(5438e9f); before = the generator of 5438e9f, after = this one. Both pass drc, lvs and pex.
+
+| figure | before | after |
+|---|---|---|
+| C(TIP) / C(TIN) | 7.665 / 7.589 (+0.076, 1.0 %) | 8.207 / 8.207 (+0.0001) |
+| TIP-TAIL / TIN-TAIL | 2.385 / 2.299 (+0.086, 3.6 %) | 2.266 / 2.266 (+0.0001) |
+| TIP-VSS / TIN-VSS | 2.203 / 2.212 (-0.009) | 2.728 / 2.728 (+0.0000) |
+| C(QP) / C(QN) | 8.222 / 8.222 (-0.0000) | 8.493 / 8.493 (-0.0004) |
+| QP-STR2 / QN-STR2 | 0.923 / 0.924 (-0.0008) | 0.972 / 0.973 (-0.0006) |
+| C(INP) / C(INN) | 4.222 / 4.192 (+0.030, 0.7 %) | 4.324 / 4.326 (-0.0013) |
+| INP-VSS / INN-VSS | 1.965 / 1.924 (+0.042, 2.1 %) | 2.043 / 2.043 (+0.0000) |
+| INP-TAIL / INN-TAIL | 0.294 / 0.305 (-0.011) | 0.350 / 0.351 (-0.0009) |
+| C(CALP) / C(CALN) | 0.388 / 0.387 (+0.0004) | 0.400 / 0.400 (+0.0000) |
+| largest imbalance | TIP-TAIL, +0.086 fF, 3.6 % | C(INP) - C(INN), -0.0013 fF, 0.03 % |
+| rows outside tolerance | 6 of 41 | 0 of 36 (fewer neighbour nets) |
+| every width x 1.5, nf kept: largest imbalance | TIP-TAIL, +0.104 fF, 3.2 % (6 rows outside); 241.2 um2 | C(INP) - C(INN), -0.0013 fF (0 rows outside); 262.1 um2; drc, lvs, pex pass |
+| second point of tests/test_layout.py: largest imbalance | not measured | C(INP) - C(INN), -0.0014 fF (0 rows outside); 199.2 um2; drc, lvs, pex pass |
+| area | 212.6 um2 (19.20 um x 11.07 um) | 231.0 um2 (20.86 um x 11.07 um) |
+| all Cw lines | 54.48 fF | 57.57 fF |
+
+Wiring per net of the same runs, fF.
+
+| net | before | after |
+|---|---|---|
+| TIP / TIN | 7.66 / 7.59 | 8.21 / 8.21 |
+| QP / QN | 8.22 / 8.22 | 8.49 / 8.49 |
+| INP / INN | 4.22 / 4.19 | 4.32 / 4.33 |
+| TAIL | 8.71 | 9.66 |
+| STR1 | 4.70 | 4.90 |
+| STR2 | 5.79 | 6.02 |
+| VDD | 19.35 | 19.35 |
+| VSS | 29.52 | 32.35 |
+
+Delay of the extracted cell, `signoff sim signoff/luslatch.toml delay --corner CORNER -j 4`, 2026-12-25, same point;
+dvin 1 mV, four histories (np, pn, pp, nn). The row asks at most 450 ps.
+
+| corner | before | after |
+|---|---|---|
+| fs_1v62, 27 C | no value: np and pp decide wrong (ve -0.47 V, -0.14 V); pn, nn 452 ps | 500.4 ps; the four histories within 2.4 ps |
+| fs_1v62, -40 C | no value (np, pp wrong) | 644.8 ps |
+| fs_1v62, 125 C | 570.2 ps (np 570, pn 411) | 446.3 ps |
+| ss_1v62, 27 C | 812.6 ps (np 812, pn 578) | 645.1 ps; the four histories within 7 ps |
+| ss_1v62, -40 C | no value: np, pp at 0.02 V at the sampling time | no value: all four right in sign, 0.32 V to 0.35 V at the sampling time; each crosses half VDD about 945 ps after STR1, past the bench's window (4.0 ns) |
+| ss_1v62, 125 C | 603.2 ps | 515.9 ps |
+
+## Changes of 2026-12-25, evening
+
+| change | why | figure |
+|---|---|---|
+| Every crossing pair stands between two equal shields (li1 under met1, 0.26 um), 0.40 um outside its lanes | TIP's lane saw the input row's TAIL strap, TIN's the calibration row's TIP strap; INP's lane saw the ring, INN's a met1 shield | TIP-TAIL 3.6 % apart before, 0.0001 fF after |
+| The TAIL bus runs on to the left over the INP/INN lanes, to the mirror of its start about the pair | the bus's end stood beside the INN lane only | INP-TAIL 0.0019 fF apart before this, 0.0009 fF after |
+| The p ring's inner side 0.03 um further from the first and last shield | li.3 between the shields' li1 and the ring's li1 | cell 0.06 um wider |
