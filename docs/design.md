@@ -5,12 +5,39 @@
 Design point: `designs/comparator.toml`. Clock drivers: `benches/clocks.spice`. Figures from signoff's
 own extraction of the layout that `luslatch build` draws from this point (20.50 um x 11.07 um, 226.9 um2).
 SKY130 tt/ss/ff/sf/fs, 27 C, VCM = VDD/2, 10 fF on each output, 500 MHz, ngspice-45, one thread a run.
-The committed point is attempt g4: f02 (below) drawn by the current layout generator, with M5 4 um in one
-finger (the generator refuses 1 um fingers), M3/M4 1.7 um nf 2 and M10/M11 2.0 um nf 2.
-- The tables under "Extracted figures at the design point" are those of f02 on the earlier generator
-  (input-pair dummies on TIP); g4's own figures are in "The committed point, g4".
+The committed point is attempt l1 (rows 111 on of "Attempts"): the memory-free f02 grown on the
+mirror-exact layout (docs/layout.md, "Pair balance"): M1/M2 14 um, M5 6 um in one finger, M6/M7 6 um,
+M8/M9 5 um, M3/M4 1.7 um nf 2, M10/M11 2.0 um nf 2, M12/M13 4 um.
+- The tables under "Extracted figures at the design point" are those of f02 on an earlier generator.
 
-### The committed point, g4
+### The committed point, l1
+
+Commands, 2026-12-25: `.venv/bin/python -m luslatch.cli build designs/comparator.toml --out build`, then
+`signoff run signoff/luslatch.toml` (the whole sign-off run; figures from
+build/signoff/luslatch/spec/values.csv and the run logs). Extracted netlist, 264.4 um2, 27 C.
+
+| corner | delay_ps | dstr_ps | STR1 falls after STR2, ps |
+|---|---|---|---|
+| tt 1.80 V | 285.6 | 86.7 | 109.3 |
+| ss 1.62 V | 518.1 (over 450 ps) | 122.8 | 157.7 |
+| ss 1.98 V | 266.5 | 83.5 | 109.0 |
+| ff 1.62 V | 320.3 | 95.0 | 112.1 |
+| ff 1.98 V | 198.4 | 69.4 | 82.0 |
+| sf 1.62 V | 399.1 | 113.8 | 136.2 |
+| sf 1.98 V | 221.4 | 78.9 | 96.5 |
+| fs 1.62 V | 415.1 | 101.3 | 131.6 |
+| fs 1.98 V | 235.9 | 71.7 | 92.9 |
+
+- Every corner decides right in all four histories.
+- Stretch row delay_temperature: 733.5 ps at ss 1.62 V, -40 C; 504.0 ps at sf 1.62 V, -40 C; 494.9 ps at
+  fs 1.62 V, -40 C; the other 15 within 450 ps.
+- Energy at tt: 657.0 fJ per decision: 428.9 fJ from VDD, 228.1 fJ from VCLK, of which 147.6 fJ charges
+  the cell's STR1 and STR2 nets.
+- The trade-off: from g4 (531.7 fJ) to l1 the worst delay fell from 645 ps (h1, mirror-exact layout) to
+  518 ps for 125 fJ more; l4 reached 504 ps for 742 fJ.
+
+### Earlier: g4, before the mirror-exact layout
+
 
 Commands, 2026-12-25: `.venv/bin/python -m luslatch.cli build designs/comparator.toml --out build`, then
 `signoff sim signoff/luslatch.toml delay --corner C` for each corner and
@@ -45,8 +72,13 @@ Commands, 2026-12-25: `.venv/bin/python -m luslatch.cli build designs/comparator
   at the input.
 - Part of what the sizing rounds took for decision memory may be this offset: it decides the same way
   whatever the history, and the slow corners, where the latch starts from the smallest seed, show it first.
+- Mended in the layout (docs/layout.md, "Pair balance"): identical VSS shields around each crossing and a
+  TAIL bus mirrored about the input crossing. Every pair's extracted wiring now agrees within 0.002 fF
+  (benchmarks/pair_balance.py on the pex netlist of l1: largest imbalance INP/INN -0.0014 fF, 0.03 %).
+  g4 on that layout (h1) decided every history right at every corner. The offset itself is not measured:
+  the offset bench is not built.
 
-### Extracted figures at the design point
+### Extracted figures of f02 (the earlier generator)
 
 Commands, 2026-12-25: `.venv/bin/python -m luslatch.cli build designs/comparator.toml --out build`, then
 `taskset -c 2-5 signoff sim signoff/luslatch.toml delay --corner tt,ss_1v62,ss_1v98,ff_1v62,ff_1v98,sf_1v62,sf_1v98,fs_1v62,fs_1v98`
@@ -126,30 +158,27 @@ PMOS group and a supply of its own for each clock gate; ngspice-45, one thread, 
 - Near the design point every size that saves energy costs 1.5 to 2.5 ps a fJ at the worst corner.
   Clock-driver sizes bought 3 to 5 ps a fJ; the tail, the latch PMOS and the NOR output node gave both.
 
-### Rows: device, size, why
+### Rows: device, size, why (l1)
 
 | device | W / L / nf | why |
 |---|---|---|
-| M1, M2 | 7.5 um / 0.15 um / 4 | W*L 1.125 um2 (floor 0.9 um2); nf even for the ABBA rows. At this point 6 um (nf 4) was 131 ps and 10 um 121 ps slower at ss 1.62 V (v01, t06); 6 um nf 2 made no decision there (v02). |
-| M1c, M2c | 0.5 / 0.15 / 1 | Unchanged. Off in these benches (CALP = CALN = 0). Sized with the charge pump later. |
-| M3, M4 | 1.4 / 0.15 / 2 | Precharge ends before phase 1 ("Decision memory"). 1.2 um: no decision at ss 1.62 V (r05). 1.7 and 2.0 um with M10/M11 2.0 um: no faster (u01, u02). |
-| M5 | 4.0 / 0.15 / 4 | 1 um fingers. 1 -> 2 -> 4 um: 825 -> 766 -> 739 ps at ss 1.62 V (attempts q00, q06, r02). nf 2 with fingers under 1 um breaks the layout generator. |
-| M6, M7 | 3 / 0.15 / 2 | 4 um: 32 ps slower at ss 1.62 V (t05). |
-| M8, M9 | 4 / 0.15 / 2 | 2 um fingers. With M12/M13 at 4 um: 27 ps faster than with M12/M13 at 2 um (w01). 3 um (nf 3) or 6 um (nf 4) with M12/M13 equal: slower or undecided (t04, s03). |
-| M10, M11 | 1.5 / 0.15 / 2 | Unchanged. 1.0 and 1.2 um: the alternating histories decide the wrong sign at ss 1.62 V (q07, r04). 2.0 um: +1 mV twice undecided at ss 1.62 V (t02). |
-| M12, M13 | 4 / 0.15 / 2 | The latch's pull-down path. 4 um with M8/M9 at 2 um: no decision at ss 1.62 V (w02). |
-| dSTR | 80.3 ps at tt (no slow pair) | Set by the clock drivers, not the line. One slow pair: 88 ps slower at ss 1.62 V (t03). |
+| M1, M2 | 14 um / 0.15 um / 4 | W*L 2.1 um2 (floor 0.9 um2); nf even for the ABBA rows, 2 fingers a letter so the dummies sit on TAIL. 10 -> 14 um: 564 -> 549 ps at ss 1.62 V (j4, k1); 20 um: slower (l2). |
+| M1c, M2c | 0.5 / 0.15 / 1 | Off in these benches (CALP = CALN = 0). Sized with the charge pump later. |
+| M3, M4 | 1.7 / 0.15 / 2 | Precharge ends before phase 1 ("Decision memory"). 0.7 um: same sign twice fails (h4). 2.0 um: slower (k5). |
+| M5 | 6.0 / 0.15 / 1 | 4 -> 6 um: 528 -> 518 ps at ss 1.62 V (k3, l1). The generator refuses tail fingers under about 2 um. |
+| M6, M7 | 6 / 0.15 / 2 | 3 -> 5 um: 645 -> 593 ps at ss 1.62 V (h1, j1). 4 um in 1 um fingers: slower (j5). |
+| M8, M9 | 5 / 0.15 / 2 | With M6/M7 6 um and M1/M2 14 um: 549 -> 528 ps (k1, k3). |
+| M10, M11 | 2.0 / 0.15 / 2 | 1.5 um: no value at ss 1.62 V before the mirror-exact layout (g1); 2.5 um no faster (i6) and, with M12/M13 at 6 um, the memory returns (l5). |
+| M12, M13 | 4 / 0.15 / 2 | The pull-down path that STR2 opens. 6 um: no faster (i5). |
+| dSTR | 86.7 ps at tt (no slow pair) | Set by the clock drivers. One slow pair: 63 ps slower at ss 1.62 V (i1). |
 
-- First-stage gain: not re-measured at this point. At ss 1.62 V TIP and TIN do not leave VDD before STR2
-  rises: STR1 rises over about 125 ps and M3/M4 conduct through most of it. The first stage adds
-  little; the seed is the input pair's current while M12/M13 pull TIP/TIN down.
+### Offset contributions (estimate for l1, A_VT about 5 mV*um for both device types)
 
-### Offset contributions (estimate, A_VT about 5 mV*um for both device types)
-
-- Input pair M1/M2: W*L 1.125 um2. sigma(dVth) = sqrt(2) * 5 / sqrt(1.125) = 6.7 mV at the input.
-- Latch NMOS M6/M7: W*L 0.45 um2. 10.5 mV at the latch; over a first-stage gain of about 1.9, 5.5 mV.
-- Latch PMOS M8/M9: W*L 0.3 um2. 12.9 mV at the latch; over the same gain, 6.8 mV.
-- Sum of squares: about 11.0 mV against the 11.6 mV target. The latch terms rest on a rough gain.
+- Input pair M1/M2: W*L 2.1 um2. sigma(dVth) = sqrt(2) * 5 / sqrt(2.1) = 4.9 mV at the input.
+- Latch NMOS M6/M7: W*L 0.9 um2. 7.5 mV at the latch; over a first-stage gain of about 1.9 (measured on
+  an earlier point, not re-measured), 3.9 mV.
+- Latch PMOS M8/M9: W*L 0.75 um2. 8.2 mV at the latch; over the same gain, 4.3 mV.
+- Sum of squares: about 7.6 mV against the 11.6 mV target. The latch terms rest on a rough gain.
 - Not counted: A_beta terms, and M3/M4 mismatch, which sets the unfinished precharge of TIP/TIN apart
   ("Decision memory").
 
@@ -436,3 +465,41 @@ corner), 2026-12-25. Sizes: W um, nf.
 | 108 | g4 | g3 with M10/M11 2.0, 2: the committed point | 812.6 (ss 1.62 V); fs 1.62 V no value (np, pp) | 372.2 | 531.7 fJ at tt; see "The committed point, g4" |
 | 109 | g5 | M5 4, 1; M3/M4 2.0, 2 | no value at ss and fs 1.62 V (np) | 372.0 | |
 | 110 | g6 | g5 with M10/M11 2.0, 2 | 817.3 (ss 1.62 V); fs 1.62 V no value (np, pp) | 371.5 | |
+
+### Rows 111 on: the mirror-exact layout (docs/layout.md, "Pair balance")
+
+Same method as rows 100 on. Each row starts from the row named in "from"; sizes W um, nf.
+
+| # | id | from | what changed | ss 1.62 V, ps | sf / fs 1.62 V, ps | tt, ps | note |
+|---|---|---|---|---|---|---|---|
+| 111 | h1 | g4 | none: g4 on the new layout | 645.1 | 470.2 / 500.4 | 339.7 | no offset: all histories right |
+| 112 | h2 | g4 | M3/M4 1.4, 2; M10/M11 1.5, 2 | 766.7 | 495.7 / 496.9 | 336.1 | |
+| 113 | h3 | g4 | M3/M4 1.0, 1; M10/M11 1.5, 2 | 644.7 | 488.5 / 495.5 | 332.9 | |
+| 114 | h4 | g4 | M3/M4 0.7, 1; M10/M11 1.5; M8/M9 and M12/M13 2.0, 2 | no value (pp, nn) | 615.3 / 617.6 | 368.5 | the memory is real: same sign twice fails |
+| 115 | i1 | h1 | one slow pair (dstr_ps 178) | 707.7 | 524.5 / 572.4 | 391.2 | |
+| 116 | i2 | h1 | M6/M7 4.0, 2 | 602.0 | 448.6 / 469.8 | 322.0 | |
+| 117 | i3 | h1 | M1/M2 10, 4 | 619.2 | 455.4 / 484.7 | 331.4 | |
+| 118 | i4 | h1 | M8/M9 3.0, 2 | 647.6 | 474.9 / 505.6 | 344.3 | |
+| 119 | i5 | h1 | M12/M13 6.0, 2 | 644.2 | 472.3 / 499.9 | 341.6 | |
+| 120 | i6 | h1 | M10/M11 2.5, 2 | 647.1 | 470.3 / 501.9 | 341.0 | |
+| 121 | j1 | h1 | M6/M7 5.0, 2 | 593.0 | 445.8 / 461.5 | 317.1 | |
+| 122 | j2 | h1 | M6/M7 6.0, 2 | 597.7 | 449.6 / 459.9 | 316.2 | |
+| 123 | j3 | h1 | M6/M7 4.0, 2; M1/M2 10, 4 | 575.2 | 433.5 / 454.7 | 313.6 | |
+| 124 | j4 | h1 | M6/M7 5.0, 2; M1/M2 10, 4 | 563.9 | 430.2 / 446.2 | 308.4 | |
+| 125 | j5 | h1 | M6/M7 4.0, 4 | 684.4 | 475.7 / 523.0 | 342.1 | 1 um latch fingers are slower |
+| 126 | j6 | h1 | M6/M7 6, 2; M1/M2 10, 4; M8/M9 5, 2 | 565.9 | 429.0 / 437.1 | 302.2 | |
+| 127 | k1 | j4 | M1/M2 14, 4 | 549.4 | 413.2 / 431.3 | 299.4 | |
+| 128 | k2 | j4 | M1/M2 12, 4; M12/M13 6, 2 | 556.2 | 420.3 / 433.4 | 302.6 | |
+| 129 | k3 | j4 | M1/M2 14, 4; M6/M7 6, 2; M8/M9 5, 2 | 528.5 | 413.0 / 422.6 | 293.8 | 643.9 fJ at tt |
+| 130 | k4 | j4 | M5 6, 1 | 550.8 | 418.6 / 440.0 | 301.6 | |
+| 131 | k5 | j4 | M3/M4 2.0, 2 | 569.3 | 429.0 / 445.8 | 307.9 | |
+| 132 | k6 | j4 | M1/M2 14, 4; M5 6, 1 | 536.9 | 399.4 / 423.0 | 290.9 | |
+| 133 | l1 | k3 | M5 6, 1: the committed point | 518.1 | 399.1 / 415.1 | 285.6 | 657.0 fJ at tt; 264.4 um2 |
+| 134 | l2 | l1 | M1/M2 20, 4 | 553.0 | 381.5 / 404.0 | 277.2 | |
+| 135 | l3 | l1 | M6/M7 8, 2; M8/M9 6, 2 | 547.6 | 424.5 / 412.7 | 284.2 | |
+| 136 | l4 | l1 | M1/M2 20, 4; M6/M7 8, 2; M8/M9 6, 2 | 503.7 | 406.3 / 400.6 | 275.5 | 742.3 fJ at tt; 331.1 um2 |
+| 137 | l5 | l4 | M12/M13 6, 2; M10/M11 2.5, 2 | no value (pp, nn) | 383.1 / 405.7 | 275.1 | the memory comes back |
+| 138 | l6 | l4 | M5 8, 1 | 504.1 | 394.1 / 396.5 | 269.5 | |
+
+- ff 1.62 V stayed within 450 ps in every row (299.6 to 430.5 ps).
+- l1 is kept over l4: 14 ps slower at ss 1.62 V for 85 fJ and 67 um2 less.
