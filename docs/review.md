@@ -36,4 +36,4 @@ States: answered (a test or run holds it), open (the part is not built yet; its 
 |---|---|---|---|
 | P1 | The comparator remembers its last decision: an incomplete precharge of TIP/TIN after the reset gap favours the opposite sign next cycle. The first delay bench alternated the sign only, the case this memory helps, so its slow-corner figures were optimistic (found in the second sizing round, 2026-12-25; docs/design.md, "Decision memory"). | benches/delay.sp measures all four histories (same sign and opposite sign before each measured decision) and fails a run with any wrong decision | answered for the bench; the sizing against it is in docs/design.md |
 | P2 | The layout generator drew some finger counts wrong (M5 fingers under about 2 um; M1/M2 in 2 fingers) instead of refusing them, and a 1 um M5 failed DRC (via.4a) unnoticed by the bench-only sizing runs. | tests/test_layout_lvs_cases.py: a short tail is now refused with a message; M1/M2 in 2 fingers stays a listed miss in docs/misses.md | open for M1/M2 in 2 fingers |
-| P3 | The extracted layout has a systematic offset of more than 1 mV against the 0.05 mV budget: its TIP/TIN wiring differs by 1 % where the axis crossings break the mirror. At fs 1.62 V +1 mV decides wrong in both histories while the schematic decides all four in 362 ps (signoff sim delay, 2026-12-25). | benches/delay.sp shows it as a failed measurement; docs/design.md, "Systematic offset of the extracted layout"; the offset bench is not built | open: luslatch:spec:delay, unbuilt:bench:offset |
+| P3 | The extracted layout had a systematic offset of more than 1 mV against the 0.05 mV budget: its TIP/TIN wiring differed by 1 % where the axis crossings broke the mirror. At fs 1.62 V +1 mV decided wrong in both histories while the schematic decided all four in 362 ps (signoff sim delay, 2026-12-25). | identical VSS shields around each crossing and a mirrored TAIL bus; benchmarks/pair_balance.py finds every pair within 0.002 fF on the pex netlist; tests/test_layout.py checks the crossings' symmetry in the GDS; afterwards every corner decides every history right (signoff run, 2026-12-25) | answered for the wiring; the offset itself waits for the offset bench (unbuilt:bench:offset) |
