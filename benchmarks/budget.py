@@ -48,8 +48,8 @@ def main():
     seconds, _ = timed([sys.executable, "-m", "pytest", "-q"])
     rows.append(("unit tests (pytest)", seconds))
     seconds, _ = timed(["signoff", "run", CONFIG], judged=True)
-    rows.append((f"signoff run whole ({os.cpu_count()} cores)", seconds))
-    print(f"Measured by `.venv/bin/python benchmarks/budget.py` on {date.today()}, {os.cpu_count()} cores.\n")
+    rows.append((f"signoff run whole ({len(os.sched_getaffinity(0))} cores)", seconds))
+    print(f"Measured by `.venv/bin/python benchmarks/budget.py` on {date.today()}, {len(os.sched_getaffinity(0))} cores.\n")
     print("| stage | seconds |")
     print("|---|---|")
     for name, seconds in rows:

@@ -14,7 +14,9 @@ from pathlib import Path
 DEFAULT = "build/signoff/luslatch/netlists/comparator.spice"
 PAIRS = (("TIP", "TIN"), ("QP", "QN"), ("INP", "INN"), ("CALP", "CALN"))
 PARTNER = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
-# The brief's tolerance: 0.002 fF or 0.05 % of the larger value, whichever is larger.
+# The mirror is held to 0.002 fF or 0.05 % of the larger value, whichever is larger. By the estimate of
+# docs/design.md (1 % of TIP's capacitance, about 1.5 mV at the input), 0.05 % is about 0.08 mV, near
+# the 0.05 mV budget of the systematic offset.
 TOL_FF = 0.002
 TOL_REL = 0.0005
 
