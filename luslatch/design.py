@@ -4,7 +4,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .topology import CELLS, NFET
+from .topology import CELLS, NFET, Connection
 
 # Smallest drawn sizes of the kit's 1.8 V devices (sky130 rules difftap.2 and poly.1a).
 MIN_FINGER_W_UM = 0.42
@@ -16,13 +16,9 @@ class DesignError(ValueError):
 
 
 @dataclass(frozen=True)
-class Device:
-    name: str
-    model: str
-    drain: str
-    gate: str
-    source: str
-    body: str
+class Device(Connection):
+    """A device of the circuit with its drawn size."""
+
     w_um: float
     l_um: float
     nf: int
