@@ -1,15 +1,11 @@
 """The dSTR delay line of the shared clock drivers, generated from the design point's dstr_ps.
 
-The line is two clock-size inverters with pairs of slow inverters (long gates, narrow widths) between
-them: its delay follows the corner as any gate delay does, and it draws little energy from VCLK. The
-two clock-size inverters keep the polarity at no pair and give the NAND a fast edge however long the
-line is. benches/clocks.spice instantiates it as lus_dstr_line; `luslatch build` writes it to
-build/netlist/dstr.spice.
+The line runs from the cell's own STR1 net to the NAND that makes STR2. It is pairs of slow inverters
+(long gates, narrow widths), or a wire at no pair: its delay follows the corner as any gate delay does,
+and it draws little energy from VCLK. benches/clocks.spice instantiates it as lus_dstr_line;
+`luslatch build` writes it to build/netlist/dstr.spice.
 """
 
-# The clock-size inverter at each end of the line (as lus_inv in benches/clocks.spice).
-END_WN_UM = 0.42
-END_WP_UM = 0.84
 # dSTR of lus_clockgen into the design point's extracted comparator at tt, 1.8 V, 27 C, at no pair, and
 # what one pair of lus_inv_slow (L 0.25 um) adds. Re-measured for the loads of the M3/M4 1.4 um point with
 # benches/char/dstr_line.sp on 2026-12-25:

@@ -294,11 +294,11 @@ negative decision.
 | XNA (NAND) | NMOS on DP 1.6 (to S2B), NMOS on CK 4.0 (to VSS), PMOS on DP 0.42, PMOS on CK 0.84 |
 | XI2 | 1.0 / 3.0 |
 
-- The dSTR line (luslatch/clocking.py): two clock-size inverters with pairs of lus_inv_slow
-  (0.42/0.84 um at L 0.25 um) between them. The design point uses no pair: the line is a wire.
+- The dSTR line (luslatch/clocking.py): pairs of lus_inv_slow (0.42/0.84 um at L 0.25 um), or a wire at
+  no pair. The design point uses no pair. l1's dSTR at every corner is in "The committed point, l1".
 
-dSTR measured with benches/char/dstr_line.sp (lus_clockgen into the extracted comparator of this design
-point), 2026-12-25:
+dSTR of f02 (M3/M4 1.4 um; the loads before l1), measured with benches/char/dstr_line.sp (lus_clockgen
+into the extracted comparator), 2026-12-25:
 
 | corner | VDD | slow pairs | dstr_ps | STR1 fall after STR2 fall, ps |
 |---|---|---|---|---|
