@@ -503,3 +503,26 @@ Same method as rows 100 on. Each row starts from the row named in "from"; sizes 
 
 - ff 1.62 V stayed within 450 ps in every row (299.6 to 430.5 ps).
 - l1 is kept over l4: 14 ps slower at ss 1.62 V for 85 fJ and 67 um2 less.
+
+### Rows 139 on: the clock drivers, from l1
+
+Same method as rows 100 on; XI3 and XI2 sizes are wn / wp in um (l1: XI3 1.4 / 2.4, XI2 1.0 / 3.0).
+
+| # | id | what changed from l1 | ss 1.62 V, ps | sf / fs 1.62 V, ps | tt, ps | note |
+|---|---|---|---|---|---|---|
+| 139 | m1 | XI3 2.0 / 3.6 | 507.8 | 394.4 / 406.8 | 280.4 | |
+| 140 | m2 | XI2 1.6 / 4.5 | 514.2 | 394.0 / 407.2 | 279.4 | |
+| 141 | m3 | XI3 2.0 / 3.6; XI2 1.6 / 4.5 | 500.5 | 389.9 / 398.3 | 273.6 | 683.6 fJ at tt |
+| 142 | m4 | M10/M11 1.7, 2 | 622.4 | 427.6 / 413.4 | 283.5 | |
+| 143 | m5 | M12/M13 3.0, 2 | 525.3 | 403.0 / 424.8 | 289.3 | |
+| 144 | m6 | M3/M4 1.4, 2 | no value (pp, nn) | 393.8 / 419.2 | 285.1 | the memory returns |
+| 145 | n1 | XI3 3.0 / 5.4; XI2 2.4 / 6.8 | 492.8 | 397.9 / 389.9 | 267.3 | |
+| 146 | n2 | XI3 4.0 / 7.2; XI2 3.2 / 9.0 | 497.3 | 426.3 / 388.9 | 266.3 | the NOR and NAND now drive too much |
+| 147 | n3 | n1 with M1/M2 20, 4; M6/M7 8, 2; M8/M9 6, 2 | 462.4 | no value (np, pn) / 372.8 | 255.1 | the memory of the alternating histories returns at sf 1.62 V |
+| 148 | n4 | n2 with the sizes of n3 | 477.9 | no value (np, pn) / 373.2 | 253.9 | |
+
+- No row met 450 ps at ss 1.62 V with every history deciding right at every screened corner. The best
+  that did, n1, is 25 ps faster than l1; m3 cost 27 fJ more than l1 for 18 ps. l1 stays the committed point.
+- With rows 1-148 the delay row at ss 1.62 V has three recorded rounds of attempts (rows 68-99, 100-110,
+  111-148) that miss it; the energy row has rows 1-67, whose smallest point (about 300 fJ) made no decision
+  at ss 1.62 V.
