@@ -257,6 +257,11 @@ negative decision.
 - Reading of Section II.B.b: "an extra pull down path to shorten the regeneration time after the
   regeneration process begins", opened by STR2. It bypasses the input pair and the tail, so the latch
   NMOS M6/M7 get their sources pulled to VSS directly.
+- The other reading: Section II.A counts M12/M13 among the "back-to-back dynamic inverters", which fits
+  a cross-coupled NMOS pair on QN/QP. With the cell's ports (STR2 only, no inverted STR2) that pair needs
+  a tail switch, an added device, and it pulls both outputs down together from VDD before they part.
+  A first trial of it (schematic, tt and ss 1.62 V, 2026-12-25) was no faster; that trial also had the
+  weak M10/M11 later found to carry the decision over, so it does not settle the question.
 - No static current after the decision (QN = 0, QP = VDD; the reverse is the mirror image):
   - STR1 = STR2 = VDD: M3, M4 (gate STR1) and M10, M11 (gate STR2) are off.
   - M8 (gate QP = VDD) is off. M7 (gate QN = 0) is off.
