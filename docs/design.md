@@ -3,12 +3,12 @@
 ## Hand sizing
 
 Design point: `designs/comparator.toml`. Clock drivers: `benches/clocks.spice`. Figures from signoff's
-own extraction of the layout that `luslatch build` draws from this point (20.50 um x 11.07 um, 226.9 um2).
+own extraction of the layout that `luslatch build` draws from this point (20.86 um x 12.67 um, 264.4 um2).
 SKY130 tt/ss/ff/sf/fs, 27 C, VCM = VDD/2, 10 fF on each output, 500 MHz, ngspice-45, one thread a run.
 The committed point is attempt l1 (rows 111 on of "Attempts"): the memory-free f02 grown on the
 mirror-exact layout (docs/layout.md, "Pair balance"): M1/M2 14 um, M5 6 um in one finger, M6/M7 6 um,
 M8/M9 5 um, M3/M4 1.7 um nf 2, M10/M11 2.0 um nf 2, M12/M13 4 um.
-- The tables under "Extracted figures at the design point" are those of f02 on an earlier generator.
+- The tables under "Extracted figures of f02 (the earlier generator)" are those of f02 on an earlier generator.
 
 ### The committed point, l1
 

@@ -8,6 +8,9 @@ The wiring follows the layout's own connection table (`UPPER` in `comparator.py`
 
 ## Figures (committed designs/comparator.toml of 05164b2)
 
+The committed point l1 of 2026-12-25 draws 20.86 um x 12.67 um = 264.4 um2 with 67.5 fF of wiring
+(`signoff run signoff/luslatch.toml --only pex -v`, 2026-12-25). The table below is that of 05164b2.
+
 | figure | value | condition |
 |---|---|---|
 | bounding box | 16.45 um x 8.67 um | rings, dummies and implants included |
