@@ -1,4 +1,3 @@
-# luslatch: `make` builds the netlists and the layout from the design point; `make test` is what CI runs.
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
@@ -19,11 +18,11 @@ venv: $(VENV)/.installed
 build: venv
 	$(PY) -m luslatch.cli build $(DESIGN) --out build
 
-# The extracted netlist that the clock-energy hand check reads (signoff's own extraction).
+# extracted netlist for the clock-energy hand check
 extract: build
 	signoff extract signoff/luslatch.toml comparator
 
-# The unit tests, then the whole sign-off run; either failing fails the target.
+# unit tests, then the whole signoff run
 test: build extract unit signoff
 
 unit: venv extract

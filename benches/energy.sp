@@ -1,9 +1,4 @@
-* energy: energy per decision drawn from VDD and from VCLK, the supply of the clock drivers, as the
-* mean over 8 decisions of alternating sign at dVin 1 mV, after 2 cycles of settling.
-* energy_str_load_fj is the part VCLK spends charging the cell's STR1 and STR2 nets, for the hand
-* check of tests/test_clock_energy.py.
-* Every one of the 8 decisions is checked for its sign; one wrong prints energy_fj = failed.
-* Counts (docs/budget.md): 1 transient, 10 cycles of 1/fclk, 8 decisions measured.
+* energy bench
 
 .include benches/clocks.spice
 .include build/netlist/dstr.spice
@@ -15,13 +10,12 @@ VDDA vdd 0 {vdd}
 VCLK vclk 0 {vdd}
 VCK ck 0 pulse(0 {vdd} {0.5/fclk} {tedge} {tedge} {0.5/fclk - tedge} {1/fclk})
 VCAL cal 0 0
-* The sign alternates each cycle: positive in the evaluation halves of even cycles. The inputs move a
-* quarter period into each reset half.
+* sign alternates, positive in even cycles, and moves a quarter period into each reset half
 VINP inp 0 pulse({vcm - dvin/2} {vcm + dvin/2} {0.25/fclk} {tedge} {tedge} {1/fclk - tedge} {2/fclk})
 VINN inn 0 pulse({vcm + dvin/2} {vcm - dvin/2} {0.25/fclk} {tedge} {tedge} {1/fclk - tedge} {2/fclk})
 
 XCK ck str1d str2d vclk 0 lus_clockgen
-* Ammeters between the drivers and the cell: the charge that charges the cell's STR1 and STR2 nets.
+* ammeters on the cell's clock pins
 VAM1 str1d str1 0
 VAM2 str2d str2 0
 XDUT inp inn str1 str2 cal cal qp qn vdd 0 comparator
@@ -41,11 +35,12 @@ let ta = 2 * tp
 let tb = 10 * tp
 meas tran qdd integ i(vdda) from=$&ta to=$&tb
 meas tran qclk integ i(vclk) from=$&ta to=$&tb
-* Charge into the cell's clock nets on their rising edges only: E = VDD * Q is what VCLK spends on them.
+* clock-net charge on rising edges only, because VCLK spends VDD * Q on those
 let i1pos = (i(vam1) + abs(i(vam1))) / 2
 let i2pos = (i(vam2) + abs(i(vam2))) / 2
 meas tran qstr1 integ i1pos from=$&ta to=$&tb
 meas tran qstr2 integ i2pos from=$&ta to=$&tb
+* sign of each of the 8 decisions
 let wrong = 0
 let m = 2
 while m < 10
@@ -57,6 +52,7 @@ while m < 10
   end
   let m = m + 1
 end
+* mean per decision
 if wrong = 0
   let energy_fj = -vs * (qdd + qclk) / 8 * 1e15
   let energy_vdd_fj = -vs * qdd / 8 * 1e15

@@ -1,8 +1,4 @@
-"""Times each stage of the flow on this machine and prints the rows of docs/budget.md.
-
-Run from the project's root after `make build`: .venv/bin/python benchmarks/budget.py
-It times wall-clock seconds of whole commands; it is a benchmark, never a test.
-"""
+"""Wall-clock seconds of each stage of the flow, for the Budget; run from the root after `make build`."""
 
 import os
 import subprocess
@@ -15,8 +11,7 @@ CONFIG = "signoff/luslatch.toml"
 
 
 def timed(command, judged=False):
-    """Seconds of a command. A judged command (signoff sim, signoff run) may exit 1 for a missed row,
-    but must still print its verdict."""
+    """Seconds of a command; signoff sim and signoff run may exit 1 for a missed row if they print a verdict."""
     start = time.monotonic()
     done = subprocess.run(command, capture_output=True, text=True)
     seconds = time.monotonic() - start
@@ -39,7 +34,7 @@ def main():
         seconds, _ = timed(["signoff", "run", CONFIG, "--only", check], judged=True)
         rows.append((f"signoff run --only {check}", seconds))
     for bench in benches:
-        # A bench runs at the corners its rows name; a row without corners runs at every corner.
+        # a bench runs at the corners its rows name, and a row without corners at every corner
         rows_of = [row for row in limits["spec"] if row["figure"].split(".")[0] == bench]
         named = {corner for row in rows_of for corner in row.get("corners", corners)}
         for corner in [corner for corner in corners if corner in named]:

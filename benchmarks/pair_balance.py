@@ -1,12 +1,4 @@
-"""Compares the extracted wiring of each differential pair of the comparator.
-
-Run from the project's root: .venv/bin/python benchmarks/pair_balance.py [PEX_NETLIST]
-The default netlist is signoff's pex netlist, build/signoff/luslatch/netlists/comparator.spice.
-It sums the Cw lines (wiring capacitors) per net pair and compares, for every net X and its partner X',
-the total of X with that of X' and each coupling X-Y with X'-Y' (Y' the partner of Y, or Y itself).
-It is a study tool, not a check of the sign-off.
-Exit status: 0 when the netlist was read, 2 when a line could not be read.
-"""
+"""Balance of the extracted wiring of each differential pair, a study tool and no signoff check."""
 
 import sys
 from pathlib import Path
@@ -14,9 +6,9 @@ from pathlib import Path
 DEFAULT = "build/signoff/luslatch/netlists/comparator.spice"
 PAIRS = (("TIP", "TIN"), ("QP", "QN"), ("INP", "INN"), ("CALP", "CALN"))
 PARTNER = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
-# The mirror is held to 0.002 fF or 0.05 % of the larger value, whichever is larger. By the estimate of
-# docs/design.md (1 % of TIP's capacitance, about 1.5 mV at the input), 0.05 % is about 0.08 mV, near
-# the 0.05 mV budget of the systematic offset.
+# tolerance, 0.002 fF or 0.05 % of the larger value, whichever is larger. 1 % of TIP's capacitance is
+# about 1.5 mV at the input (Comparator design, "Offset"), so 0.05 % is about 0.08 mV, near the 0.05 mV
+# budget of the systematic offset.
 TOL_FF = 0.002
 TOL_REL = 0.0005
 
@@ -76,7 +68,7 @@ def balance(caps):
         total_p = sum(v for k, v in caps.items() if xp in k)
         rows.append((f"{x}/{xp}", "total", total, total_p))
         others = sorted({n for k in caps for n in k if x in k or xp in k} - {x, xp})
-        # X-Y against X'-Y' for every neighbour Y; X-CALN and X-CALP are two comparisons, not one
+        # X-Y against X'-Y' for every neighbour Y, with X-CALN and X-CALP as two comparisons
         for y in others:
             yp = PARTNER.get(y, y)
             rows.append((f"{x}/{xp}", f"{x}-{y} / {xp}-{yp}",

@@ -1,19 +1,6 @@
-"""The dSTR delay line of the shared clock drivers, generated from the design point's dstr_ps.
-
-The line runs from the cell's own STR1 net to the NAND that makes STR2. It is pairs of slow inverters
-(long gates, narrow widths), or a wire at no pair: its delay follows the corner as any gate delay does,
-and it draws little energy from VCLK. benches/clocks.spice instantiates it as lus_dstr_line;
-`luslatch build` writes it to build/netlist/dstr.spice.
-"""
-
-# dSTR of lus_clockgen into the design point's extracted comparator at tt, 1.8 V, 27 C, at no pair, and
-# what one pair of lus_inv_slow (L 0.25 um) adds. Re-measured for the loads of the M3/M4 1.4 um point with
-# benches/char/dstr_line.sp on 2026-12-25:
-#   the deck after the header of signoff's own tt run (build/signoff/luslatch.sim.delay/spec/delay/tt/
-#   run.sp up to its cells include: models, `.temp 27`, `.param vdd=1.8 vcm=0.9 cload=1e-14
-#   fclk=500000000.0`) and signoff's extracted cell of designs/comparator.toml; `ngspice -b`, one thread.
-#   pairs 0, 1, 2 -> dstr_ps 80.3, 181.0, 276.1; the step is the mean of the two.
-#   Other corners: docs/design.md, "Clock drivers".
+# dSTR at no pair and the step of one lus_inv_slow pair, tt, 1.8 V, 27 C. Measured on 2026-12-25 with
+# benches/char/dstr_line.sp on signoff's extracted cell of the M3/M4 1.4 um point, where 0, 1 and 2 pairs
+# gave 80.3, 181.0 and 276.1 ps and the step is the mean of the two (Comparator design, "Clock drivers").
 PS_AT_NO_PAIR_TT = 80.3
 PS_PER_PAIR_TT = 97.9
 
@@ -31,7 +18,7 @@ def line(dstr_ps, generator="luslatch build"):
         ".subckt lus_dstr_line A Y VCLK VSS",
     ]
     if pairs == 0:
-        # No stage: the NAND reads STR1 itself. A bench wire, not part of any signed-off cell.
+        # no pair: the NAND reads STR1 through a bench wire, which is part of no signed-off cell
         lines.append("RW A Y 1")
     node = "A"
     for index in range(2 * pairs):

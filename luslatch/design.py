@@ -1,4 +1,4 @@
-"""Reads and validates a design point: W, L and nf of every device, and dSTR."""
+"""Design point reader: W, L and nf of every device, and dSTR."""
 
 import tomllib
 from dataclasses import dataclass
@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .topology import CELLS, NFET, Connection
 
-# Smallest drawn sizes of the kit's 1.8 V devices (sky130 rules difftap.2 and poly.1a).
+# kit minimums of the 1.8 V devices (difftap.2, poly.1a)
 MIN_FINGER_W_UM = 0.42
 MIN_L_UM = 0.15
 
@@ -17,8 +17,6 @@ class DesignError(ValueError):
 
 @dataclass(frozen=True)
 class Device(Connection):
-    """A device of the circuit with its drawn size."""
-
     w_um: float
     l_um: float
     nf: int
@@ -57,7 +55,6 @@ def _number(table, key, where):
 
 
 def parse(text, source="<text>"):
-    """A DesignPoint from the text of a design point file; DesignError names what is wrong."""
     try:
         table = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
@@ -105,7 +102,6 @@ def parse(text, source="<text>"):
 
 
 def load(path):
-    """The design point in a file; a missing file fails with its path."""
     path = Path(path)
     if not path.is_file():
         raise DesignError(f"{path}: no design point file there")

@@ -1,21 +1,14 @@
-"""Hand calculations that cross-check a simulated figure signoff does not re-simulate on its own.
-
-clock_load: the capacitance of the cell's clock nets from an extracted netlist, as a designer adds it
-up: each gate on the net as W * L * Cox plus both overlaps W * (CGSO + CGDO), and every wiring
-capacitor that touches the net. E = C * VDD^2 is what the clock supply spends charging the net once.
-"""
-
 import re
 from pathlib import Path
 
 EPS_OX = 3.9 * 8.854e-12  # F/m
-# Gate oxide and overlap of the kit's 1.8 V devices, from sky130_fd_pr__{n,p}fet_01v8__tt.pm3.spice.
+# tox and overlaps from the kit's sky130_fd_pr__{n,p}fet_01v8__tt.pm3.spice
 GATE = {
     "sky130_fd_pr__nfet_01v8": {"tox_m": 4.148e-9, "cgso_f_per_m": 2.449068e-10, "cgdo_f_per_m": 2.449068e-10},
     "sky130_fd_pr__pfet_01v8": {"tox_m": 4.23e-9, "cgso_f_per_m": 5.248925e-11, "cgdo_f_per_m": 5.248925e-11},
 }
-# The simulated clock-load energy must lie within these ratios of the hand figure. A factor of 2
-# either way (a lost net, a doubled width, VDD instead of VDD^2) falls outside.
+# window of simulated over hand clock-load energy. A factor of 2 either way (a lost net, a doubled
+# width, VDD in place of VDD^2) falls outside it.
 AGREE_LOW = 0.6
 AGREE_HIGH = 1.3
 
@@ -45,7 +38,7 @@ def _lines(text):
 
 
 def clock_load(text, nets, vdd):
-    """(farads on the nets, joules per charge at vdd) of the extracted netlist text."""
+    """Farads on the nets (gates W*L*Cox plus both overlaps, and every wiring capacitor) and C*VDD^2."""
     wanted = {net.upper() for net in nets}
     found = dict.fromkeys(wanted, 0.0)
     gates = dict.fromkeys(wanted, 0)

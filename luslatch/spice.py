@@ -1,8 +1,4 @@
-"""The project's own ngspice runs, for characterisation and cross-checks; never a spec figure.
-
-One run a folder, one thread a run. A run that ngspice reports an error in, or that exits non-zero,
-raises SimulationError: it is never read as a result.
-"""
+"""ngspice runs for characterisation and cross-checks, never for a spec figure."""
 
 import os
 import re
@@ -33,7 +29,7 @@ def bench_body(path):
 
 
 def run(deck, folder, minutes=10):
-    """Values printed as 'name = number' by the deck; SimulationError on any error or failed measure."""
+    """Values the deck prints as 'name = number'. Any error or failed measure raises SimulationError."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)

@@ -1,9 +1,3 @@
-"""The benches' own measurement logic, run on a stand-in comparator with known delays and sense.
-
-The delay bench picks the slower of its two decisions and prints failed for a wrong sense or a
-decision past the evaluation half-period; the energy bench prints failed for any wrong decision.
-"""
-
 from pathlib import Path
 
 import pytest
@@ -35,13 +29,13 @@ def test_wrong_sense_is_a_failed_measurement(tmp_path):
 
 
 def test_decision_past_the_half_period_fails(tmp_path):
-    # 1/fclk = 2 ns: a decision 1.1 ns after STR1 comes after the evaluation half-period.
+    # 1.1 ns after STR1 is past the evaluation half-period of the 2 ns clock
     with pytest.raises(spice.SimulationError):
         run_bench("delay", tmp_path, 100e-12, 1.1e-9)
 
 
 def test_decision_just_inside_the_half_period_is_measured(tmp_path):
-    # The sign is read at 0.975/fclk after the clock edge, about 0.8 ns after STR1 crosses VDD/2.
+    # the sign is read 0.975/fclk after the clock edge, about 0.8 ns after STR1 crosses VDD/2
     values = run_bench("delay", tmp_path, 100e-12, 0.7e-9)
     assert values["delay_ps"] == pytest.approx(700, abs=5)
 

@@ -1,8 +1,3 @@
-"""The energy bench's clock part against a hand calculation, C_gate * VDD^2 of the extracted STR1/STR2 nets.
-
-The extracted netlist is the one `signoff extract` writes (make extract, before the unit tests).
-"""
-
 from pathlib import Path
 
 import pytest
@@ -57,7 +52,7 @@ def test_agreement_refuses_a_zero_figure():
 
 
 def test_extracted_clock_energy_matches_hand_calculation(tmp_path):
-    """One tt run of benches/energy.sp on the extracted netlist; its clock-load energy against C * VDD^2."""
+    """One tt run of the energy bench on the extracted netlist."""
     assert EXTRACTED.is_file(), f"{EXTRACTED} is missing: run `make extract` first"
     vdd = 1.8
     _, hand = handcalc.load_file(EXTRACTED, ["STR1", "STR2"], vdd)

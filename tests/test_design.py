@@ -1,5 +1,3 @@
-"""The design point reader: a good point loads; a garbled, missing or incomplete one fails clearly."""
-
 from pathlib import Path
 
 import pytest
@@ -55,7 +53,6 @@ def test_finger_at_kit_minimum_loads():
 @pytest.mark.parametrize("value", ["0", "1.5", "true", '"2"'])
 def test_bad_finger_count_fails(value):
     text = (ROOT / "designs" / "comparator.toml").read_text()
-    text = text.replace("[device.M5]\n", "[device.M5]\n", 1)
     lines = text.split("\n")
     at = lines.index("[device.M5]")
     lines = [f"nf = {value}" if i > at and line.startswith("nf =") and i <= at + 3 else line for i, line in enumerate(lines)]

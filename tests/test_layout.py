@@ -1,5 +1,3 @@
-"""The comparator's GDS, read back from the file: ports on metal, finger counts, area."""
-
 from pathlib import Path
 
 import klayout.db as kdb
@@ -11,11 +9,11 @@ from luslatch.layout import comparator
 ROOT = Path(__file__).resolve().parents[1]
 POINT = ROOT / "designs" / "comparator.toml"
 PORTS = ("INP", "INN", "STR1", "STR2", "CALP", "CALN", "QP", "QN", "VDD", "VSS")
-# label layer -> the metal it names (the kit's map: 68/5 over met1 68/20, 69/5 over met2 69/20)
+# label layer to the metal it names
 LABELS = {(68, 5): (68, 20), (69, 5): (69, 20)}
 DUMMIES = 8      # two at the ends of each of the four input and calibration rows
-# A second design point: every width x 1.5, with odd nf for M5 and the latch NMOS (finger widths
-# 0.5 um to 2 um), so that the generator is not tuned to one point.
+# a second point with odd nf for M5 and the latch NMOS (fingers of 0.5 um to 2 um), so that the
+# generator is not tuned to the committed one
 SCALED = {"M1": (6.0, 4), "M2": (6.0, 4), "M1c": (0.75, 1), "M2c": (0.75, 1), "M3": (1.5, 1),
           "M4": (1.5, 1), "M5": (6.0, 3), "M6": (3.0, 3), "M7": (3.0, 3), "M8": (3.0, 2),
           "M9": (3.0, 2), "M10": (1.5, 1), "M11": (1.5, 1), "M12": (1.5, 1), "M13": (1.5, 1)}
@@ -86,7 +84,7 @@ def test_finger_counts_match_the_design_point(built):
     nmos = gates.outside(nwell)
     assert pmos.count() == sum(d.nf for d in point.devices if not d.is_nmos)
     assert nmos.count() == sum(d.nf for d in point.devices if d.is_nmos) + DUMMIES
-    # total PMOS gate width: each gate's extent along the poly is its finger width
+    # each gate's extent along the poly is its finger width
     width_nm = sum(p.bbox().height() for p in pmos.each())
     assert width_nm / 1000 == pytest.approx(sum(d.w_um for d in point.devices if not d.is_nmos), abs=0.01)
 
@@ -130,9 +128,8 @@ def test_even_nf_of_the_calibration_loads_fails_with_a_message():
 
 
 def test_each_crossing_pair_is_a_rotation_image_between_equal_shields(built):
-    # The lanes of a crossing pair break the mirror about the axis. Their two lanes and the shields
-    # beside them must map onto each other under the half-turn about the pair's centre on the axis,
-    # so that both nets of a pair see the same met1 and li1 there.
+    # crossing lanes break the mirror, so each pair and its shields must map onto themselves under a
+    # half-turn about the pair's centre, giving both nets the same met1 and li1 around them
     _, _, layout = built
     met1, li = _region(layout, (68, 20)).merged(), _region(layout, (67, 20)).merged()
     off_mirror = (met1 ^ met1.transformed(kdb.Trans(kdb.Trans.M0))).merged()

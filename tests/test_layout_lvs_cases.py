@@ -1,11 +1,3 @@
-"""Design points that the layout generator must draw so that they match their schematic.
-
-Each case is built into a scratch project folder and matched by `signoff extract` (the sign-off's own
-extraction and match; this file writes no check of its own). The committed point is the control that
-shows the harness can pass. The others are listed misses (docs/misses.md): the generator draws them
-wrong instead of drawing them right or refusing them with a message.
-"""
-
 import shutil
 import subprocess
 from pathlib import Path
@@ -20,6 +12,7 @@ CASES = ROOT / "tests" / "cases"
 
 
 def extract(point, folder):
+    # a scratch project matched by signoff's own extraction and LVS
     (folder / "signoff").mkdir(parents=True)
     for name in ("luslatch.toml", "luslatch.limits.toml"):
         shutil.copy(ROOT / "signoff" / name, folder / "signoff" / name)
@@ -34,13 +27,13 @@ def extract(point, folder):
 
 
 def test_committed_point_matches(tmp_path):
+    # the control, showing that the harness can pass
     code, out = extract(design.load(ROOT / "designs" / "comparator.toml"), tmp_path)
     assert code == 0 and "wrote build/extracted/comparator.spice" in out, out[-2000:]
 
 
 @pytest.mark.parametrize("case", ["design_layout_m5_nf2_narrow.toml", "design_layout_m5_nf2_mid.toml"])
 def test_tail_too_short_for_its_track_is_refused(case):
-    # These once drew STR1 onto VSS (0.5 um fingers) or an extra nfet (0.8 um); now they are refused.
     with pytest.raises(ValueError, match="M5: its straps end .* short of the VSS track's via"):
         layout.floorplan(design.load(CASES / case))
 
@@ -49,3 +42,15 @@ def test_tail_too_short_for_its_track_is_refused(case):
 def test_input_pair_two_fingers(tmp_path):
     code, out = extract(design.load(CASES / "design_layout_m1_nf2.toml"), tmp_path)
     assert code == 0, out[-2000:]
+
+
+@pytest.mark.xfail(reason="M1 and M2 with unequal nf: the generator stops with an IndexError, not a message", strict=True)
+def test_unequal_input_pair_fingers_are_refused_with_a_message():
+    with pytest.raises(ValueError, match="M1"):
+        layout.floorplan(design.load(CASES / "design_layout_m2_nf2.toml"))
+
+
+@pytest.mark.xfail(reason="M4 unlike M3: the lower half is drawn as the mirror of M3 without a message", strict=True)
+def test_unequal_mirror_pair_is_refused():
+    with pytest.raises(ValueError, match="M4"):
+        layout.floorplan(design.load(CASES / "design_layout_m4_wide.toml"))

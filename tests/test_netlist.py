@@ -1,5 +1,3 @@
-"""The netlist writer: ports in order, one line per device, sizes as in the design point."""
-
 from pathlib import Path
 
 from luslatch import clocking, design, netlist

@@ -1,5 +1,3 @@
-"""benchmarks/pair_balance.py on handwritten pex netlists (tests/cases/pair_balance_*.spice)."""
-
 import importlib.util
 from pathlib import Path
 

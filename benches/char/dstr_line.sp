@@ -1,9 +1,4 @@
-* dstr_line: dSTR of lus_clockgen (the dSTR line, NAND and inverter against the NOR and inverter) into
-* the comparator's own STR1 and STR2 loads, at the corner and {vdd} it is run at; prints dstr_ps and
-* str_fall_order_ps (STR1's fall after STR2's). The caller supplies the models and the cell, as for
-* the sign-off benches. Counts: 1 transient, 2 cycles of 1/fclk.
-* The input is held at +1 mV, so cycle 2 repeats cycle 1's sign: repeat_sign_right = 0 shows that the
-* last decision outweighs 1 mV (docs/design.md, "Decision memory").
+* dSTR line characterisation
 
 .include benches/clocks.spice
 .include build/netlist/dstr.spice
@@ -13,7 +8,7 @@ VDDA vdd 0 {vdd}
 VCLK vclk 0 {vdd}
 VCK ck 0 pulse(0 {vdd} {0.5/fclk} {tedge} {tedge} {0.5/fclk - tedge} {1/fclk})
 VCAL cal 0 0
-* Inputs 1 mV apart, so that the cell decides and loads the clocks as it does in the delay bench.
+* inputs 1 mV apart, so that the cell decides and loads the clocks as in the delay bench
 VINP inp 0 {vcm + 0.5m}
 VINN inn 0 {vcm - 0.5m}
 XCK ck str1 str2 vclk 0 lus_clockgen
@@ -33,6 +28,8 @@ meas tran t2f when v(str2)=$&vh fall=1 td=$&t0
 meas tran t1f when v(str1)=$&vh fall=1 td=$&t0
 let dstr_ps = (t2r - t1r) * 1e12
 let str_fall_order_ps = (t1f - t2f) * 1e12
+* +1 mV is held, so cycle 2 repeats cycle 1's sign. repeat_sign_right = 0 shows the last decision
+* outweighing 1 mV (Comparator design, "Decision memory").
 let dq = v(qp) - v(qn)
 let tsign = 1.975 * t0
 meas tran dqend find dq at=$&tsign

@@ -1,13 +1,3 @@
-"""Layout of the comparator: placement, wiring, guard rings and ports, from a design point.
-
-The cell is mirror-symmetric about the horizontal axis y = 0. The upper half is drawn with its own
-connection table (below); the lower half is its mirror with the differential nets swapped. The
-input pair sits in two common-centroid rows, ABBA above the axis and BAAB below it, with dummies.
-Each half holds one row of devices; M5 is drawn once across the axis. Source/drain buses run in the
-channel along the axis, gate buses above the rows, each only as long as its pins and lanes span.
-Coordinates are nm until they are written (dbu 0.001 um).
-"""
-
 from pathlib import Path
 
 import klayout.db as kdb
@@ -15,8 +5,9 @@ import klayout.db as kdb
 from . import rules as R
 from .mos import Finger, build_row, regions, snap
 
-# This table is the layout's own description of the circuit; LVS compares it with the netlist
-# that luslatch/topology.py writes. Terminals: drain, gate, source. Bodies go to the guard rings.
+# upper half as (drain, gate, source), bodies on the guard rings. The lower half is its mirror about
+# y = 0 with the nets of SWAP exchanged. This table is kept apart from luslatch/topology.py so that LVS
+# compares two independent descriptions of the circuit.
 UPPER = {
     "M1": ("TIP", "INP", "TAIL"),
     "M2": ("TIN", "INN", "TAIL"),
@@ -66,7 +57,7 @@ def _half(point, name):
 
 
 def _dummy(f, net):
-    # gate, drain and source on one net: signoff's LVS drops a dummy only when all three agree
+    # gate, drain and source on one net, because signoff's LVS drops a dummy only when all three agree
     return Finger("dummy", net, net, net, f.w, f.l)
 
 
@@ -76,13 +67,11 @@ def _with_dummies(fingers, start):
 
 
 def _common_centroid(point, a, b):
-    """ABBA... row of the upper half; the mirror makes BAAB... below the axis.
-
-    With an even number of fingers a half, each letter is a pair of fingers around a shared drain, so
-    the row ends on the common source: the dummies then sit on TAIL, not on TIP or TIN, whose
-    capacitance sets the first stage's gain and energy.
-    """
+    """ABBA row of the upper half, BAAB below the axis by the mirror."""
     fa, fb = _half(point, a), _half(point, b)
+    # with an even count a half, each letter is two fingers around a shared drain, so the row ends on
+    # TAIL and so do its dummies. Dummies on TIP or TIN would load the nets that set the first stage's
+    # gain and energy.
     size = 2 if len(fa) % 2 == 0 and len(fa) == len(fb) else 1
     ua = [fa[i:i + size] for i in range(0, len(fa), size)]
     ub = [fb[i:i + size] for i in range(0, len(fb), size)]
@@ -96,7 +85,7 @@ def _common_centroid(point, a, b):
 def _pair_row(point, a, b):
     """The calibration loads: one per half (mirror pair), each with a dummy at both ends."""
     if point.device(a).nf % 2 == 0:
-        # a common-centroid row puts CALP and CALN in both halves; their gate crossing is not drawn
+        # even nf would put CALP and CALN in both halves, and no crossing is drawn for their gates
         raise ValueError(f"{a}/{b}: nf {point.device(a).nf} is even; this generator draws odd nf only")
     fa = _fingers(point, a)
     return [(_with_dummies(fa, fa[0].drain), fa[0].drain)]
@@ -148,8 +137,7 @@ def _fresh_start(fingers, net):
     return (fingers, net)
 
 
-# Columns left to right. The order follows the nets: the input pair, the calibration loads and the
-# tail share TAIL and TIP; the latch NMOS shares TIP and QN with the PMOS beside it.
+# columns left to right, ordered so that neighbours share TAIL, TIP and QN
 def _columns(point):
     return [
         ("input", build_row(_common_centroid(point, "M1", "M2"))),
@@ -186,14 +174,11 @@ class Layout:
         self._rings()
         self._labels()
 
-    # -- x: rows, lane gaps, rings -------------------------------------------------------
     def _place_x(self):
-        """x of every row and lane. Lanes sit in the gaps that their nets pass anyway."""
-        # Each crossing pair stands between two equal shields (VSS, full height), so that each lane has
-        # a shield on one side and its partner on the other: the two lanes are images of each other
-        # under the half-turn about the pair's centre on the axis, and the rows and the ring beyond the
-        # shields reach them only weakly. With one shield beside INP/INN and none beside TIP/TIN,
-        # INP-VSS stood 2.1 % and TIP-TAIL 3.6 % apart in the extracted wiring.
+        """x of every row and lane, the lanes sitting in gaps that their nets pass anyway."""
+        # each crossing pair stands between two equal full-height VSS shields, so that its two lanes are
+        # images of each other under a half-turn about the pair's centre. With one shield beside INP/INN
+        # and none beside TIP/TIN, INP-VSS stood 2.1 % and TIP-TAIL 3.6 % apart in the extracted wiring.
         gaps = {"input": ["shield:i0", "x:INP", "x:INN", "shield:i1"],
                 "cal": ["shield:t0", "x:TIP", "x:TIN", "shield:t1"], "tail": [], "latch": [],
                 "pmos": ["shield:q0", "x:QN", "x:QP", "shield:q1"]}
@@ -237,12 +222,11 @@ class Layout:
         return [(p.net, self.col_x[name] + p.x, name, p)
                 for name, row in self.columns for p in row.pins if p.kind == kind]
 
-    # -- wiring ------------------------------------------------------------------------------
     def _route(self):
         sd = self._pins("sd")
         gate = self._pins("gate")
         lx = self.lane_x
-        # x extents each net's bus must cover; a crossing pair's buses cover both lanes of the pair
+        # x extent of each bus, a crossing pair's buses covering both its lanes
         want_sd, want_g = {}, {}
         for net, x, _, _ in sd:
             want_sd.setdefault(net, set()).add(x)
@@ -254,21 +238,21 @@ class Layout:
         want_g["QP"] |= {lx["x:QN"], lx["x:QP"]}
         for n in ("INP", "INN"):
             want_g[n] |= {lx["x:INP"], lx["x:INN"]}
-        # The INP/INN lanes see the TAIL bus above them from the right only; the bus runs on to the
-        # left until its end mirrors its start about the pair, so that both lanes see the same TAIL.
+        # the TAIL bus runs on past the INP/INN lanes until its end mirrors its start about the pair,
+        # so that both lanes see the same TAIL.
         centre = (lx["x:INP"] + lx["x:INN"]) // 2
         want_sd["TAIL"].add(2 * centre - min(want_sd["TAIL"]) + 2 * VIA_REACH)
         for net in RAILS:
             if net in want_sd:
                 want_sd[net].add(self.rail_x[net])
-        # axis channel: TAIL on the axis (it is its own mirror), the rest packed on tracks above
+        # axis channel, with TAIL (its own mirror) on the axis
         self.sd_y = {"TAIL": 0}
         # the tail's straps span its half width only, so VSS takes the lowest track it can share
         order = ["TIN", "VSS", "VDD", "TIP", "QN"]
         _all_placed(want_sd, order + ["TAIL"])
         self.sd_y.update(_pack({n: want_sd[n] for n in order if n in want_sd}, order, TRACK0,
                                pitch=SD_PITCH))
-        # rows: low enough that every strap reaches its track, clear of the mirror
+        # row heights, low enough for every strap to reach its track and clear of the mirror
         self.row_y = {}
         for name, row in self.columns:
             if name == "tail":
@@ -286,7 +270,7 @@ class Layout:
             floor[n] = max(self.row_y[c] + r.gate_top for c, r in self.columns
                            if self.col_x[c] - 300 < hi and self.col_x[c] + r.width + 300 > lo) + GATE_CLEAR
         base = min(floor.values())
-        # STR1 first: the tail's pad is the lowest; then QP, whose crossing is the longest lane
+        # STR1 first for the tail's low pad, then QP for the longest crossing lane
         gorder = ["STR1", "QP", "STR2", "INP", "INN", "CALP"]
         _all_placed(want_g, gorder)
         self.g_y = _pack({n: want_g[n] for n in gorder if n in want_g}, gorder, base,
@@ -313,8 +297,8 @@ class Layout:
                 bottom = min(y - VIA_REACH, top - R.MET1_WIDTH) if y > 0 else 0
                 self.upper.append((R.MET1, (x - HALF, bottom, x + HALF, top)))
             elif y + VIA_REACH > top:
-                # The tail's straps start on the axis and end at its half-finger; a strap drawn past
-                # that would crowd the gate pad above it, so such a tail is refused, not drawn.
+                # the tail's straps end at its half-finger. A longer strap would crowd the gate pad
+                # above it, so such a tail is refused.
                 raise ValueError(f"M5: its straps end {top} nm above the axis, short of the {net} track's via "
                                  f"({y + VIA_REACH} nm); draw M5 with wider fingers")
             self._via(self.upper, x, y)
@@ -332,7 +316,7 @@ class Layout:
                 if f.gate == "STR2":
                     x = self.col_x[name] + xl
                     self.upper.append((R.POLY, (x, 0, x + f.l, self.row_y[name])))
-        # crossings: each net's upper bus to the mirror of its partner's bus
+        # crossings, each upper bus to the mirror of its partner's
         cross = [("TIP", self.sd_y["TIP"], -self.sd_y["TIN"]), ("TIN", self.sd_y["TIN"], -self.sd_y["TIP"]),
                  ("QN", self.sd_y["QN"], -self.g_y["QP"]), ("QP", self.g_y["QP"], -self.sd_y["QN"]),
                  ("INP", self.g_y["INP"], -self.g_y["INN"]), ("INN", self.g_y["INN"], -self.g_y["INP"])]
@@ -347,25 +331,24 @@ class Layout:
         h = R.VIA_SIZE // 2
         shapes.append((R.VIA, (x - h, y - h, x + h, y + h)))
 
-    # -- rings, wells, implants --------------------------------------------------------------
     def _rings(self):
         top = max(self.content_top, max(b[3] for _, b in self.upper)) + CONTENT_TO_RING
         self.y_ring = top + R.TAP_WIDTH          # outer edge of the top tap
         yt = self.y_ring
         self._ring(self.ring_p_left, self.ring_p_right + R.TAP_WIDTH, yt, R.PSDM)
         self._ring(self.ring_n_left, self.ring_n_right + R.TAP_WIDTH, yt, R.NSDM)
-        # A shield is li1 under met1, both as wide as a lane; it meets the ring's top and bottom sides.
-        # The li1 takes the lanes' fringe to the rows (without it INP-VSS stayed 0.8 % apart).
+        # shields are li1 under met1, lane wide, from the ring's bottom side to its top. The li1 takes the
+        # lanes' fringe to the rows, and without it INP-VSS stayed 0.8 % apart.
         for n, x in self.lane_x.items():
             if n.startswith("shield"):
                 for layer in (R.MET1, R.LI):
                     self.whole.append((layer, (x - HALF, -yt, x + HALF, yt)))
         imp = R.IMPLANT_OVER_DIFF
         w = R.TAP_WIDTH
-        # NMOS implant fills the p ring's inside; PMOS implant the n ring's inside
+        # implants inside the rings
         self.whole.append((R.NSDM, (self.ring_p_left + w + imp, -yt + w + imp, self.ring_p_right - imp, yt - w - imp)))
         self.whole.append((R.PSDM, (self.ring_n_left + w + imp, -yt + w + imp, self.ring_n_right - imp, yt - w - imp)))
-        # the n ring's implant reaches over to the p ring's implant, so that no gap below nsdm.1 is left
+        # the n ring's implant reaches over to the p ring's, leaving no gap below nsdm.1
         self.whole.append((R.NSDM, (self.ring_p_right + w + imp, -yt - imp, self.ring_n_left, yt + imp)))
         nw = R.NWELL_OVER_DIFF
         self.whole.append((R.NWELL, (self.nwell_left, -yt - nw, self.nwell_right, yt + nw)))
@@ -396,7 +379,6 @@ class Layout:
             for xa, xb in _squares(x1 + w, x2 - w, c, R.MCON_SPACE, R.MCON_SPACE):
                 self.whole.append((R.MCON, (xa, cy - c // 2, xb, cy + c // 2)))
 
-    # -- ports -----------------------------------------------------------------------------
     def _labels(self):
         lower = [(swap(n), (x1, -y2, x2, -y1)) for n, (x1, y1, x2, y2) in self.buses]
         for net in PORTS:
@@ -410,7 +392,6 @@ class Layout:
         self.labels.append(("VSS", R.MET1_LABEL, R.MET1_PIN, (self.ring_p_left, -yt // 2, self.ring_p_left + w, yt // 2)))
         self.labels.append(("VDD", R.MET1_LABEL, R.MET1_PIN, (self.ring_n_right, -yt // 2, self.ring_n_right + w, yt // 2)))
 
-    # -- figures -----------------------------------------------------------------------------
     def figures(self):
         width = (self.x_max - self.x_min) / 1000
         height = 2 * self.y_max / 1000
@@ -440,8 +421,7 @@ class Layout:
         for layer, reg in regions.items():
             merged = reg.merged()
             if layer in holes:
-                ring = kdb.Region()
-                # implants of a ring are a frame: the ring's own implant minus its inside, plus the rest
+                # a ring's implant is a frame, its own implant minus its inside, plus the rest
                 ring = merged - holes[layer] + (merged & _others(self.whole, layer, holes[layer]))
                 merged = ring.merged()
             top.shapes(layout.layer(*layer)).insert(merged)
@@ -472,10 +452,7 @@ def _all_placed(want, order):
 
 
 def _pack(want, order, y0, floor=None, pitch=R.TRACK_PITCH):
-    """Tracks by first fit, in the given order: y of each net's bus, pitch R.TRACK_PITCH from y0.
-
-    floor: lowest y a net's bus may take (its track is the first free one at or above it).
-    """
+    """y of each net's bus by first fit in order, from y0 and at or above floor[net]."""
     spans = {}           # track index: list of (lo, hi)
     out = {}
     for net in order:

@@ -1,9 +1,3 @@
-"""Own MOS rows: multi-finger devices with shared source/drain diffusion, drawn on the kit's layers.
-
-A row lies in local coordinates: diffusion from y = 0 (the source/drain side, where straps leave
-downwards) to y = w (the gate side, where gate pads sit above). Coordinates are nm.
-"""
-
 from dataclasses import dataclass, field
 
 from . import rules as R
@@ -35,7 +29,7 @@ class Row:
     nmos: bool = True
     shapes: list = field(default_factory=list)     # (layer, (x1, y1, x2, y2))
     pins: list = field(default_factory=list)
-    fingers: list = field(default_factory=list)    # (x_left, Finger), for the tests and docs
+    fingers: list = field(default_factory=list)    # (x_left, Finger)
 
 
 def snap(v):
@@ -80,15 +74,8 @@ def _levels(segments):
 
 
 def build_row(runs, nmos=True, run_gap=R.DIFF_SPACE + 60, straddle=False):
-    """A row of runs; each run is (fingers, start_net) on one continuous diffusion.
-
-    straddle: the row is the upper half of a device drawn across the mirror axis (local y = 0 on the
-    axis); the mirror completes it, so contacts are centred on the axis and straps reach it.
-
-    Every source/drain region gets a licon column, an li strip, mcons and a met1 strap (a pin).
-    Every gate net gets one li segment per level over its poly pads and one met1 pad (a pin).
-    Dummy fingers carry gate 'VSS'/'VDD' and are their own segments so that each reaches its rail.
-    """
+    """A row of runs, each (fingers, start_net) on one continuous diffusion, in local nm."""
+    # local y runs from 0, where the straps leave downwards, to the finger width, with the gate pads above
     row = Row(nmos=nmos)
     wmax = max(f.w for fingers, _ in runs for f in fingers)
     row.wmax = wmax
@@ -108,7 +95,7 @@ def build_row(runs, nmos=True, run_gap=R.DIFF_SPACE + 60, straddle=False):
             width = R.END_WIDTH if (end_left or end_right) else R.SD_WIDTH
             if end_left and end_right:
                 raise ValueError("a run needs at least one finger")
-            # licon column sits LICON_TO_GATE from the gate on the gate side(s)
+            # licon column LICON_TO_GATE from the gate
             if end_left:
                 cx = x + width - R.LICON_TO_GATE - R.CONTACT // 2
             else:
@@ -143,6 +130,7 @@ def _axis_column(top, size, space):
 def _sd_contacts(row, cx, w, net, straddle=False):
     x1, x2 = cx - R.CONTACT // 2, cx + R.CONTACT // 2
     if straddle:
+        # upper half of a device drawn across the mirror axis: contacts centred on the axis, straps reaching it
         licons = _axis_column(w - R.DIFF_OVER_LICON, R.CONTACT, R.LICON_SPACE)
         li_hi = licons[-1][1] + R.LI_OVER_LICON_END
         for y1, y2 in licons:

@@ -1,9 +1,4 @@
-"""The kit's layer map and the drawn rules the generator keeps, in nm (dbu 0.001 um).
-
-Layer numbers come from $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.map; rule names are the
-kit's (sky130A_mr.drc and Magic's sky130A.tech).
-"""
-
+# layers of the kit's klayout/tech/sky130A.map
 DIFF = (65, 20)
 TAP = (65, 44)
 NWELL = (64, 20)
@@ -22,6 +17,7 @@ MET2 = (69, 20)
 MET2_LABEL = (69, 5)
 MET2_PIN = (69, 16)
 
+# drawn rules in nm, named as in sky130A_mr.drc and Magic's sky130A.tech
 GRID = 5                      # x.1b: every vertex on 5 nm
 
 CONTACT = 170                 # licon.1, ct.1: licon and mcon squares

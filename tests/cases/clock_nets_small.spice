@@ -1,4 +1,4 @@
-* Two gates and one wiring capacitor on STR1, one gate on STR2: the hand sums are in tests/test_clock_energy.py.
+* two gates and one wiring capacitor on STR1, one gate on STR2
 .subckt small STR1 STR2 A B VDD VSS
 X0 A STR1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 X1 B STR1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15

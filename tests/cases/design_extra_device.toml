@@ -1,4 +1,4 @@
-# The comparator's design point with a device M99 that the circuit does not have.
+# design point with a device M99 that the circuit does not have
 cell = "comparator"
 dstr_ps = 60
 

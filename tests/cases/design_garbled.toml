@@ -1,3 +1,3 @@
-# A design point with a TOML syntax error: the line below has no closing quote.
+# TOML syntax error, the line below has no closing quote
 cell = "comparator
 dstr_ps = 60

@@ -1,4 +1,4 @@
-# The comparator's design point without M5, the tail switch.
+# design point without M5, the tail switch
 cell = "comparator"
 dstr_ps = 60
 

@@ -1,4 +1,4 @@
-# The comparator's design point with M6 in fingers of 0.40 um, below the kit's 0.42 um.
+# design point with M6 in fingers of 0.40 um, below the kit's 0.42 um
 cell = "comparator"
 dstr_ps = 60
 

@@ -1,4 +1,4 @@
-# The comparator's design point with M3's width given as text.
+# design point with M3's width given as text
 cell = "comparator"
 dstr_ps = 60
 

@@ -1,4 +1,4 @@
-* Handwritten for tests/test_pair_balance.py: a garbled value on line 9; nets in either order on a line.
+* a garbled value on line 9, nets in either order on a line
 .subckt comparator INP INN STR1 STR2 CALP CALN QP QN VDD VSS
 X0 tip INP tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 Cw0 tail tip 1.0e-15

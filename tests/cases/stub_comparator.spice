@@ -1,29 +1,26 @@
-* A stand-in comparator for testing the benches' measurement logic, not a circuit: it decides by the
-* sign of INP - INN and switches its outputs a set time after STR1 rises through VDD/2.
-* Parameters: stub_tdp (delay of a positive decision), stub_tdn (of a negative one), stub_sense (1 the
-* right sense, -1 the wrong one). Ideal elements are fine here: it is a test input, never signed off.
+* stand-in comparator for the benches' measurement logic, not a circuit
 .subckt comparator INP INN STR1 STR2 CALP CALN QP QN VDD VSS
-* STR1 above VDD/2, as a 0/1 node with a 1 ps edge.
+* STR1 above VDD/2, as a 0/1 node with a 1 ps edge
 BS1 S1I VSS V = (V(STR1) > 0.5 * V(VDD)) ? 1 : 0
 RS1 S1I S1 1k
 CS1I S1 VSS 1f
-* Each delay is a ramp that reaches 0.5 a set time after S1 steps up, and is reset within picoseconds
-* while S1 is low, so that no cycle leaves a memory.
+* stub_tdp and stub_tdn delay a positive and a negative decision. Each is a ramp that reaches 0.5 that
+* long after S1 steps up and is reset within picoseconds while S1 is low, so that no cycle leaves a memory.
 BDP VSS SP I = (V(S1) > 0.5) ? 0.5e-15 / stub_tdp : -1e-3 * V(SP)
 CDP SP VSS 1f
 BDN VSS SN I = (V(S1) > 0.5) ? 0.5e-15 / stub_tdn : -1e-3 * V(SN)
 CDN SN VSS 1f
-* SG is 1 where the cell should decide QN low (INP above INN, in the right sense).
+* SG is 1 where the cell should decide QN low: INP above INN, or below it with stub_sense = -1
 BSG SGI VSS V = ((V(INP) - V(INN)) * stub_sense > 0) ? 1 : 0
 RSG SGI SG 1k
 CSG SG VSS 1f
-* The outputs reset while STR1 is low, as a real cell's do.
+* outputs reset while STR1 is low, as a real cell's do
 BQN QNI VSS V = (V(S1) > 0.5 && V(SG) > 0.5 && V(SP) > 0.5) ? 0 : V(VDD)
 BQP QPI VSS V = (V(S1) > 0.5 && V(SG) < 0.5 && V(SN) > 0.5) ? 0 : V(VDD)
-* 100 ohm into the bench's 10 fF: a 1 ps edge that the solver can follow.
+* 100 ohm into the bench's 10 fF, a 1 ps edge that the solver can follow
 RQN QNI QN 100
 RQP QPI QP 100
-* The clock nets load the drivers as a small cell would.
+* clock nets load the drivers as a small cell would
 CS1 STR1 VSS 10f
 CS2 STR2 VSS 6f
 .ends comparator

@@ -1,0 +1,315 @@
+Design review table
+===================
+
+Every finding made against the comparator's plan or its built parts has one row here. The rows come
+from four sources: the first design review of the plan (O, L and B rows; O1 and B3 are one finding,
+as are L2 and B5), a second review of the plan (cases 1 to 3), the project's own runs (P rows), and
+the review of the plan's second structure (R rows).
+
+Severity is high where a binding row or a sign-off check fails or is measured wrongly, medium where
+a stretch row, a study or the budget is affected, and low otherwise. A row is closed when its fix is
+built and the named test or run covers it. An open row names the part that is not built yet and its
+row in the pending list.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 25 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - state
+   * - O1 = B3
+     - Ideal STR1 and STR2 sources take back on the falling edge all the charge they gave on the
+       rising edge, so a bench driven by them counts no clock energy. A trial sizing drew 127 fJ
+       from VDD and 48.5 fJ on the clocks' rising edges; the bench read 28 % low, and a 330 fJ
+       design would pass the 300 fJ row.
+     - high
+     - STR1 and STR2 come from transistor-level clock drivers on their own supply VCLK in every
+       bench, and the energy bench counts VDD and VCLK.
+     - energy bench in ``signoff run signoff/luslatch.toml`` (228 fJ of 657 fJ from VCLK);
+       ``tests/test_clock_energy.py::test_extracted_clock_energy_matches_hand_calculation``
+     - closed
+   * - O2
+     - The model has no dSTR, so two candidates at dSTR 0 and 150 ps get equal predictions and the
+       sizer's choice between them is chance, while simulation adds dSTR to the delay and the
+       phase-1 current times dSTR to the energy.
+     - medium
+     - dSTR enters the model's delay, energy and gain, each checked against simulation at two
+       dSTR values.
+     - none yet
+     - open: model and sizer not built (``unbuilt:model:gmid``, ``unbuilt:model:sizing``)
+   * - O3
+     - At the operating point where evaluation starts, M6 to M9, M12, M13, M3 and M4 carry no
+       current, so ``.noise`` gives them no noise and the noise bench leaves out the latch and
+       reset noise. The noise row can pass on a low figure.
+     - high
+     - One source per device group, sized from ``.noise`` where that group conducts and on
+       whenever it conducts, with a static check at each operating point.
+     - none yet
+     - open: noise bench not built (``unbuilt:bench:noise``)
+   * - O4
+     - A candidate with 260 fJ and 0.9 mV at tt meets both rows, but a sizer that takes energy at
+       the worst of nine corners (about 315 fJ at 1.98 V) rejects it, and the report then compares
+       worst-corner predictions with tt figures.
+     - medium
+     - The sizer reads each row's corners, samples and conditions and takes the worst over those
+       only; the design point records the corner of each prediction.
+     - none yet
+     - open: sizer and predictions study not built (``unbuilt:model:sizing``,
+       ``unbuilt:study:predictions``)
+   * - O5
+     - A first layout of 500 um2 without dummies and guard ring meets the area row, and adding them
+       later gives about 650 um2, so a row once met fails CI.
+     - high
+     - The first layout already draws the dummies and both guard rings.
+     - area in ``signoff run signoff/luslatch.toml`` (264.36 um2, dummies and rings included);
+       ``tests/test_layout.py::test_finger_counts_match_the_design_point`` (eight dummies)
+     - closed
+   * - L1
+     - A locked pending list without the ``unbuilt:`` rows refuses them: ``signoff lock`` on a
+       scratch copy printed "pending rows are not on the locked list" and LOCK FAIL.
+     - high
+     - The locked list holds every ``unbuilt:`` row; the project's copy only drops or narrows rows
+       and adds only rows whose reason starts with 'tool:'.
+     - ``signoff lock`` (LOCK PASS) and the lock check of ``signoff run signoff/luslatch.toml``
+     - closed
+   * - L2 = B5
+     - An extracted systematic offset of 0.1 to 0.3 mV flips the 0.1 mV slope point; if that point
+       sits in the delay deck, the run is void and the delay row fails at all 27 points.
+     - high
+     - The delay deck holds only the 1 mV points; the slope gets its own bench with ``may_fail``;
+       the extracted systematic offset is budgeted at 0.05 mV, and the input pair is drawn ABBA
+       over BAAB about the cell's axis.
+     - ``benches/delay.sp`` (1 mV points only) in ``signoff run signoff/luslatch.toml``
+     - open: slope bench not built (``unbuilt:bench:slope``); the systematic offset is not
+       measured (``unbuilt:bench:offset``)
+   * - L3
+     - A residual search restarted by ``alterparam`` or a reset begins at the DC operating point
+       with the hold capacitors at their initial value, so it measures the uncalibrated offset.
+     - high
+     - Calibration, stop and residual search run in one transient with no reset or
+       ``alterparam`` after calibration starts.
+     - none yet
+     - open: calibration bench not built (``unbuilt:bench:calibration``)
+   * - L4
+     - With 0.8 mV of noise and a 0.5 mV step, a noise-free calibration bench shows 0.3 mV of
+       residual where the noisy stop gives 1 to 1.5 mV sigma.
+     - high
+     - The calibration phase runs with the noise bench's sources on, and the control logic latches
+       the stop at the first flip.
+     - none yet
+     - open: calibration bench not built (``unbuilt:bench:calibration``)
+   * - L5
+     - An off 0.42/0.15 um nfet leaks 5.3 pA at tt, 27 C and 6.4 nA at ff, 125 C (measured);
+       on 200 fF that drifts 32 mV/us, and no bench runs the held node hot.
+     - medium
+     - A hold bench measures the drift at every corner and at -40, 27 and 125 C (stretch row
+       hold_drift); the datasheet states the recalibration interval.
+     - none yet
+     - open: hold bench not built (``unbuilt:bench:hold``)
+   * - B1
+     - An RC-extracted cell ran 3.7 times slower per cycle than the schematic; 40 samples of
+       calibration with a 120-cycle ramp take about 4,300 s, past 60 minutes on 2 cores.
+     - medium
+     - Offset and calibration search inside one transient with capped counts, written in the
+       budget before each bench, and every stage timed on the first extracted netlist.
+     - Budget, "Measured time of each stage" and "Projection": whole CI 176 s on 2 cores, about
+       23 minutes projected with the 40-sample benches
+     - open until the offset and calibration benches run (``unbuilt:bench:offset``,
+       ``unbuilt:bench:calibration``)
+   * - B2
+     - A stop at the first flip leaves a residual sigma of step / sqrt(3), and a 120-cycle ramp
+       holds the node 240 ns and drifts it about 1.8 mV at the input, so the residual rows are
+       missed.
+     - high
+     - The input-referred step at the top of the range is at most 3.46 mV, and the droop during
+       the residual search at most a quarter step.
+     - none yet
+     - open: charge pump not built (``unbuilt:cell:charge_pump``)
+   * - B4
+     - A noise fit over 9 points with N decisions has a relative error of about
+       1 / sqrt(3.4 N / 9), so a design sized to exactly 1.0 mV passes or fails by chance.
+     - high
+     - About 1,050 decisions, and sizing margins tied to the counts (noise at most 0.85 mV,
+       offset sigma at most 11.6 mV, residual sigma at most 1.55 mV, delay and energy at most
+       85 % of their bounds).
+     - none yet
+     - open: noise bench and sizer not built (``unbuilt:bench:noise``, ``unbuilt:model:sizing``)
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 25 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - state
+   * - 1
+     - In phase 1 M10 and M11 feed current through M6 and M7 into TIP and TIN, so a noise bench
+       that switches the latch sources on only in phase 2 leaves them silent while the signal
+       integrates. With gm6 = gm1 / 2 the true variance is up to 1.5 times the simulated one. The
+       case holds for the committed point: between STR1 and STR2 rising, M6 carries 13.7 uA on
+       average against M1's 123 uA (schematic, tt, the delay deck with current probes on M1, M6
+       and M10, ngspice-45, 2026-12-25).
+     - high
+     - Sources of M6, M7, M10 and M11 stay on through phase 1, sized at a point late in dSTR with
+       M6 and M7 conducting, and that point joins the static check.
+     - none yet
+     - open: noise bench not built (``unbuilt:bench:noise``)
+   * - 2
+     - The residual rows depend on the pump step, and 1 fF of wiring swinging 1.8 V adds about
+       half a 3.5 fC step, so rows measured with a schematic pump can read met while the
+       extracted circuit misses them.
+     - high
+     - The charge pump is laid out and extracted in the same release as the calibration bench,
+       and both residual rows stay pending until that bench runs the extracted pump with the
+       extracted comparator.
+     - none yet
+     - open: charge pump not built (``unbuilt:cell:charge_pump``; both residual rows pending)
+   * - 3
+     - With dSTR an ideal interval equal at every corner, a line set to 150 ps at tt gives about
+       200 ps at ss 1.62 V, and a delayed copy of STR1 as STR2 gives the state STR1 = 0 with
+       STR2 = 1, in which M3 and M4 recharge TIP and TIN under a live latch.
+     - high
+     - STR2 is made from the cell's own STR1 net through a transistor-level line, so dSTR follows
+       the corner and the extracted loads; STR1 is CK OR STR2, so STR2 always falls first. The
+       project's rows clock_dstr_positive and clock_fall_order bind at every corner.
+     - clock_order bench and rows clock_dstr_positive, clock_fall_order in
+       ``signoff run signoff/luslatch.toml`` (69 to 123 ps and 82 to 158 ps over the corners);
+       fault str1_falls_first, caught by spec:clock_fall_order
+     - closed
+
+Findings of the project's own runs
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 25 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - state
+   * - P1
+     - The comparator remembered its last decision: with M3 and M4 at 0.7 um, TIP and TIN started
+       phase 1 unequal and +1 mV held for two cycles decided the wrong sign in cycle 2 at tt and
+       at five other corners. The first delay bench alternated the sign only, the history that
+       this memory helps, so its slow-corner figures were optimistic.
+     - high
+     - The delay bench measures all four histories and fails a run with any wrong decision; M3
+       and M4 were widened to 1.7 um and the reset gap shortened (Comparator design,
+       "Decision memory").
+     - ``benches/delay.sp`` at every corner in ``signoff run signoff/luslatch.toml``
+     - closed
+   * - P2
+     - The layout generator drew some finger counts wrong instead of refusing them: M5 in fingers
+       under about 2 um gave a short or an extra nfet, and a 1 um M5 failed DRC (via.4a) unnoticed
+       by bench-only sizing runs. M1 and M2 in 2 fingers leave TIP and TIN open.
+     - high
+     - A tail too short for its VSS via is refused with a message. M1 and M2 in 2 fingers are not
+       mended yet.
+     - ``tests/test_layout_lvs_cases.py``; the two-finger input pair is a listed miss
+       (``test_input_pair_two_fingers``)
+     - open for M1 and M2 in 2 fingers (Listed misses)
+   * - P3
+     - The extracted layout had a systematic offset of more than 1 mV against the 0.05 mV budget:
+       the axis crossings broke the mirror and TIP carried 1 % more wiring than TIN. At fs 1.62 V
+       +1 mV decided the wrong sign in both histories while the schematic decided all four in
+       362 ps.
+     - high
+     - Identical VSS shields around each crossing pair and a TAIL bus mirrored about the input
+       crossing; every pair's extracted wiring now agrees within 0.002 fF.
+     - ``benchmarks/pair_balance.py`` on the extracted netlist (0 of 35 rows outside tolerance);
+       ``tests/test_layout.py::test_each_crossing_pair_is_a_rotation_image_between_equal_shields``;
+       every history decides right at every corner in ``signoff run signoff/luslatch.toml``
+     - open: the offset itself is not measured (``unbuilt:bench:offset``)
+
+   * - P4
+     - The layout generator reads the sizes of the upper half only. A design point with M4 at 3 um
+       beside M3 at 1.7 um is drawn with M4 at 1.7 um and no message, and M1 and M2 with unequal nf
+       stop it with an IndexError (found by probing the generator with these two points, 2026-12-25).
+     - high
+     - None yet. The generator should refuse a pair whose two devices differ. LVS fails such a
+       point, so no figure is measured wrongly meanwhile.
+     - ``tests/test_layout_lvs_cases.py``: both cases are listed misses
+     - open (Listed misses)
+
+Review of the plan's second structure
+-------------------------------------
+
+These findings concern parts that later work builds: the output inverters, the compact first
+stage, the drawn clock drivers and the low-threshold latch. Their fixes are in the plan; none is
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 25 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - state
+   * - R1
+     - Energy met with schematic clock drivers would be lost when the drivers are drawn: wiring on
+       S1B, S2B, STR1 and STR2 adds about 13 fJ at 1 fF each against a study margin of 0.8 fJ, and
+       routes between separately extracted cells are in no extraction.
+     - high
+     - The clock drivers are drawn in the same step as the second structure, placed with the
+       comparator in one top cell and extracted as one; energy and delay are met only on that
+       netlist.
+     - none yet
+     - open: clock drivers not laid out (``unbuilt:cell:clockgen_layout``)
+   * - R2
+     - Output inverters invert which output moves: with LP and LN reset to VDD, QP and QN rest at
+       0 V and the winner rises, so a calibration loop that pulses the pump from the output that
+       used to fall never steps, and the residual equals the raw offset.
+     - high
+     - Every bench, the calibration logic and the noise points follow the new polarity, reading
+       the decision as QP - QN; a bench-logic case with outputs resting at 0 V.
+     - none yet
+     - open: output inverters not built; the bench-logic case with outputs at 0 V not written
+   * - R3
+     - An LVT M6/M7 conducts about 20 ps before STR2 rises at tt, and TIN - TIP falls from 5.1 to
+       0.7 mV by then while the latch sources are off; the latch term reads 0.68 to 1.3 mV
+       depending on the window, across the 1.0 mV row.
+     - high
+     - Each group's sources are on whenever its devices carry current; the latch group is sized
+       where M6/M7 begin to conduct, with a static ``.noise`` check there.
+     - none yet
+     - open: noise bench not built (``unbuilt:bench:noise``); no LVT device drawn
+   * - R4
+     - Energy and delay met with 0.8 fJ and 12.8 ps to spare cannot be given back later, yet every
+       noise lever costs one of them, so freezing the structure before noise and offset are
+       measured can leave the noise row out of reach.
+     - high
+     - The offset and noise benches are built first, on the committed cell, and the second
+       structure is sized with all four rows in the loop.
+     - none yet
+     - open: offset and noise benches not built (``unbuilt:bench:offset``,
+       ``unbuilt:bench:noise``)
+   * - R5
+     - With dSTR set both by the design point (88 ps at tt) and by the drawn line (66 to 130 ps
+       over the corners), the model's integration time is about 40 ps short at ss 1.62 V and the
+       predictions list blames the model.
+     - medium
+     - The dSTR line is generated from the design point, the design point records each corner's
+       extracted dSTR, and the model reads it.
+     - clock_order bench (the extracted dSTR at each corner in ``signoff run
+       signoff/luslatch.toml``)
+     - open: the line is generated from the design point, but the design point does not record
+       the extracted dSTR per corner and the model is not built (``unbuilt:model:gmid``)
