@@ -104,7 +104,7 @@ row of the specification, so the script does not time it alone. It runs inside t
    * - signoff run whole (4 cores)
      - 56.4
 
-The whole CI was timed once on 2 cores.
+The whole CI was timed on 2 cores.
 
 .. list-table::
    :header-rows: 1
@@ -117,6 +117,11 @@ The whole CI was timed once on 2 cores.
      - 176
      - ``taskset -c 6,7 bash .ci/run`` on a clean clone of main at commit 40a1765, with an empty HOME,
        2026-12-25. It ended SIGNOFF OPEN with exit 0.
+   * - the same, after the documents moved to doc/
+     - 160
+     - ``taskset -c 6,7 bash .ci/run`` on a clean clone of main at commit 6611e01, with an empty HOME,
+       2026-12-25: 63 passed and 3 expected failures, every figure equal to that of b38a5eb, SIGNOFF
+       OPEN with exit 0.
 
 Projection
 ----------
