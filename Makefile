@@ -3,9 +3,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 DESIGN := designs/comparator.toml
 
-.PHONY: all venv build extract test unit signoff clean
+.PHONY: all venv build noise extract test unit signoff clean
 
-all: build
+all: build noise
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -18,17 +18,21 @@ venv: $(VENV)/.installed
 build: venv
 	$(PY) -m luslatch.cli build $(DESIGN) --out build
 
+# noise sources of the noise bench, from the kit's .noise of every device (about a minute)
+noise: build
+	$(PY) -m luslatch.cli noise $(DESIGN) --out build
+
 # extracted netlist for the clock-energy hand check
 extract: build
 	signoff extract signoff/luslatch.toml comparator
 
 # unit tests, then the whole signoff run
-test: build extract unit signoff
+test: build noise extract unit signoff
 
-unit: venv extract
+unit: venv noise extract
 	$(PY) -m pytest -q
 
-signoff: build
+signoff: build noise
 	signoff run signoff/luslatch.toml
 
 clean:

@@ -30,7 +30,12 @@ def main(argv=None):
     making = commands.add_parser("build", help="write the netlist, the dSTR line and the layout")
     making.add_argument("design", nargs="?", default="designs/comparator.toml")
     making.add_argument("--out", default="build")
+    sources = commands.add_parser("noise", help="tabulate every device's .noise and write the noise sources")
+    sources.add_argument("design", nargs="?", default="designs/comparator.toml")
+    sources.add_argument("--out", default="build")
     args = parser.parse_args(argv)
+    if args.command == "noise":
+        return _noise(args)
     try:
         made = build(args.design, args.out)
     except design.DesignError as error:
@@ -42,6 +47,21 @@ def main(argv=None):
     print(f"netlist   {made['netlist']}")
     print(f"dSTR line {made['dstr']}")
     print(f"layout    {made['gds']}  {made['width_um']:.2f} um x {made['height_um']:.2f} um = {made['area_um2']:.1f} um2")
+    return 0
+
+
+def _noise(args):
+    from . import noise, spice  # ngspice runs only here
+
+    try:
+        path = noise.build(args.design, args.out, "luslatch noise")
+    except design.DesignError as error:
+        print(f"luslatch: {error}", file=sys.stderr)
+        return 2
+    except (noise.NoiseError, spice.SimulationError) as error:
+        print(f"luslatch: noise: {error}", file=sys.stderr)
+        return 2
+    print(f"noise     {path}")
     return 0
 
 
