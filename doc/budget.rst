@@ -36,12 +36,13 @@ Counts of each bench
      - 1
      - 2
      - none, the clock edges only
-   * - offset (not built)
-     -
+   * - offset
+     - benches/offset.sp
      - 40 (tt, one mismatch sample each)
-     - 1
-     - at most 12 coarse decisions and a fine ramp of at most 0.1 mV steps over the last coarse step
-     - planned
+     - 1, paused after every decision to move the inputs
+     - at most 19: 1 settling cycle and at most 18 decisions
+     - at most 18: 10 coarse (both ends of +-51.2 mV, then 8 halvings to a 0.4 mV step) and at
+       most 8 on a ramp of 0.05 mV steps over the last coarse step
    * - calibration (not built)
      -
      - 40 (tt, one mismatch sample each)
