@@ -24,13 +24,16 @@ CQN qn 0 {cload}
 .csparam vc = {vcm}
 .csparam vs = {vdd}
 .csparam dr = {drange}
-* 1 settling cycle and at most 18 decisions
-.tran 1p {20/fclk}
+* 1 settling cycle and at most 22 decisions
+.tran 1p {24/fclk}
 
 .control
 let vh = 0.5 * vs
 let nhalve = 8
 let nramp = 8
+* the ramp runs 4 steps past the last coarse step. The last decision moves the threshold by less than
+* one step, but a point that decided positive after a positive decision can decide negative on the ramp.
+let nover = 4
 let lo = -dr
 let hi = dr
 let d = -dr
@@ -64,7 +67,7 @@ while phase < 4
         let phase = 4
       else
         let j = j + 1
-        if j > nramp
+        if j > nramp + nover
           let phase = 5
         else
           let d = lo + j * step
