@@ -8,13 +8,18 @@ ROOT = Path(__file__).resolve().parent.parent
 STUB = ROOT / "tests" / "cases" / "stub_comparator.spice"
 
 
-def run_bench(bench, tmp_path, tdp, tdn, sense=1):
+def stub_deck(bench, tdp, tdn, sense=1, offset=0.0, rest=0, noise=0.0):
     if not (ROOT / "build" / "netlist" / "dstr.spice").is_file():
         pytest.fail("build/netlist/dstr.spice is missing: run `make build` first")
-    params = {"stub_tdp": tdp, "stub_tdn": tdn, "stub_sense": sense}
+    params = {"stub_tdp": tdp, "stub_tdn": tdn, "stub_sense": sense, "stub_offset": offset,
+              "stub_rest": rest, "stub_noise": noise}
     deck = f"* {bench} on the stand-in comparator\n" + spice.header("tt", 1.8, params=params)
-    deck += STUB.read_text() + spice.bench_body(ROOT / "benches" / f"{bench}.sp")
-    return spice.run(deck, tmp_path)
+    deck += ".option seed=1\n"
+    return deck + STUB.read_text() + spice.bench_body(ROOT / "benches" / f"{bench}.sp")
+
+
+def run_bench(bench, tmp_path, tdp, tdn, **stub):
+    return spice.run(stub_deck(bench, tdp, tdn, **stub), tmp_path)
 
 
 @pytest.mark.parametrize("tdp, tdn", [(100e-12, 250e-12), (250e-12, 100e-12)])
@@ -49,3 +54,65 @@ def test_energy_counts_eight_right_decisions(tmp_path):
 def test_energy_with_wrong_decisions_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         run_bench("energy", tmp_path, 150e-12, 150e-12, sense=-1)
+
+
+# offset bench
+
+@pytest.mark.parametrize("offset_mv", [7.3, -7.3, -2.13])
+def test_offset_reads_the_stand_in_offset(tmp_path, offset_mv):
+    values = run_bench("offset", tmp_path, 150e-12, 150e-12, offset=offset_mv * 1e-3)
+    assert values["offset_mv"] == pytest.approx(offset_mv, abs=0.1)
+    assert 10 < values["offset_decisions"] <= 22
+
+
+@pytest.mark.parametrize("offset_mv", [50.0, -50.0])
+def test_offset_just_inside_the_range_is_measured(tmp_path, offset_mv):
+    values = run_bench("offset", tmp_path, 150e-12, 150e-12, offset=offset_mv * 1e-3)
+    assert values["offset_mv"] == pytest.approx(offset_mv, abs=0.1)
+
+
+@pytest.mark.parametrize("offset_mv", [55.0, -55.0])
+def test_offset_past_the_range_fails(tmp_path, offset_mv):
+    with pytest.raises(spice.SimulationError):
+        run_bench("offset", tmp_path, 150e-12, 150e-12, offset=offset_mv * 1e-3)
+
+
+def test_offset_with_wrong_sense_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        run_bench("offset", tmp_path, 150e-12, 150e-12, sense=-1, offset=3e-3)
+
+
+def test_offset_with_an_undecided_cycle_fails(tmp_path):
+    # a positive decision 1.1 ns after STR1 is still undecided when the high end is read
+    with pytest.raises(spice.SimulationError):
+        run_bench("offset", tmp_path, 1.1e-9, 150e-12, offset=3e-3)
+
+
+def test_offset_without_vcm_fails(tmp_path):
+    deck = stub_deck("offset", 150e-12, 150e-12, offset=3e-3)
+    lines = [line for line in deck.split("\n") if not line.startswith(".param vcm=")]
+    assert len(lines) == deck.count("\n")
+    with pytest.raises(spice.SimulationError):
+        spice.run("\n".join(lines), tmp_path)
+
+
+# outputs resting at 0 V, as in the later structure
+
+@pytest.mark.parametrize("bench, offset, figures", [
+    ("delay", 0.0, ["delay_ps", "dstr_ps", "str_fall_order_ps"]),
+    ("energy", 0.0, ["energy_fj", "energy_vdd_fj", "energy_clk_fj", "energy_str_load_fj"]),
+    ("offset", 4.1e-3, ["offset_mv", "offset_decisions"]),
+])
+def test_outputs_resting_low_read_the_same(tmp_path, bench, offset, figures):
+    high = run_bench(bench, tmp_path / "rest_high", 120e-12, 230e-12, offset=offset)
+    low = run_bench(bench, tmp_path / "rest_low", 120e-12, 230e-12, offset=offset, rest=1)
+    for name in figures:
+        assert low[name] == pytest.approx(high[name], rel=1e-3, abs=0.5), name
+
+
+# input noise of the stand-in
+
+def test_noise_changes_decisions_near_the_threshold(tmp_path):
+    run_bench("energy", tmp_path / "quiet", 150e-12, 150e-12, noise=1e-5)
+    with pytest.raises(spice.SimulationError):
+        run_bench("energy", tmp_path / "noisy", 150e-12, 150e-12, noise=10e-3)

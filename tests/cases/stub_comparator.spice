@@ -10,13 +10,20 @@ BDP VSS SP I = (V(S1) > 0.5) ? 0.5e-15 / stub_tdp : -1e-3 * V(SP)
 CDP SP VSS 1f
 BDN VSS SN I = (V(S1) > 0.5) ? 0.5e-15 / stub_tdn : -1e-3 * V(SN)
 CDN SN VSS 1f
-* SG is 1 where the cell should decide QN low: INP above INN, or below it with stub_sense = -1
-BSG SGI VSS V = ((V(INP) - V(INN)) * stub_sense > 0) ? 1 : 0
+* input noise, one Gaussian value of stub_noise sigma a cycle. It changes 0.1 period into the reset half,
+* away from the quarter period at which benches move their inputs, because a source breakpoint on a
+* paused and resumed time point stops the transient with "timestep too small".
+VNZ NZ VSS dc 0 trrandom(2 {1/fclk} {0.1/fclk} {stub_noise} 0)
+* SG is 1 for a positive decision: INP - INN above stub_offset, or below it with stub_sense = -1
+BSG SGI VSS V = ((V(INP) - V(INN) + V(NZ) - stub_offset) * stub_sense > 0) ? 1 : 0
 RSG SGI SG 1k
 CSG SG VSS 1f
-* outputs reset while STR1 is low, as a real cell's do
-BQN QNI VSS V = (V(S1) > 0.5 && V(SG) > 0.5 && V(SP) > 0.5) ? 0 : V(VDD)
-BQP QPI VSS V = (V(S1) > 0.5 && V(SG) < 0.5 && V(SN) > 0.5) ? 0 : V(VDD)
+* outputs reset while STR1 is low, as a real cell's do. With stub_rest = 0 they rest at VDD and the
+* loser falls, with stub_rest = 1 they rest at 0 V and the winner rises.
+BQN QNI VSS V = (stub_rest > 0.5) ? ((V(S1) > 0.5 && V(SG) < 0.5 && V(SN) > 0.5) ? V(VDD) : 0)
++ : ((V(S1) > 0.5 && V(SG) > 0.5 && V(SP) > 0.5) ? 0 : V(VDD))
+BQP QPI VSS V = (stub_rest > 0.5) ? ((V(S1) > 0.5 && V(SG) > 0.5 && V(SP) > 0.5) ? V(VDD) : 0)
++ : ((V(S1) > 0.5 && V(SG) < 0.5 && V(SN) > 0.5) ? 0 : V(VDD))
 * 100 ohm into the bench's 10 fF, a 1 ps edge that the solver can follow
 RQN QNI QN 100
 RQP QPI QP 100
