@@ -11,8 +11,8 @@ flowing through the input pair during dSTR and the pair stays in saturation long
 II.B.a). Device names follow Fig. 1(b), and no device is added.
 
 The committed design point is attempt l1 of the Sizing record. It was sized by hand, by simulation
-of the extracted netlist, since the sizer is not built yet. It meets the delay row at 8 of 9 corners and
-the area row, and misses the energy row (see "Figures").
+of the extracted netlist, since the sizer is not built yet. It meets the delay row at 8 of 9 corners,
+the area row and both offset rows, and misses the energy row (see "Figures").
 
 Circuit
 -------
@@ -314,8 +314,8 @@ Figures
 
 All figures below come from ``make test`` at commit b38a5eb on 2026-12-25, which ends with
 ``signoff run signoff/luslatch.toml`` on the extracted cell (``build/signoff/luslatch/spec/values.csv``
-and the energy run's log). They hold for the committed design point, 27 C unless a temperature is
-given.
+and the energy run's log), except the offset rows, which come from the run named in "Offset". They
+hold for the committed design point, 27 C unless a temperature is given.
 
 .. list-table::
    :header-rows: 1
@@ -401,6 +401,14 @@ given.
      - 264.36 um2 (20.86 um x 12.67 um)
      - at most 600 um2
      - met
+   * - offset_sigma
+     - 6.92 mV over 40 samples at tt (see "Offset")
+     - at most 15 mV
+     - met
+   * - offset_3sigma
+     - -20.04 to 21.47 mV
+     - -45 to 45 mV
+     - met
    * - delay_temperature (stretch)
      - 733.5 ps at ss 1.62 V, -40 C; also over at sf and fs 1.62 V, -40 C
      - at most 450 ps
@@ -414,8 +422,8 @@ given.
      - at least 0 ps
      - met
 
-Noise, offset and the calibration residual have no bench yet. Every corner decides all four
-histories with the right sign at 27 C.
+Noise and the calibration residual have no bench yet. Every corner decides all four histories with
+the right sign at 27 C. The offset rows are met (see "Offset").
 
 Energy
 ------
@@ -438,18 +446,46 @@ record, "Energy of m02").
 Offset
 ------
 
-No offset bench exists yet, so the offset is estimated. With A_VT of about 5 mV um for both device
-types, the input pair (W*L 2.1 um2) gives sqrt(2) * 5 / sqrt(2.1) = 4.9 mV at the input. The latch
-NMOS (0.9 um2) give 7.5 mV at the latch and the latch PMOS (0.75 um2) 8.2 mV, each divided by a
-first-stage gain of about 1.9 measured on an earlier point: 3.9 mV and 4.3 mV at the input. The sum
-of squares is about 7.6 mV against the sizing target of 11.6 mV. The latch terms rest on a rough
-gain, and the A_beta terms and the mismatch of M3 and M4 are not counted.
+The offset was sized by hand estimate. With A_VT of about 5 mV um for both device types, the input
+pair (W*L 2.1 um2) gives sqrt(2) * 5 / sqrt(2.1) = 4.9 mV at the input. The latch NMOS (0.9 um2)
+give 7.5 mV at the latch and the latch PMOS (0.75 um2) 8.2 mV, each divided by a first-stage gain of
+about 1.9 measured on an earlier point: 3.9 mV and 4.3 mV at the input. The sum of squares is about
+7.6 mV against the sizing target of 11.6 mV. The latch terms rest on a rough gain, and the A_beta
+terms and the mismatch of M3 and M4 are not counted.
+
+The offset bench (Benches, "offset") measured 40 mismatch samples of the extracted cell at tt with
+``taskset -c 4 signoff sim signoff/luslatch.toml offset --corner tt --samples 40`` on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - bound
+   * - sigma (row offset_sigma)
+     - 6.92 mV
+     - at most 15 mV, met
+   * - mean - 3 sigma to mean + 3 sigma (row offset_3sigma)
+     - -20.04 to 21.47 mV
+     - -45 to 45 mV, met
+   * - mean
+     - 0.72 mV
+     -
+   * - least and greatest sample
+     - -14.43 mV (sample 25) and 16.83 mV (sample 38)
+     -
+
+The hand estimate of 7.6 mV is 10 % above the measured sigma. Over 40 samples the sigma itself
+carries a standard error of about 11 %, so the two agree, and the terms left out of the estimate do
+not show. The mean is within one standard error (1.1 mV) of zero.
 
 The extracted layout's systematic offset is budgeted at 0.05 mV. An earlier layout missed it by
 more than 20 times, because its axis crossings broke the mirror and TIP carried 1 % more wiring
 than TIN, which at a gain near 2 is about 1.5 mV at the input. The current layout holds every
-differential pair's extracted wiring within 0.002 fF (Comparator layout, "Pair balance"). The
-offset itself is not measured.
+differential pair's extracted wiring within 0.002 fF (Comparator layout, "Pair balance"). Without
+mismatch the extracted cell reads 0.025 mV, the bench's reading for a flip between 0 and 0.05 mV
+(``signoff sim signoff/luslatch.toml offset --corner tt --samples 0``, 2026-12-25), which is within
+the budget at the bench's resolution. The schematic reads the same.
 
 Clock-energy hand check
 -----------------------

@@ -637,7 +637,8 @@ Not drawn yet
      - The six crossing lanes are the only parts off the mirror. Each pair is balanced by its half-turn
        symmetry and its shields, not by the mirror.
    * - systematic offset of the extracted cell
-     - Not measured. The offset bench is not built.
+     - Measured at 0.025 mV at tt, the offset bench's smallest reading (Comparator design, "Offset").
+       The bench cannot resolve it further against the 0.05 mV budget.
    * - LEF, xschem symbol, Verilog model
      - Not built.
    * - own checks (centroid, guard ring) and their planted faults
