@@ -39,10 +39,10 @@ Counts of each bench
    * - offset
      - benches/offset.sp
      - 40 (tt, one mismatch sample each)
-     - 1, paused after every decision to move the inputs
-     - at most 19: 1 settling cycle and at most 18 decisions
-     - at most 18: 10 coarse (both ends of +-51.2 mV, then 8 halvings to a 0.4 mV step) and at
-       most 8 on a ramp of 0.05 mV steps over the last coarse step
+     - 1, paused twice a cycle to read the decision and move the inputs
+     - at most 23: 1 settling cycle and at most 22 decisions
+     - at most 22: 10 coarse (both ends of +-51.2 mV, then 8 halvings to a 0.4 mV step) and at
+       most 12 on a ramp of 0.05 mV steps over the last coarse step and 4 steps past it
    * - calibration (not built)
      -
      - 40 (tt, one mismatch sample each)
@@ -55,6 +55,11 @@ Counts of each bench
      - planned
      - about 1,050 decisions at 9 points
      - planned
+
+The offset bench was first written with its ramp ending at the high end of the last coarse step, at
+most 18 decisions. Its first 40-sample run found no flip on the ramp at sample 38, because the last
+decision moves the threshold by part of a step (Benches, "offset"), so the ramp gained 4 steps and
+the counts above.
 
 Measured time of each stage
 ---------------------------
@@ -124,6 +129,35 @@ The whole CI was timed on 2 cores.
        2026-12-25: 63 passed and 3 expected failures, every figure equal to that of b38a5eb, SIGNOFF
        OPEN with exit 0.
 
+The offset bench and its tests were timed on one core each on 2026-12-25, on the extracted netlist of
+l1 and with the deck of commit b667828.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - seconds
+     - how it was measured
+   * - signoff sim offset, 40 mismatch samples at tt (one core)
+     - 354.2, or 8.9 a sample
+     - ``taskset -c 4 signoff sim signoff/luslatch.toml offset --corner tt --samples 40``
+   * - signoff sim offset at tt without mismatch (one core)
+     - 8.7
+     - ``taskset -c 4 signoff sim signoff/luslatch.toml offset --corner tt --samples 0``
+   * - signoff run --only faults (one core), three faults
+     - 566.6
+     - ``taskset -c 4 signoff run signoff/luslatch.toml --only faults -v``: 3 of 3 caught. The clean
+       copy ran every row of the specification, the offset bench's 40 samples among them.
+   * - unit tests (pytest, one core)
+     - 221.4
+     - ``taskset -c 5 .venv/bin/python -m pytest -q``: 83 passed and 3 expected failures. The
+       stand-in runs of the offset bench and the fixed-input halving take most of the growth
+       from 47.4 s.
+
+A faults-only run repeats every row of the specification on a clean copy, so the offset bench ran
+there as well. Whether a whole run reuses the spec check's results for that copy was not measured,
+because the whole run was not made with the offset bench.
+
 Projection
 ----------
 
@@ -146,9 +180,9 @@ and calibration benches run. It is built from the measured times above and the p
    * - cost of one cycle of one extracted instance, one core
      - about 0.4 s
      - the energy deck, less about 2 s of model loading, over 10 cycles
-   * - offset bench, projected: 40 samples of at most 12 coarse decisions and about 8 fine steps
-     - about 40 x (20 x 0.4 s + 2 s) = 400 s of one core, 200 s on 2 cores
-     - planned counts
+   * - offset bench, measured: 40 samples of 11 to 19 decisions
+     - 354 s of one core, about 180 s on 2 cores
+     - ``signoff sim offset --corner tt --samples 40`` above, against 400 s projected
    * - calibration bench, projected: 40 samples of at most 70 calibration cycles and the offset search
      - about 40 x (90 x 0.4 s + 2 s) = 1,520 s of one core, 760 s on 2 cores
      - planned counts
@@ -156,5 +190,7 @@ and calibration benches run. It is built from the measured times above and the p
      - about 420 s of one core, 210 s on 2 cores if split into two runs
      - planned counts
    * - whole CI with the 40-sample benches, projected on 2 cores
-     - about 3 + 3.5 + 13 + 3.5 = 23 minutes
+     - about 3 + 3 + 3 + 13 + 3.5 = 25.5 minutes, with the offset bench measured and the unit tests'
+       growth of about 3 minutes on one core. About 45 minutes if the faults check's clean copy runs
+       the offset, calibration and noise benches again.
      - Under the 60-minute bound. The calibration bench's count is the one to watch.

@@ -87,8 +87,8 @@ First review of the plan
        the extracted systematic offset is budgeted at 0.05 mV, and the input pair is drawn ABBA
        over BAAB about the cell's axis.
      - ``benches/delay.sp`` (1 mV points only) in ``signoff run signoff/luslatch.toml``
-     - open: slope bench not built (``unbuilt:bench:slope``); the systematic offset is not
-       measured (``unbuilt:bench:offset``)
+     - open: slope bench not built (``unbuilt:bench:slope``); the systematic offset reads
+       0.025 mV at tt, the offset bench's smallest reading (Comparator design, "Offset")
    * - L3
      - A residual search restarted by ``alterparam`` or a reset begins at the DC operating point
        with the hold capacitors at their initial value, so it measures the uncalibrated offset.
@@ -121,8 +121,8 @@ First review of the plan
        budget before each bench, and every stage timed on the first extracted netlist.
      - Budget, "Measured time of each stage" and "Projection": whole CI 176 s on 2 cores, about
        23 minutes projected with the 40-sample benches
-     - open until the offset and calibration benches run (``unbuilt:bench:offset``,
-       ``unbuilt:bench:calibration``)
+     - open until the calibration bench runs (``unbuilt:bench:calibration``); the offset bench
+       took 354 s of one core for 40 samples (Budget)
    * - B2
      - A stop at the first flip leaves a residual sigma of step / sqrt(3), and a 120-cycle ramp
        holds the node 240 ns and drifts it about 1.8 mV at the input, so the residual rows are
@@ -235,7 +235,8 @@ Findings of the project's own runs
      - ``benchmarks/pair_balance.py`` on the extracted netlist (0 of 35 rows outside tolerance);
        ``tests/test_layout.py::test_each_crossing_pair_is_a_rotation_image_between_equal_shields``;
        every history decides right at every corner in ``signoff run signoff/luslatch.toml``
-     - open: the offset itself is not measured (``unbuilt:bench:offset``)
+     - open: the systematic offset is measured at tt only, 0.025 mV without mismatch (Comparator
+       design, "Offset")
 
    * - P4
      - The layout generator reads the sizes of the upper half only. A design point with M4 at 3 um
@@ -300,8 +301,8 @@ built yet.
      - The offset and noise benches are built first, on the committed cell, and the second
        structure is sized with all four rows in the loop.
      - none yet
-     - open: offset and noise benches not built (``unbuilt:bench:offset``,
-       ``unbuilt:bench:noise``)
+     - open: noise bench not built (``unbuilt:bench:noise``); the offset bench is built and both
+       offset rows are met (Comparator design, "Offset")
    * - R5
      - With dSTR set both by the design point (88 ps at tt) and by the drawn line (66 to 130 ps
        over the corners), the model's integration time is about 40 ps short at ss 1.62 V and the

@@ -22,3 +22,27 @@ tests.
      - The lower half is drawn as the mirror of the upper half, so M4 at 3 um beside M3 at 1.7 um is
        drawn at 1.7 um without a message. Only LVS would catch such a point.
      - 2026-12-25
+
+Planted faults
+--------------
+
+A planted fault is listed here when the check it was planted for cannot catch it. Signoff still
+runs it, with the check that does catch it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - planted for
+     - reason
+     - since
+   * - m1_half_width
+     - spec:offset_3sigma
+     - The layout generator refuses M1 at 7 um beside M2 at 14 um ("one diffusion run holds fingers
+       of one width"), so no extracted cell reaches the offset rows. Signoff runs the fault with
+       ``make build`` as its command and catches it by that message. On the schematic of a patched
+       copy at tt the offset is 43.7 mV without mismatch. Over 40 mismatch samples 33 read 29.2 to
+       49.9 mV and 7 found no flip inside +-51.2 mV, so both offset rows fail there
+       (``signoff sim signoff/luslatch.toml offset --corner tt --samples 40 --schematic`` and
+       ``--samples 0 --schematic``, with the built netlist as ``cells/comparator.spice``, 2026-12-25).
+     - 2026-12-25

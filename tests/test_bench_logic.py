@@ -98,16 +98,16 @@ def test_offset_without_vcm_fails(tmp_path):
 
 # outputs resting at 0 V, as in the later structure
 
-@pytest.mark.parametrize("bench, offset, figures", [
-    ("delay", 0.0, ["delay_ps", "dstr_ps", "str_fall_order_ps"]),
-    ("energy", 0.0, ["energy_fj", "energy_vdd_fj", "energy_clk_fj", "energy_str_load_fj"]),
-    ("offset", 4.1e-3, ["offset_mv", "offset_decisions"]),
+@pytest.mark.parametrize("bench, offset, figures, tolerance", [
+    ("delay", 0.0, ["delay_ps", "dstr_ps", "str_fall_order_ps"], 0.5),
+    ("energy", 0.0, ["energy_fj", "energy_vdd_fj", "energy_clk_fj", "energy_str_load_fj"], 0.1),
+    ("offset", 4.1e-3, ["offset_mv", "offset_decisions"], 1e-3),
 ])
-def test_outputs_resting_low_read_the_same(tmp_path, bench, offset, figures):
+def test_outputs_resting_low_read_the_same(tmp_path, bench, offset, figures, tolerance):
     high = run_bench(bench, tmp_path / "rest_high", 120e-12, 230e-12, offset=offset)
     low = run_bench(bench, tmp_path / "rest_low", 120e-12, 230e-12, offset=offset, rest=1)
     for name in figures:
-        assert low[name] == pytest.approx(high[name], rel=1e-3, abs=0.5), name
+        assert low[name] == pytest.approx(high[name], abs=tolerance), name
 
 
 # input noise of the stand-in
