@@ -53,7 +53,8 @@ def main(argv=None):
     print(f"simulated_sigma_mv = {simulated:.4g}")
     print(f"ratio = {simulated / (hand * 1e3):.4g}")
     agrees = noise.agrees_with_hand(simulated, hand * 1e3)
-    print("agrees within a factor of 2" if agrees else "DISAGREES by more than a factor of 2")
+    print(f"agrees within a factor of {noise.HAND_FACTOR:g}" if agrees
+          else f"DISAGREES by more than a factor of {noise.HAND_FACTOR:g}")
     return 0 if agrees else 1
 
 

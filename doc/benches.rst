@@ -135,6 +135,181 @@ A fixed-input run repeats the sign of its own point, while the ramp follows nega
 the agreement also bounds the memory of the last decision below one 0.05 mV step at these two
 samples.
 
+noise
+-----
+
+The noise bench runs nine instances of the cell, each with its own clock drivers, its own noise
+sources and a fixed input difference: -1.4, -0.9, -0.5, -0.2, 0, 0.2, 0.5, 0.9 and 1.4 mV. After one
+settling cycle every instance makes 117 decisions, 1,053 in all, in one transient. Each decision is
+read at 0.975 of a period after its clock edge as the sign of QP - QN, and an output pair that
+differs by less than VDD/2 there counts as undecided. The control script writes ``decisions.txt``
+in the run folder, one line for each input difference with its count of positive decisions and its
+count of decisions, and the bench's post command fits the counts (see "Noise fit" below). A single
+undecided output replaces the table with a comment, so the fit and the row fail. The deck is written
+by ``benches/noise_deck.py``, which holds the input differences and the count of decisions.
+
+Noise sources
+-------------
+
+ngspice adds no device noise in a transient, so every device of the cell that can conduct gets a
+current source in parallel with its channel, from drain to source. The source is a Gaussian
+``trrandom`` stream (unit sigma, a new value every 5 ps, starting 2.5 ps late) scaled by the square
+root of the device's own drain-current noise density at the present moment. That density comes from
+a table of the kit's ``.noise`` for the same device (model, W, L, nf and diffusion as in the design
+point), taken at 1 GHz, above every flicker corner, over the device's gate-source and drain-source
+voltages, and for M1, M2, M6 and M7, whose sources are inner nodes, also over the source-to-body
+voltage. The tables hold ln(S) on a grid of 50 mV in Vgs, 100 mV in Vds and 200 mV in Vsb, and
+XSPICE's table2d and table3d models interpolate them. A piecewise-constant stream of sigma s and step
+T has a one-sided density of 2 s^2 T below 1/T, so a stream of sigma sqrt(S / 2T) carries the table's
+density. The source follows its device through every phase: it is large while the device conducts,
+whether in reset, in phase 1 or in regeneration, and it falls with the device's current as the
+device turns off. No phase window is used. M1c and M2c get no source, because CALP and CALN are at
+0 V in every bench that includes the sources.
+
+``luslatch noise`` (part of ``make`` and ``make test``) characterises the seven tables, one for each
+pair, in about 40 s on one core, and writes ``build/noise/sources.spice``, the subcircuit
+``lus_noise`` with one stream, one table and one current source per device. Each bench instance
+connects it to the cell's inner nets by their hierarchical names (``xdut_1.tip``, ``xdut_1.tin``,
+``xdut_1.tail``) and to its ports.
+
+The sources are checked against ``.noise`` at four operating points of the cell, frozen from a
+transient at dVin = 0 at tt on the schematic netlist, with every inner node and output held by a
+source whose current is the node's noise:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - instant
+     - devices that conduct
+   * - reset
+     - a tenth of a period before STR1 rises
+     - M3, M4 (TIP and TIN at VDD), M10, M11
+   * - evaluation
+     - the peak of the tail current
+     - M1, M2, M5, M10, M11
+   * - onset
+     - M6 carries 2 % of the tail's peak current (STR2 is then about half-way up)
+     - M1, M2, M5, M6, M7, M10, M11, M12, M13
+   * - latch
+     - 0.15 of a period after STR2 rises, QP = QN and TIP = TIN averaged to the metastable point
+     - M1, M2, M5, M6 to M9, M12, M13
+
+At each point the test compares, for each held node, the sum of the densities that the sources'
+tables give with ``.noise``'s density at that node, and for each device that carries at least 5 %
+of its drain node's density, the device's own figure. Every comparison must lie within 10 %. A
+transient of the frozen latch point, 12,000 steps long, then checks the streams themselves: the
+variance of each held node's current, sampled mid-step, times 2T must match the tables' density
+within 10 % (about 8 standard errors of the estimate). The tests also plant a stream of twice the
+amplitude, a table of M5 raised by 22 %, and a missing table, each of which must be caught.
+
+On 2026-12-25 (``tests/test_noise_sources.py`` and the same functions run by hand on the committed
+point) all 49 comparisons lay within 3 %. The worst was M1 at the onset point, whose table gave
+0.972 of ``.noise``'s 8.86e-23 A^2/Hz, and the worst of each other point was 1.004 (M2 at reset),
+0.998 (M5 at evaluation) and 0.996 (M1 at the latch point). The streams at the latch point gave 0.979
+(TAIL) to 1.012 (QP) of their tables. At the onset point M6 conducts 2 % of the tail's 650 uA peak,
+with TIP at 1.00 V and STR2 at 0.88 V, and its source carries 5.0e-24 A^2/Hz there.
+
+Noise fit
+---------
+
+The noise bench writes its decisions to ``decisions.txt`` in its run folder, and its post command
+``.venv/bin/python -m luslatch.noisefit`` turns them into the noise figures. Each line of the file
+holds dVin in mV, the number of positive decisions (QP - QN > 0) and the number of decisions made at
+that dVin, separated by white space. Lines starting with ``#`` and blank lines are skipped. A path
+given on the command line is read in place of the run folder's file, which is how the tests and a
+hand run use it.
+
+The probability of a positive decision is fitted to the Gaussian CDF Phi((dVin - mu) / sigma) by
+maximum likelihood on the binomial counts. SciPy's BFGS minimises the negative log-likelihood with
+its analytic gradient over mu and log sigma, so that sigma stays positive. It starts from a weighted
+straight line through the probits of the points that hold decisions of both signs, and it takes 4 to
+8 iterations on counts drawn like the bench's. The standard error of sigma is taken from the
+expected Fisher information at the fitted point. The post prints the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``sigma_mv``
+     - input-referred noise sigma in mV, the figure of the row noise_sigma
+   * - ``mu_mv``
+     - the systematic offset in mV, positive when INP must sit above INN for half of the decisions
+       to be positive
+   * - ``sigma_error_mv``
+     - standard error of sigma in mV
+   * - ``noise_decisions``
+     - number of decisions in the table
+
+A fit is used only within the limits below. Each is a named constant of the module.
+
+.. list-table::
+   :header-rows: 1
+
+   * - limit
+     - value
+     - reason
+   * - points
+     - at least 5 (``MIN_POINTS``)
+     - A two-parameter curve can be made to pass through any two points, and five leave three over,
+       so that one stray count cannot set sigma alone.
+   * - decisions
+     - at least 400 (``MIN_DECISIONS``)
+     - The standard error of sigma is about 2 sigma / sqrt(N) for points spread over about two
+       sigma either side, so 400 decisions hold it near 10 %, and a sigma of 0.7 mV still lies three
+       standard errors below the 1.0 mV limit.
+   * - points with decisions of both signs
+     - at least 2 (``MIN_SPLIT_POINTS``)
+     - With a single such point the likelihood keeps rising as sigma shrinks toward zero, so sigma
+       has no maximum.
+   * - sigma
+     - at most 0.5 of the span of dVin (``MAX_SIGMA_OVER_SPAN``)
+     - Past half the span the outermost points lie within one sigma of the centre, where the CDF is
+       nearly straight, so sigma would rest on tails that no point reaches.
+   * - mu
+     - between the lowest and the highest dVin
+     - An offset outside the points is extrapolated.
+   * - optimiser
+     - at most 200 iterations (``MAX_ITERATIONS``), gradient below 1e-8 per decision
+     - A fit that has not converged gives no figure.
+
+For the bench's points from -1.4 to +1.4 mV the sigma limit is 1.4 mV, above the 1.0 mV of the
+row, so a sigma that misses the row is still printed and fails in signoff as a figure.
+
+The post exits with status 2 and a message on stderr, and prints no figure, when the file is missing
+or holds no counts, and when a line has other than three fields, a field that is not a finite
+number, a count that is not a whole number or is negative, more positive decisions than decisions,
+or no decisions at all. Two lines at the same dVin fail too. Counts in exponent form, as ngspice
+prints them, are read when they are whole. A table that passes these checks but misses a limit
+fails in the same way, as does a fit that did not converge or whose Fisher information is singular.
+Counts of the wrong sense drive sigma far past the span and fail with it. Signoff then fails the
+row, as it does any check that cannot run.
+
+Note that the standard error assumes independent decisions. Memory from one decision to the next
+(Comparator design, "Decision memory") would make the counts spread more than binomial counts do,
+and the printed error would then be too small. The fit does not test how well the counts follow
+the Gaussian curve.
+
+The tests in ``tests/test_noisefit.py`` read tables from ``tests/cases/noise_counts_*.txt``. For
+every limit one table lies just inside and one just past it, made from expected counts of a known
+curve (sigma at 0.49 and 0.51 of the span, mu 0.05 mV inside and outside the highest point, and so
+on). A table in reverse line order fits exactly as the original, and the same table mirrored about
+0 mV gives the same sigma and mu of opposite sign. Each kind of garbled line, an empty table, a
+table of comments only, a table of the wrong sense and an optimiser stopped after one iteration
+must fail. Counts drawn with numpy's generator at seed 7 (117 decisions at each of 9 points, sigma
+0.7 mV, mu 0.1 mV) must give both values within three of their standard errors and within 10 %
+(of sigma for mu). Over 50 such draws (seeds 100 to 149) the spread of sigma must lie within a
+factor 1.5 of the mean printed error. The module also runs as a subprocess on a table, on a run
+folder given by ``SIGNOFF_DIR``, and on a run folder without counts, which must fail without a
+figure.
+
+On 2026-12-25 ``.venv/bin/python -m luslatch.noisefit tests/cases/noise_counts_drawn.txt``, the
+table of the draw at seed 7, printed sigma_mv = 0.737851, mu_mv = 0.101997, sigma_error_mv =
+0.0385567 and noise_decisions = 1053. The standard error of mu from the same fit is 0.034 mV. The 50
+draws of the test, fitted in a Python session the same day, spread sigma by 0.039 mV against a mean
+printed error of 0.037 mV.
+
 Characterisation decks
 ----------------------
 
@@ -189,3 +364,10 @@ and -55 mV, and fail a wrong sense, an undecided cycle and a deck without ``vcm`
 and offset benches must give the same figures with ``stub_rest`` at 0 and at 1. With ``stub_noise``
 at 10 mV the energy bench's 1 mV decisions come out wrong and it fails, where 0.01 mV leaves all 8
 right.
+
+The noise bench runs on nine stand-ins with a sources subcircuit that only ties the inner nets to
+VSS through 1 Gohm, because a stand-in has no TIP, TIN or TAIL. With 0.5 mV of input noise about an
+offset of +0.3 mV the fit of its counts must give sigma within 20 % of 0.5 mV (about three standard
+errors) and mu within 0.15 mV of +0.3 mV, which a swapped sense or sign would miss. The same stand-in
+with outputs resting at 0 V must write exactly the same counts, a wrong sense must leave the fit
+without a figure, and an output still undecided at the reading must fail the run.

@@ -422,8 +422,8 @@ hold for the committed design point, 27 C unless a temperature is given.
      - at least 0 ps
      - met
 
-Noise and the calibration residual have no bench yet. Every corner decides all four histories with
-the right sign at 27 C. The offset rows are met (see "Offset").
+The calibration residual has no bench yet. Every corner decides all four histories with the right
+sign at 27 C. The offset rows and the noise row are met (see "Offset" and "Noise").
 
 Energy
 ------
@@ -486,6 +486,74 @@ differential pair's extracted wiring within 0.002 fF (Comparator layout, "Pair b
 mismatch the extracted cell reads 0.025 mV, the bench's reading for a flip between 0 and 0.05 mV
 (``signoff sim signoff/luslatch.toml offset --corner tt --samples 0``, 2026-12-25), which is within
 the budget at the bench's resolution. The schematic reads the same.
+
+Noise
+-----
+
+The noise bench (Benches, "noise") measured the extracted cell at tt with
+``taskset -c 2 signoff sim signoff/luslatch.toml noise --corner tt`` on 2026-12-25, in 16 minutes on
+one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - bound
+   * - sigma (row noise_sigma)
+     - 0.346 mV, standard error 0.022 mV
+     - at most 1.0 mV, met; sizing target 0.85 mV
+   * - mu, the systematic offset of the fit
+     - 0.013 mV, standard error about 0.02 mV
+     - budgeted at 0.05 mV
+
+The counts of positive decisions out of 117 at -1.4, -0.9, -0.5, -0.2, 0, 0.2, 0.5, 0.9 and 1.4 mV
+were 0, 0, 7, 36, 59, 76, 110, 116 and 117. Only the five inner points lie on the slope, which is why
+the standard error is 6 % rather than the 5 % that evenly used points would give. The fitted mu agrees
+with the offset bench's reading of 0.025 mV without mismatch, whose step is 0.05 mV.
+
+Noise hand check
+----------------
+
+The fitted sigma is compared with a hand calculation from kT/C. Each integration node holds
+2 kT/C_T raised by 2 gamma (gm/Id) dV, the factor of an integrator that discharges its node by dV,
+differentially over TIP and TIN, and each latch node holds kT/C_Q, 2 kT/C_Q over QP and QN. Both are
+referred to the input by the first stage's gain A1 where the latch begins to regenerate:
+
+    sigma = sqrt(2 kT/C_T * 2 gamma (gm/Id) dV + 2 kT/C_Q) / A1
+
+with gamma = 2/3. ``benchmarks/noise_hand.py`` takes C_T and C_Q from the AC current of sources that
+hold TIP and QP at the onset point of the extracted cell, A1 and dV (VDD less the mean of TIP and
+TIN) from a transient of the extracted cell at +1 mV where STR2 rises through VDD/2, and gm/Id of M1
+at the evaluation point of the schematic. The two must agree within a factor of 1.6 either way. From
+the ratio of 0.86 found below, a sigma off by a factor of 2 either way (a lost square root of the
+sources' density, for instance) falls outside, and so does a first-stage gain off by a factor of 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - value
+   * - C_T (TIP at the onset point)
+     - 25.1 fF
+   * - C_Q (QP at the onset point)
+     - 26.3 fF
+   * - A1 at STR2's rise
+     - 5.24
+   * - dV at STR2's rise
+     - 0.506 V
+   * - gm/Id of M1 at the evaluation point
+     - 18.3 /V
+   * - hand sigma
+     - 0.400 mV
+   * - fitted sigma
+     - 0.346 mV
+   * - ratio
+     - 0.86
+
+These figures come from ``.venv/bin/python benchmarks/noise_hand.py --simulated-mv 0.345688`` on
+2026-12-25, after the noise run above. The integration term gives 93 % of the hand variance, so the
+latch nodes add little once divided by a gain of 5.
 
 Clock-energy hand check
 -----------------------

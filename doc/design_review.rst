@@ -243,10 +243,14 @@ Findings of the project's own runs
        beside M3 at 1.7 um is drawn with M4 at 1.7 um and no message, and M1 and M2 with unequal nf
        stop it with an IndexError (found by probing the generator with these two points, 2026-12-25).
      - high
-     - None yet. The generator should refuse a pair whose two devices differ. LVS fails such a
-       point, so no figure is measured wrongly meanwhile.
-     - ``tests/test_layout_lvs_cases.py``: both cases are listed misses
-     - open (Listed misses)
+     - The generator refuses a design point whose mirrored devices (M1 and M2, M1c and M2c, M3 and
+       M4, M6 and M7, M8 and M9, M10 and M11, M12 and M13) differ in w, l or nf, with a message that
+       names both. M1 at 7 um in 2 fingers beside M2 at 14 um in 4, found while the fault
+       m1_half_width was built, had been drawn with both at 10.5 um.
+     - ``tests/test_layout_lvs_cases.py::test_unequal_input_pair_fingers_are_refused_with_a_message``,
+       ``::test_unequal_mirror_pair_is_refused``, ``::test_half_width_input_device_is_refused``; the
+       fault m1_half_width in ``signoff run signoff/luslatch.toml``
+     - closed
 
 Review of the plan's second structure
 -------------------------------------

@@ -14,14 +14,6 @@ tests.
    * - tests/test_layout_lvs_cases.py::test_input_pair_two_fingers
      - The layout generator draws M1 and M2 in 2 fingers of 4 um with TIP and TIN left open.
      - 2026-12-25
-   * - tests/test_layout_lvs_cases.py::test_unequal_input_pair_fingers_are_refused_with_a_message
-     - M1 and M2 with unequal nf stop the layout generator with an IndexError instead of a message
-       that names the devices.
-     - 2026-12-25
-   * - tests/test_layout_lvs_cases.py::test_unequal_mirror_pair_is_refused
-     - The lower half is drawn as the mirror of the upper half, so M4 at 3 um beside M3 at 1.7 um is
-       drawn at 1.7 um without a message. Only LVS would catch such a point.
-     - 2026-12-25
 
 Planted faults
 --------------
@@ -38,9 +30,10 @@ runs it, with the check that does catch it.
      - since
    * - m1_half_width
      - spec:offset_3sigma
-     - The layout generator refuses M1 at 7 um beside M2 at 14 um ("one diffusion run holds fingers
-       of one width"), so no extracted cell reaches the offset rows. Signoff runs the fault with
-       ``make build`` as its command and catches it by that message. On the schematic of a patched
+     - The layout generator draws the lower half as the mirror of the upper half, so it refuses
+       M1 at 7 um beside M2 at 14 um with a message that names both devices, and no extracted cell
+       reaches the offset rows. Signoff runs the fault with ``make build`` as its command and
+       catches it by that message. On the schematic of a patched
        copy at tt the offset is 43.7 mV without mismatch. Over 40 mismatch samples 33 read 29.2 to
        49.9 mV and 7 found no flip inside +-51.2 mV, so both offset rows fail there
        (``signoff sim signoff/luslatch.toml offset --corner tt --samples 40 --schematic`` and

@@ -437,8 +437,9 @@ def hand_sigma(c_first, c_latch, gain, gm_id, swing, temp=27.0, gamma=2 / 3):
     return math.sqrt(first + latch) / gain
 
 
-# the fitted sigma must lie within this factor of the hand figure either way
-HAND_FACTOR = 2.0
+# the fitted sigma must lie within this factor of the hand figure either way. A factor of 2 in sigma
+# from the committed point's ratio of 0.86 falls outside it on both sides.
+HAND_FACTOR = 1.6
 
 
 def agrees_with_hand(simulated, hand):

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from luslatch import spice
+from luslatch import noisefit, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 STUB = ROOT / "tests" / "cases" / "stub_comparator.spice"
@@ -116,3 +116,46 @@ def test_noise_changes_decisions_near_the_threshold(tmp_path):
     run_bench("energy", tmp_path / "quiet", 150e-12, 150e-12, noise=1e-5)
     with pytest.raises(spice.SimulationError):
         run_bench("energy", tmp_path / "noisy", 150e-12, 150e-12, noise=10e-3)
+
+
+# noise bench
+
+def run_noise(tmp_path, tdp=150e-12, tdn=150e-12, **stub):
+    """The noise bench on nine stand-ins, whose sources' subcircuit only ties the inner nets down,
+    because a stand-in has none. Returns the fit of its counts."""
+    deck = stub_deck("noise", tdp, tdn, **stub)
+    sources = f".include {ROOT / 'build' / 'noise' / 'sources.spice'}"
+    assert sources in deck
+    tied = "\n".join([".subckt lus_noise TIP TIN TAIL QP QN INP INN STR1 STR2 VDD VSS",
+                      "RTIP TIP VSS 1g", "RTIN TIN VSS 1g", "RTAIL TAIL VSS 1g", ".ends lus_noise"])
+    spice.run(deck.replace(sources, tied), tmp_path)
+    counts = (tmp_path / "decisions.txt").read_text()
+    return counts, noisefit.fit(noisefit.parse(counts))
+
+
+@pytest.fixture(scope="module")
+def noisy_stand_in(tmp_path_factory):
+    # 0.5 mV of input noise about an offset of +0.3 mV
+    return run_noise(tmp_path_factory.mktemp("noise"), noise=0.5e-3, offset=0.3e-3)
+
+
+def test_noise_recovers_the_stand_in_sigma_and_offset(noisy_stand_in):
+    _, fitted = noisy_stand_in
+    assert fitted.sigma_mv == pytest.approx(0.5, rel=0.2)
+    assert fitted.mu_mv == pytest.approx(0.3, abs=0.15)
+    assert fitted.decisions == 1053
+
+
+def test_noise_counts_the_same_with_outputs_resting_low(noisy_stand_in, tmp_path):
+    low, _ = run_noise(tmp_path, noise=0.5e-3, offset=0.3e-3, rest=1)
+    assert low == noisy_stand_in[0]
+
+
+def test_noise_with_wrong_sense_gives_no_figure(tmp_path):
+    with pytest.raises(noisefit.NoiseFitError):
+        run_noise(tmp_path, noise=0.5e-3, sense=-1)
+
+
+def test_noise_with_an_undecided_output_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        run_noise(tmp_path, tdp=1.1e-9, noise=0.5e-3)

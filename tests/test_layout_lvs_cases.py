@@ -44,13 +44,17 @@ def test_input_pair_two_fingers(tmp_path):
     assert code == 0, out[-2000:]
 
 
-@pytest.mark.xfail(reason="M1 and M2 with unequal nf: the generator stops with an IndexError, not a message", strict=True)
 def test_unequal_input_pair_fingers_are_refused_with_a_message():
     with pytest.raises(ValueError, match="M1"):
         layout.floorplan(design.load(CASES / "design_layout_m2_nf2.toml"))
 
 
-@pytest.mark.xfail(reason="M4 unlike M3: the lower half is drawn as the mirror of M3 without a message", strict=True)
 def test_unequal_mirror_pair_is_refused():
     with pytest.raises(ValueError, match="M4"):
         layout.floorplan(design.load(CASES / "design_layout_m4_wide.toml"))
+
+
+def test_half_width_input_device_is_refused():
+    # drawn before with M1 and M2 both at 10.5 um, because each half held one letter's fingers of the other
+    with pytest.raises(ValueError, match="M2 .* differs from M1"):
+        layout.floorplan(design.load(CASES / "design_layout_m1_half.toml"))

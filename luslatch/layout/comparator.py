@@ -477,13 +477,31 @@ def _squares(lo, hi, size, space, margin):
     return [(a + i * (size + space), a + i * (size + space) + size) for i in range(n)]
 
 
+# each device and the one that its mirror draws
+MIRRORED = (("M1", "M2"), ("M1c", "M2c"), ("M3", "M4"), ("M6", "M7"), ("M8", "M9"), ("M10", "M11"), ("M12", "M13"))
+
+
+def _equal_halves(point):
+    """Refuses a design point whose two halves differ, because the lower half is drawn as the mirror
+    of the upper one and would hold the wrong device without a word."""
+    for upper, lower in MIRRORED:
+        a, b = point.device(upper), point.device(lower)
+        sizes = [(device.w_um, device.l_um, device.nf) for device in (a, b)]
+        if sizes[0] != sizes[1]:
+            raise ValueError(f"{lower} (w {b.w_um:g} um, l {b.l_um:g} um, nf {b.nf}) differs from {upper} "
+                             f"(w {a.w_um:g} um, l {a.l_um:g} um, nf {a.nf}): the layout draws the lower half "
+                             "as the mirror of the upper half, so the two must be equal")
+
+
 def floorplan(point):
     """Width, height and area of the cell for a design point, without writing a file."""
+    _equal_halves(point)
     return Layout(point).figures()
 
 
 def build(point, gds_path):
     """Writes the comparator's GDS (top cell 'comparator', dbu 0.001 um); returns its figures."""
+    _equal_halves(point)
     lay = Layout(point)
     lay.write(gds_path)
     return lay.figures()
