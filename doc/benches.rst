@@ -156,15 +156,21 @@ current source in parallel with its channel, from drain to source. The source is
 ``trrandom`` stream (unit sigma, a new value every 5 ps, starting 2.5 ps late) scaled by the square
 root of the device's own drain-current noise density at the present moment. That density comes from
 a table of the kit's ``.noise`` for the same device (model, W, L, nf and diffusion as in the design
-point), taken at 1 GHz, above every flicker corner, over the device's gate-source and drain-source
-voltages, and for M1, M2, M6 and M7, whose sources are inner nodes, also over the source-to-body
-voltage. The tables hold ln(S) on a grid of 50 mV in Vgs, 100 mV in Vds and 200 mV in Vsb, and
+point), taken at 1 GHz over the device's gate-source and drain-source voltages, and for M1, M2, M6
+and M7, whose sources are inner nodes, also over the source-to-body voltage. The table holds the
+white part of the density, ``.noise``'s total for the device less its flicker term. The tables hold ln(S) on a grid of 50 mV in Vgs, 100 mV in Vds and 200 mV in Vsb, and
 XSPICE's table2d and table3d models interpolate them. A piecewise-constant stream of sigma s and step
 T has a one-sided density of 2 s^2 T below 1/T, so a stream of sigma sqrt(S / 2T) carries the table's
 density. The source follows its device through every phase: it is large while the device conducts,
 whether in reset, in phase 1 or in regeneration, and it falls with the device's current as the
 device turns off. No phase window is used. M1c and M2c get no source, because CALP and CALN are at
 0 V in every bench that includes the sources.
+
+Flicker noise is left out, because a ``trrandom`` stream is white. At 1 GHz the flicker term is
+still up to 31 % of a conducting device's density (M12 at the onset point, 21 % for M7 at the latch
+point, 12 % for M5 at the evaluation point), so it is not small below that. Over a run of decisions
+it acts as an offset that wanders from one decision to the next, which the noise figure of this
+bench does not contain.
 
 ``luslatch noise`` (part of ``make`` and ``make test``) characterises the seven tables, one for each
 pair, in about 40 s on one core, and writes ``build/noise/sources.spice``, the subcircuit
@@ -205,10 +211,10 @@ amplitude, a table of M5 raised by 22 %, and a missing table, each of which must
 
 On 2026-12-25 (``tests/test_noise_sources.py`` and the same functions run by hand on the committed
 point) all 49 comparisons lay within 3 %. The worst was M1 at the onset point, whose table gave
-0.972 of ``.noise``'s 8.86e-23 A^2/Hz, and the worst of each other point was 1.004 (M2 at reset),
-0.998 (M5 at evaluation) and 0.996 (M1 at the latch point). The streams at the latch point gave 0.979
-(TAIL) to 1.012 (QP) of their tables. At the onset point M6 conducts 2 % of the tail's 650 uA peak,
-with TIP at 1.00 V and STR2 at 0.88 V, and its source carries 5.0e-24 A^2/Hz there.
+0.977 of ``.noise``'s 6.72e-23 A^2/Hz, and the worst of each other point was 1.004 (M2 at reset),
+0.996 (M1 at evaluation) and 0.993 (M1 at the latch point). The streams at the latch point gave
+0.978 (TIP) to 1.017 (TIN) of their tables. At the onset point M6 conducts 2 % of the tail's 650 uA
+peak, with TIP at 1.00 V and STR2 at 0.88 V, and its source carries 4.7e-24 A^2/Hz there.
 
 Noise fit
 ---------

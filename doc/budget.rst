@@ -49,12 +49,12 @@ Counts of each bench
      - 1
      - at most 70 calibration cycles, then the offset search
      - planned
-   * - noise (not built)
-     -
-     - 1 or more (tt)
-     - planned
-     - about 1,050 decisions at 9 points
-     - planned
+   * - noise
+     - benches/noise.sp (written by benches/noise_deck.py)
+     - 1 (tt, no mismatch)
+     - 1
+     - 119.25, nine instances with their own clock drivers and noise sources
+     - 1,053: 117 at each of 9 input differences, after 1 settling cycle
 
 The offset bench was first written with its ramp ending at the high end of the last coarse step, at
 most 18 decisions. Its first 40-sample run found no flip on the ramp at sample 38, because the last
@@ -155,8 +155,38 @@ l1 and with the deck of commit b667828.
        from 47.4 s.
 
 A faults-only run repeats every row of the specification on a clean copy, so the offset bench ran
-there as well. Whether a whole run reuses the spec check's results for that copy was not measured,
-because the whole run was not made with the offset bench.
+there as well. A whole run reuses the spec check's own results for the clean side, and the fault
+m1_half_width runs only ``make build``, so the 40 samples run once in CI.
+
+The noise bench and its parts were timed on one core each on 2026-12-25, on the extracted netlist of
+l1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - seconds
+     - how it was measured
+   * - luslatch noise: seven tables of 1,225 to 14,700 ``.noise`` points and the sources
+     - 46
+     - ``make noise`` (``luslatch noise``), taskset -c 2
+   * - signoff sim noise at tt (one core): nine instances, 119.25 cycles
+     - 981, or 0.91 s an instance-cycle
+     - ``taskset -c 2 signoff sim signoff/luslatch.toml noise --corner tt``, from the deck's start to
+       the end of its log
+   * - the same deck without the noise sources, 3.25 cycles
+     - 6.5, against 38.5 with them
+     - ngspice on the deck that signoff wrote, cut to 3.25 cycles, taskset -c 3
+   * - static check and stand-in tests of the noise bench (pytest, one core)
+     - about 110 and 175
+     - ``.venv/bin/python -m pytest -q tests/test_noise_sources.py`` and ``-k noise
+       tests/test_bench_logic.py``, taskset -c 3
+
+The noise sources cost most of the noise bench's time. Every ``trrandom`` stream steps every 5 ps, and
+each step is a breakpoint at which ngspice restarts its integration, so the deck runs about six times
+slower than without them. A 10 ps step ran 28 s against 38.5 s on the cut deck, and was not taken,
+because the density of a 10 ps stream falls 3 % by 10 GHz and 12 % by 20 GHz, inside the latch's
+bandwidth, where a 5 ps stream loses 3 % by 20 GHz.
 
 Projection
 ----------
@@ -186,9 +216,10 @@ and calibration benches run. It is built from the measured times above and the p
    * - calibration bench, projected: 40 samples of at most 70 calibration cycles and the offset search
      - about 40 x (90 x 0.4 s + 2 s) = 1,520 s of one core, 760 s on 2 cores
      - planned counts
-   * - noise bench, projected: about 1,050 decisions
-     - about 420 s of one core, 210 s on 2 cores if split into two runs
-     - planned counts
+   * - noise bench, measured: 1,053 decisions
+     - 981 s of one core, in one run, while the other core runs every other bench
+     - ``signoff sim noise --corner tt`` above, against 420 s projected from the cost of a cycle
+       without noise sources
    * - whole CI with the 40-sample benches, projected on 2 cores
      - about 3 + 3 + 3 + 13 + 3.5 = 25.5 minutes, with the offset bench measured and the unit tests'
        growth of about 3 minutes on one core. About 45 minutes if the faults check's clean copy runs

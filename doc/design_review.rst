@@ -49,10 +49,15 @@ First review of the plan
        current, so ``.noise`` gives them no noise and the noise bench leaves out the latch and
        reset noise. The noise row can pass on a low figure.
      - high
-     - One source per device group, sized from ``.noise`` where that group conducts and on
-       whenever it conducts, with a static check at each operating point.
-     - none yet
-     - open: noise bench not built (``unbuilt:bench:noise``)
+     - One source per device, scaled at every moment by the kit's ``.noise`` density of that device
+       at its present terminal voltages (a table over Vgs, Vds and, for M1, M2, M6 and M7, Vsb), so
+       each source is on whenever its device conducts and no phase window is used. The static check
+       compares the sources with ``.noise`` at four points: reset, evaluation, onset and latch
+       (Benches, "Noise sources").
+     - ``tests/test_noise_sources.py::test_tables_match_noise_at_every_point`` (49 comparisons,
+       all within 3 %) and ``::test_streams_match_their_tables``; the noise bench in
+       ``signoff run signoff/luslatch.toml`` (0.346 mV)
+     - closed
    * - O4
      - A candidate with 260 fJ and 0.9 mV at tt meets both rows, but a sizer that takes energy at
        the worst of nine corners (about 315 fJ at 1.98 V) rejects it, and the report then compares
@@ -86,9 +91,14 @@ First review of the plan
      - The delay deck holds only the 1 mV points; the slope gets its own bench with ``may_fail``;
        the extracted systematic offset is budgeted at 0.05 mV, and the input pair is drawn ABBA
        over BAAB about the cell's axis.
-     - ``benches/delay.sp`` (1 mV points only) in ``signoff run signoff/luslatch.toml``
-     - open: slope bench not built (``unbuilt:bench:slope``); the systematic offset reads
-       0.025 mV at tt, the offset bench's smallest reading (Comparator design, "Offset")
+     - ``benches/delay.sp`` (1 mV points only) in ``signoff run signoff/luslatch.toml``; the
+       systematic offset of the extracted cell at tt is 0.025 mV in the offset bench without
+       mismatch (its smallest reading, one 0.05 mV step) and 0.013 mV, standard error about
+       0.02 mV, as the noise fit's mu (Comparator design, "Offset" and "Noise"). The offset bench's
+       range of +-51.2 mV lies past the 45 mV bound of offset_3sigma, so a missed row still prints
+       its figure, and a sample past the range prints a failed figure
+       (``tests/test_bench_logic.py::test_offset_past_the_range_fails``).
+     - open: slope bench not built (``unbuilt:bench:slope``)
    * - L3
      - A residual search restarted by ``alterparam`` or a reset begins at the DC operating point
        with the hold capacitors at their initial value, so it measures the uncalibrated offset.
@@ -119,10 +129,10 @@ First review of the plan
      - medium
      - Offset and calibration search inside one transient with capped counts, written in the
        budget before each bench, and every stage timed on the first extracted netlist.
-     - Budget, "Measured time of each stage" and "Projection": whole CI 176 s on 2 cores, about
-       23 minutes projected with the 40-sample benches
-     - open until the calibration bench runs (``unbuilt:bench:calibration``); the offset bench
-       took 354 s of one core for 40 samples (Budget)
+     - Budget, "Measured time of each stage" and "Projection": the offset bench took 354 s of one
+       core for 40 samples and the noise bench 981 s for 1,053 decisions; the whole CI with both
+       is measured there
+     - open until the calibration bench runs (``unbuilt:bench:calibration``)
    * - B2
      - A stop at the first flip leaves a residual sigma of step / sqrt(3), and a 120-cycle ramp
        holds the node 240 ns and drifts it about 1.8 mV at the input, so the residual rows are
@@ -139,8 +149,11 @@ First review of the plan
      - About 1,050 decisions, and sizing margins tied to the counts (noise at most 0.85 mV,
        offset sigma at most 11.6 mV, residual sigma at most 1.55 mV, delay and energy at most
        85 % of their bounds).
-     - none yet
-     - open: noise bench and sizer not built (``unbuilt:bench:noise``, ``unbuilt:model:sizing``)
+     - noise bench in ``signoff run signoff/luslatch.toml``: 1,053 decisions at 9 points, and the
+       fit prints the standard error of sigma (0.022 mV at 0.346 mV, 6 %);
+       ``tests/test_noisefit.py`` (the printed error within a factor 1.5 of the spread over 50
+       draws)
+     - open: the sizer and its margins are not built (``unbuilt:model:sizing``)
 
 Second review of the plan
 -------------------------
@@ -163,10 +176,12 @@ Second review of the plan
        average against M1's 123 uA (schematic, tt, the delay deck with current probes on M1, M6
        and M10, ngspice-45, 2026-12-25).
      - high
-     - Sources of M6, M7, M10 and M11 stay on through phase 1, sized at a point late in dSTR with
-       M6 and M7 conducting, and that point joins the static check.
-     - none yet
-     - open: noise bench not built (``unbuilt:bench:noise``)
+     - Every source follows its device's own density at every moment, so those of M6, M7, M10 and
+       M11 carry noise through phase 1 as their devices conduct. The onset point, where M6 carries
+       2 % of the tail's peak current late in dSTR, is one of the four points of the static check.
+     - ``tests/test_noise_sources.py::test_latch_devices_conduct_at_the_onset_point`` and
+       ``::test_tables_match_noise_at_every_point`` (M6 at the onset point within 1 %)
+     - closed
    * - 2
      - The residual rows depend on the pump step, and 1 fF of wiring swinging 1.8 V adds about
        half a 3.5 fC step, so rows measured with a schematic pump can read met while the
@@ -293,10 +308,14 @@ built yet.
        0.7 mV by then while the latch sources are off; the latch term reads 0.68 to 1.3 mV
        depending on the window, across the 1.0 mV row.
      - high
-     - Each group's sources are on whenever its devices carry current; the latch group is sized
-       where M6/M7 begin to conduct, with a static ``.noise`` check there.
-     - none yet
-     - open: noise bench not built (``unbuilt:bench:noise``); no LVT device drawn
+     - Each device's source follows the device's own ``.noise`` density at every moment, so it is
+       on whenever the device conducts, whatever STR2 does; the onset point, where M6 begins to
+       conduct, holds a static ``.noise`` check. The tables are made from each device's own model,
+       so an LVT latch device gets an LVT table.
+     - ``tests/test_noise_sources.py::test_latch_devices_conduct_at_the_onset_point`` and
+       ``::test_tables_match_noise_at_every_point``
+     - closed for the standard-Vt latch; no LVT device is drawn yet, so the LVT case itself is not
+       run
    * - R4
      - Energy and delay met with 0.8 fJ and 12.8 ps to spare cannot be given back later, yet every
        noise lever costs one of them, so freezing the structure before noise and offset are
@@ -304,9 +323,9 @@ built yet.
      - high
      - The offset and noise benches are built first, on the committed cell, and the second
        structure is sized with all four rows in the loop.
-     - none yet
-     - open: noise bench not built (``unbuilt:bench:noise``); the offset bench is built and both
-       offset rows are met (Comparator design, "Offset")
+     - the offset and noise benches in ``signoff run signoff/luslatch.toml`` on the committed cell
+       (offset sigma 6.92 mV, noise sigma 0.346 mV)
+     - open until the second structure is sized with all four rows in the loop
    * - R5
      - With dSTR set both by the design point (88 ps at tt) and by the drawn line (66 to 130 ps
        over the corners), the model's integration time is about 40 ps short at ss 1.62 V and the

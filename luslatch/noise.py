@@ -14,7 +14,8 @@ BOLTZMANN = 1.380649e-23
 # every trrandom stream holds each value this long. Its steps start half a step late, because ngspice
 # gave up with "timestep too small" where a step fell on a clock edge.
 STEP = 5e-12
-# .noise frequency, above the flicker corner of every device at every point
+# .noise frequency. The sources carry the white part of the density there, the total less the flicker
+# term, which at 1 GHz is still up to 31 % of a device's density (M12 at the onset point).
 FREQUENCY = 1e9
 # tables hold ln(S / SCALE), S in A^2/Hz
 SCALE = 1e-24
@@ -89,10 +90,11 @@ def table_deck(device, axes, process="tt", vdd=1.8, temp=27.0):
     if depth == 3:
         lines.append(f"let vb_value = {-sign} * z")
         lines.append("alter vb dc = $&vb_value")
-    lines.append(f"noise v(o) vg lin 1 {FREQUENCY:g} {FREQUENCY:g}")
-    lines.append("let density = noise1.onoise_spectrum")
+    lines.append(f"noise v(o) vg lin 1 {FREQUENCY:g} {FREQUENCY:g} 1")
+    lines.append("setplot noise1")
+    lines.append(f"let density = onoise_spectrum - v(onoise.m.xm.m{device.model}.1overf)")
     lines.append("echo noise_point $&density")
-    lines.append("destroy noise1")
+    lines.append("destroy all")
     for name in reversed(loops):
         lines.append(f"  let {name}_index = {name}_index + 1")
         lines.append("end")
@@ -296,19 +298,25 @@ def static_deck(cell_netlist, volts, process="tt", vdd=1.8, temp=27.0, sources=N
 
 
 _DENSITY = re.compile(r"^onoise\.m\.x1\.x(m\w+)\.msky130_fd_pr__[np]fet_01v8\s*=\s*(\S+)\s*$", re.M)
+_FLICKER = re.compile(r"^onoise\.m\.x1\.x(m\w+)\.msky130_fd_pr__[np]fet_01v8\.1overf\s*=\s*(\S+)\s*$", re.M)
 _LEVEL = re.compile(r"^v\(xn\.l(m\w+)\)\s*=\s*(\S+)\s*$", re.M)
 
 
 def device_noise(cell_netlist, volts, folder, process="tt", vdd=1.8, temp=27.0):
-    """{node: {device: density}}: each device's drain-current noise as it reaches a held node, A^2/Hz."""
+    """{node: {device: density}}: the white part of each device's drain-current noise as it reaches a
+    held node, A^2/Hz."""
     spice.run(static_deck(cell_netlist, volts, process, vdd, temp), folder)
     log = (Path(folder) / "run.log").read_text()
-    blocks = [dict(_DENSITY.findall(block)) for block in re.split(r"(?m)^onoise_spectrum\s*=.*$", log)]
-    blocks = [block for block in blocks if block]
+    found = {}
+    blocks = [block for block in re.split(r"(?m)^onoise_spectrum\s*=.*$", log) if _DENSITY.search(block)]
     if len(blocks) != len(NODES):
         raise NoiseError(f"expected {len(NODES)} noise runs in {folder}/run.log, found {len(blocks)}")
-    return {node: {name.upper().replace("C", "c"): float(value) for name, value in block.items()}
-            for node, block in zip(NODES, blocks)}
+    for node, block in zip(NODES, blocks):
+        totals, flicker = dict(_DENSITY.findall(block)), dict(_FLICKER.findall(block))
+        if set(flicker) != set(totals):
+            raise NoiseError(f"{folder}/run.log gives a flicker term for {sorted(flicker)}, totals for {sorted(totals)}")
+        found[node] = {name.upper().replace("C", "c"): float(totals[name]) - float(flicker[name]) for name in totals}
+    return found
 
 
 def table_noise(cell_netlist, volts, sources, folder, process="tt", vdd=1.8, temp=27.0, stop=None):
