@@ -79,7 +79,7 @@ def table_deck(device, axes, process="tt", vdd=1.8, temp=27.0):
     # z outermost, x innermost, the order of the table file
     depth = len(axes)
     loops = list(reversed(names[:depth]))
-    for level, name in enumerate(loops):
+    for name in loops:
         lines.append(f"let {name}_index = 0")
         lines.append(f"while {name}_index < {len(axes[names.index(name)])}")
         lines.append(f"  let {name} = {name}_values[{name}_index]")
@@ -134,6 +134,10 @@ def table_text(title, axes, values):
 
 def write_tables(point, folder, process="tt", vdd=1.8, temp=27.0):
     """The table files of the design point, one for each pair, in folder. Returns {device: path}."""
+    for name, table in TABLE_OF.items():
+        device, owner = point.device(name), point.device(table)
+        if (device.model, device.w_um, device.l_um, device.nf) != (owner.model, owner.w_um, owner.l_um, owner.nf):
+            raise NoiseError(f"{name} differs from {table}, whose noise table it would share")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     paths = {}

@@ -124,3 +124,9 @@ def test_hand_window_is_a_factor_of_1_6_either_way(simulated, agrees):
 def test_hand_window_refuses_figures_that_are_not_positive(simulated, hand):
     with pytest.raises(noise.NoiseError):
         noise.agrees_with_hand(simulated, hand)
+
+
+def test_unequal_halves_share_no_table(tmp_path):
+    # M4 at 3 um beside M3 at 1.7 um would take M3's table
+    with pytest.raises(noise.NoiseError, match="M4"):
+        noise.write_tables(design.load(ROOT / "tests" / "cases" / "design_layout_m4_wide.toml"), tmp_path)
