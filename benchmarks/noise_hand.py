@@ -53,8 +53,8 @@ def main(argv=None):
     print(f"simulated_sigma_mv = {simulated:.4g}")
     print(f"ratio = {simulated / (hand * 1e3):.4g}")
     agrees = noise.agrees_with_hand(simulated, hand * 1e3)
-    print(f"agrees within a factor of {noise.HAND_FACTOR:g}" if agrees
-          else f"DISAGREES by more than a factor of {noise.HAND_FACTOR:g}")
+    window = f"{noise.HAND_LOW:g} to {noise.HAND_HIGH:g}"
+    print(f"agrees: the ratio lies within {window}" if agrees else f"DISAGREES: the ratio lies outside {window}")
     return 0 if agrees else 1
 
 

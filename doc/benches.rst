@@ -173,7 +173,7 @@ it acts as an offset that wanders from one decision to the next, which the noise
 bench does not contain.
 
 ``luslatch noise`` (part of ``make`` and ``make test``) characterises the seven tables, one for each
-pair, in about 40 s on one core, and writes ``build/noise/sources.spice``, the subcircuit
+pair, in about 46 s on one core, and writes ``build/noise/sources.spice``, the subcircuit
 ``lus_noise`` with one stream, one table and one current source per device. Each bench instance
 connects it to the cell's inner nets by their hierarchical names (``xdut_1.tip``, ``xdut_1.tin``,
 ``xdut_1.tail``) and to its ports.

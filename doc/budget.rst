@@ -128,6 +128,11 @@ The whole CI was timed on 2 cores.
      - ``taskset -c 6,7 bash .ci/run`` on a clean clone of main at commit 6611e01, with an empty HOME,
        2026-12-25: 63 passed and 3 expected failures, every figure equal to that of b38a5eb, SIGNOFF
        OPEN with exit 0.
+   * - the same, with the offset and noise benches
+     - 1,534
+     - ``taskset -c 6,7 bash .ci/run`` on a clean clone of branch issue7-noise at commit ef3a7bd,
+       with an empty HOME, 2026-12-25: unit tests 463 s (157 passed, 1 expected failure), signoff's
+       spec check 989 s, faults 15 s, SIGNOFF OPEN with exit 0
 
 The offset bench and its tests were timed on one core each on 2026-12-25, on the extracted netlist of
 l1 and with the deck of commit b667828.
@@ -171,9 +176,9 @@ l1.
      - 46
      - ``make noise`` (``luslatch noise``), taskset -c 2
    * - signoff sim noise at tt (one core): nine instances, 119.25 cycles
-     - 981, or 0.91 s an instance-cycle
+     - 975, or 0.91 s an instance-cycle
      - ``taskset -c 2 signoff sim signoff/luslatch.toml noise --corner tt``, from the deck's start to
-       the end of its log
+       the end of its log (the sources of commit 0e458d5; 981 s with those of ef3a7bd)
    * - the same deck without the noise sources, 3.25 cycles
      - 6.5, against 38.5 with them
      - ngspice on the deck that signoff wrote, cut to 3.25 cycles, taskset -c 3
@@ -220,8 +225,11 @@ and calibration benches run. It is built from the measured times above and the p
      - 981 s of one core, in one run, while the other core runs every other bench
      - ``signoff sim noise --corner tt`` above, against 420 s projected from the cost of a cycle
        without noise sources
-   * - whole CI with the 40-sample benches, projected on 2 cores
-     - about 3 + 3 + 3 + 13 + 3.5 = 25.5 minutes, with the offset bench measured and the unit tests'
-       growth of about 3 minutes on one core. About 45 minutes if the faults check's clean copy runs
-       the offset, calibration and noise benches again.
-     - Under the 60-minute bound. The calibration bench's count is the one to watch.
+   * - whole CI with the offset and noise benches, measured on 2 cores
+     - 25.6 minutes: about 1.5 to install and build, 7.7 of unit tests on one core, 16.5 of the spec
+       check, in which the noise bench's 16 minutes on one core hold the other core's benches
+     - the CI run of ef3a7bd above
+   * - whole CI with the calibration bench, projected on 2 cores
+     - about 25.6 + 760 / 60 = 38 minutes if the calibration bench's 1,520 s of one core are shared
+       by both cores only after the noise bench ends, less where they run beside it
+     - Under the 60-minute bound. The unit tests run on one core and are the next to watch.

@@ -491,8 +491,8 @@ Noise
 -----
 
 The noise bench (Benches, "noise") measured the extracted cell at tt with
-``taskset -c 2 signoff sim signoff/luslatch.toml noise --corner tt`` on 2026-12-25, in 16 minutes on
-one core.
+``taskset -c 2 signoff sim signoff/luslatch.toml noise --corner tt`` on 2026-12-25 (the sources of
+commit 0e458d5), in 16 minutes on one core.
 
 .. list-table::
    :header-rows: 1
@@ -501,16 +501,20 @@ one core.
      - value
      - bound
    * - sigma (row noise_sigma)
-     - 0.346 mV, standard error 0.022 mV
+     - 0.290 mV, standard error 0.019 mV
      - at most 1.0 mV, met; sizing target 0.85 mV
    * - mu, the systematic offset of the fit
-     - 0.013 mV, standard error about 0.02 mV
+     - 0.020 mV, standard error about 0.02 mV
      - budgeted at 0.05 mV
 
 The counts of positive decisions out of 117 at -1.4, -0.9, -0.5, -0.2, 0, 0.2, 0.5, 0.9 and 1.4 mV
-were 0, 0, 7, 36, 59, 76, 110, 116 and 117. Only the five inner points lie on the slope, which is why
-the standard error is 6 % rather than the 5 % that evenly used points would give. The fitted mu agrees
+were 0, 0, 3, 29, 59, 80, 112, 117 and 117. Only the five inner points lie on the slope, which is why
+the standard error is 7 % rather than the 5 % that evenly used points would give. The fitted mu agrees
 with the offset bench's reading of 0.025 mV without mismatch, whose step is 0.05 mV.
+
+Sources that carried the whole 1 GHz density of each device, its flicker term included, gave
+0.346 mV (the CI run of commit ef3a7bd, 2026-12-25). The flicker noise below 1 GHz is in neither
+figure (Benches, "Noise sources").
 
 Noise hand check
 ----------------
@@ -525,9 +529,10 @@ referred to the input by the first stage's gain A1 where the latch begins to reg
 with gamma = 2/3. ``benchmarks/noise_hand.py`` takes C_T and C_Q from the AC current of sources that
 hold TIP and QP at the onset point of the extracted cell, A1 and dV (VDD less the mean of TIP and
 TIN) from a transient of the extracted cell at +1 mV where STR2 rises through VDD/2, and gm/Id of M1
-at the evaluation point of the schematic. The two must agree within a factor of 1.6 either way. From
-the ratio of 0.86 found below, a sigma off by a factor of 2 either way (a lost square root of the
-sources' density, for instance) falls outside, and so does a first-stage gain off by a factor of 2.
+at the evaluation point of the schematic. The ratio of fitted to hand sigma must lie within 0.6 to
+1.3, the window of the clock-energy hand check. From the ratio of 0.72 found below, a sigma off by a
+factor of 2 either way (a lost square root of the sources' density, for instance) falls outside, and
+so does a first-stage gain off by a factor of 2.
 
 .. list-table::
    :header-rows: 1
@@ -547,11 +552,11 @@ sources' density, for instance) falls outside, and so does a first-stage gain of
    * - hand sigma
      - 0.400 mV
    * - fitted sigma
-     - 0.346 mV
+     - 0.290 mV
    * - ratio
-     - 0.86
+     - 0.72
 
-These figures come from ``.venv/bin/python benchmarks/noise_hand.py --simulated-mv 0.345688`` on
+These figures come from ``.venv/bin/python benchmarks/noise_hand.py --simulated-mv 0.289768`` on
 2026-12-25, after the noise run above. The integration term gives 93 % of the hand variance, so the
 latch nodes add little once divided by a gain of 5.
 

@@ -56,7 +56,7 @@ First review of the plan
        (Benches, "Noise sources").
      - ``tests/test_noise_sources.py::test_tables_match_noise_at_every_point`` (49 comparisons,
        all within 3 %) and ``::test_streams_match_their_tables``; the noise bench in
-       ``signoff run signoff/luslatch.toml`` (0.346 mV)
+       ``signoff run signoff/luslatch.toml`` (0.290 mV)
      - closed
    * - O4
      - A candidate with 260 fJ and 0.9 mV at tt meets both rows, but a sizer that takes energy at
@@ -93,7 +93,7 @@ First review of the plan
        over BAAB about the cell's axis.
      - ``benches/delay.sp`` (1 mV points only) in ``signoff run signoff/luslatch.toml``; the
        systematic offset of the extracted cell at tt is 0.025 mV in the offset bench without
-       mismatch (its smallest reading, one 0.05 mV step) and 0.013 mV, standard error about
+       mismatch (its smallest reading, one 0.05 mV step) and 0.020 mV, standard error about
        0.02 mV, as the noise fit's mu (Comparator design, "Offset" and "Noise"). The offset bench's
        range of +-51.2 mV lies past the 45 mV bound of offset_3sigma, so a missed row still prints
        its figure, and a sample past the range prints a failed figure
@@ -130,8 +130,8 @@ First review of the plan
      - Offset and calibration search inside one transient with capped counts, written in the
        budget before each bench, and every stage timed on the first extracted netlist.
      - Budget, "Measured time of each stage" and "Projection": the offset bench took 354 s of one
-       core for 40 samples and the noise bench 981 s for 1,053 decisions; the whole CI with both
-       is measured there
+       core for 40 samples and the noise bench 975 s for 1,053 decisions; the whole CI with both
+       took 25.6 minutes on 2 cores
      - open until the calibration bench runs (``unbuilt:bench:calibration``)
    * - B2
      - A stop at the first flip leaves a residual sigma of step / sqrt(3), and a 120-cycle ramp
@@ -150,7 +150,7 @@ First review of the plan
        offset sigma at most 11.6 mV, residual sigma at most 1.55 mV, delay and energy at most
        85 % of their bounds).
      - noise bench in ``signoff run signoff/luslatch.toml``: 1,053 decisions at 9 points, and the
-       fit prints the standard error of sigma (0.022 mV at 0.346 mV, 6 %);
+       fit prints the standard error of sigma (0.019 mV at 0.290 mV, 7 %);
        ``tests/test_noisefit.py`` (the printed error within a factor 1.5 of the spread over 50
        draws)
      - open: the sizer and its margins are not built (``unbuilt:model:sizing``)
@@ -266,6 +266,18 @@ Findings of the project's own runs
        ``::test_unequal_mirror_pair_is_refused``, ``::test_half_width_input_device_is_refused``; the
        fault m1_half_width in ``signoff run signoff/luslatch.toml``
      - closed
+   * - P5
+     - The noise sources are white. At 1 GHz the kit's flicker term is still up to 31 % of a
+       conducting device's density (M12 at the onset point), and below that it grows, so the noise
+       bench leaves out a wander of the offset from one decision to the next. Sources that carried
+       the whole 1 GHz density gave 0.346 mV where the white part gives 0.290 mV (found while the
+       static check was written, 2026-12-25).
+     - medium
+     - None yet. ``trrandom`` makes white noise only, and ``trnoise``, which can add 1/f noise,
+       does not repeat with a fixed seed here. The bench states the omission (Benches, "Noise
+       sources").
+     - none: no bench measures flicker noise
+     - open
 
 Review of the plan's second structure
 -------------------------------------
@@ -324,7 +336,7 @@ built yet.
      - The offset and noise benches are built first, on the committed cell, and the second
        structure is sized with all four rows in the loop.
      - the offset and noise benches in ``signoff run signoff/luslatch.toml`` on the committed cell
-       (offset sigma 6.92 mV, noise sigma 0.346 mV)
+       (offset sigma 6.92 mV, noise sigma 0.290 mV)
      - open until the second structure is sized with all four rows in the loop
    * - R5
      - With dSTR set both by the design point (88 ps at tt) and by the drawn line (66 to 130 ps

@@ -449,12 +449,13 @@ def hand_sigma(c_first, c_latch, gain, gm_id, swing, temp=27.0, gamma=2 / 3):
     return math.sqrt(first + latch) / gain
 
 
-# the fitted sigma must lie within this factor of the hand figure either way. A factor of 2 in sigma
-# from the committed point's ratio of 0.86 falls outside it on both sides.
-HAND_FACTOR = 1.6
+# window of fitted over hand sigma, as for the clock-energy hand check. A factor of 2 in sigma from the
+# committed point's ratio of 0.72 falls outside it on both sides.
+HAND_LOW = 0.6
+HAND_HIGH = 1.3
 
 
 def agrees_with_hand(simulated, hand):
     if not (simulated > 0 and hand > 0):
         raise NoiseError(f"figures must be positive: simulated {simulated}, hand {hand}")
-    return 1 / HAND_FACTOR <= simulated / hand <= HAND_FACTOR
+    return HAND_LOW <= simulated / hand <= HAND_HIGH

@@ -115,8 +115,8 @@ def test_hand_sigma_refuses_parts_that_are_not_positive(parts):
         noise.hand_sigma(*parts)
 
 
-@pytest.mark.parametrize("simulated, agrees", [(0.6399, True), (0.6401, False), (0.2501, True), (0.2499, False)])
-def test_hand_window_is_a_factor_of_1_6_either_way(simulated, agrees):
+@pytest.mark.parametrize("simulated, agrees", [(0.5199, True), (0.5201, False), (0.2401, True), (0.2399, False)])
+def test_hand_window_is_0_6_to_1_3(simulated, agrees):
     assert noise.agrees_with_hand(simulated, 0.4) is agrees
 
 
