@@ -133,6 +133,11 @@ The whole CI was timed on 2 cores.
      - ``taskset -c 6,7 bash .ci/run`` on a clean clone of branch issue7-noise at commit ef3a7bd,
        with an empty HOME, 2026-12-25: unit tests 463 s (157 passed, 1 expected failure), signoff's
        spec check 989 s, faults 15 s, SIGNOFF OPEN with exit 0
+   * - the same, with the noise sources' white part
+     - 1,390
+     - ``taskset -c 6,7 bash .ci/run`` on a clean clone of main at commit 4828c2f, with an empty
+       HOME, 2026-12-25: unit tests 437 s (158 passed, 1 expected failure), spec check 864 s,
+       faults 14 s, noise_sigma 0.289768 mV as in the ``signoff sim`` run, SIGNOFF OPEN with exit 0
 
 The offset bench and its tests were timed on one core each on 2026-12-25, on the extracted netlist of
 l1 and with the deck of commit b667828.
@@ -226,10 +231,10 @@ and calibration benches run. It is built from the measured times above and the p
      - ``signoff sim noise --corner tt`` above, against 420 s projected from the cost of a cycle
        without noise sources
    * - whole CI with the offset and noise benches, measured on 2 cores
-     - 25.6 minutes: about 1.5 to install and build, 7.7 of unit tests on one core, 16.5 of the spec
-       check, in which the noise bench's 16 minutes on one core hold the other core's benches
-     - the CI run of ef3a7bd above
+     - 23.2 minutes: about 1.5 to install and build, 7.3 of unit tests on one core, 14.4 of the spec
+       check, in which the noise bench's 14 to 16 minutes on one core hold the other core's benches
+     - the CI run of 4828c2f above
    * - whole CI with the calibration bench, projected on 2 cores
-     - about 25.6 + 760 / 60 = 38 minutes if the calibration bench's 1,520 s of one core are shared
+     - about 23.2 + 760 / 60 = 36 minutes if the calibration bench's 1,520 s of one core are shared
        by both cores only after the noise bench ends, less where they run beside it
      - Under the 60-minute bound. The unit tests run on one core and are the next to watch.

@@ -131,7 +131,7 @@ First review of the plan
        budget before each bench, and every stage timed on the first extracted netlist.
      - Budget, "Measured time of each stage" and "Projection": the offset bench took 354 s of one
        core for 40 samples and the noise bench 975 s for 1,053 decisions; the whole CI with both
-       took 25.6 minutes on 2 cores
+       took 23.2 minutes on 2 cores
      - open until the calibration bench runs (``unbuilt:bench:calibration``)
    * - B2
      - A stop at the first flip leaves a residual sigma of step / sqrt(3), and a 120-cycle ramp

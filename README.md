@@ -10,7 +10,7 @@ Offset Calibration in 90nm CMOS" (Fig. 1(b), Sections II and III).
 | command | what it does |
 |---|---|
 | `make` | makes the virtual environment, then `luslatch build`: the netlist, the dSTR line and the layout from `designs/comparator.toml`, and `luslatch noise`: the noise bench's sources from the kit's `.noise` of every device (about a minute); prints what was built |
-| `make test` | what CI runs: the build and the noise sources, the unit tests, then `signoff run signoff/luslatch.toml` whole (about half an hour on 2 cores, most of it the noise bench) |
+| `make test` | what CI runs: the build and the noise sources, the unit tests, then `signoff run signoff/luslatch.toml` whole (about 25 minutes on 2 cores, most of it the unit tests and the noise bench) |
 
 Both work on a fresh clone with an empty HOME. `.ci/run` is CI: it installs what is missing, runs
 `make test`, and prints `signoff/pending`.
