@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import clocking, design, netlist
+from . import design, netlist
 
 GENERATOR = "luslatch build"
 
@@ -12,22 +12,28 @@ GENERATOR = "luslatch build"
 def build(design_path, out):
     point = design.load(design_path)
     out = Path(out)
-    cell_path = out / "netlist" / f"{point.cell}.spice"
-    cell_path.parent.mkdir(parents=True, exist_ok=True)
-    cell_path.write_text(netlist.write(point, GENERATOR))
-    dstr_path = out / "netlist" / "dstr.spice"
-    dstr_path.write_text(clocking.line(point.dstr_ps, GENERATOR))
-    from .layout import comparator as layout  # klayout.db loads only for the layout
-    gds_path = out / "gds" / f"{point.cell}.gds"
-    gds_path.parent.mkdir(parents=True, exist_ok=True)
-    drawn = layout.build(point, gds_path)
-    return {"netlist": cell_path, "dstr": dstr_path, "gds": gds_path, **drawn}
+    folder = out / "netlist"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlists = {point.cell: netlist.write(point, GENERATOR), "clockgen": netlist.write_clockgen(point, GENERATOR),
+                netlist.TOP: netlist.write_top(point, GENERATOR)}
+    for name, text in netlists.items():
+        (folder / f"{name}.spice").write_text(text)
+    # klayout.db loads only for the layout
+    from .layout import clockgen as clock_layout
+    from .layout import comparator as layout
+    from .layout import top as top_layout
+    gds = out / "gds"
+    gds.mkdir(parents=True, exist_ok=True)
+    drawn = layout.build(point, gds / f"{point.cell}.gds")
+    clock_layout.build(point, gds / "clockgen.gds")
+    top_layout.build(point, gds, gds / f"{netlist.TOP}.gds")
+    return {"netlist": folder, "gds": gds, **drawn}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="luslatch", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
-    making = commands.add_parser("build", help="write the netlist, the dSTR line and the layout")
+    making = commands.add_parser("build", help="write the netlists and layouts of the comparator, its clock drivers and the top cell")
     making.add_argument("design", nargs="?", default="designs/comparator.toml")
     making.add_argument("--out", default="build")
     sources = commands.add_parser("noise", help="tabulate every device's .noise and write the noise sources")
@@ -44,9 +50,9 @@ def main(argv=None):
     except ValueError as error:  # the layout generator refuses what it cannot draw
         print(f"luslatch: layout: {error}", file=sys.stderr)
         return 2
-    print(f"netlist   {made['netlist']}")
-    print(f"dSTR line {made['dstr']}")
-    print(f"layout    {made['gds']}  {made['width_um']:.2f} um x {made['height_um']:.2f} um = {made['area_um2']:.1f} um2")
+    print(f"netlists  {made['netlist']}")
+    print(f"layouts   {made['gds']}")
+    print(f"comparator {made['width_um']:.2f} um x {made['height_um']:.2f} um = {made['area_um2']:.1f} um2")
     return 0
 
 

@@ -1,14 +1,17 @@
-"""Design point reader: W, L and nf of every device, and dSTR."""
+"""Design point reader: W, L, nf and flavour of every device, the clock drivers and the dSTR line."""
 
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .topology import CELLS, NFET, Connection
+from .topology import CELLS, CLOCKGEN, FLAVOURS, NFET, NFET_LVT, Connection
 
 # kit minimums of the 1.8 V devices (difftap.2, poly.1a)
 MIN_FINGER_W_UM = 0.42
 MIN_L_UM = 0.15
+
+# the nine corners of the specification, under which the extracted dSTR is recorded
+CORNERS = ("tt", "ss_1v62", "ss_1v98", "ff_1v62", "ff_1v98", "sf_1v62", "sf_1v98", "fs_1v62", "fs_1v98")
 
 
 class DesignError(ValueError):
@@ -27,19 +30,25 @@ class Device(Connection):
 
     @property
     def is_nmos(self):
-        return self.model == NFET
+        return self.model in (NFET, NFET_LVT)
+
+    @property
+    def is_lvt(self):
+        return self.model == NFET_LVT
 
 
 @dataclass(frozen=True)
 class DesignPoint:
     cell: str
-    dstr_ps: float
     ports: tuple
     devices: tuple
+    clock: tuple
+    line_pairs: int
+    dstr_ps: dict          # corner: dSTR of the extracted top cell, as recorded
     source: str
 
     def device(self, name):
-        for device in self.devices:
+        for device in self.devices + self.clock:
             if device.name == name:
                 return device
         raise KeyError(name)
@@ -54,38 +63,23 @@ def _number(table, key, where):
     return float(value)
 
 
-def parse(text, source="<text>"):
-    try:
-        table = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{source}: not a readable TOML file: {error}") from None
-    cell = table.get("cell")
-    if cell not in CELLS:
-        raise DesignError(f"{source}: 'cell' must be one of {sorted(CELLS)}, not {cell!r}")
-    unknown = sorted(set(table) - {"cell", "dstr_ps", "device"})
-    if unknown:
-        raise DesignError(f"{source}: unknown keys {unknown}")
-    dstr = _number(table, "dstr_ps", source)
-    if dstr < 0:
-        raise DesignError(f"{source}: 'dstr_ps' must not be negative, not {dstr}")
-    ports, connections = CELLS[cell]
-    given = table.get("device", {})
+def _devices(connections, given, where_all):
     if not isinstance(given, dict):
-        raise DesignError(f"{source}: 'device' must be a table of devices")
+        raise DesignError(f"{where_all}: 'device' must be a table of devices")
     names = [c.name for c in connections]
     missing = [name for name in names if name not in given]
     if missing:
-        raise DesignError(f"{source}: devices missing from the design point: {', '.join(missing)}")
+        raise DesignError(f"{where_all}: devices missing from the design point: {', '.join(missing)}")
     extra = sorted(set(given) - set(names))
     if extra:
-        raise DesignError(f"{source}: devices not in the {cell} circuit: {', '.join(extra)}")
+        raise DesignError(f"{where_all}: devices not in the circuit: {', '.join(extra)}")
     devices = []
     for connection in connections:
-        where = f"{source}: device {connection.name}"
+        where = f"{where_all}: device {connection.name}"
         entry = given[connection.name]
         if not isinstance(entry, dict):
             raise DesignError(f"{where} must be a table with w_um, l_um and nf")
-        odd = sorted(set(entry) - {"w_um", "l_um", "nf"})
+        odd = sorted(set(entry) - {"w_um", "l_um", "nf", "flavour"})
         if odd:
             raise DesignError(f"{where}: unknown keys {odd}")
         w, l = _number(entry, "w_um", where), _number(entry, "l_um", where)
@@ -96,9 +90,50 @@ def parse(text, source="<text>"):
             raise DesignError(f"{where}: l_um {l} is below the kit's {MIN_L_UM} um")
         if w / nf < MIN_FINGER_W_UM - 1e-9:
             raise DesignError(f"{where}: a finger of {w / nf:.3f} um is below the kit's {MIN_FINGER_W_UM} um")
-        devices.append(Device(connection.name, connection.model, connection.drain, connection.gate,
+        flavour = entry.get("flavour", "std")
+        choices = FLAVOURS[connection.model]
+        if flavour not in choices:
+            raise DesignError(f"{where}: flavour {flavour!r} is not one of {sorted(choices)}")
+        devices.append(Device(connection.name, choices[flavour], connection.drain, connection.gate,
                               connection.source, connection.body, w, l, nf))
-    return DesignPoint(cell, dstr, ports, tuple(devices), source)
+    return tuple(devices)
+
+
+def parse(text, source="<text>"):
+    try:
+        table = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{source}: not a readable TOML file: {error}") from None
+    cell = table.get("cell")
+    if cell not in CELLS:
+        raise DesignError(f"{source}: 'cell' must be one of {sorted(CELLS)}, not {cell!r}")
+    unknown = sorted(set(table) - {"cell", "device", "clockgen", "dstr_ps"})
+    if unknown:
+        raise DesignError(f"{source}: unknown keys {unknown}")
+    ports, connections = CELLS[cell]
+    devices = _devices(connections, table.get("device", {}), source)
+
+    clock = table.get("clockgen")
+    if not isinstance(clock, dict):
+        raise DesignError(f"{source}: the [clockgen] table is missing")
+    odd = sorted(set(clock) - {"line_pairs", "device"})
+    if odd:
+        raise DesignError(f"{source}: [clockgen]: unknown keys {odd}")
+    pairs = clock.get("line_pairs")
+    if isinstance(pairs, bool) or not isinstance(pairs, int) or pairs < 0:
+        raise DesignError(f"{source}: [clockgen] 'line_pairs' must be a whole number of at least 0, not {pairs!r}")
+    clock_devices = _devices(CLOCKGEN, clock.get("device", {}), f"{source}: [clockgen]")
+    if any(device.is_lvt for device in clock_devices):
+        raise DesignError(f"{source}: [clockgen]: the clock drivers are drawn with standard devices only")
+
+    recorded = table.get("dstr_ps", {})
+    if not isinstance(recorded, dict):
+        raise DesignError(f"{source}: 'dstr_ps' must be a table of corners, as `luslatch dstr` writes it")
+    odd = sorted(set(recorded) - set(CORNERS))
+    if odd:
+        raise DesignError(f"{source}: [dstr_ps]: unknown corners {odd}")
+    dstr = {corner: _number(recorded, corner, f"{source}: [dstr_ps]") for corner in recorded}
+    return DesignPoint(cell, ports, devices, clock_devices, pairs, dstr, source)
 
 
 def load(path):
