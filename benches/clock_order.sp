@@ -1,7 +1,5 @@
 * clock order bench
 
-.include benches/clocks.spice
-.include build/netlist/dstr.spice
 
 .param tedge = 20p
 VDDA vdd 0 {vdd}
@@ -11,8 +9,7 @@ VCAL cal 0 0
 * inputs 1 mV apart, so that the cell decides and loads the clocks as in the delay bench
 VINP inp 0 {vcm + 0.5m}
 VINN inn 0 {vcm - 0.5m}
-XCK ck str1 str2 vclk 0 lus_clockgen
-XDUT inp inn str1 str2 cal cal qp qn vdd 0 comparator
+XDUT inp inn ck cal cal qp qn str1 str2 vdd vclk 0 comparator_top
 CQP qp 0 {cload}
 CQN qn 0 {cload}
 VTPER tper 0 {1/fclk}

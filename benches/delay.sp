@@ -1,8 +1,5 @@
 * delay bench
 
-.include benches/clocks.spice
-.include build/netlist/dstr.spice
-
 .param dvin = 1m
 .param tedge = 20p
 * inputs step a quarter period before cycle 2's STR1 rises
@@ -23,14 +20,11 @@ VINN_PP inn_pp 0 {vcm - dvin/2}
 VINP_NN inp_nn 0 {vcm - dvin/2}
 VINN_NN inn_nn 0 {vcm + dvin/2}
 
-XCK_NP ck str1_np str2_np vclk 0 lus_clockgen
-XCK_PN ck str1_pn str2_pn vclk 0 lus_clockgen
-XCK_PP ck str1_pp str2_pp vclk 0 lus_clockgen
-XCK_NN ck str1_nn str2_nn vclk 0 lus_clockgen
-XDUT_NP inp_np inn_np str1_np str2_np cal cal qp_np qn_np vdd 0 comparator
-XDUT_PN inp_pn inn_pn str1_pn str2_pn cal cal qp_pn qn_pn vdd 0 comparator
-XDUT_PP inp_pp inn_pp str1_pp str2_pp cal cal qp_pp qn_pp vdd 0 comparator
-XDUT_NN inp_nn inn_nn str1_nn str2_nn cal cal qp_nn qn_nn vdd 0 comparator
+* four top cells, each with its own clock drivers
+XDUT_NP inp_np inn_np ck cal cal qp_np qn_np str1_np str2_np vdd vclk 0 comparator_top
+XDUT_PN inp_pn inn_pn ck cal cal qp_pn qn_pn str1_pn str2_pn vdd vclk 0 comparator_top
+XDUT_PP inp_pp inn_pp ck cal cal qp_pp qn_pp str1_pp str2_pp vdd vclk 0 comparator_top
+XDUT_NN inp_nn inn_nn ck cal cal qp_nn qn_nn str1_nn str2_nn vdd vclk 0 comparator_top
 CQP_NP qp_np 0 {cload}
 CQN_NP qn_np 0 {cload}
 CQP_PN qp_pn 0 {cload}
@@ -51,7 +45,7 @@ let tp = v(tper)[0]
 let t0 = 1.25 * tp
 let tend = 2 * tp
 let tsign = 1.975 * tp
-* right sense: INP above INN makes QN fall, and QP - QN rises for a positive dVin
+* right sense: INP above INN makes QP rise, and QP - QN rises for a positive dVin
 let right_np = v(qp_np) - v(qn_np)
 let right_pp = v(qp_pp) - v(qn_pp)
 let right_pn = v(qn_pn) - v(qp_pn)

@@ -1,8 +1,5 @@
 * energy bench
 
-.include benches/clocks.spice
-.include build/netlist/dstr.spice
-
 .param dvin = 1m
 .param tedge = 20p
 
@@ -14,11 +11,7 @@ VCAL cal 0 0
 VINP inp 0 pulse({vcm - dvin/2} {vcm + dvin/2} {0.25/fclk} {tedge} {tedge} {1/fclk - tedge} {2/fclk})
 VINN inn 0 pulse({vcm + dvin/2} {vcm - dvin/2} {0.25/fclk} {tedge} {tedge} {1/fclk - tedge} {2/fclk})
 
-XCK ck str1d str2d vclk 0 lus_clockgen
-* ammeters on the cell's clock pins
-VAM1 str1d str1 0
-VAM2 str2d str2 0
-XDUT inp inn str1 str2 cal cal qp qn vdd 0 comparator
+XDUT inp inn ck cal cal qp qn str1 str2 vdd vclk 0 comparator_top
 CQP qp 0 {cload}
 CQN qn 0 {cload}
 
@@ -35,11 +28,6 @@ let ta = 2 * tp
 let tb = 10 * tp
 meas tran qdd integ i(vdda) from=$&ta to=$&tb
 meas tran qclk integ i(vclk) from=$&ta to=$&tb
-* clock-net charge on rising edges only, because VCLK spends VDD * Q on those
-let i1pos = (i(vam1) + abs(i(vam1))) / 2
-let i2pos = (i(vam2) + abs(i(vam2))) / 2
-meas tran qstr1 integ i1pos from=$&ta to=$&tb
-meas tran qstr2 integ i2pos from=$&ta to=$&tb
 * sign of each of the 8 decisions
 let wrong = 0
 let m = 2
@@ -60,8 +48,6 @@ if wrong = 0
   print energy_fj
   print energy_vdd_fj
   print energy_clk_fj
-  let energy_str_load_fj = vs * (qstr1 + qstr2) / 8 * 1e15
-  print energy_str_load_fj
 else
   echo "energy_fj = failed"
 end

@@ -1,7 +1,5 @@
 * offset bench
 
-.include benches/clocks.spice
-.include build/netlist/dstr.spice
 
 .param tedge = 20p
 * search range, both ends of +-drange
@@ -15,8 +13,7 @@ VCAL cal 0 0
 VINP inp 0 {vcm - drange/2}
 VINN inn 0 {vcm + drange/2}
 
-XCK ck str1 str2 vclk 0 lus_clockgen
-XDUT inp inn str1 str2 cal cal qp qn vdd 0 comparator
+XDUT inp inn ck cal cal qp qn str1 str2 vdd vclk 0 comparator_top
 CQP qp 0 {cload}
 CQN qn 0 {cload}
 

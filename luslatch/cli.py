@@ -39,9 +39,13 @@ def main(argv=None):
     sources = commands.add_parser("noise", help="tabulate every device's .noise and write the noise sources")
     sources.add_argument("design", nargs="?", default="designs/comparator.toml")
     sources.add_argument("--out", default="build")
+    record = commands.add_parser("dstr", help="record the extracted top cell's dSTR at every corner in the design point")
+    record.add_argument("design", nargs="?", default="designs/comparator.toml")
     args = parser.parse_args(argv)
     if args.command == "noise":
         return _noise(args)
+    if args.command == "dstr":
+        return _dstr(args)
     try:
         made = build(args.design, args.out)
     except design.DesignError as error:
@@ -68,6 +72,19 @@ def _noise(args):
         print(f"luslatch: noise: {error}", file=sys.stderr)
         return 2
     print(f"noise     {path}")
+    return 0
+
+
+def _dstr(args):
+    from . import dstr
+
+    try:
+        found = dstr.main(args.design)
+    except (design.DesignError, dstr.RecordError) as error:
+        print(f"luslatch: dstr: {error}", file=sys.stderr)
+        return 2
+    for corner, value in found.items():
+        print(f"dstr_ps {corner:8s} {value:8.2f}")
     return 0
 
 

@@ -31,7 +31,7 @@ def test_missing_device_is_named():
 
 
 def test_device_not_in_circuit_is_named():
-    with pytest.raises(design.DesignError, match="devices not in the comparator circuit: M99"):
+    with pytest.raises(design.DesignError, match="devices not in the circuit: M99"):
         design.load(CASES / "design_extra_device.toml")
 
 
@@ -69,9 +69,42 @@ def test_length_just_below_kit_minimum_fails():
         design.parse("\n".join(lines))
 
 
-def test_negative_dstr_fails():
+def test_lvt_flavour_on_an_nmos_loads():
+    text = (ROOT / "designs" / "comparator.toml").read_text().replace("[device.M6]\n", '[device.M6]\nflavour = "lvt"\n')
+    point = design.parse(text)
+    assert point.device("M6").model == "sky130_fd_pr__nfet_01v8_lvt" and point.device("M6").is_nmos
+
+
+def test_lvt_flavour_on_a_pmos_fails():
+    text = (ROOT / "designs" / "comparator.toml").read_text().replace("[device.M8]\n", '[device.M8]\nflavour = "lvt"\n')
+    with pytest.raises(design.DesignError, match="device M8: flavour 'lvt' is not one of"):
+        design.parse(text)
+
+
+def test_lvt_clock_driver_fails():
+    text = (ROOT / "designs" / "comparator.toml").read_text()
+    text = text.replace("[clockgen.device.MN3]\n", '[clockgen.device.MN3]\nflavour = "lvt"\n')
+    with pytest.raises(design.DesignError, match="standard devices only"):
+        design.parse(text)
+
+
+@pytest.mark.parametrize("value", ["-1", "1.5", "true"])
+def test_bad_line_pairs_fail(value):
     text = (ROOT / "designs" / "comparator.toml").read_text()
     import re
-    text = re.sub(r"(?m)^dstr_ps = .*$", "dstr_ps = -1", text)
-    with pytest.raises(design.DesignError, match="'dstr_ps' must not be negative"):
+    text = re.sub(r"(?m)^line_pairs = .*$", f"line_pairs = {value}", text)
+    with pytest.raises(design.DesignError, match="'line_pairs' must be a whole number"):
+        design.parse(text)
+
+
+def test_missing_clock_driver_is_named():
+    text = (ROOT / "designs" / "comparator.toml").read_text().replace("[clockgen.device.MP5]", "[clockgen.device.MP9]")
+    with pytest.raises(design.DesignError, match=r"\[clockgen\]: devices missing from the design point: MP5"):
+        design.parse(text)
+
+
+def test_dstr_record_of_an_unknown_corner_fails():
+    text = (ROOT / "designs" / "comparator.toml").read_text()
+    text = text.split("# dSTR of the extracted top cell")[0] + "[dstr_ps]\ntt_1v8 = 80.0\n"
+    with pytest.raises(design.DesignError, match="unknown corners \\['tt_1v8'\\]"):
         design.parse(text)

@@ -1,3 +1,2 @@
 # TOML syntax error, the line below has no closing quote
 cell = "comparator
-dstr_ps = 60

@@ -1,0 +1,140 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from luslatch import design, search
+from luslatch.search import Outcome
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+BASE = (ROOT / "designs" / "comparator.toml").read_text()
+
+
+def middle():
+    return {name: (low + high) / 2 for name, low, high in search.SPACE}
+
+
+def test_mirrors_take_the_same_size():
+    sizes = search.sizes(middle())
+    for upper, lower in search.MIRROR.items():
+        assert sizes[upper] == sizes[lower]
+
+
+@pytest.mark.parametrize("name, width, nf", [("M1", 7.99, 2), ("M1", 8.0, 4), ("M6", 0.83, 1), ("M6", 0.84, 2),
+                                              ("M5", 6.0, 1), ("MP6", 3.0, 1)])
+def test_fingers(name, width, nf):
+    assert search.fingers(name, width) == nf
+
+
+def test_width_past_its_range_fails():
+    params = middle()
+    params["M6"] = 6.02
+    with pytest.raises(search.SearchError, match="M6 at 6.02 um lies outside"):
+        search.sizes(params)
+
+
+def test_missing_width_fails():
+    params = middle()
+    del params["M15"]
+    with pytest.raises(search.SearchError, match="no width for M15"):
+        search.sizes(params)
+
+
+def test_point_text_sets_sizes_and_lvt():
+    point = design.parse(search.point_text(BASE, middle(), lvt={"M6", "M7"}))
+    assert point.device("M6").is_lvt and point.device("M7").is_lvt
+    assert not point.device("M8").is_lvt
+    assert point.device("M7").w_um == pytest.approx(3.5)
+    assert point.device("MP2").w_um == point.device("MP1").w_um
+
+
+def test_point_text_drops_an_earlier_lvt():
+    once = search.point_text(BASE, middle(), lvt={"M6", "M7"})
+    assert not design.parse(search.point_text(once, middle())).device("M6").is_lvt
+
+
+def test_point_text_without_a_device_fails():
+    text = BASE.replace("[device.M12]", "[device.M12x]")
+    with pytest.raises(search.SearchError, match=r"no \[device.M12\]"):
+        search.point_text(text, middle())
+
+
+def test_pair_floor_sets_the_narrowest_input_pair():
+    params = middle()
+    params["M1"] = search.PAIR_AREA_MIN_UM2 / search.PAIR_L_UM - 0.02
+    with pytest.raises(search.SearchError, match="M1 at 4.98 um lies outside"):
+        search.sizes(params)
+    assert design.parse(BASE).device("M1").l_um == search.PAIR_L_UM
+
+
+def test_figures_of_a_delay_run():
+    text = (CASES / "search_delay_output.txt").read_text()
+    assert search.figures(text, "delay", "delay_ps") == {"ss_1v62": pytest.approx(379.46)}
+    assert search.figures(text, "energy", "energy_fj") == {}
+
+
+def test_failed_delay_is_none():
+    text = (CASES / "search_delay_failed.txt").read_text()
+    assert search.figures(text, "delay", "delay_ps") == {"ss_1v62": None}
+
+
+def test_garbled_energy_is_none():
+    text = (CASES / "search_energy_garbled.txt").read_text()
+    assert search.figures(text, "energy", "energy_fj") == {"tt": None}
+    assert search.figures((CASES / "search_energy_output.txt").read_text(), "energy", "energy_fj")["tt"] == 508.77
+
+
+@pytest.mark.parametrize("first, second", [(400.0, 430.0), (430.0, 400.0)])
+def test_worst_delay_either_order(first, second):
+    outcome = Outcome(energy_fj=250.0, delay_ps={"ss_1v62": first, "fs_1v62": second})
+    assert outcome.worst_delay() == 430.0
+
+
+def test_a_missing_delay_is_infeasible():
+    outcome = Outcome(energy_fj=250.0, delay_ps={"ss_1v62": 400.0, "fs_1v62": None})
+    assert outcome.worst_delay() is None and not outcome.feasible()
+    assert search.objective(outcome) == search.INFEASIBLE
+
+
+def test_a_reason_is_infeasible():
+    assert search.objective(Outcome(energy_fj=250.0, delay_ps={"tt": 300.0}, reason="build: refused")) == search.INFEASIBLE
+
+
+@pytest.mark.parametrize("delay, value", [(450.0, 250.0), (450.5, 252.0), (400.0, 250.0)])
+def test_objective_weighs_the_delay_past_its_row(delay, value):
+    assert search.objective(Outcome(energy_fj=250.0, delay_ps={"ss_1v62": delay})) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("energy, delay, meets", [(300.0, 450.0, True), (300.01, 450.0, False),
+                                                  (300.0, 450.01, False)])
+def test_meets_at_the_rows(energy, delay, meets):
+    assert Outcome(energy_fj=energy, delay_ps={"ss_1v62": delay}).meets() is meets
+
+
+def fake(text, number):
+    point = design.parse(text)
+    energy = 20 * point.device("M1").w_um + 10 * point.device("M6").w_um
+    return Outcome(energy_fj=energy, delay_ps={"ss_1v62": 900.0 / point.device("M6").w_um})
+
+
+def test_search_is_repeatable_with_its_seed(tmp_path):
+    first = search.run(BASE, 6, 3, fake, tmp_path / "a.jsonl")
+    second = search.run(BASE, 6, 3, fake, tmp_path / "b.jsonl")
+    assert [t.params for t in first.trials] == [t.params for t in second.trials]
+    assert len(first.trials) == 6
+    lines = (tmp_path / "a.jsonl").read_text().splitlines()
+    assert len(lines) == 6 and json.loads(lines[0])["seed"] == 3
+
+
+def test_a_refused_point_is_recorded_without_a_run(tmp_path):
+    calls = []
+
+    def counting(text, number):
+        calls.append(number)
+        return fake(text, number)
+
+    search.run(BASE.replace("[device.M12]", "[device.M12x]"), 1, 3, counting, tmp_path / "r.jsonl")
+    record = json.loads((tmp_path / "r.jsonl").read_text())
+    assert calls == [] and record["value"] == search.INFEASIBLE and "design point" in record["reason"]
