@@ -93,9 +93,10 @@ let dstr_ps = (tr2 - t1) * 1e12
 if dstr_ps < 0
   let ok = 0
 end
-* STR1 must fall after STR2, or TIP/TIN are recharged under a live latch
-meas tran tf2 when v(str2_np)=$&vh fall=1 td=$&t0
-meas tran tf1 when v(str1_np)=$&vh fall=1 td=$&t0
+* STR1 must fall after STR2, or TIP/TIN are recharged under a live latch. Both falls of cycle 1 are
+* read from CK's fall, because at ss 1.62 V STR1 can fall later than a quarter period after it.
+meas tran tf2 when v(str2_np)=$&vh fall=1 td=$&tp
+meas tran tf1 when v(str1_np)=$&vh fall=1 td=$&tp
 let str_fall_order_ps = (tf1 - tf2) * 1e12
 if str_fall_order_ps < 0
   let ok = 0

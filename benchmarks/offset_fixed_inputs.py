@@ -15,7 +15,7 @@ from luslatch import spice
 RANGE_MV = 51.2
 HALVINGS = 11
 CYCLES = 4
-DEVICE = re.compile(r"^(X\w+)\s.*\b(sky130_fd_pr__[np]fet_01v8)\b", re.I | re.M)
+DEVICE = re.compile(r"^(X\w+)\s.*\b(sky130_fd_pr__[np]fet_01v8(?:_lvt)?)\b", re.I | re.M)
 
 
 class SearchError(RuntimeError):

@@ -53,11 +53,11 @@ def clock_load(text, nets, vdd):
             if len(positional) < 5:
                 raise HandCalcError(f"a device line with fewer than four nodes and a model: {card[:80]}")
             model = positional[4]
-            if model not in GATE:
-                continue
             gate = positional[1].upper()
             if gate not in wanted:
                 continue
+            if model not in GATE:
+                raise HandCalcError(f"no gate data of {model}, whose gate is on {gate}: {card[:80]}")
             try:
                 w, l = number(params["w"]), number(params["l"])
             except KeyError:

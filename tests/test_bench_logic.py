@@ -9,12 +9,11 @@ STUB = ROOT / "tests" / "cases" / "stub_comparator.spice"
 
 
 def stub_deck(bench, tdp, tdn, sense=1, offset=0.0, rest=0, noise=0.0):
-    if not (ROOT / "build" / "netlist" / "dstr.spice").is_file():
-        pytest.fail("build/netlist/dstr.spice is missing: run `make build` first")
     params = {"stub_tdp": tdp, "stub_tdn": tdn, "stub_sense": sense, "stub_offset": offset,
               "stub_rest": rest, "stub_noise": noise}
     deck = f"* {bench} on the stand-in comparator\n" + spice.header("tt", 1.8, params=params)
     deck += ".option seed=1\n"
+    deck += (ROOT / "cells" / "clockgen.spice").read_text()
     return deck + STUB.read_text() + spice.bench_body(ROOT / "benches" / f"{bench}.sp")
 
 
@@ -100,7 +99,7 @@ def test_offset_without_vcm_fails(tmp_path):
 
 @pytest.mark.parametrize("bench, offset, figures, tolerance", [
     ("delay", 0.0, ["delay_ps", "dstr_ps", "str_fall_order_ps"], 0.5),
-    ("energy", 0.0, ["energy_fj", "energy_vdd_fj", "energy_clk_fj", "energy_str_load_fj"], 0.1),
+    ("energy", 0.0, ["energy_fj", "energy_vdd_fj", "energy_clk_fj"], 0.1),
     ("offset", 4.1e-3, ["offset_mv", "offset_decisions"], 1e-3),
 ])
 def test_outputs_resting_low_read_the_same(tmp_path, bench, offset, figures, tolerance):
@@ -126,7 +125,7 @@ def run_noise(tmp_path, tdp=150e-12, tdn=150e-12, **stub):
     deck = stub_deck("noise", tdp, tdn, **stub)
     sources = f".include {ROOT / 'build' / 'noise' / 'sources.spice'}"
     assert sources in deck
-    tied = "\n".join([".subckt lus_noise TIP TIN TAIL QP QN INP INN STR1 STR2 VDD VSS",
+    tied = "\n".join([".subckt lus_noise TIP TIN TAIL LP LN QP QN INP INN STR1 STR2 VDD VSS",
                       "RTIP TIP VSS 1g", "RTIN TIN VSS 1g", "RTAIL TAIL VSS 1g", ".ends lus_noise"])
     spice.run(deck.replace(sources, tied), tmp_path)
     counts = (tmp_path / "decisions.txt").read_text()

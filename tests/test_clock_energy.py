@@ -51,13 +51,49 @@ def test_agreement_refuses_a_zero_figure():
         handcalc.agrees(0.0, 40e-15)
 
 
+def test_gate_of_an_unknown_model_fails():
+    with pytest.raises(handcalc.HandCalcError, match="no gate data of sky130_fd_pr__nfet_01v8_lvt"):
+        handcalc.load_file(CASES / "clock_nets_lvt_gate.spice", ["STR1"], 1.8)
+
+
+# the extracted comparator between the clock drivers' schematic and ammeters on its clock pins, at tt
+CLOCK_LOAD_DECK = """
+VDDA vdd 0 {vdd}
+VCLK vclk 0 {vdd}
+VCK ck 0 pulse(0 {vdd} {0.5/fclk} 20p 20p {0.5/fclk - 20p} {1/fclk})
+VINP inp 0 {vcm + 0.5m}
+VINN inn 0 {vcm - 0.5m}
+VCAL cal 0 0
+XG ck str1d str2d vclk 0 clockgen
+VAM1 str1d str1 0
+VAM2 str2d str2 0
+XC inp inn str1 str2 cal cal qp qn vdd 0 comparator
+CQP qp 0 {cload}
+CQN qn 0 {cload}
+.tran 1p {10/fclk}
+.control
+run
+* charge into the pins on rising edges only, because VCLK spends VDD * Q on those
+let i1pos = (i(vam1) + abs(i(vam1))) / 2
+let i2pos = (i(vam2) + abs(i(vam2))) / 2
+let ta = 2 / 500e6
+let tb = 10 / 500e6
+meas tran qstr1 integ i1pos from=$&ta to=$&tb
+meas tran qstr2 integ i2pos from=$&ta to=$&tb
+let energy_str_load_fj = v(vdd)[0] * (qstr1 + qstr2) / 8 * 1e15
+print energy_str_load_fj
+.endc
+.end
+"""
+
+
 def test_extracted_clock_energy_matches_hand_calculation(tmp_path):
-    """One tt run of the energy bench on the extracted netlist."""
+    """One tt run of the extracted comparator's clock pins, driven by the clock drivers' schematic."""
     assert EXTRACTED.is_file(), f"{EXTRACTED} is missing: run `make extract` first"
     vdd = 1.8
     _, hand = handcalc.load_file(EXTRACTED, ["STR1", "STR2"], vdd)
-    deck = "* energy bench on the extracted comparator\n" + spice.header("tt", vdd) + EXTRACTED.read_text()
-    deck += spice.bench_body(ROOT / "benches" / "energy.sp")
+    deck = "* clock-pin energy of the extracted comparator\n" + spice.header("tt", vdd) + EXTRACTED.read_text()
+    deck += (ROOT / "cells" / "clockgen.spice").read_text() + CLOCK_LOAD_DECK
     values = spice.run(deck, tmp_path)
     simulated = values["energy_str_load_fj"] * 1e-15
     assert handcalc.agrees(simulated, hand), f"simulated {simulated * 1e15:.1f} fJ, hand {hand * 1e15:.1f} fJ"

@@ -23,10 +23,11 @@ def shifted_m1(netlist, shift):
 
 
 def offset_mv(netlist, folder):
-    if not (ROOT / "build" / "netlist" / "dstr.spice").is_file():
-        pytest.fail("build/netlist/dstr.spice is missing: run `make build` first")
     deck = "* offset bench on the schematic comparator\n" + spice.header("tt", 1.8)
-    deck += netlist + "\n" + spice.bench_body(ROOT / "benches" / "offset.sp")
+    deck += netlist + "\n"
+    for cell in ("clockgen", "comparator_top"):
+        deck += (ROOT / "cells" / f"{cell}.spice").read_text()
+    deck += spice.bench_body(ROOT / "benches" / "offset.sp")
     values = spice.run(deck, folder)
     if "offset_mv" not in values:
         pytest.fail(f"no offset_mv in {folder}/run.log")
