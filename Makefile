@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 DESIGN := designs/comparator.toml
 
-.PHONY: all venv build noise extract test unit signoff clean
+.PHONY: all venv build noise extract dstr test unit signoff clean
 
 all: build noise
 
@@ -22,9 +22,13 @@ build: venv
 noise: build
 	$(PY) -m luslatch.cli noise $(DESIGN) --out build
 
-# extracted netlist for the clock-energy hand check
+# extracted netlists for the hand checks and the wiring report
 extract: build
-	signoff extract signoff/luslatch.toml comparator
+	signoff extract signoff/luslatch.toml comparator comparator_top
+
+# the extracted top cell's dSTR at every corner, written into the design point (about a minute)
+dstr: build
+	$(PY) -m luslatch.cli dstr $(DESIGN)
 
 # unit tests, then the whole signoff run
 test: build noise extract unit signoff

@@ -41,7 +41,17 @@ def main(argv=None):
     sources.add_argument("--out", default="build")
     record = commands.add_parser("dstr", help="record the extracted top cell's dSTR at every corner in the design point")
     record.add_argument("design", nargs="?", default="designs/comparator.toml")
+    sizing = commands.add_parser("search", help="optuna search of the widths on the extracted top cell")
+    sizing.add_argument("design", nargs="?", default="designs/comparator.toml")
+    sizing.add_argument("--trials", type=int, required=True)
+    sizing.add_argument("--seed", type=int, required=True)
+    sizing.add_argument("--lvt", default="", help="devices drawn as nfet_01v8_lvt, e.g. M6,M7")
+    sizing.add_argument("--cores", default="0", help="cores for the bench runs of a trial, e.g. 0,1")
+    sizing.add_argument("--record", required=True, help="JSON-lines file that every trial is appended to")
+    sizing.add_argument("--work", default="build/search")
     args = parser.parse_args(argv)
+    if args.command == "search":
+        return _search(args)
     if args.command == "noise":
         return _noise(args)
     if args.command == "dstr":
@@ -72,6 +82,26 @@ def _noise(args):
         print(f"luslatch: noise: {error}", file=sys.stderr)
         return 2
     print(f"noise     {path}")
+    return 0
+
+
+def _search(args):
+    from . import search
+
+    if args.trials < 1:
+        print("luslatch: search: --trials must be at least 1", file=sys.stderr)
+        return 2
+    base = Path(args.design).read_text()
+    root = Path.cwd()
+    cores = [core for core in args.cores.split(",") if core]
+    lvt = {name for name in args.lvt.split(",") if name}
+
+    def evaluator(text, number):
+        return search.evaluate(text, Path(args.work) / f"trial_{number:04d}", root, cores, python=sys.executable)
+
+    study = search.run(base, args.trials, args.seed, evaluator, args.record, lvt)
+    best = study.best_trial
+    print(f"best trial {best.number}: objective {best.value:.1f}")
     return 0
 
 

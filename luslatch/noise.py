@@ -235,7 +235,9 @@ def points_deck(cell_netlist, process="tt", vdd=1.8, temp=27.0):
         "meas tran t2 when v(str2)=$&vs*0.5 rise=1 td=$&tc",
         "let t_reset = t1 - 0.1 * tp",
         f"meas tran i5_peak max {_probe(cell_netlist, 'M5')} from=$&t1 to=$&t2",
-        f"meas tran t_evaluation when {_probe(cell_netlist, 'M5')}=$&i5_peak from=$&t1 to=$&t2",
+        # a crossing of the peak itself can be missed between time points, so 99.9 % of it on the way up
+        "let i5_near = 0.999 * i5_peak",
+        f"meas tran t_evaluation when {_probe(cell_netlist, 'M5')}=$&i5_near rise=1 td=$&t1",
         f"let i6_onset = {ONSET_SHARE:g} * i5_peak",
         "print i6_onset",
         f"meas tran t_onset when {_probe(cell_netlist, 'M6')}=$&i6_onset rise=1 td=$&t1",
