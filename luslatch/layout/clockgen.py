@@ -200,8 +200,10 @@ class Layout:
         # a net of one strap, a series node inside its diffusion, needs no track
         low = {n: xs for n, xs in low.items() if len(xs) > 1}
 
-        # the outputs take the lowest tracks, where the top cell leaves downwards
-        order = [n for n in ("STR2", "STR1") if n in low] + sorted(n for n in low if n not in ("STR1", "STR2"))
+        # the outputs take the lowest tracks, where the top cell leaves downwards, the shorter one lowest
+        # so that the other still has room to leave past its ends
+        outputs = sorted((n for n in ("STR1", "STR2") if n in low), key=lambda n: max(low[n]) - min(low[n]))
+        order = outputs + sorted(n for n in low if n not in outputs)
         index = _pack(low, order)
         count = max(index.values()) + 1
         self.low_y = {n: LOW_TRACK0 - (count - 1 - t) * R.TRACK_PITCH for n, t in index.items()}
