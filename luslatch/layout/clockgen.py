@@ -3,7 +3,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from . import rules as R
-from .mos import Finger, build_row, regions, snap
+from .mos import Finger, Pin, Row, build_row, regions, snap
 
 CELL = "clockgen"
 PORTS = ("CK", "STR1", "STR2", "VCLK", "VSS")
@@ -119,12 +119,28 @@ def _other(finger, net):
     return finger.source if net == finger.drain else finger.drain
 
 
-def _pack(want, order, pitch=R.TRACK_PITCH):
-    """Track index of each net by first fit in order, counting from 0."""
+def _row(runs, nmos):
+    """Runs side by side, each drawn on its own so that its gate pads sit just above its own diffusion."""
+    row = Row(nmos=nmos)
+    row.floors = []            # top of the gate contacts of each pin's run
+    x = 0
+    for run in runs:
+        part = build_row([run], nmos=nmos)
+        row.shapes += [(layer, (x1 + x, y1, x2 + x, y2)) for layer, (x1, y1, x2, y2) in part.shapes]
+        for p in part.pins:
+            row.pins.append(Pin(p.x + x, p.net, p.y, p.kind))
+            row.floors.append(part.gate_top)
+        x += part.width + R.DIFF_SPACE + 60
+    row.width = x - R.DIFF_SPACE - 60
+    return row
+
+
+def _pack(want, order, floor=None, pitch=R.TRACK_PITCH):
+    """Track index of each net by first fit in order, counting from 0, at or above floor[net]."""
     spans, out = {}, {}
     for net in order:
         lo, hi = min(want[net]) - VIA_REACH, max(want[net]) + VIA_REACH
-        t = 0
+        t = floor[net] if floor else 0
         while not all(hi + R.METAL_SPACE <= a or lo >= b + R.METAL_SPACE for a, b in spans.get(t, [])):
             t += 1
         spans.setdefault(t, []).append((lo, hi))
@@ -147,8 +163,8 @@ class Layout:
         devices = transistors(point)
         # mirrored order: the NMOS row ends at the boundary, the PMOS row starts there
         n_groups = list(reversed(_groups(devices, True)))
-        self.nrow = build_row(_chain(n_groups), nmos=True)
-        self.prow = build_row(_chain(_groups(devices, False)), nmos=False)
+        self.nrow = _row(_chain(n_groups), True)
+        self.prow = _row(_chain(_groups(devices, False)), False)
         self.shapes = []
         self.labels = []
         self._pins()
@@ -159,10 +175,13 @@ class Layout:
 
     def _pins(self):
         sd, gate = {}, {}
+        self.floor = {}
         for row, key in ((self.nrow, "n"), (self.prow, "p")):
-            for p in row.pins:
+            for p, top in zip(row.pins, row.floors):
                 table = sd if p.kind == "sd" else gate
                 table.setdefault(p.net, []).append((key, p))
+                if p.kind == "gate":
+                    self.floor[p.net] = max(self.floor.get(p.net, 0), top + GATE_CLEAR)
         self.sd_pins, self.gate_pins = sd, gate
         # nets that join the channel under the rows to the one above them
         self.lane_nets = [n for n in ("STR2", "S1B", "STR1", "S2B", "DP") if n in sd and n in gate]
@@ -207,10 +226,12 @@ class Layout:
         index = _pack(low, order)
         count = max(index.values()) + 1
         self.low_y = {n: LOW_TRACK0 - (count - 1 - t) * R.TRACK_PITCH for n, t in index.items()}
-        base = max(self.nrow.gate_top, self.prow.gate_top) + GATE_CLEAR
+        # each gate track just clears the gate contacts of its own pins
+        base = min(self.floor.values())
+        steps = {n: -(-(self.floor[n] - base) // R.TRACK_PITCH) for n in high}
         gorder = [n for n in ("CK", "STR2", "S1B", "STR1", "S2B", "DP") if n in high]
         gorder += sorted(n for n in high if n not in gorder)
-        self.high_y = {n: base + t * R.TRACK_PITCH for n, t in _pack(high, gorder).items()}
+        self.high_y = {n: base + t * R.TRACK_PITCH for n, t in _pack(high, gorder, steps).items()}
 
         # ring inner edges, shared by both rings
         self.y_bottom = min(self.low_y.values()) - RING_CLEAR
