@@ -43,6 +43,17 @@ def _nm(um):
     return snap(um * 1000)
 
 
+def _on_grid(name, device):
+    """Finger width in nm, refused off the 5 nm grid rather than drawn as another device."""
+    width = device.finger_w_um * 1000
+    if abs(width - _nm(device.finger_w_um)) > 1e-6:
+        raise ValueError(f"{name}: w {device.w_um:g} um in {device.nf} fingers gives fingers of {width:.6g} nm, "
+                         f"off the {R.GRID} nm grid")
+    if abs(device.l_um * 1000 - _nm(device.l_um)) > 1e-6:
+        raise ValueError(f"{name}: l {device.l_um:g} um is off the {R.GRID} nm grid")
+    return _nm(device.finger_w_um)
+
+
 def transistors(point):
     """(name, nmos, drain, gate, source, finger width, length, nf) of every device, in nm."""
     pairs = point.line_pairs
@@ -61,7 +72,7 @@ def transistors(point):
                 p_nets = (output, "VCLK")
             for name, is_n, (drain, source) in ((n_name, True, n_nets), (p_name, False, p_nets)):
                 dev = point.device(name)
-                out.append((name, is_n, drain, gate, source, _nm(dev.finger_w_um), _nm(dev.l_um), dev.nf))
+                out.append((name, is_n, drain, gate, source, _on_grid(name, dev), _nm(dev.l_um), dev.nf))
 
     # dSTR line, STR1 to DP through D0, D1 ...
     node = "STR1"
@@ -82,8 +93,6 @@ def _groups(devices, nmos):
     groups = []
     for name in names + line:
         _, _, drain, gate, source, w, l, nf = by_name[name]
-        if w < 420:
-            raise ValueError(f"{name}: a finger of {w} nm is below the kit's 0.42 um")
         groups.append([Finger(name, gate, drain, source, w, l) for _ in range(nf)])
     return groups
 
@@ -349,6 +358,11 @@ class Layout:
             top.shapes(layout.layer(*layer)).insert(kdb.Text(net, kdb.Trans(kdb.Vector((x1 + x2) // 2, (y1 + y2) // 2))))
         Path(gds_path).parent.mkdir(parents=True, exist_ok=True)
         layout.write(str(gds_path))
+
+
+def floorplan(point):
+    """Width, height and area of the cell for a design point, without writing a file."""
+    return Layout(point).figures()
 
 
 def build(point, gds_path):
