@@ -1,5 +1,7 @@
+import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as kdb
@@ -12,6 +14,7 @@ from luslatch.layout import comparator as comparator_layout
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 POINT = ROOT / "designs" / "comparator.toml"
+FAULT = ROOT / "tests" / "faults" / "clockgen_nor_ck_twice.patch"
 # label layer to the metal it names
 LABELS = {(68, 5): (68, 20), (69, 5): (69, 20)}
 CONFIG = """include = "signoff/luslatch.limits.toml"
@@ -27,43 +30,76 @@ ports = "CK STR1 STR2 VCLK VSS"
 """
 
 
-def extract(point, folder):
-    # a scratch project with the clock drivers alone, matched by signoff's own extraction and LVS
+def scratch(point, folder, draw=True):
+    # a scratch project with the clock drivers alone, judged by signoff's own DRC, extraction and LVS
     (folder / "signoff").mkdir(parents=True)
     shutil.copy(ROOT / "signoff" / "luslatch.limits.toml", folder / "signoff" / "luslatch.limits.toml")
     (folder / "signoff" / "clockgen.toml").write_text(CONFIG)
     (folder / "cells").mkdir()
     (folder / "cells" / "clockgen.spice").write_text(netlist.write_clockgen(point))
-    clockgen.build(point, folder / "build" / "gds" / "clockgen.gds")
+    if draw:
+        clockgen.build(point, folder / "build" / "gds" / "clockgen.gds")
+
+
+def signoff(folder, *args):
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
-    done = subprocess.run(["signoff", "extract", "signoff/clockgen.toml", "clockgen"], cwd=folder,
-                          capture_output=True, text=True, timeout=300)
+    done = subprocess.run(["signoff", *args], cwd=folder, capture_output=True, text=True, timeout=300)
     return done.returncode, done.stdout + done.stderr
+
+
+def extract(folder):
+    return signoff(folder, "extract", "signoff/clockgen.toml", "clockgen")
 
 
 def test_committed_point_matches(tmp_path):
     # the control, showing that the harness can pass
-    code, out = extract(design.load(POINT), tmp_path)
+    scratch(design.load(POINT), tmp_path)
+    code, out = extract(tmp_path)
     assert code == 0 and "wrote build/extracted/clockgen.spice" in out, out[-2000:]
 
 
 def test_two_line_pairs_match(tmp_path):
     point = design.load(CASES / "design_clockgen_two_pairs.toml")
     assert point.line_pairs == 2
-    code, out = extract(point, tmp_path)
+    scratch(point, tmp_path)
+    code, out = extract(tmp_path)
     assert code == 0 and "wrote build/extracted/clockgen.spice" in out, out[-2000:]
     extracted = (tmp_path / "build" / "extracted" / "clockgen.spice").read_text()
     assert sum(1 for line in extracted.splitlines() if line.startswith("X")) == 12 + 8
 
 
-def test_fingers_on_the_grid_are_drawn():
-    assert clockgen.floorplan(design.load(CASES / "design_clockgen_mn5_nf2.toml"))["area_um2"] > 0
+@pytest.mark.parametrize("case", ["narrow", "wide", "mixed"])
+def test_extreme_widths_pass_drc_and_lvs(tmp_path, case):
+    scratch(design.load(CASES / f"design_clockgen_{case}.toml"), tmp_path)
+    code, out = signoff(tmp_path, "run", "signoff/clockgen.toml", "--only", "drc,lvs")
+    assert "PASS  drc" in out and "PASS  lvs" in out, out[-2000:]
 
 
-def test_fingers_off_the_grid_are_refused():
-    with pytest.raises(ValueError, match="MN5: w 4 um in 3 fingers gives fingers of 1333.33 nm, off the 5 nm grid"):
-        clockgen.floorplan(design.load(CASES / "design_clockgen_mn5_nf3.toml"))
+@pytest.mark.parametrize("fingers", [2, 3])
+def test_more_than_one_finger_is_refused(fingers):
+    with pytest.raises(ValueError, match=f"MN5: the clock drivers are drawn in one finger, not nf {fingers}"):
+        clockgen.floorplan(design.load(CASES / f"design_clockgen_mn5_nf{fingers}.toml"))
+
+
+def test_width_off_the_grid_is_refused():
+    with pytest.raises(ValueError, match="MN5: w 1.2345 um is off the 5 nm grid"):
+        clockgen.floorplan(design.load(CASES / "design_clockgen_mn5_off_grid.toml"))
+
+
+def test_nor_reading_ck_twice_fails_lvs(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "luslatch", copy / "luslatch")
+    subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=copy, check=True, capture_output=True)
+    project = tmp_path / "project"
+    scratch(design.load(POINT), project, draw=False)
+    script = "import sys; from luslatch import design; from luslatch.layout import clockgen; " \
+             "clockgen.build(design.load(sys.argv[1]), sys.argv[2])"
+    env = {**os.environ, "PYTHONPATH": str(copy)}
+    subprocess.run([sys.executable, "-c", script, str(POINT), str(project / "build" / "gds" / "clockgen.gds")],
+                   cwd=copy, env=env, check=True, capture_output=True)
+    code, out = extract(project)
+    assert code != 0 and "does not match the schematic" in out, out[-2000:]
 
 
 def _labelled(layout, cell):
@@ -99,3 +135,35 @@ def test_top_cell_needs_both_layouts(tmp_path):
     clockgen.build(point, tmp_path / "clockgen.gds")
     with pytest.raises(ValueError, match="comparator.gds: no layout there"):
         top.build(point, tmp_path, tmp_path / "comparator_top.gds")
+
+
+# exits of the comparator's STR1 and STR2 pins, in nm: STR1 has to pass left of the STR2 bus
+UP = {"STR1": [(9000, 10100)], "STR2": [(12000, 18000)]}
+
+
+def test_straps_drop_straight_where_they_can():
+    down = {"STR1": [(2535, 2615)], "STR2": [(6255, 6335)]}
+    drops = top.Top._drops(None, 7000, UP, down)
+    assert drops["STR1"][0] == drops["STR1"][1] and drops["STR2"][0] == drops["STR2"][1]
+
+
+def test_strap_jogs_where_it_cannot_drop_straight():
+    down = {"STR1": [(2535, 2615)], "STR2": [(4255, 4335)]}
+    drops = top.Top._drops(None, 7700, UP, down)
+    assert drops["STR1"] == (10100, 10235)
+    assert drops["STR2"][0] == drops["STR2"][1]
+
+
+def test_straps_closer_than_a_track_pitch_are_refused():
+    up = {"STR1": [(9000, 10100)], "STR2": [(10200, 18000)]}
+    down = {"STR1": [(2535, 2615)], "STR2": [(2735, 2815)]}
+    assert top.Top._drops(None, 7000, up, down) is None
+
+
+@pytest.mark.parametrize("first, second", [((2535, 2615), (3255, 3335)), ((3255, 3335), (2535, 2615))])
+def test_nearer_straps_are_kept_apart_either_way(first, second):
+    # STR1 may drop at either of its spots; the one a track pitch clear of STR2 is taken
+    up = {"STR1": [(9000, 10100)], "STR2": [(9000, 18000)]}
+    drops = top.Top._drops(None, 7000, up, {"STR1": [first], "STR2": [second]})
+    (a, _), (b, _) = drops["STR1"], drops["STR2"]
+    assert abs(a - b) >= 400

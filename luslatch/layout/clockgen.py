@@ -1,12 +1,15 @@
+from itertools import combinations
 from pathlib import Path
 
 import klayout.db as kdb
 
 from . import rules as R
-from .mos import Finger, Pin, Row, build_row, regions, snap
+from .mos import Finger, regions, snap
 
 CELL = "clockgen"
 PORTS = ("CK", "STR1", "STR2", "VCLK", "VSS")
+SUPPLIES = ("VSS", "VCLK")
+ABOVE = ("CK",)                 # nets whose pads stand over the PMOS row, out of the channel
 
 # logic gates as (kind, output, inputs, NMOS per input, PMOS per input, series node). The NOR's PMOS
 # run in series from VCLK and the NAND's NMOS from the output, each in input order. This table is kept
@@ -23,20 +26,22 @@ LINE_WN = 420
 LINE_WP = 840
 LINE_L = 250
 
-# devices outward from the well boundary, the same order in both rows, so that every net crosses it
-# where its devices sit closest
-ORDER = (("MN3", "MP3"), ("MN2", "MP2"), ("MN1", "MP1"), ("MN6", "MP6"), ("MN5", "MP5"), ("MN4", "MP4"))
-
-HALF = R.MET1_WIDTH // 2
-VIA_REACH = 160                 # via centre to the end of its metal (via.5a, m2.5)
-LANE_EDGE = 300                 # diffusion edge to a lane's centre
-NMOS_TO_RING = R.DIFF_SPACE + 30
-PMOS_TO_RING = 500
-WELL_GAP = R.IMPLANT_OVER_DIFF + 25     # p tap to the n-well edge
-LOW_TRACK0 = -300               # highest track under the rows
-GATE_CLEAR = 250                # top of the highest gate contact to the first gate track
-RING_CLEAR = 300                # track centre to the ring's inner edge
-RAILS = {"VSS": True, "VCLK": False}    # rail and whether it is the NMOS one
+HALF_CONTACT = R.CONTACT // 2
+HALF_TRACK = R.MET1_WIDTH // 2
+RAIL_COLUMN = R.LICON_TO_GATE + HALF_CONTACT          # gate edge to a rail contact's centre
+# a strap into the channel keeps li.3 to the gate pads beside it and ct.2 to their mcons
+STRAP_CLEAR = 200
+STRAP_COLUMN = STRAP_CLEAR + HALF_CONTACT
+INNER_PLAIN = 330               # gate pads side by side keep poly.2
+INNER_STRAP = 2 * STRAP_CLEAR + R.CONTACT
+CELL_EDGE = R.DIFF_SPACE // 2
+CHANNEL_EDGE = 400              # diffusion edge to the nearest track's centre
+PAD_HALF_X = HALF_CONTACT + R.POLY_OVER_LICON
+PAD_HALF_Y = HALF_CONTACT + R.POLY_OVER_LICON_END
+TRACK_END = HALF_CONTACT + R.MET1_OVER_MCON_END
+BAR = 170                       # li joining the two halves of a split region
+LANDING = 200                   # half width of the met1 pad where the top cell lands STR1 or STR2
+SPACE = {R.LI: R.LI_SPACE, R.MET1: R.METAL_SPACE, R.MCON: R.MCON_SPACE}
 
 
 def _nm(um):
@@ -44,14 +49,14 @@ def _nm(um):
 
 
 def _on_grid(name, device):
-    """Finger width in nm, refused off the 5 nm grid rather than drawn as another device."""
-    width = device.finger_w_um * 1000
-    if abs(width - _nm(device.finger_w_um)) > 1e-6:
-        raise ValueError(f"{name}: w {device.w_um:g} um in {device.nf} fingers gives fingers of {width:.6g} nm, "
-                         f"off the {R.GRID} nm grid")
+    """Width in nm, refused in more than one finger or off the 5 nm grid."""
+    if device.nf != 1:
+        raise ValueError(f"{name}: the clock drivers are drawn in one finger, not nf {device.nf}")
+    if abs(device.w_um * 1000 - _nm(device.w_um)) > 1e-6:
+        raise ValueError(f"{name}: w {device.w_um:g} um is off the {R.GRID} nm grid")
     if abs(device.l_um * 1000 - _nm(device.l_um)) > 1e-6:
         raise ValueError(f"{name}: l {device.l_um:g} um is off the {R.GRID} nm grid")
-    return _nm(device.finger_w_um)
+    return _nm(device.w_um)
 
 
 def transistors(point):
@@ -84,258 +89,453 @@ def transistors(point):
     return out
 
 
-def _groups(devices, nmos):
-    """Fingers of each device of one row, from the well boundary outward."""
-    by_name = {d[0]: d for d in devices}
-    names = [pair[0 if nmos else 1] for pair in ORDER]
-    line = sorted((d[0] for d in devices if d[0].startswith("ML") and d[1] == nmos),
-                  key=lambda name: -int(name[2:-1]))
-    groups = []
-    for name in names + line:
-        _, _, drain, gate, source, w, l, nf = by_name[name]
-        groups.append([Finger(name, gate, drain, source, w, l) for _ in range(nf)])
-    return groups
+def _ring(point):
+    """The gates in signal order round the loop, each (output, [(NMOS finger, PMOS finger) per input])."""
+    fingers = {d[0]: Finger(d[0], d[3], d[2], d[4], d[5], d[6]) for d in transistors(point)}
+    gates = []
+    for kind, output, inputs, nmos, pmos, node in GATES:
+        gates.append((output, [(fingers[n], fingers[p]) for n, p in zip(nmos, pmos)]))
+    line = [(fingers[f"ML{i}N"].drain, [(fingers[f"ML{i}N"], fingers[f"ML{i}P"])])
+            for i in range(2 * point.line_pairs)]
+    return gates[:2] + line + gates[2:]
 
 
-def _start(fingers, nets):
-    for first in nets:
-        try:
-            regions(fingers, first)
-            return first
-        except ValueError:
-            continue
-    return None
-
-
-def _chain(groups):
-    """Runs of fingers, neighbouring devices sharing diffusion where width and nets allow."""
-    runs = []
-    for fingers in groups:
-        if runs and runs[-1][0][-1].w == fingers[0].w:
-            joined = runs[-1][0] + fingers
-            first = _start(joined, (runs[-1][1], _other(runs[-1][0][0], runs[-1][1])))
-            if first is not None:
-                runs[-1] = (joined, first)
+def _orders(count, keep=12):
+    """Gate orders to try. The loop runs from the leftmost gate to the rightmost one and back, so that
+    every gap between neighbouring gates is crossed by exactly two nets; the orders whose nets are
+    shortest, STR1 (out of gate 1) and STR2 (out of the last gate) counting twice, are kept."""
+    found = []
+    for first in range(count):
+        for last in range(count):
+            if first == last:
                 continue
-        first = _start(fingers, (fingers[0].source, fingers[0].drain))
-        if first is None:
-            raise ValueError(f"fingers of {fingers[0].device} cannot share diffusion")
-        runs.append((fingers, first))
-    return runs
+            forward = [(first + i) % count for i in range(1, (last - first) % count)]
+            backward = [(first - i) % count for i in range(1, (first - last) % count)]
+            for picks in combinations(range(len(forward) + len(backward)), len(forward)):
+                ahead, back = iter(forward), iter(backward)
+                middle = [next(ahead) if i in picks else next(back) for i in range(len(forward) + len(backward))]
+                order = [first] + middle + [last]
+                place = {gate: index for index, gate in enumerate(order)}
+                if place[1] > place[count - 1]:
+                    continue
+                spans = [abs(place[g] - place[(g + 1) % count]) * (2 if g in (1, count - 1) else 1)
+                         for g in range(count)]
+                found.append((sum(spans), order))
+    found.sort()
+    return [order for _, order in found[:keep]]
 
 
-def _other(finger, net):
-    return finger.source if net == finger.drain else finger.drain
-
-
-def _row(runs, nmos):
-    """Runs side by side, each drawn on its own so that its gate pads sit just above its own diffusion."""
-    row = Row(nmos=nmos)
-    row.floors = []            # top of the gate contacts of each pin's run
-    x = 0
-    for run in runs:
-        part = build_row([run], nmos=nmos)
-        row.shapes += [(layer, (x1 + x, y1, x2 + x, y2)) for layer, (x1, y1, x2, y2) in part.shapes]
-        for p in part.pins:
-            row.pins.append(Pin(p.x + x, p.net, p.y, p.kind))
-            row.floors.append(part.gate_top)
-        x += part.width + R.DIFF_SPACE + 60
-    row.width = x - R.DIFF_SPACE - 60
-    return row
-
-
-def _pack(want, order, floor=None, pitch=R.TRACK_PITCH):
-    """Track index of each net by first fit in order, counting from 0, at or above floor[net]."""
-    spans, out = {}, {}
-    for net in order:
-        lo, hi = min(want[net]) - VIA_REACH, max(want[net]) + VIA_REACH
-        t = floor[net] if floor else 0
-        while not all(hi + R.METAL_SPACE <= a or lo >= b + R.METAL_SPACE for a, b in spans.get(t, [])):
-            t += 1
-        spans.setdefault(t, []).append((lo, hi))
-        out[net] = t
+def _columns(ring, order):
+    """Gates left to right, each (output, side of its load, inputs)."""
+    place = {gate: index for index, gate in enumerate(order)}
+    out = []
+    for gate in order:
+        output, inputs = ring[gate]
+        load = place[(gate + 1) % len(ring)]
+        out.append((output, 1 if load > place[gate] else -1, inputs))
     return out
 
 
-def _squares(lo, hi, size, space, margin):
-    room = hi - lo - 2 * margin
-    n = max(1, (room + space) // (size + space))
-    span = n * size + (n - 1) * space
-    a = snap(lo + margin + (room - span) / 2)
-    return [(a + i * (size + space), a + i * (size + space) + size) for i in range(n)]
+def _arrange(output, side, inputs):
+    """Input order and the nets of both rows' regions, fewest contacts first, then the output nearest
+    its load."""
+    best = None
+    for order in (inputs, inputs[::-1]):
+        rows = []
+        for row in (0, 1):
+            fingers = [pair[row] for pair in order]
+            options = []
+            for start in (fingers[0].source, fingers[0].drain):
+                try:
+                    options.append(regions(fingers, start))
+                except ValueError:
+                    continue
+            if not options:
+                raise ValueError(f"fingers of {fingers[0].device} cannot share diffusion")
+            rows.append(min(options, key=lambda nets: _score(nets, output, side)))
+        key = tuple(map(sum, zip(*(_score(nets, output, side) for nets in rows))))
+        if best is None or key < best[0]:
+            best = (key, list(order), rows)
+    return best[1], best[2]
+
+
+def _score(nets, output, side):
+    signals = sum(1 for net in nets if net not in SUPPLIES)
+    return signals, -side * sum(i for i, net in enumerate(nets) if net == output)
 
 
 class Layout:
-    """The drawn clock drivers, every shape in nm, the NMOS row left of the PMOS row."""
+    """The clock drivers, every shape in nm: the NMOS row over a VSS tap row, the PMOS row under a VCLK
+    tap row, and the channel between them with the gate pads and the routes."""
 
-    def __init__(self, point):
-        devices = transistors(point)
-        # mirrored order: the NMOS row ends at the boundary, the PMOS row starts there
-        n_groups = list(reversed(_groups(devices, True)))
-        self.nrow = _row(_chain(n_groups), True)
-        self.prow = _row(_chain(_groups(devices, False)), False)
+    def __init__(self, point, order=None):
         self.shapes = []
         self.labels = []
-        self._pins()
+        ring = _ring(point)
+        if order is None:
+            order = _choose(point, len(ring))
+        self.order = order
+        self.gates = [_arrange(output, side, inputs) + (output,) for output, side, inputs in _columns(ring, order)]
+        self.uses = {}
+        for inputs, rows, _ in self.gates:
+            for net in [net for nets in rows for net in nets] + [pair[0].gate for pair in inputs]:
+                self.uses[net] = self.uses.get(net, 0) + 1
+        self.n_max = max(n.w for inputs, _, _ in self.gates for n, _ in inputs)
+        self.p_max = max(p.w for inputs, _, _ in self.gates for _, p in inputs)
         self._place_x()
-        self._route()
-        self._rings()
-        self._label()
+        self._pins()
+        self._tracks()
+        self._place_y()
 
-    def _pins(self):
-        sd, gate = {}, {}
-        self.floor = {}
-        for row, key in ((self.nrow, "n"), (self.prow, "p")):
-            for p, top in zip(row.pins, row.floors):
-                table = sd if p.kind == "sd" else gate
-                table.setdefault(p.net, []).append((key, p))
-                if p.kind == "gate":
-                    self.floor[p.net] = max(self.floor.get(p.net, 0), top + GATE_CLEAR)
-        self.sd_pins, self.gate_pins = sd, gate
-        # nets that join the channel under the rows to the one above them
-        self.lane_nets = [n for n in ("STR2", "S1B", "STR1", "S2B", "DP") if n in sd and n in gate]
-        self.lane_nets += sorted((n for n in sd if n in gate and n not in self.lane_nets),
-                                 key=lambda n: int(n[1:]))
+    def cost(self):
+        """Wiring estimate in nm of route: each net's span, STR1 and STR2 twice, and every pin's rise
+        through the channel's levels."""
+        total = 0
+        for net in self.route:
+            xs = [x for x, _ in self.straps.get(net, [])] + self.pads.get(net, [])
+            total += (max(xs) - min(xs)) * (2 if net in ("STR1", "STR2") else 1)
+            total += len(xs) * self.count * R.TRACK_PITCH
+        return total
+
+    def landing_x(self, net):
+        drains = [x for x, nmos in self.straps.get(net, []) if nmos]
+        if not drains:
+            raise ValueError(f"clock drivers: {net} has no NMOS drain to land on")
+        return min(drains)
+
+    def _kind(self, net, left, right):
+        """'rail', 'channel' or 'none' for a region, and whether its diffusion is split."""
+        split = left is not None and right is not None and left.w != right.w
+        if net in SUPPLIES:
+            return "rail", split
+        if self.uses[net] > 1 or left is None or right is None:
+            return "channel", split
+        return "none", split
+
+    def _offset(self, nmos, kind, finger):
+        """Gate edge to the centre of a contact column beside it."""
+        if kind == "channel" or (kind == "rail" and not nmos and finger.gate in ABOVE):
+            return STRAP_COLUMN
+        return RAIL_COLUMN
+
+    def _end(self, nmos, kind, finger):
+        return self._offset(nmos, kind, finger) + HALF_CONTACT + R.DIFF_OVER_LICON + R.GRID
+
+    def _need(self, nmos, net, left, right):
+        kind, split = self._kind(net, left, right)
+        if left is None or right is None:
+            return self._end(nmos, kind, left or right)
+        if split:
+            plain = "rail" if kind == "rail" else "none"
+            return self._end(nmos, plain, left) + R.DIFF_SPACE + self._end(nmos, plain, right)
+        if kind == "channel" or STRAP_COLUMN in (self._offset(nmos, kind, left), self._offset(nmos, kind, right)):
+            return INNER_STRAP
+        return INNER_PLAIN
 
     def _place_x(self):
-        w = R.TAP_WIDTH
-        self.p_left = 0
-        self.x_n = w + NMOS_TO_RING
-        lane0 = self.x_n + self.nrow.width + LANE_EDGE
-        self.lane_x = {n: lane0 + i * R.LANE_PITCH for i, n in enumerate(self.lane_nets)}
-        last = lane0 + (len(self.lane_nets) - 1) * R.LANE_PITCH
-        self.p_right = last + HALF + R.METAL_SPACE + 30          # inner edge of the right side
-        self.nwell_left = self.p_right + w + WELL_GAP
-        self.n_left = self.nwell_left + R.NWELL_OVER_DIFF         # outer edge
-        self.x_p = self.n_left + w + PMOS_TO_RING
-        self.n_right = self.x_p + self.prow.width + PMOS_TO_RING  # inner edge of the right side
-        self.nwell_right = self.n_right + w + R.NWELL_OVER_DIFF
+        """Left edge of every poly, and each row's regions."""
+        self.polys = []            # (x_left, length, nmos finger, pmos finger)
+        self.regions = []          # (nmos, net, kind, split, x_left, x_right, left finger, right finger)
+        right_edge = None
+        ends = None
+        for order, rows, _ in self.gates:
+            sides = [[pair[side] for pair in order] for side in (0, 1)]
+            lefts = [self._need(s == 0, rows[s][0], None, sides[s][0]) for s in (0, 1)]
+            if right_edge is None:
+                x = CELL_EDGE + max(lefts)
+            else:
+                x = right_edge + max(a + R.DIFF_SPACE + b for a, b in zip(ends, lefts))
+            first = len(self.polys)
+            for index, (n, p) in enumerate(order):
+                if index:
+                    x += max(self._need(s == 0, rows[s][index], sides[s][index - 1], sides[s][index])
+                             for s in (0, 1))
+                self.polys.append((x, n.l, n, p))
+                x += n.l
+            right_edge = x
+            ends = [self._need(s == 0, rows[s][-1], sides[s][-1], None) for s in (0, 1)]
+            for s in (0, 1):
+                nets = rows[s]
+                for index, net in enumerate(nets):
+                    left = sides[s][index - 1] if index else None
+                    right = sides[s][index] if index < len(order) else None
+                    kind, split = self._kind(net, left, right)
+                    x1 = self.polys[first + index - 1][0] + left.l if left else \
+                        self.polys[first][0] - lefts[s]
+                    x2 = self.polys[first + index][0] if right else right_edge + ends[s]
+                    self.regions.append((s == 0, net, kind, split, x1, x2, left, right))
+        self.width = right_edge + max(ends) + CELL_EDGE
 
-    def _x(self, key, p):
-        return (self.x_n if key == "n" else self.x_p) + p.x
+    def _pieces(self, region):
+        """Diffusion boxes of a region as (x1, x2, finger): one, or two for a split region."""
+        nmos, net, kind, split, x1, x2, left, right = region
+        if not split:
+            return [(x1, x2, left or right)]
+        plain = "rail" if kind == "rail" else "none"
+        return [(x1, x1 + self._end(nmos, plain, left), left), (x2 - self._end(nmos, plain, right), x2, right)]
 
-    def _route(self):
-        # x extent of each net's track, under the rows and above them
-        low, high = {}, {}
-        for net, pins in self.sd_pins.items():
-            if net not in RAILS:
-                low[net] = {self._x(k, p) for k, p in pins}
-        for net, pins in self.gate_pins.items():
-            high[net] = {self._x(k, p) for k, p in pins}
-        for net, x in self.lane_x.items():
-            low[net].add(x)
-            high[net].add(x)
-        # a net of one strap, a series node inside its diffusion, needs no track
-        low = {n: xs for n, xs in low.items() if len(xs) > 1}
+    def _contacts(self, region):
+        """x of the contact columns of a region, and x of its strap into the channel if any."""
+        nmos, net, kind, split, x1, x2, left, right = region
+        strap = None
+        if kind == "none" and not split:
+            return [], None
+        if left is None:
+            columns = [x2 - self._offset(nmos, kind, right)]
+            strap = columns[0]
+        elif right is None:
+            columns = [x1 + self._offset(nmos, kind, left)]
+            strap = columns[0]
+        elif split:
+            plain = "rail" if kind == "rail" else "none"
+            columns = [x1 + self._offset(nmos, plain, left), x2 - self._offset(nmos, plain, right)]
+            strap = snap((x1 + x2) / 2)
+        else:
+            columns = [snap((x1 + x2) / 2)]
+            strap = columns[0]
+        return columns, (strap if kind == "channel" else None)
 
-        # the outputs take the lowest tracks, where the top cell leaves downwards, the shorter one lowest
-        # so that the other still has room to leave past its ends
-        outputs = sorted((n for n in ("STR1", "STR2") if n in low), key=lambda n: max(low[n]) - min(low[n]))
-        order = outputs + sorted(n for n in low if n not in outputs)
-        index = _pack(low, order)
-        count = max(index.values()) + 1
-        self.low_y = {n: LOW_TRACK0 - (count - 1 - t) * R.TRACK_PITCH for n, t in index.items()}
-        # each gate track just clears the gate contacts of its own pins
-        base = min(self.floor.values())
-        steps = {n: -(-(self.floor[n] - base) // R.TRACK_PITCH) for n in high}
-        gorder = [n for n in ("CK", "STR2", "S1B", "STR1", "S2B", "DP") if n in high]
-        gorder += sorted(n for n in high if n not in gorder)
-        self.high_y = {n: base + t * R.TRACK_PITCH for n, t in _pack(high, gorder, steps).items()}
+    def _pins(self):
+        """Channel pins of every net: straps (x, nmos) and gate pads (x)."""
+        self.straps = {}
+        self.pads = {}
+        for region in self.regions:
+            _, strap = self._contacts(region)
+            if strap is not None:
+                self.straps.setdefault(region[1], []).append((strap, region[0]))
+        self.above = {}
+        for x, length, n, _ in self.polys:
+            table = self.above if n.gate in ABOVE else self.pads
+            table.setdefault(n.gate, []).append(snap(x + length / 2))
 
-        # ring inner edges, shared by both rings
-        self.y_bottom = min(self.low_y.values()) - RING_CLEAR
-        self.y_top = max(self.high_y.values()) + RING_CLEAR
+    def _net_shapes(self, net, level, mode, origin=0, reach=None):
+        """Channel shapes of a net on a level, as (layer, box). Straps run to reach[(x, nmos)], or
+        without end towards their rows while the routes are being chosen."""
+        y = origin + CHANNEL_EDGE + level * R.TRACK_PITCH
+        far = 10 ** 7
+        columns = {}
+        for x, nmos in self.straps.get(net, []):
+            columns.setdefault(x, set()).add(nmos)
+        out = []
+        xs = []
+        for x, rows in sorted(columns.items()):
+            lo = (reach[(x, True)][0] if reach else -far) if True in rows else y - HALF_CONTACT
+            hi = (reach[(x, False)][1] if reach else far) if False in rows else y + HALF_CONTACT
+            out.append((R.LI, (x - HALF_CONTACT, lo, x + HALF_CONTACT, hi)))
+            xs.append(x)
+        for x in self.pads.get(net, []):
+            out.append((R.LI, (x - HALF_CONTACT, y - PAD_HALF_Y, x + HALF_CONTACT, y + PAD_HALF_Y)))
+            xs.append(x)
+        lo, hi = min(xs), max(xs)
+        if mode == "li":
+            out.append((R.LI, (lo - HALF_CONTACT, y - HALF_CONTACT, hi + HALF_CONTACT, y + HALF_CONTACT)))
+        else:
+            out.append((R.MET1, (lo - TRACK_END, y - HALF_TRACK, hi + TRACK_END, y + HALF_TRACK)))
+            for x in xs:
+                out.append((R.MCON, (x - HALF_CONTACT, y - HALF_CONTACT, x + HALF_CONTACT, y + HALF_CONTACT)))
+        return out
 
-        # rows
-        for row, dx in ((self.nrow, self.x_n), (self.prow, self.x_p)):
-            for layer, (x1, y1, x2, y2) in row.shapes:
-                self.shapes.append((layer, (x1 + dx, y1, x2 + dx, y2)))
+    def _fits(self, net, level, mode, placed):
+        mine = self._net_shapes(net, level, mode)
+        return not any(_clash(mine, self._net_shapes(other, *where)) for other, where in placed.items())
 
-        # tracks
-        self.tracks = {}
-        for side, table, want in (("low", self.low_y, low), ("high", self.high_y, high)):
-            for net, y in table.items():
-                box = (min(want[net]) - VIA_REACH, y - HALF, max(want[net]) + VIA_REACH, y + HALF)
-                self.shapes.append((R.MET2, box))
-                self.tracks[(net, side)] = box
+    def _tracks(self):
+        """Level and layer of each channel net: li where it can join its pins without crossing another
+        net's li, met1 otherwise."""
+        nets = sorted(set(self.straps) | set(self.pads))
+        through = {}
+        for net, pins in self.straps.items():
+            rows = {}
+            for x, nmos in pins:
+                rows.setdefault(x, set()).add(nmos)
+            through[net] = [x for x, r in rows.items() if len(r) == 2]
 
-        # straps down to their tracks or onto the rail's ring side, pads up to theirs
-        for net, pins in self.sd_pins.items():
-            for key, p in pins:
-                x = self._x(key, p)
-                if net in RAILS:
-                    self.shapes.append((R.MET1, (x - HALF, self.y_bottom - 10, x + HALF, p.y)))
-                elif net in self.low_y:
-                    y = self.low_y[net]
-                    self.shapes.append((R.MET1, (x - HALF, y - VIA_REACH, x + HALF, p.y)))
-                    self._via(x, y)
-        for net, pins in self.gate_pins.items():
-            y = self.high_y[net]
-            for key, p in pins:
-                x = self._x(key, p)
-                self.shapes.append((R.MET1, (x - HALF, p.y, x + HALF, y + VIA_REACH)))
-                self._via(x, y)
+        def span(net):
+            xs = [x for x, _ in self.straps.get(net, [])] + self.pads.get(net, [])
+            return min(xs), max(xs)
 
-        # lanes, each from its net's lower track to its upper one
-        for net, x in self.lane_x.items():
-            y1, y2 = self.low_y[net], self.high_y[net]
-            self.shapes.append((R.MET1, (x - HALF, y1 - VIA_REACH, x + HALF, y2 + VIA_REACH)))
-            self._via(x, y1)
-            self._via(x, y2)
+        def crossed(net):
+            lo, hi = span(net)
+            return any(lo < x < hi for other in nets if other != net for x in through.get(other, []))
 
-    def _via(self, x, y):
-        h = R.VIA_SIZE // 2
-        self.shapes.append((R.VIA, (x - h, y - h, x + h, y + h)))
+        order = sorted(nets, key=lambda n: (not crossed(n), span(n)))
+        self.route = {}
+        for net in order:
+            modes = ("met1",) if crossed(net) else ("li", "met1")
+            self.route = self._place(net, modes, self.route)
+        self.count = max(level for level, _ in self.route.values()) + 1
+        self.spans = {}
+        for net, xs in self.above.items():
+            self.spans[net] = (min(xs) - TRACK_END, max(xs) + TRACK_END)
 
-    def _rings(self):
-        w, imp = R.TAP_WIDTH, R.IMPLANT_OVER_DIFF
-        yb, yt = self.y_bottom - w, self.y_top + w
-        self.p_ring = (self.p_left, yb, self.p_right + w, yt)
-        self.n_ring = (self.n_left, yb, self.n_right + w, yt)
-        self.implants = []
-        for (x1, y1, x2, y2), frame, inner in ((self.p_ring, R.PSDM, R.NSDM), (self.n_ring, R.NSDM, R.PSDM)):
-            self._ring(x1, y1, x2, y2)
-            outer = kdb.Region(kdb.Box(x1 - imp, y1 - imp, x2 + imp, y2 + imp))
-            hole = kdb.Box(x1 + w + imp, y1 + w + imp, x2 - w - imp, y2 - w - imp)
-            self.implants.append((frame, outer - kdb.Region(hole)))
-            self.implants.append((inner, kdb.Region(hole)))
-        # the n ring's implant reaches over to the p ring's, leaving no gap below nsdm.1
-        gap = (self.p_ring[2] + imp, yb - imp, self.n_left - imp, yt + imp)
-        self.implants.append((R.NSDM, kdb.Region(kdb.Box(*gap))))
+    def _place(self, net, modes, placed):
+        count = max((level for level, _ in placed.values()), default=-1) + 1
+        for mode in modes:
+            for level in range(count + 1):
+                if self._fits(net, level, mode, placed):
+                    return {**placed, net: (level, mode)}
+            # a level slipped in under the others, which only moves them apart
+            for level in range(count):
+                moved = {n: (l + (l >= level), m) for n, (l, m) in placed.items()}
+                if self._fits(net, level, mode, moved):
+                    return {**moved, net: (level, mode)}
+        raise ValueError(f"clock drivers: no level in the channel takes {net}")
+
+    def _place_y(self):
+        self.vss_rail = (0, R.TAP_WIDTH)
+        self.n_bottom = R.TAP_WIDTH + R.DIFF_SPACE
+        self.n_top = self.n_bottom + self.n_max
+        self.track_y = {net: self.n_top + CHANNEL_EDGE + level * R.TRACK_PITCH
+                        for net, (level, _) in self.route.items()}
+        self.p_bottom = self.n_top + 2 * CHANNEL_EDGE + (self.count - 1) * R.TRACK_PITCH
+        self.p_top = self.p_bottom + self.p_max
+        rail = self.p_top + R.DIFF_SPACE
+        if self.above:
+            for net in self.above:
+                self.track_y[net] = self.p_top + CHANNEL_EDGE
+            rail = self.p_top + 2 * CHANNEL_EDGE
+        self.vclk_rail = (rail, rail + R.TAP_WIDTH)
         nw = R.NWELL_OVER_DIFF
-        self.shapes.append((R.NWELL, (self.nwell_left, yb - nw, self.nwell_right, yt + nw)))
-        self.bbox = (self.p_left - imp, yb - nw, self.nwell_right, yt + nw)
+        self.bbox = (-nw, -R.IMPLANT_OVER_DIFF, self.width + nw, self.vclk_rail[1] + nw)
 
-    def _ring(self, x1, y1, x2, y2):
-        w, c = R.TAP_WIDTH, R.CONTACT
-        for box in ((x1, y1, x1 + w, y2), (x2 - w, y1, x2, y2), (x1, y1, x2, y1 + w), (x1, y2 - w, x2, y2)):
+    def _box(self, layer, x1, y1, x2, y2):
+        self.shapes.append((layer, (x1, y1, x2, y2)))
+
+    def _square(self, layer, x, y):
+        self._box(layer, x - HALF_CONTACT, y - HALF_CONTACT, x + HALF_CONTACT, y + HALF_CONTACT)
+
+    def draw(self):
+        # diffusion, the gates first, then each region beside them; a split region leaves its gap
+        for x, length, n, p in self.polys:
+            self._diff(True, n.w, x, x + length)
+            self._diff(False, p.w, x, x + length)
+        for region in self.regions:
+            for x1, x2, finger in self._pieces(region):
+                self._diff(region[0], finger.w, x1, x2)
+
+        # contact columns, rail straps, split bars and straps into the channel
+        ends = {}
+        for region in self.regions:
+            nmos, net, kind, split, x1, x2, left, right = region
+            columns, strap = self._contacts(region)
+            widths = [left.w, right.w] if split else [(left or right).w]
+            extents = []
+            for cx, w in zip(columns, widths):
+                lo, hi = self._column(nmos, cx, w)
+                extents.append((lo, hi))
+                if kind == "rail" and nmos:
+                    self._box(R.LI, cx - HALF_CONTACT, self.vss_rail[0], cx + HALF_CONTACT, hi)
+                elif kind == "rail":
+                    self._box(R.LI, cx - HALF_CONTACT, lo, cx + HALF_CONTACT, self.vclk_rail[1])
+            if split and kind != "rail":
+                # the bar reaches the columns' ends, leaving no notch under li.3 beside the strap
+                if nmos:
+                    extents = [(self.n_top - BAR, max(self.n_top, *(hi for _, hi in extents)))]
+                else:
+                    extents = [(min(self.p_bottom, *(lo for lo, _ in extents)), self.p_bottom + BAR)]
+                self._box(R.LI, columns[0] - HALF_CONTACT, extents[0][0], columns[1] + HALF_CONTACT, extents[0][1])
+            if strap is not None:
+                ends.setdefault(net, []).append((strap, nmos, extents[0]))
+
+        # channel routes; an NMOS and a PMOS strap of one net in one column are one li strap
+        reach = {}
+        for net, pins in ends.items():
+            for x, nmos, extent in pins:
+                reach[(x, nmos)] = extent
+        for net, (level, mode) in self.route.items():
+            for layer, box in self._net_shapes(net, level, mode, self.n_top, reach):
+                self._box(layer, *box)
+
+        # STR1 and STR2 land on the lowest contact of their NMOS drains, nearest the comparator
+        self.landings = {}
+        for net in ("STR1", "STR2"):
+            x = self.landing_x(net)
+            y = reach[(x, True)][0] + R.LI_OVER_LICON_END + HALF_CONTACT
+            self._square(R.MCON, x, y)
+            box = (x - LANDING, y - HALF_TRACK, x + LANDING, y + HALF_TRACK)
+            self._box(R.MET1, *box)
+            self.landings[net] = box
+
+        # poly, with its pad on its net's track
+        npc = kdb.Region()
+        for x, length, n, p in self.polys:
+            cx = snap(x + length / 2)
+            y = self.track_y[n.gate]
+            top = y if n.gate in ABOVE else self.p_bottom + p.w + R.ENDCAP
+            self._box(R.POLY, x, self.n_top - n.w - R.ENDCAP, x + length, top)
+            half = max(PAD_HALF_X, (length + 1) // 2)
+            self._box(R.POLY, cx - half, y - PAD_HALF_Y, cx + half, y + PAD_HALF_Y)
+            self._square(R.LICON, cx, y)
+            if n.gate in ABOVE:
+                self._box(R.LI, cx - HALF_CONTACT, y - PAD_HALF_Y, cx + HALF_CONTACT, y + PAD_HALF_Y)
+                self._square(R.MCON, cx, y)
+            grow = HALF_CONTACT + R.NPC_OVER_LICON
+            npc.insert(kdb.Box(cx - grow, y - grow, cx + grow, y + grow))
+        # pads closer than npc.2 share one NPC shape
+        close = R.IMPLANT_SPACE // 2
+        self.npc = npc.sized(close).merged().sized(-close)
+
+        # tracks over the PMOS row
+        self.tracks = {}
+        for net, (lo, hi) in self.spans.items():
+            y = self.track_y[net]
+            box = (lo, y - HALF_TRACK, hi, y + HALF_TRACK)
+            self._box(R.MET1, *box)
+            self.tracks[net] = box
+
+        self._rails()
+        self._label()
+
+    def _diff(self, nmos, w, x1, x2):
+        y1, y2 = (self.n_top - w, self.n_top) if nmos else (self.p_bottom, self.p_bottom + w)
+        self._box(R.DIFF, x1, y1, x2, y2)
+
+    def _column(self, nmos, cx, w):
+        """Licons of one contact column with their li; returns the li's y extent."""
+        y1, y2 = (self.n_top - w, self.n_top) if nmos else (self.p_bottom, self.p_bottom + w)
+        room = w - 2 * R.DIFF_OVER_LICON
+        count = max(1, (room + R.LICON_SPACE) // (R.CONTACT + R.LICON_SPACE))
+        span = count * R.CONTACT + (count - 1) * R.LICON_SPACE
+        start = snap(y1 + (w - span) / 2)
+        for i in range(count):
+            a = start + i * (R.CONTACT + R.LICON_SPACE)
+            self._box(R.LICON, cx - HALF_CONTACT, a, cx + HALF_CONTACT, a + R.CONTACT)
+        lo, hi = start - R.LI_OVER_LICON_END, start + span + R.LI_OVER_LICON_END
+        self._box(R.LI, cx - HALF_CONTACT, lo, cx + HALF_CONTACT, hi)
+        return lo, hi
+
+    def _rails(self):
+        w, imp = self.width, R.IMPLANT_OVER_DIFF
+        for y1, y2 in (self.vss_rail, self.vclk_rail):
             for layer in (R.TAP, R.LI, R.MET1):
-                self.shapes.append((layer, box))
-        for xa in (x1, x2 - w):
-            cx = xa + w // 2
-            for a, b in _squares(y1, y2, c, R.LICON_SPACE, 120):
-                self.shapes.append((R.LICON, (cx - c // 2, a, cx + c // 2, b)))
-            for a, b in _squares(y1, y2, c, R.MCON_SPACE, 60):
-                self.shapes.append((R.MCON, (cx - c // 2, a, cx + c // 2, b)))
-        for ya in (y1, y2 - w):
-            cy = ya + w // 2
-            for a, b in _squares(x1 + w, x2 - w, c, R.LICON_SPACE, R.LICON_SPACE):
-                self.shapes.append((R.LICON, (a, cy - c // 2, b, cy + c // 2)))
-            for a, b in _squares(x1 + w, x2 - w, c, R.MCON_SPACE, R.MCON_SPACE):
-                self.shapes.append((R.MCON, (a, cy - c // 2, b, cy + c // 2)))
+                self._box(layer, 0, y1, w, y2)
+            cy = (y1 + y2) // 2
+            for a, b in _squares(0, w, R.CONTACT, R.LICON_SPACE, R.LICON_SPACE):
+                self._box(R.LICON, a, cy - HALF_CONTACT, b, cy + HALF_CONTACT)
+            for a, b in _squares(0, w, R.CONTACT, R.MCON_SPACE, R.MCON_SPACE):
+                self._box(R.MCON, a, cy - HALF_CONTACT, b, cy + HALF_CONTACT)
+
+        # implant bands, each meeting the next so that no sliver is left between them
+        low = self.vss_rail[1] + R.DIFF_SPACE // 2
+        middle = snap((self.n_top + self.p_bottom) / 2)
+        high = self.p_top + R.DIFF_SPACE // 2
+        bands = ((R.PSDM, -imp, low), (R.NSDM, low, middle), (R.PSDM, middle, high),
+                 (R.NSDM, high, self.vclk_rail[1] + imp))
+        self.implants = [(layer, kdb.Region(kdb.Box(-imp, a, w + imp, b))) for layer, a, b in bands]
+        self.implants.append((R.NPC, self.npc))
+        nw = R.NWELL_OVER_DIFF
+        self._box(R.NWELL, -nw, self.p_bottom - nw, w + nw, self.vclk_rail[1] + nw)
 
     def _label(self):
-        # the outputs are labelled on their lower tracks, where the top cell joins them
-        for net, side in (("CK", "high"), ("STR1", "low"), ("STR2", "low")):
-            if (net, side) not in self.tracks:
-                raise ValueError(f"clock drivers: {net} has no track to carry its port")
-            self.labels.append((net, R.MET2_LABEL, R.MET2_PIN, self.tracks[(net, side)]))
-        w = R.TAP_WIDTH
-        mid = (self.p_ring[1] + self.p_ring[3]) // 2
-        half = (self.p_ring[3] - self.p_ring[1]) // 4
-        self.labels.append(("VSS", R.MET1_LABEL, R.MET1_PIN, (self.p_left, mid - half, self.p_left + w, mid + half)))
-        x = self.n_ring[2] - w
-        self.labels.append(("VCLK", R.MET1_LABEL, R.MET1_PIN, (x, mid - half, x + w, mid + half)))
+        # CK on its track over the PMOS row, STR1 and STR2 on the pads where the top cell lands them
+        if "CK" not in self.tracks:
+            raise ValueError("clock drivers: CK has no track to carry its port")
+        self.labels.append(("CK", R.MET1_LABEL, R.MET1_PIN, self.tracks["CK"]))
+        for net, box in self.landings.items():
+            self.labels.append((net, R.MET1_LABEL, R.MET1_PIN, box))
+        quarter = self.width // 4
+        for net, (y1, y2) in (("VSS", self.vss_rail), ("VCLK", self.vclk_rail)):
+            self.labels.append((net, R.MET1_LABEL, R.MET1_PIN, (quarter, y1, 3 * quarter, y2)))
 
     def figures(self):
         x1, y1, x2, y2 = self.bbox
@@ -360,6 +560,46 @@ class Layout:
         layout.write(str(gds_path))
 
 
+def _clash(first, second):
+    """Whether shapes of two nets break a spacing rule of their layer."""
+    for layer, a in first:
+        for other, b in second:
+            if layer != other:
+                continue
+            dx = max(0, a[0] - b[2], b[0] - a[2])
+            dy = max(0, a[1] - b[3], b[1] - a[3])
+            if dx * dx + dy * dy < SPACE[layer] ** 2:
+                return True
+    return False
+
+
+def _squares(lo, hi, size, space, margin):
+    room = hi - lo - 2 * margin
+    n = max(1, (room + space) // (size + space))
+    span = n * size + (n - 1) * space
+    a = snap(lo + margin + (room - span) / 2)
+    return [(a + i * (size + space), a + i * (size + space) + size) for i in range(n)]
+
+
+def _choose(point, count):
+    """The cheapest gate order that leaves STR1's drain left of STR2's, as the comparator's buses
+    want them."""
+    best = None
+    for order in _orders(count):
+        try:
+            lay = Layout(point, order)
+        except ValueError:
+            continue
+        if lay.landing_x("STR1") >= lay.landing_x("STR2"):
+            continue
+        key = (lay.cost(), order)
+        if best is None or key < best:
+            best = key
+    if best is None:
+        raise ValueError("clock drivers: no gate order routes in the channel")
+    return best[1]
+
+
 def floorplan(point):
     """Width, height and area of the cell for a design point, without writing a file."""
     return Layout(point).figures()
@@ -368,5 +608,6 @@ def floorplan(point):
 def build(point, gds_path):
     """Writes the clock drivers' GDS (cell 'clockgen', dbu 0.001 um); returns its figures."""
     lay = Layout(point)
+    lay.draw()
     lay.write(gds_path)
     return lay.figures()

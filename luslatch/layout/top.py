@@ -18,6 +18,7 @@ MIN_GAP = 400               # between the two cells' outlines: implants (0.38 um
 NWELL_SPACE = 1270          # nwell.2a: the comparator's VDD well and the clock drivers' VCLK well
 BRIDGE_MAX = 2000           # width of the VSS bridge
 DX_STEP = 50
+VIA_REACH = R.VIA_SIZE // 2 + R.VIA_END
 
 
 class Cell:
@@ -62,12 +63,17 @@ class Cell:
 
     def exits(self, net, upward):
         """x intervals where a met2 strap can leave the net's pin box straight to the cell's edge."""
-        _, _, _, box = self.pin(net)
-        lo, hi = box.left + HALF, box.right - HALF
+        metal, _, _, box = self.pin(net)
+        if metal == R.MET2:
+            lo, hi = box.left + HALF, box.right - HALF
+            others = self.layers[R.MET2].not_interacting(kdb.Region(box))
+        else:
+            # a met1 pin takes the strap through a via, which needs via.5a at the pin's ends
+            lo, hi = box.left + VIA_REACH, box.right - VIA_REACH
+            others = self.layers[R.MET2]
         if hi < lo:
             return []
         y1, y2 = (box.bottom, self.box.top) if upward else (self.box.bottom, box.top)
-        others = self.layers[R.MET2].not_interacting(kdb.Region(box))
         near = others & kdb.Region(kdb.Box(box.left - 1000, y1 - R.METAL_SPACE, box.right + 1000, y2 + R.METAL_SPACE))
         blocked = [(b.left - R.METAL_SPACE - HALF, b.right + R.METAL_SPACE + HALF) for b in (p.bbox() for p in near.each())]
         return _minus([(snap(lo + 2), snap(hi - 2))], blocked)
@@ -125,7 +131,8 @@ class Top:
         self._bridge()
 
     def _place(self):
-        """Clock drivers above the comparator, shifted so that STR1 and STR2 drop straight onto its pins."""
+        """Clock drivers above the comparator, shifted so that STR1 and STR2 drop straight onto its pins
+        where they can. A strap that cannot drop straight jogs sideways in met2 between the cells."""
         up = {net: self.comp.exits(net, True) for net in OUTPUTS}
         down = {net: self.clock.exits(net, False) for net in OUTPUTS}
         for net in OUTPUTS:
@@ -133,37 +140,54 @@ class Top:
                 raise ValueError(f"{self.comp.name}: every way up from its {net} pin is blocked in met2")
             if not down[net]:
                 raise ValueError(f"{CLOCK}: every way down from its {net} pin is blocked in met2")
-        shifts = _meet(_shifts(up["STR1"], down["STR1"]), _shifts(up["STR2"], down["STR2"]))
+        shifts = set()
+        for net in OUTPUTS:
+            for lo, hi in _shifts(up[net], down[net]):
+                shifts.update(range(snap(lo + 2), int(hi) + 1, DX_STEP))
         best = None
-        for lo, hi in shifts:
-            for dx in range(snap(lo + 2), int(hi) + 1, DX_STEP):
-                drops = self._drops(dx, up, down)
-                if drops is None:
-                    continue
-                gap = self._gap(dx)
-                box = self.comp.box + self.clock.box.moved(dx, self.comp.box.top + gap - self.clock.box.bottom)
-                key = (box.width() * box.height(), abs(dx + self.clock.box.left - self.comp.box.left))
-                if best is None or key < best[0]:
-                    best = (key, dx, gap, drops)
+        for dx in sorted(shifts):
+            drops = self._drops(dx, up, down)
+            if drops is None:
+                continue
+            jog = sum(abs(a - b) for a, b in drops.values())
+            gap = self._gap(dx)
+            box = self.comp.box + self.clock.box.moved(dx, self.comp.box.top + gap - self.clock.box.bottom)
+            key = (jog, box.width() * box.height(), abs(dx + self.clock.box.left - self.comp.box.left))
+            if best is None or key < best[0]:
+                best = (key, dx, gap, drops)
         if best is None:
-            raise ValueError(f"no shift of {CLOCK} lets both STR1 and STR2 drop straight onto the "
-                             f"{self.comp.name}'s pins in met2")
+            raise ValueError(f"no shift of {CLOCK} keeps the STR1 and STR2 straps to the "
+                             f"{self.comp.name}'s pins apart in met2")
         _, self.dx, self.gap, self.drops = best
         self.dy = self.comp.box.top + self.gap - self.clock.box.bottom
         self.move = kdb.Trans(kdb.Vector(self.dx, self.dy))
 
     def _drops(self, dx, up, down):
-        """x of the STR1 and STR2 drops for one shift, a lane apart, or None."""
-        spots = {}
+        """(x at the comparator, x at the clock drivers) of each strap for one shift, or None. The two
+        straps, jogs included, stay a track pitch apart."""
+        options = {}
         for net in OUTPUTS:
-            room = _meet(up[net], [(a + dx, b + dx) for a, b in down[net]])
-            spots[net] = sorted({snap(x) for lo, hi in room for x in (lo + 2, (lo + hi) / 2, hi - 2)
-                                 if lo + 2 <= snap(x) <= hi})
-        pairs = [(a, b) for a in spots["STR1"] for b in spots["STR2"] if abs(a - b) >= R.TRACK_PITCH]
-        if not pairs:
-            return None
-        a, b = min(pairs, key=lambda p: abs(p[0] - p[1]))
-        return {"STR1": a, "STR2": b}
+            low = [(a + dx, b + dx) for a, b in down[net]]
+            room = _meet(up[net], low)
+            if room:
+                spots = {snap(x) for lo, hi in room for x in (lo + 2, (lo + hi) / 2, hi - 2) if lo + 2 <= snap(x) <= hi}
+                options[net] = [(x, x) for x in sorted(spots)]
+                continue
+            ends = []
+            for a1, a2 in up[net]:
+                for b1, b2 in low:
+                    ends.append((a2, b1) if a2 < b1 else (a1, b2))
+            options[net] = [min(ends, key=lambda pair: abs(pair[0] - pair[1]))]
+        best = None
+        for first in options["STR1"]:
+            for second in options["STR2"]:
+                (a1, a2), (b1, b2) = sorted(first), sorted(second)
+                if b1 - a2 < R.TRACK_PITCH and a1 - b2 < R.TRACK_PITCH:
+                    continue
+                key = (abs(first[0] - first[1]) + abs(second[0] - second[1]), abs(first[1] - second[1]))
+                if best is None or key < best[0]:
+                    best = (key, {"STR1": first, "STR2": second})
+        return None if best is None else best[1]
 
     def _gap(self, dx):
         """Space between the outlines: at least MIN_GAP, and the two wells nwell.2a apart."""
@@ -196,7 +220,7 @@ class Top:
         near = others & kdb.Region(kdb.Box(-10 ** 8, y1 - R.METAL_SPACE, 10 ** 8, y2 + R.METAL_SPACE))
         blocked = [(b.left - R.METAL_SPACE, b.right + R.METAL_SPACE) for b in _boxes(near)]
         # the bridge keeps clear of the drops, whose capacitance to VSS the clock drivers would pay
-        blocked += [(x - HALF - R.METAL_SPACE, x + HALF + R.METAL_SPACE) for x in self.drops.values()]
+        blocked += [(min(xs) - HALF - R.METAL_SPACE, max(xs) + HALF + R.METAL_SPACE) for xs in self.drops.values()]
         room = _minus(room, blocked)
         if not room:
             raise ValueError("no room for a VSS bridge between the two cells' rings")
@@ -215,11 +239,26 @@ class Top:
         top.shapes(layer(*R.MET1)).insert(self.bridge)
         pins = {}
         for net in OUTPUTS:
-            x = self.drops[net]
+            low, high_x = self.drops[net]
             bottom = self.comp.pin(net)[3].bottom
-            high = self.clock.pin(net)[3].moved(self.dx, self.dy)
-            top.shapes(layer(*R.MET2)).insert(kdb.Box(x - HALF, bottom, x + HALF, high.top))
-            pins[net] = (R.MET2_LABEL, R.MET2_PIN, kdb.Box(x - HALF, self.comp.box.top, x + HALF, high.bottom))
+            metal, _, _, high = self.clock.pin(net)
+            high = high.moved(self.dx, self.dy)
+            end = high.top
+            if metal == R.MET1:
+                y = high.center().y
+                end = y + VIA_REACH
+                half = R.VIA_SIZE // 2
+                top.shapes(layer(*R.VIA)).insert(kdb.Box(high_x - half, y - half, high_x + half, y + half))
+            if low == high_x:
+                top.shapes(layer(*R.MET2)).insert(kdb.Box(low - HALF, bottom, low + HALF, end))
+                label = kdb.Box(low - HALF, self.comp.box.top, low + HALF, self.clock.box.bottom + self.dy)
+            else:
+                y = self.comp.box.top + snap(self.gap / 2)
+                label = kdb.Box(min(low, high_x) - HALF, y - HALF, max(low, high_x) + HALF, y + HALF)
+                for box in (kdb.Box(low - HALF, bottom, low + HALF, y + HALF), label,
+                            kdb.Box(high_x - HALF, y - HALF, high_x + HALF, end)):
+                    top.shapes(layer(*R.MET2)).insert(box)
+            pins[net] = (R.MET2_LABEL, R.MET2_PIN, label)
         for net, (_, label, pin, box) in self.comp.pins.items():
             if net in PORTS and net not in pins:
                 pins[net] = (label, pin, box)
@@ -239,7 +278,7 @@ class Top:
         width, height = box.width() / 1000, box.height() / 1000
         return {"width_um": width, "height_um": height, "area_um2": round(width * height, 4),
                 "clockgen_at_um": (self.dx / 1000, self.dy / 1000), "gap_um": self.gap / 1000,
-                "drops_um": {net: x / 1000 for net, x in self.drops.items()}}
+                "drops_um": {net: (a / 1000, b / 1000) for net, (a, b) in self.drops.items()}}
 
 
 def build(point, gds_dir, out_path):

@@ -1,4 +1,5 @@
-# the committed design point with MN5 in 2 fingers of 2 um, on the 5 nm grid
+# the committed design point with MN5 in 2 fingers of 2 um, which the clock drivers' layout refuses
+# because it draws every device in one finger
 
 cell = "comparator"
 # devices of Fig. 1(b) of "A Reconfigurable Low-Noise Dynamic Comparator with Offset Calibration in

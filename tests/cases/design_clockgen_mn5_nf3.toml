@@ -1,4 +1,4 @@
-# the committed design point with MN5 in 3 fingers of 1.333 um, off the 5 nm grid, which the layout refuses
+# the committed design point with MN5 in 3 fingers of 1.333 um, which the clock drivers' layout refuses
 
 cell = "comparator"
 # devices of Fig. 1(b) of "A Reconfigurable Low-Noise Dynamic Comparator with Offset Calibration in
