@@ -4,51 +4,105 @@ Clock drivers and top cell layout
 Clock drivers
 -------------
 
-The clock drivers (cell ``clockgen``) are drawn from their own table of logic gates in
-luslatch/layout/clockgen.py, apart from the schematic's table, so that LVS compares two independent
-descriptions. Each gate is one line of that table, with its output, its inputs and the NMOS and PMOS
-on each input. The dSTR line adds ``line_pairs`` pairs of inverters (W 0.42/0.84 um, L 0.25 um) from
-STR1 to the NAND's DP input. With no pair the NAND reads STR1 itself.
+The clock drivers (cell ``clockgen``) are drawn in the manner of a standard-cell row. Each logic gate
+is a column with its NMOS devices below its PMOS devices, and each input is one vertical poly shared
+by the NMOS and the PMOS it drives. The NMOS row stands on a p-tap row on VSS at the bottom of the
+cell, and the PMOS row hangs from an n-tap row on VCLK at the top, inside an n-well on VCLK that is
+kept apart from the comparator's VDD. Between the two rows lies a channel that holds the gate
+contacts and the connections between gates.
 
-The NMOS devices stand in one row inside a p+ tap ring on VSS. The PMOS devices stand in one row to
-the right, inside an n+ tap ring on VCLK in their own n-well. VCLK is kept apart from the comparator's
-VDD. Both rows list the devices outward from the well boundary in the same order (MN3, MN2, MN1, MN6,
-MN5, MN4, then the line with its last inverter first), so that each net crosses the boundary where its
-devices sit closest. Neighbouring devices of equal finger width share diffusion where their nets allow
-(MP1 and MP2 share X1). Each diffusion run is drawn on its own, so its gate contacts sit just above its
-own diffusion.
+The gates are drawn from the cell's own table of logic gates in luslatch/layout/clockgen.py, apart
+from the schematic's table, so that LVS compares two independent descriptions. The dSTR line adds
+``line_pairs`` pairs of inverters (W 0.42/0.84 um, L 0.25 um) from STR1 to the NAND's DP input. With
+no pair the NAND reads STR1 itself. Changing the NOR's inputs in that table to CK and CK is the
+planted fault of tests/faults/clockgen_nor_ck_twice.patch, which LVS must catch.
 
-Source and drain straps run down to met2 tracks under the rows, and gate contacts run up to met2 tracks
-above them. A net with both kinds of pin joins its two tracks on a met1 lane at the right end of the
-NMOS row, inside the p ring. VSS and VCLK straps run straight down onto the bottom side of their rings.
-STR1 and STR2 take the lowest tracks, the shorter of the two at the bottom, so that the top cell can
-leave both downwards. CK, STR1 and STR2 are labelled on met2 (CK on its gate track, STR1 and STR2 on
-their lower tracks), and VSS and VCLK on the met1 of their rings.
+Gate order
+~~~~~~~~~~
 
-A device whose finger width or length is off the 5 nm grid is refused with its name, because snapping
-it would draw another device than the schematic holds.
+The gates form a loop (NOR, STR1 inverter, line, NAND, STR2 inverter, back to the NOR). Laid out in
+signal order, STR2 would run back across the whole cell to the NOR. The generator therefore folds the
+loop, so that it runs from the leftmost gate to the rightmost one and back, and every gap between two
+neighbouring gates is crossed by exactly two nets. Of these orders, the twelve with the shortest nets
+(STR1 and STR2 counted twice) are placed and routed, and the one with the least estimated wiring is
+kept. An
+order that puts the STR1 inverter right of the STR2 inverter is not used, because the comparator's
+STR1 strap has to pass left of its STR2 bus. With no line pair the order is NAND, STR1 inverter,
+STR2 inverter, NOR. Within each gate, the input order and the diffusion's start are chosen so that
+the gate has the fewest contacted signal regions and its output sits on the side of its load.
+
+Devices
+~~~~~~~
+
+Every device is drawn in one finger. All diffusions of a row end at the channel's edge, so that
+every strap into the channel starts there and only the supply straps grow with a narrower device. Neighbouring devices of one gate share diffusion when
+their widths are equal. When they differ, the shared region is split into two diffusions, each with
+its own contacts, joined by li over the gap. A series node in shared diffusion (X1, X2) has no
+contact. A device in more than one finger, or with a width or length off the 5 nm grid, is refused
+with its name. The tests run DRC and LVS with every device at 0.42 um, with every device at 3.5 um,
+and with the devices alternately at the two and 2 line pairs. One further run, with widths of 0.42,
+0.55, 0.9, 1.235, 2.0 and 3.5 um in turn and 3 line pairs, was also clean. Other widths were not
+swept.
+
+Each contact column fills its diffusion region. Supply contacts reach their rail in li. A li strap
+into the channel stands at least 0.2 um from the gates beside it, so that it keeps li.3 to their
+pads and ct.2 to their mcons. Where the NMOS and PMOS contacts of one net stand in one column, as at
+every inverter's output, a single li strap crosses the channel.
+
+Channel
+~~~~~~~
+
+Every gate pad and every strap of a net ends on one level of the channel, 0.4 um apart. A net whose
+pins can be joined without crossing another net's li is joined by an li jumper on its level.
+Otherwise it takes a met1 track there, with an mcon on each pin. A net that would cross another net's
+li strap through the channel always takes met1. The nets are placed in turn on the lowest level that
+keeps li.3, m1.2 and ct.2 to every net placed before, and a level is slipped in under the others when
+none fits. With no line pair the channel has two levels, S1B and S2B on met1 and STR1 and STR2 as li
+jumpers.
+
+CK is not routed in the channel. Its gate pads stand over the PMOS row, on a met1 track under the
+VCLK rail, away from the signal nets. The VCLK contacts beside a CK gate are placed 0.2 um from it to
+clear those pads.
+
+STR1 and STR2 each have a met1 pad (0.4 um by 0.26 um) over the lowest contact of their NMOS drain,
+which is the point of the net nearest the comparator. The top cell lands its straps there.
+
+.. list-table:: Labels of clockgen
+   :header-rows: 1
+
+   * - Port
+     - Labelled on
+   * - CK
+     - met1 track over the PMOS row
+   * - STR1, STR2
+     - met1 pad on the lowest contact of the NMOS drain
+   * - VSS
+     - met1 of the bottom rail
+   * - VCLK
+     - met1 of the top rail
 
 Top cell
 --------
 
 The top cell ``comparator_top`` reads build/gds/comparator.gds and build/gds/clockgen.gds and places
-one instance of each. The comparator stays at the origin. The clock drivers stand above it, because the
-comparator's STR1 and STR2 buses are its topmost gate buses.
+one instance of each. The comparator stays at the origin. The clock drivers stand above it, with
+their NMOS row and VSS rail facing the comparator, because the comparator's STR1 and STR2 buses are
+its topmost gate buses and the clock drivers' n-well is then far from the comparator's.
 
-Both cells are read back from their GDS. Every pin is found from its label (text on 69/5 or 68/5 over
-a pin box on 69/16 or 68/16). For STR1 and STR2, the placer lists the x ranges where a met2 strap can
-leave the comparator's pin straight upwards, and the clock drivers' pin straight downwards, with m2.2
-kept to every other met2 shape. The clock drivers are shifted sideways until both nets find such a
-range in both cells, at least one track pitch apart, and the shift that gives the smallest outline is
-kept. Each of STR1 and STR2 is then one straight met2 strap from the comparator's bus to the clock
-drivers' track, with no via. A layout in which no shift gives both straps is refused.
+Every pin of both cells is found from its label (text on 69/5 or 68/5 over a pin box on 69/16 or
+68/16). For STR1 and STR2, the placer lists the x ranges where a met2 strap can leave the
+comparator's pin straight upwards, with m2.2 kept to its other met2, and the x range where a via can
+land on the clock drivers' pad. The clock drivers are shifted sideways so that each strap drops
+straight from the comparator's bus to the pad, with a via at its top. A strap that cannot drop
+straight at any shift that suits the other jogs sideways in met2 in the gap between the cells. The
+shift with the least jog is kept, then the one with the smallest outline. The two straps, jogs
+included, stay a track pitch (0.4 um) apart, and a layout in which no shift allows that is refused.
 
-The gap between the two cells is at least 0.4 um, which clears the implants, and is widened until the
-VCLK well stands 1.27 um from the VDD well (nwell.2a). VSS of both cells is one net, joined by a met1
-bridge of up to 2 um between the top side of the comparator's p ring and the bottom side of the clock
-drivers' p ring, clear of the STR1 and STR2 straps. Every port of the top cell is labelled on metal in
-the top cell: STR1 and STR2 on their straps in the gap, and the others over the pins of the cell that
-carries them.
+The gap between the two outlines is at least 0.4 um, which clears the implants, and is widened if
+the VCLK well would come within 1.27 um of the VDD well (nwell.2a). VSS of both cells is one net,
+joined by a met1 bridge of up to 2 um between the comparator's VSS ring and the clock drivers' VSS
+rail, clear of the STR1 and STR2 straps. Every port of the top cell is labelled on metal in the top
+cell.
 
 .. list-table:: Ports of comparator_top
    :header-rows: 1
@@ -60,20 +114,23 @@ carries them.
    * - VDD, VSS
      - comparator's ring sides, met1
    * - CK
-     - clock drivers' gate track, met2
+     - clock drivers' CK track, met1
    * - VCLK
-     - clock drivers' n ring, met1
+     - clock drivers' VCLK rail, met1
    * - STR1, STR2
      - straps between the cells, met2
 
 Figures
 -------
 
-The figures below are from ``signoff run CONFIG --only drc,lvs`` and ``signoff extract CONFIG
-comparator_top comparator``, 2026-12-25, with the clock drivers at commit 461d879. The comparator in
-those runs is the first structure (cells/comparator.spice and its layout generator at commit f093c43),
-because the second structure's layout did not yet exist. DRC (KLayout and Magic) and LVS were clean for
-``clockgen``, ``comparator`` and ``comparator_top`` with 0, 1 and 2 line pairs.
+The figures below are from scratch projects run with ``signoff run CONFIG --only drc,lvs`` and
+``signoff extract CONFIG comparator_top comparator``, 2026-12-25, with the clock drivers and the top
+cell at commit 0a5b5f5. The comparator in those runs is the second structure, drawn by the comparator
+layout generator at commit 56631dc of the layout branch (issue8-layout), with its schematic from the
+netlist writer, which is the same on both branches. DRC (KLayout and Magic) and LVS were
+clean for ``clockgen``, ``comparator`` and ``comparator_top`` with 0, 1 and 2 line pairs. With the
+first-structure comparator (the layout generator of this branch) and no line pair, the top cell was
+also clean, with the STR2 strap jogging 0.11 um.
 
 .. list-table:: Outlines
    :header-rows: 1
@@ -83,62 +140,80 @@ because the second structure's layout did not yet exist. DRC (KLayout and Magic)
      - comparator_top (um)
      - Gap (um)
    * - 0
-     - 15.70 x 7.71
-     - 20.87 x 21.66
-     - 1.275
+     - 7.23 x 10.155
+     - 22.785 x 23.23
+     - 0.405
    * - 1
-     - 19.88 x 8.62
-     - 20.87 x 22.57
-     - 1.275
+     - 9.72 x 10.155
+     - 22.785 x 23.23
+     - 0.405
    * - 2
-     - 24.06 x 9.82
-     - 24.06 x 23.77
-     - 1.275
+     - 12.21 x 10.155
+     - 22.785 x 23.23
+     - 0.405
 
-The wiring of each net is the sum of the extracted Cw lines that touch it in ``comparator_top``. STR1
-and STR2 include the comparator's own buses, which hold 5.14 fF and 6.64 fF in the comparator
-extracted alone. With no line pair, DP is STR1.
+The wiring of each net is the sum of the extracted Cw lines that touch it in ``comparator_top``. For
+STR1 and STR2 the table gives the part added by the clock drivers and the straps, which is the net's
+wiring in ``comparator_top`` less its wiring in the comparator extracted alone (4.96 fF on STR1 and
+7.44 fF on STR2). The goal is at most 1.5 fF in every column.
 
 .. list-table:: Extracted wiring in comparator_top (fF)
    :header-rows: 1
 
    * - Line pairs
-     - STR1
-     - STR2
+     - STR1 added
+     - STR2 added
      - S1B
      - S2B
      - X1
      - X2
-     - DP
+     - Line nets
    * - 0
-     - 12.23
-     - 14.64
-     - 6.50
-     - 8.34
-     - 1.02
-     - 2.68
-     - (STR1)
+     - 1.72
+     - 1.67
+     - 1.44
+     - 1.32
+     - 0.13
+     - 0.59
+     - none
    * - 1
-     - 14.52
-     - 15.90
-     - 7.28
-     - 8.88
-     - 1.05
-     - 3.09
-     - 10.57
+     - 1.68
+     - 1.80
+     - 1.50
+     - 1.30
+     - 0.14
+     - 0.58
+     - D0 1.41, DP 0.71
    * - 2
-     - 15.94
-     - 17.39
-     - 7.98
-     - 9.39
-     - 1.05
-     - 3.50
-     - 11.00
+     - 1.68
+     - 1.80
+     - 1.50
+     - 1.61
+     - 0.14
+     - 0.58
+     - D0 1.40, D1 0.71, D2 0.70, DP 0.70
+
+With the first-structure comparator and no line pair, the same nets gave STR1 1.72 and STR2 1.68 fF
+added, S1B 1.44, S2B 1.32, X1 0.13 and X2 0.59 fF. The previous layout, with NMOS and PMOS rows side
+by side, gave 7.09 and 8.00 fF added, 6.50, 8.34, 1.02 and 2.68 fF on the same comparator.
 
 Limits
 ------
 
-Every net with NMOS and PMOS pins spans from its NMOS pins through the well boundary to its PMOS pins,
-so the inner nets carry 6 to 11 fF of wiring. The dSTR line sits at the outer ends of both rows, and
-each of its nets crosses the whole cell. The gap between the cells is set by the two wells, because the
-clock drivers' n-well lies over the comparator's VDD well in x.
+STR1 and STR2 miss the goal by 0.17 to 0.30 fF. S2B with 2 line pairs misses it by 0.11 fF, and S1B
+with a line pair by 0.003 fF (1.503 fF).
+
+In the clock drivers extracted alone, STR1 carries 1.08 fF and STR2 1.10 fF. Of these, 0.35 and
+0.27 fF are to VCLK, 0.32 and 0.37 fF to VSS, and 0.26 and 0.32 fF to the S2B or S1B net beside them.
+The strap from the comparator's bus to the pad adds the rest, 0.64 and 0.57 fF, of which 0.45 and
+0.39 fF are to VSS. The STR1 strap is about 6 um long and the STR2 strap about 5 um. About 2 um and
+1 um of them lie inside the comparator, and 3.5 to 3.8 um cross the empty part of the NMOS row below
+the inverters, whose height is set by its widest device (MN5, 4.0 um).
+
+Two changes were tried and not kept. Moving every supply contact 0.35 um further from its gate took
+0.08 fF off STR1 and STR2 and lengthened S1B and S2B. Limiting every contact column to two contacts
+took about 0.25 fF off each of STR1 and STR2 in the clock drivers alone, but it adds diffusion
+resistance that the capacitance-only extraction would not show.
+
+With a line pair, STR1 and STR2 are still joined in li, but S1B, S2B and D0 each cross a gate on
+met1, because a folded loop keeps only two of its connections between neighbouring gates.
