@@ -15,13 +15,16 @@ UPPER = {
     "M2c": ("TIN", "CALN", "TAIL"),
     "M3": ("TIP", "STR1", "VDD"),
     "M5": ("TAIL", "STR1", "VSS"),
-    "M6": ("QN", "QP", "TIP"),
-    "M8": ("QN", "QP", "VDD"),
-    "M10": ("QN", "STR2", "VDD"),
+    "M6": ("LN", "LP", "TIP"),
+    "M8": ("LN", "LP", "VDD"),
+    "M10": ("LN", "STR2", "VDD"),
     "M12": ("TIP", "STR2", "VSS"),
+    # the upper inverter drives QP from LN, so QP and QN never cross the axis
+    "M14": ("QP", "LN", "VSS"),
+    "M15": ("QP", "LN", "VDD"),
 }
-SWAP = {"TIP": "TIN", "TIN": "TIP", "QP": "QN", "QN": "QP", "INP": "INN", "INN": "INP",
-        "CALP": "CALN", "CALN": "CALP"}
+SWAP = {"TIP": "TIN", "TIN": "TIP", "LP": "LN", "LN": "LP", "QP": "QN", "QN": "QP", "INP": "INN",
+        "INN": "INP", "CALP": "CALN", "CALN": "CALP"}
 PORTS = ("INP", "INN", "STR1", "STR2", "CALP", "CALN", "QP", "QN", "VDD", "VSS")
 RAILS = ("VSS", "VDD")
 
@@ -42,23 +45,26 @@ def _fingers(point, name, count=None, width=None):
     dev = point.device(name)
     n = count if count is not None else dev.nf
     w = width if width is not None else _nm(dev.finger_w_um)
-    return [Finger(name, g, d, s, w, _nm(dev.l_um)) for _ in range(n)]
+    return [Finger(name, g, d, s, w, _nm(dev.l_um), dev.is_lvt) for _ in range(n)]
 
 
 def _half(point, name):
-    """Fingers of a device split over the two halves: half of them, or all of them at half width."""
+    """Fingers of an input device in one half: pairs around a shared drain, so that the row ends on TAIL."""
     dev = point.device(name)
-    if dev.nf % 2 == 0:
+    if dev.nf % 2:
+        raise ValueError(f"{name}: nf {dev.nf} is odd; the input rows draw even nf only")
+    if dev.nf % 4 == 0:
         return _fingers(point, name, dev.nf // 2)
+    # nf/2 is odd: every finger is drawn in both halves at half width
     width = _nm(dev.w_um / (2 * dev.nf))
     if width < 420:
-        raise ValueError(f"{name}: nf {dev.nf} is odd and half fingers of {width} nm are below 0.42 um")
+        raise ValueError(f"{name}: nf {dev.nf} needs half fingers of {width} nm in each half, below 0.42 um")
     return _fingers(point, name, dev.nf, width)
 
 
 def _dummy(f, net):
     # gate, drain and source on one net, because signoff's LVS drops a dummy only when all three agree
-    return Finger("dummy", net, net, net, f.w, f.l)
+    return Finger("dummy", net, net, net, f.w, f.l, f.lvt)
 
 
 def _with_dummies(fingers, start):
@@ -67,35 +73,35 @@ def _with_dummies(fingers, start):
 
 
 def _common_centroid(point, a, b):
-    """ABBA row of the upper half, BAAB below the axis by the mirror."""
+    """ABBA row of the upper half, BAAB below the axis by the mirror, with both ends and dummies on TAIL."""
     fa, fb = _half(point, a), _half(point, b)
-    # with an even count a half, each letter is two fingers around a shared drain, so the row ends on
-    # TAIL and so do its dummies. Dummies on TIP or TIN would load the nets that set the first stage's
-    # gain and energy.
-    size = 2 if len(fa) % 2 == 0 and len(fa) == len(fb) else 1
-    ua = [fa[i:i + size] for i in range(0, len(fa), size)]
-    ub = [fb[i:i + size] for i in range(0, len(fb), size)]
+    if len(fa) != len(fb) or fa[0].w != fb[0].w:
+        raise ValueError(f"{a} and {b} must have equal fingers for the common-centroid rows")
+    ua = [fa[i:i + 2] for i in range(0, len(fa), 2)]
+    ub = [fb[i:i + 2] for i in range(0, len(fb), 2)]
     seq = []
     for i in range(len(ua) + len(ub)):
         seq.extend(ua.pop() if i % 4 in (0, 3) else ub.pop())
-    start = seq[0].source if size == 2 else seq[0].drain
-    return [(_with_dummies(seq, start), start)]
+    return [(_with_dummies(seq, "TAIL"), "TAIL")]
 
 
 def _pair_row(point, a, b):
-    """The calibration loads: one per half (mirror pair), each with a dummy at both ends."""
+    """The calibration load of one half between dummies on TAIL."""
     if point.device(a).nf % 2 == 0:
         # even nf would put CALP and CALN in both halves, and no crossing is drawn for their gates
         raise ValueError(f"{a}/{b}: nf {point.device(a).nf} is even; this generator draws odd nf only")
     fa = _fingers(point, a)
-    return [(_with_dummies(fa, fa[0].drain), fa[0].drain)]
+    # an odd row ends on TIP, so its right dummy stands on a diffusion of its own, all on TAIL, and
+    # loads neither TIP nor TIN
+    return [([_dummy(fa[0], "TAIL")] + fa, "TAIL"), ([_dummy(fa[0], "TAIL")], "TAIL")]
 
 
 def _chain(groups):
-    """Runs of fingers: neighbouring groups share diffusion where width and nets allow."""
+    """Runs of fingers: neighbouring groups share diffusion where width, flavour and nets allow."""
     runs = []
     for fingers in groups:
-        if runs and runs[-1][0][-1].w == fingers[0].w:
+        last = runs[-1][0][-1] if runs else None
+        if last and last.w == fingers[0].w and last.lvt == fingers[0].lvt:
             joined, start = runs[-1][0] + fingers, runs[-1][1]
             for first in (start, _other(runs[-1][0][0], start)):
                 try:
@@ -129,7 +135,7 @@ def _tail_fingers(point):
     """M5 drawn once across the axis: nf fingers of full width, the upper half of each drawn here."""
     dev = point.device("M5")
     d, g, s = UPPER["M5"]
-    return [Finger("M5", g, d, s, _nm(dev.finger_w_um / 2), _nm(dev.l_um)) for _ in range(dev.nf)]
+    return [Finger("M5", g, d, s, _nm(dev.finger_w_um / 2), _nm(dev.l_um), dev.is_lvt) for _ in range(dev.nf)]
 
 
 def _fresh_start(fingers, net):
@@ -137,16 +143,21 @@ def _fresh_start(fingers, net):
     return (fingers, net)
 
 
-# columns left to right, ordered so that neighbours share TAIL, TIP and QN
+# columns and crossing pairs left to right. TIP's devices sit close together, M3 first among the PMOS,
+# and the inverter next to the LN/LP crossing, where LN and QP pass anyway.
 def _columns(point):
     return [
         ("input", build_row(_common_centroid(point, "M1", "M2"))),
         ("cal", build_row(_pair_row(point, "M1c", "M2c"))),
         ("tail", build_row([_fresh_start(_tail_fingers(point), "VSS")], straddle=True)),
-        ("latch", build_row(_chain([_fingers(point, "M6"), _fingers(point, "M12")]))),
-        ("pmos", build_row(_chain([_fingers(point, "M3"), _fingers(point, "M10"), _fingers(point, "M8")]),
-                           nmos=False)),
+        ("latch", build_row(_chain([_fingers(point, "M12"), _fingers(point, "M6"), _fingers(point, "M14")]))),
+        ("pmos", build_row(_chain([_fingers(point, "M3"), _fingers(point, "M15"), _fingers(point, "M8"),
+                                   _fingers(point, "M10")]), nmos=False)),
     ]
+
+
+# crossing pairs: the gap they stand in (before the named column), and the net whose upper lane is left
+CROSSINGS = (("input", "INP", "INN"), ("cal", "TIN", "TIP"), ("rings", "LN", "LP"))
 
 
 HALF = R.MET1_WIDTH // 2          # 130: half a strap, lane or bus
@@ -156,6 +167,8 @@ SD_PITCH = 400                    # axis channel track pitch
 TRACK0 = 400                      # first channel track above the axis; y = 0 holds only a shared net
 MIN_ROW_Y = 240                   # poly end caps of a row and its mirror keep poly.2
 GATE_CLEAR = 250                  # top of the highest gate contact to the first gate track
+LANE_END = 210                    # lanes stop this far from the axis, where the twist takes over
+TWIST_HALF = 70                   # half the twist's met1 bar (m1.1); LANE_END keeps m1.2 to it
 
 
 class Layout:
@@ -166,7 +179,7 @@ class Layout:
         self.columns = _columns(point)
         self.row = dict(self.columns)
         self.upper = []        # shapes of the upper half
-        self.whole = []        # shapes drawn once (rings, wells, implants, crossings, shields)
+        self.whole = []        # shapes drawn once (rings, wells, implants, twists)
         self.buses = []        # (net, box) of the upper half
         self.labels = []       # (net, layer, pin layer, box)
         self._place_x()
@@ -175,43 +188,39 @@ class Layout:
         self._labels()
 
     def _place_x(self):
-        """x of every row and lane, the lanes sitting in gaps that their nets pass anyway."""
-        # each crossing pair stands between two equal full-height VSS shields, so that its two lanes are
-        # images of each other under a half-turn about the pair's centre. With one shield beside INP/INN
-        # and none beside TIP/TIN, INP-VSS stood 2.1 % and TIP-TAIL 3.6 % apart in the extracted wiring.
-        gaps = {"input": ["shield:i0", "x:INP", "x:INN", "shield:i1"],
-                "cal": ["shield:t0", "x:TIP", "x:TIN", "shield:t1"], "tail": [], "latch": [],
-                "pmos": ["shield:q0", "x:QN", "x:QP", "shield:q1"]}
+        """x of every column and crossing lane."""
+        gaps = {}
+        for before, left, right in CROSSINGS:
+            gaps[before] = (left, right)
         self.lane_x = {}
         self.col_x = {}
         self.ring_p_left = 0
         inner = R.TAP_WIDTH
         x = inner + R.IMPLANT_OVER_DIFF * 2            # diffusion clear of the ring's implant
-        first = True
+        edge = None                                    # right diffusion edge of the last column
         for name, row in self.columns:
-            lanes = gaps[name]
+            if name in gaps:
+                # the first lane keeps m1.2 to the ring's met1 and its twist li.3 to the ring's li1
+                base = inner + R.METAL_SPACE + HALF + 10 if edge is None else edge + LANE_EDGE
+                for i, net in enumerate(gaps[name]):
+                    self.lane_x[net] = base + i * R.LANE_PITCH
+                x = max(x, base + R.LANE_PITCH + LANE_EDGE)
+            self.col_x[name] = x
             if name == "pmos":
-                # the QN and QP crossings sit between the latch and the p ring, where both buses pass
-                lx = x - R.DIFF_SPACE - 60 + LANE_EDGE
-                for i, n in enumerate(lanes):
-                    self.lane_x[n] = lx + i * R.LANE_PITCH
-                lx += (len(lanes) - 1) * R.LANE_PITCH
-                # the last shield's li1 keeps li.3 to the ring's li1
-                self.ring_p_right = lx + HALF + R.LI_SPACE + 20
+                continue
+            edge = x + row.width
+            x = edge + R.DIFF_SPACE + 60
+            if name == "latch":
+                lx = edge + LANE_EDGE
+                for i, net in enumerate(gaps["rings"]):
+                    self.lane_x[net] = lx + i * R.LANE_PITCH
+                self.ring_p_right = lx + R.LANE_PITCH + HALF + R.METAL_SPACE + 10
                 x = self.ring_p_right + R.TAP_WIDTH
                 self.nwell_left = x + R.IMPLANT_OVER_DIFF + 25
                 self.ring_n_left = self.nwell_left + R.NWELL_OVER_DIFF
                 x = self.ring_n_left + R.TAP_WIDTH + PMOS_TO_RING
-            elif lanes:
-                # the first shield's li1 keeps li.3 to the ring's li1
-                base = (inner + R.LI_SPACE + HALF) if first else (x - R.DIFF_SPACE - 60 + LANE_EDGE)
-                for i, n in enumerate(lanes):
-                    self.lane_x[n] = base + i * R.LANE_PITCH
-                x = max(x, base + (len(lanes) - 1) * R.LANE_PITCH + LANE_EDGE)
-            first = False
-            self.col_x[name] = x
-            x += row.width + R.DIFF_SPACE + 60
-        x -= R.DIFF_SPACE + 60
+        self.col_x["pmos"] = x
+        x += self.row["pmos"].width
         self.ring_n_right = x + PMOS_TO_RING
         self.nwell_right = self.ring_n_right + R.TAP_WIDTH + R.NWELL_OVER_DIFF
         self.rail_x = {"VSS": self.ring_p_right + R.TAP_WIDTH // 2,
@@ -226,32 +235,25 @@ class Layout:
         sd = self._pins("sd")
         gate = self._pins("gate")
         lx = self.lane_x
-        # x extent of each bus, a crossing pair's buses covering both its lanes
         want_sd, want_g = {}, {}
         for net, x, _, _ in sd:
             want_sd.setdefault(net, set()).add(x)
         for net, x, _, _ in gate:
             want_g.setdefault(net, set()).add(x)
-        want_sd["TIP"] |= {lx["x:TIP"], lx["x:TIN"]}
-        want_sd["TIN"] |= {lx["x:TIP"], lx["x:TIN"]}
-        want_sd["QN"] |= {lx["x:QN"], lx["x:QP"]}
-        want_g["QP"] |= {lx["x:QN"], lx["x:QP"]}
-        for n in ("INP", "INN"):
-            want_g[n] |= {lx["x:INP"], lx["x:INN"]}
-        # the TAIL bus runs on past the INP/INN lanes until its end mirrors its start about the pair,
-        # so that both lanes see the same TAIL.
-        centre = (lx["x:INP"] + lx["x:INN"]) // 2
-        want_sd["TAIL"].add(2 * centre - min(want_sd["TAIL"]) + 2 * VIA_REACH)
+        # each upper bus of a crossing net reaches its own lane; the mirror brings its partner's
+        for _, left, right in CROSSINGS:
+            for net in (left, right):
+                for want in (want_sd, want_g):
+                    if net in want:
+                        want[net].add(lx[net])
         for net in RAILS:
             if net in want_sd:
                 want_sd[net].add(self.rail_x[net])
         # axis channel, with TAIL (its own mirror) on the axis
         self.sd_y = {"TAIL": 0}
-        # the tail's straps span its half width only, so VSS takes the lowest track it can share
-        order = ["TIN", "VSS", "VDD", "TIP", "QN"]
+        order = ["TIN", "VSS", "TIP", "VDD", "LN", "QP"]
         _all_placed(want_sd, order + ["TAIL"])
-        self.sd_y.update(_pack({n: want_sd[n] for n in order if n in want_sd}, order, TRACK0,
-                               pitch=SD_PITCH))
+        self.sd_y.update(_pack({n: want_sd[n] for n in order if n in want_sd}, order, TRACK0, pitch=SD_PITCH))
         # row heights, low enough for every strap to reach its track and clear of the mirror
         self.row_y = {}
         for name, row in self.columns:
@@ -262,6 +264,9 @@ class Layout:
             for p in row.pins:
                 if p.kind == "sd":
                     y = max(y, self.sd_y[p.net] + VIA_REACH - p.y)
+            if row.lvt:
+                # lvtn.2 to the mirror's lvtn, or the two merge across the axis
+                y = max(y, (R.LVT_SPACE + 1) // 2 + R.LVT_OVER_GATE) if y < R.LVT_OVER_GATE + R.LVT_SPACE // 2 else y
             self.row_y[name] = snap(y)
         # a gate bus sits just above the gate contacts of the rows it passes over
         floor = {}
@@ -270,8 +275,7 @@ class Layout:
             floor[n] = max(self.row_y[c] + r.gate_top for c, r in self.columns
                            if self.col_x[c] - 300 < hi and self.col_x[c] + r.width + 300 > lo) + GATE_CLEAR
         base = min(floor.values())
-        # STR1 first for the tail's low pad, then QP for the longest crossing lane
-        gorder = ["STR1", "QP", "STR2", "INP", "INN", "CALP"]
+        gorder = ["STR1", "STR2", "LP", "LN", "INP", "INN", "CALP"]
         _all_placed(want_g, gorder)
         self.g_y = _pack({n: want_g[n] for n in gorder if n in want_g}, gorder, base,
                          {n: floor[n] for n in gorder if n in floor})
@@ -281,11 +285,14 @@ class Layout:
             dx, dy = self.col_x[name], self.row_y[name]
             for layer, (x1, y1, x2, y2) in row.shapes:
                 self.upper.append((layer, (x1 + dx, y1 + dy, x2 + dx, y2 + dy)))
+            for x1, y1, x2, y2 in row.lvt:
+                # a row too close to its mirror shares one lvtn across the axis
+                bottom = y1 + dy if y1 + dy >= R.LVT_SPACE // 2 else 0
+                self.upper.append((R.LVTN, (x1 + dx, bottom, x2 + dx, y2 + dy)))
         # buses
         for table, want in ((self.sd_y, want_sd), (self.g_y, want_g)):
             for net, y in table.items():
-                xs = want[net]
-                box = (min(xs) - VIA_REACH, y - HALF, max(xs) + VIA_REACH, y + HALF)
+                box = (*_span(want[net])[:1], y - HALF, _span(want[net])[1], y + HALF)
                 self.upper.append((R.MET2, box))
                 self.buses.append((net, box))
         # straps down to their tracks, pads up to theirs
@@ -316,15 +323,31 @@ class Layout:
                 if f.gate == "STR2":
                     x = self.col_x[name] + xl
                     self.upper.append((R.POLY, (x, 0, x + f.l, self.row_y[name])))
-        # crossings, each upper bus to the mirror of its partner's
-        cross = [("TIP", self.sd_y["TIP"], -self.sd_y["TIN"]), ("TIN", self.sd_y["TIN"], -self.sd_y["TIP"]),
-                 ("QN", self.sd_y["QN"], -self.g_y["QP"]), ("QP", self.g_y["QP"], -self.sd_y["QN"]),
-                 ("INP", self.g_y["INP"], -self.g_y["INN"]), ("INN", self.g_y["INN"], -self.g_y["INP"])]
-        for net, y_hi, y_lo in cross:
-            x = lx["x:" + net]
-            self.whole.append((R.MET1, (x - HALF, y_lo - VIA_REACH, x + HALF, y_hi + VIA_REACH)))
-            self._via(self.whole, x, y_hi)
-            self._via(self.whole, x, y_lo)
+        # crossing lanes of the upper half, from the axis gap up to the last via of their net
+        for _, left, right in CROSSINGS:
+            for net in (left, right):
+                ys = [table[net] for table in (self.sd_y, self.g_y) if net in table]
+                x = lx[net]
+                self.upper.append((R.MET1, (x - HALF, LANE_END, x + HALF, max(ys) + VIA_REACH)))
+                for y in ys:
+                    self._via(self.upper, x, y)
+            self._twist(lx[left], lx[right])
+
+    def _twist(self, x1, x2):
+        """Joins the upper left lane to the lower right one in met1, and the upper right lane to the
+        lower left one in li1, so that the pair is mirror-symmetric outside |y| < LANE_END."""
+        c = R.CONTACT // 2
+        self.whole.append((R.MET1, (x1 - HALF, -TWIST_HALF, x2 + HALF, TWIST_HALF)))
+        self.whole.append((R.MET1, (x1 - HALF, 0, x1 + HALF, LANE_END)))
+        self.whole.append((R.MET1, (x2 - HALF, -LANE_END, x2 + HALF, 0)))
+        # the mcons sit at the lanes' ends, met1 0.06 um past them (m1.5)
+        y0 = LANE_END + R.MET1_OVER_MCON_END
+        for x, sign in ((x2, 1), (x1, -1)):
+            y1, y2 = sorted((sign * y0, sign * (y0 + R.CONTACT)))
+            self.whole.append((R.MCON, (x - c, y1, x + c, y2)))
+        self.whole.append((R.LI, (x2 - c, -c, x2 + c, y0 + R.CONTACT)))
+        self.whole.append((R.LI, (x1 - c, -c, x2 + c, c)))
+        self.whole.append((R.LI, (x1 - c, -y0 - R.CONTACT, x1 + c, c)))
 
     @staticmethod
     def _via(shapes, x, y):
@@ -337,12 +360,6 @@ class Layout:
         yt = self.y_ring
         self._ring(self.ring_p_left, self.ring_p_right + R.TAP_WIDTH, yt, R.PSDM)
         self._ring(self.ring_n_left, self.ring_n_right + R.TAP_WIDTH, yt, R.NSDM)
-        # shields are li1 under met1, lane wide, from the ring's bottom side to its top. The li1 takes the
-        # lanes' fringe to the rows, and without it INP-VSS stayed 0.8 % apart.
-        for n, x in self.lane_x.items():
-            if n.startswith("shield"):
-                for layer in (R.MET1, R.LI):
-                    self.whole.append((layer, (x - HALF, -yt, x + HALF, yt)))
         imp = R.IMPLANT_OVER_DIFF
         w = R.TAP_WIDTH
         # implants inside the rings
@@ -451,6 +468,10 @@ def _all_placed(want, order):
         raise ValueError(f"nets {extra} have pins in the upper half but no place in the channels")
 
 
+def _span(xs):
+    return min(xs) - VIA_REACH, max(xs) + VIA_REACH
+
+
 def _pack(want, order, y0, floor=None, pitch=R.TRACK_PITCH):
     """y of each net's bus by first fit in order, from y0 and at or above floor[net]."""
     spans = {}           # track index: list of (lo, hi)
@@ -458,7 +479,7 @@ def _pack(want, order, y0, floor=None, pitch=R.TRACK_PITCH):
     for net in order:
         if net not in want:
             continue
-        lo, hi = min(want[net]) - VIA_REACH, max(want[net]) + VIA_REACH
+        lo, hi = _span(want[net])
         t = 0
         if floor:
             t = max(0, -(-(floor[net] - y0) // pitch))
@@ -478,7 +499,8 @@ def _squares(lo, hi, size, space, margin):
 
 
 # each device and the one that its mirror draws
-MIRRORED = (("M1", "M2"), ("M1c", "M2c"), ("M3", "M4"), ("M6", "M7"), ("M8", "M9"), ("M10", "M11"), ("M12", "M13"))
+MIRRORED = (("M1", "M2"), ("M1c", "M2c"), ("M3", "M4"), ("M6", "M7"), ("M8", "M9"), ("M10", "M11"), ("M12", "M13"),
+            ("M14", "M16"), ("M15", "M17"))
 
 
 def _equal_halves(point):
@@ -486,7 +508,7 @@ def _equal_halves(point):
     of the upper one and would hold the wrong device without a word."""
     for upper, lower in MIRRORED:
         a, b = point.device(upper), point.device(lower)
-        sizes = [(device.w_um, device.l_um, device.nf) for device in (a, b)]
+        sizes = [(device.w_um, device.l_um, device.nf, device.model) for device in (a, b)]
         if sizes[0] != sizes[1]:
             raise ValueError(f"{lower} (w {b.w_um:g} um, l {b.l_um:g} um, nf {b.nf}) differs from {upper} "
                              f"(w {a.w_um:g} um, l {a.l_um:g} um, nf {a.nf}): the layout draws the lower half "

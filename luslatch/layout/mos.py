@@ -11,6 +11,7 @@ class Finger:
     source: str
     w: int             # finger width, nm
     l: int             # gate length, nm
+    lvt: bool = False
 
 
 @dataclass
@@ -30,6 +31,7 @@ class Row:
     shapes: list = field(default_factory=list)     # (layer, (x1, y1, x2, y2))
     pins: list = field(default_factory=list)
     fingers: list = field(default_factory=list)    # (x_left, Finger)
+    lvt: list = field(default_factory=list)        # lvtn boxes over the gates of LVT runs
 
 
 def snap(v):
@@ -85,6 +87,8 @@ def build_row(runs, nmos=True, run_gap=R.DIFF_SPACE + 60, straddle=False):
     for fingers, start in runs:
         if len({f.w for f in fingers}) != 1:
             raise ValueError("one diffusion run holds fingers of one width")
+        if len({f.lvt for f in fingers}) != 1:
+            raise ValueError("one diffusion run holds fingers of one flavour")
         w = fingers[0].w
         nets = regions(fingers, start)
         x0 = x
@@ -112,6 +116,10 @@ def build_row(runs, nmos=True, run_gap=R.DIFF_SPACE + 60, straddle=False):
                 row.fingers.append((x, f))
                 x += f.l
         row.shapes.append((R.DIFF, (x0, 0, x, w)))
+        if fingers[0].lvt:
+            # lvtn.4b around the gates; the end regions are wide enough to hold it
+            first, last = poly_x[-len(fingers)][0], poly_x[-1][0] + fingers[-1].l
+            row.lvt.append((first - R.LVT_OVER_GATE, -R.LVT_OVER_GATE, last + R.LVT_OVER_GATE, w + R.LVT_OVER_GATE))
         x += run_gap
     row.width = x - run_gap
     _gates(row, poly_x, wmax, outer)

@@ -16,6 +16,7 @@ VIA = (68, 44)
 MET2 = (69, 20)
 MET2_LABEL = (69, 5)
 MET2_PIN = (69, 16)
+LVTN = (125, 44)
 
 # drawn rules in nm, named as in sky130A_mr.drc and Magic's sky130A.tech
 GRID = 5                      # x.1b: every vertex on 5 nm
@@ -50,3 +51,6 @@ IMPLANT_OVER_DIFF = 125       # nsd.5a, psd.5a
 NWELL_OVER_DIFF = 180         # difftap.8, difftap.10
 IMPLANT_SPACE = 380           # nsdm.1, psdm.1
 TAP_WIDTH = 290               # licon in tap with 0.06 um each side
+LVT_OVER_GATE = 180           # lvtn.4b
+LVT_SPACE = 380               # lvtn.2
+LVT_TO_GATE = 415             # lvtn.3b: to a standard gate across source/drain
