@@ -150,7 +150,9 @@ def _columns(point):
         ("input", build_row(_common_centroid(point, "M1", "M2"))),
         ("cal", build_row(_pair_row(point, "M1c", "M2c"))),
         ("tail", build_row([_fresh_start(_tail_fingers(point), "VSS")], straddle=True)),
-        ("latch", build_row(_chain([_fingers(point, "M12"), _fingers(point, "M6"), _fingers(point, "M14")]))),
+        ("latch", build_row(_chain([_fingers(point, "M12"), _fingers(point, "M6")]))),
+        # the inverter's narrow fingers sit at their own height, so the latch stays low
+        ("inverter", build_row(_chain([_fingers(point, "M14")]))),
         ("pmos", build_row(_chain([_fingers(point, "M3"), _fingers(point, "M15"), _fingers(point, "M8"),
                                    _fingers(point, "M10")]), nmos=False)),
     ]
@@ -210,7 +212,7 @@ class Layout:
                 continue
             edge = x + row.width
             x = edge + R.DIFF_SPACE + 60
-            if name == "latch":
+            if name == "inverter":
                 lx = edge + LANE_EDGE
                 for i, net in enumerate(gaps["rings"]):
                     self.lane_x[net] = lx + i * R.LANE_PITCH
