@@ -39,9 +39,16 @@ def main(argv=None):
     sources = commands.add_parser("noise", help="tabulate every device's .noise and write the noise sources")
     sources.add_argument("design", nargs="?", default="designs/comparator.toml")
     sources.add_argument("--out", default="build")
+    wires = commands.add_parser("wiring", help="print the wiring capacitance of the goal nets from an extracted netlist")
+    wires.add_argument("netlist")
+    wires.add_argument("--prefix", default="", help="prefix of the comparator's inner nets in a top cell, such as xc_")
     args = parser.parse_args(argv)
     if args.command == "noise":
         return _noise(args)
+    if args.command == "wiring":
+        from . import wiring
+
+        return wiring.main(args.netlist, args.prefix)
     try:
         made = build(args.design, args.out)
     except design.DesignError as error:
