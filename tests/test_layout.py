@@ -127,25 +127,45 @@ def test_even_nf_of_the_calibration_loads_fails_with_a_message():
         comparator.floorplan(point)
 
 
-def test_each_crossing_pair_is_a_rotation_image_between_equal_shields(built):
-    # crossing lanes break the mirror, so each pair and its shields must map onto themselves under a
-    # half-turn about the pair's centre, giving both nets the same met1 and li1 around them
+def test_crossings_are_the_only_shapes_off_the_mirror(built):
+    # each crossing pair is mirror-symmetric but for its twist near the axis: a met1 bar and a li1 bar
     _, _, layout = built
-    met1, li = _region(layout, (68, 20)).merged(), _region(layout, (67, 20)).merged()
-    off_mirror = (met1 ^ met1.transformed(kdb.Trans(kdb.Trans.M0))).merged()
-    lanes = sorted({(p.bbox().left + p.bbox().right) // 2 for p in off_mirror.each()})
-    assert len(lanes) == 6, f"lanes off the mirror at x = {lanes}"
-    box = layout.top_cell().bbox()
-    for left, right in zip(lanes[0::2], lanes[1::2]):
-        assert right - left == 400
-        centre = (left + right) // 2
-        # lanes at 200 nm, shields at 600 nm from the centre, each 260 nm wide
-        window = kdb.Region(kdb.Box(centre - 730, box.bottom, centre + 730, box.top))
-        half_turn = kdb.Trans(2, False, 2 * centre, 0)
-        for name, region in (("met1", met1), ("li1", li)):
-            part = region & window
-            assert (part ^ part.transformed(half_turn)).is_empty(), f"{name} around x = {centre} nm"
-        # inside the ring, the li1 and met1 of the window are the two shields, 260 nm wide
-        band = kdb.Region(kdb.Box(centre - 730, box.bottom + 1000, centre + 730, box.top - 1000))
-        shields = sorted((p.bbox().left, p.bbox().right) for p in (met1 & li & band).merged().each())
-        assert shields == [(centre - 730, centre - 470), (centre + 470, centre + 730)], f"shields around x = {centre} nm"
+    flip = kdb.Trans(kdb.Trans.M0)
+    for layer, reach in (((68, 20), comparator.LANE_END), ((67, 20), comparator.LANE_END + 60 + 170)):
+        region = _region(layout, layer).merged()
+        off = (region ^ region.transformed(flip)).merged()
+        assert off.count() > 0
+        assert all(-reach <= p.bbox().bottom and p.bbox().top <= reach for p in off.each()), layer
+    # three twists, each with one met1 riser above the axis and one below
+    met1 = _region(layout, (68, 20)).merged()
+    assert (met1 ^ met1.transformed(flip)).merged().count() == 6
+
+
+def test_lvtn_covers_exactly_the_lvt_gates():
+    point = design.load(ROOT / "tests" / "cases" / "design_layout_lvt_latch.toml")
+    for chosen, count in ((point, 4), (design.load(POINT), 0)):
+        layout = kdb.Layout()
+        gds = Path(pytest.importorskip("tempfile").mkdtemp()) / "comparator.gds"
+        comparator.build(chosen, gds)
+        layout.read(str(gds))
+        gates = (_region(layout, (66, 20)) & _region(layout, (65, 20))).merged()
+        lvtn = _region(layout, (125, 44)).merged()
+        assert gates.interacting(lvtn).count() == count
+        # lvtn.4b: 0.18 um around each covered gate
+        for gate in gates.interacting(lvtn).each():
+            assert lvtn.covering(kdb.Region(gate.bbox().enlarged(180, 180))).count() == 1
+
+
+def test_odd_nf_of_the_input_pair_fails_with_a_message():
+    point = design.parse(_point_text({"M1": (6.0, 3), "M2": (6.0, 3)}), "odd")
+    with pytest.raises(ValueError, match="M1: nf 3 is odd"):
+        comparator.floorplan(point)
+
+
+def test_input_pair_in_two_fingers_is_drawn_at_half_width_with_tail_ends():
+    point = design.load(ROOT / "tests" / "cases" / "design_layout_small.toml")
+    lay = comparator.Layout(point)
+    fingers = [f for _, f in lay.row["input"].fingers]
+    assert [f.device for f in fingers] == ["dummy", "M1", "M1", "M2", "M2", "dummy"]
+    assert {f.w for f in fingers} == {1500}
+    assert fingers[0].gate == fingers[-1].gate == "TAIL"

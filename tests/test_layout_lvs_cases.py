@@ -26,10 +26,43 @@ def extract(point, folder):
     return done.returncode, done.stdout + done.stderr
 
 
+def _devices(folder):
+    """(model, drain, gate, source) of every device of the extracted netlist."""
+    out = []
+    for line in (folder / "build" / "extracted" / "comparator.spice").read_text().splitlines():
+        if line.startswith("X"):
+            fields = line.split()
+            out.append((fields[5], *fields[1:4]))
+    return out
+
+
 def test_committed_point_matches(tmp_path):
     # the control, showing that the harness can pass
     code, out = extract(design.load(ROOT / "designs" / "comparator.toml"), tmp_path)
     assert code == 0 and "wrote build/extracted/comparator.spice" in out, out[-2000:]
+
+
+@pytest.mark.parametrize("case", ["design_layout_small.toml", "design_layout_lvt_latch.toml"])
+def test_small_and_lvt_points_match(case, tmp_path):
+    code, out = extract(design.load(CASES / case), tmp_path)
+    assert code == 0 and "wrote build/extracted/comparator.spice" in out, out[-2000:]
+
+
+def test_lvt_latch_is_extracted_as_lvt(tmp_path):
+    code, out = extract(design.load(CASES / "design_layout_lvt_latch.toml"), tmp_path)
+    assert code == 0, out[-2000:]
+    lvt = [d for d in _devices(tmp_path) if d[0].endswith("_lvt")]
+    # M6 and M7 in 2 fingers each, and nothing else
+    assert sorted(d[2] for d in lvt) == ["ln", "ln", "lp", "lp"], lvt
+
+
+def test_only_own_devices_touch_the_inner_nets(tmp_path):
+    # dummies stand on TAIL or a rail, never on the nets that set the gain and the decision
+    code, out = extract(design.load(ROOT / "designs" / "comparator.toml"), tmp_path)
+    assert code == 0, out[-2000:]
+    dummies = [d for d in _devices(tmp_path) if d[1] == d[2] == d[3]]
+    assert len(dummies) == 8
+    assert {d[1] for d in dummies} <= {"tail", "VSS", "VDD"}, dummies
 
 
 @pytest.mark.parametrize("case", ["design_layout_m5_nf2_narrow.toml", "design_layout_m5_nf2_mid.toml"])
@@ -38,10 +71,10 @@ def test_tail_too_short_for_its_track_is_refused(case):
         layout.floorplan(design.load(CASES / case))
 
 
-@pytest.mark.xfail(reason="M1 and M2 in 2 fingers of 4 um: the generator leaves TIP and TIN open", strict=True)
-def test_input_pair_two_fingers(tmp_path):
-    code, out = extract(design.load(CASES / "design_layout_m1_nf2.toml"), tmp_path)
-    assert code == 0, out[-2000:]
+def test_input_pair_two_fingers_with_a_narrow_tail_is_refused():
+    # M1 and M2 in 2 fingers are drawn at half width in both halves; this point's 1 um tail is not
+    with pytest.raises(ValueError, match="M5: its straps end"):
+        layout.floorplan(design.load(CASES / "design_layout_m1_nf2.toml"))
 
 
 def test_unequal_input_pair_fingers_are_refused_with_a_message():

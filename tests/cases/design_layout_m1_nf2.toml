@@ -1,6 +1,5 @@
-# design point of attempt m02 with M1 and M2 at 8 um in 2 fingers, drawn with TIP and TIN open (Listed misses)
+# design point of attempt m02 with M1 and M2 at 8 um in 2 fingers and M5 at 1 um in one finger
 cell = "comparator"
-dstr_ps = 63
 
 [device.M1]
 w_um = 8.0
@@ -76,3 +75,87 @@ nf = 2
 w_um = 2.0
 l_um = 0.15
 nf = 2
+
+[device.M14]
+w_um = 0.5
+l_um = 0.15
+nf = 1
+
+[device.M15]
+w_um = 2.0
+l_um = 0.15
+nf = 2
+
+[device.M16]
+w_um = 0.5
+l_um = 0.15
+nf = 1
+
+[device.M17]
+w_um = 2.0
+l_um = 0.15
+nf = 2
+
+# clock drivers on VCLK, and the dSTR line's slow inverter pairs between STR1 and the NAND
+[clockgen]
+line_pairs = 0
+
+[clockgen.device.MN1]
+w_um = 1.0
+l_um = 0.15
+nf = 1
+
+[clockgen.device.MN2]
+w_um = 0.42
+l_um = 0.15
+nf = 1
+
+[clockgen.device.MP1]
+w_um = 2.52
+l_um = 0.15
+nf = 1
+
+[clockgen.device.MP2]
+w_um = 2.52
+l_um = 0.15
+nf = 1
+
+[clockgen.device.MN3]
+w_um = 1.4
+l_um = 0.15
+nf = 1
+
+[clockgen.device.MP3]
+w_um = 2.4
+l_um = 0.15
+nf = 1
+
+[clockgen.device.MN4]
+w_um = 1.6
+l_um = 0.15
+nf = 1
+
+[clockgen.device.MN5]
+w_um = 4.0
+l_um = 0.15
+nf = 1
+
+[clockgen.device.MP4]
+w_um = 0.42
+l_um = 0.15
+nf = 1
+
+[clockgen.device.MP5]
+w_um = 0.84
+l_um = 0.15
+nf = 1
+
+[clockgen.device.MN6]
+w_um = 1.0
+l_um = 0.15
+nf = 1
+
+[clockgen.device.MP6]
+w_um = 3.0
+l_um = 0.15
+nf = 1
