@@ -136,9 +136,10 @@ def test_crossings_are_the_only_shapes_off_the_mirror(built):
         off = (region ^ region.transformed(flip)).merged()
         assert off.count() > 0
         assert all(-reach <= p.bbox().bottom and p.bbox().top <= reach for p in off.each()), layer
-    # three twists, each with one met1 riser above the axis and one below
+    # three twists, each with a met1 riser above the bar at one lane and below it at the other, and
+    # the mirror spot of each left empty
     met1 = _region(layout, (68, 20)).merged()
-    assert (met1 ^ met1.transformed(flip)).merged().count() == 6
+    assert (met1 ^ met1.transformed(flip)).merged().count() == 12
 
 
 def test_lvtn_covers_exactly_the_lvt_gates():
