@@ -27,6 +27,10 @@ SWAP = {"TIP": "TIN", "TIN": "TIP", "LP": "LN", "LN": "LP", "QP": "QN", "QN": "Q
         "INN": "INP", "CALP": "CALN", "CALN": "CALP"}
 PORTS = ("INP", "INN", "STR1", "STR2", "CALP", "CALN", "QP", "QN", "VDD", "VSS")
 RAILS = ("VSS", "VDD")
+# gate buses by first fit in this order; the two strobes never take neighbouring tracks where they run
+# side by side, which cost STR1 and STR2 about 0.8 fF each
+GATE_ORDER = ("LP", "LN", "STR1", "STR2", "INP", "INN", "CALP")
+GATE_QUIET = ("STR1", "STR2")
 
 CONTENT_TO_RING = 300           # from the top of the wiring to the ring's tap
 PMOS_TO_RING = 500
@@ -164,6 +168,7 @@ CROSSINGS = (("input", "INP", "INN"), ("cal", "TIN", "TIP"), ("rings", "LN", "LP
 
 HALF = R.MET1_WIDTH // 2          # 130: half a strap, lane or bus
 VIA_REACH = 160                   # via centre to the end of its metal (via.5a, m2.5)
+PAIR_PITCH = 800                  # the two lanes of a crossing pair
 LANE_EDGE = 300                   # diffusion edge to a lane's centre: strap inset, m1.2, half a lane
 SD_PITCH = 400                    # axis channel track pitch
 TRACK0 = 400                      # first channel track above the axis; y = 0 holds only a shared net
@@ -205,8 +210,8 @@ class Layout:
                 # the first lane keeps m1.2 to the ring's met1 and its twist li.3 to the ring's li1
                 base = inner + R.METAL_SPACE + HALF + 10 if edge is None else edge + LANE_EDGE
                 for i, net in enumerate(gaps[name]):
-                    self.lane_x[net] = base + i * R.LANE_PITCH
-                x = max(x, base + R.LANE_PITCH + LANE_EDGE)
+                    self.lane_x[net] = base + i * PAIR_PITCH
+                x = max(x, base + PAIR_PITCH + LANE_EDGE)
             self.col_x[name] = x
             if name == "pmos":
                 continue
@@ -215,8 +220,8 @@ class Layout:
             if name == "inverter":
                 lx = edge + LANE_EDGE
                 for i, net in enumerate(gaps["rings"]):
-                    self.lane_x[net] = lx + i * R.LANE_PITCH
-                self.ring_p_right = lx + R.LANE_PITCH + HALF + R.METAL_SPACE + 10
+                    self.lane_x[net] = lx + i * PAIR_PITCH
+                self.ring_p_right = lx + PAIR_PITCH + HALF + R.METAL_SPACE + 10
                 x = self.ring_p_right + R.TAP_WIDTH
                 self.nwell_left = x + R.IMPLANT_OVER_DIFF + 25
                 self.ring_n_left = self.nwell_left + R.NWELL_OVER_DIFF
@@ -253,7 +258,7 @@ class Layout:
                 want_sd[net].add(self.rail_x[net])
         # axis channel, with TAIL (its own mirror) on the axis
         self.sd_y = {"TAIL": 0}
-        order = ["TIN", "VSS", "TIP", "VDD", "LN", "QP"]
+        order = ["TIN", "VSS", "TIP", "VDD", "QP", "LN"]
         _all_placed(want_sd, order + ["TAIL"])
         self.sd_y.update(_pack({n: want_sd[n] for n in order if n in want_sd}, order, TRACK0, pitch=SD_PITCH))
         # row heights, low enough for every strap to reach its track and clear of the mirror
@@ -270,17 +275,18 @@ class Layout:
                 # lvtn.2 to the mirror's lvtn, or the two merge across the axis
                 y = max(y, (R.LVT_SPACE + 1) // 2 + R.LVT_OVER_GATE) if y < R.LVT_OVER_GATE + R.LVT_SPACE // 2 else y
             self.row_y[name] = snap(y)
-        # a gate bus sits just above the gate contacts of the rows it passes over
+        # a gate bus sits just above its own gate contacts and clear of the channel's buses under it;
+        # it may pass over taller rows, whose pads reach up through it in met1
         floor = {}
         for n, xs in want_g.items():
-            lo, hi = min(xs) - VIA_REACH, max(xs) + VIA_REACH
-            floor[n] = max(self.row_y[c] + r.gate_top for c, r in self.columns
-                           if self.col_x[c] - 300 < hi and self.col_x[c] + r.width + 300 > lo) + GATE_CLEAR
+            lo, hi = _span(xs)
+            own = max(self.row_y[name] + p.y + R.MET1_OVER_MCON_END + R.CONTACT for net, _, name, p in gate if net == n)
+            channel = max(y for net, y in self.sd_y.items() if _overlap(_span(want_sd[net]), (lo, hi)))
+            floor[n] = max(own + GATE_CLEAR, channel + R.TRACK_PITCH)
         base = min(floor.values())
-        gorder = ["STR1", "STR2", "LP", "LN", "INP", "INN", "CALP"]
-        _all_placed(want_g, gorder)
-        self.g_y = _pack({n: want_g[n] for n in gorder if n in want_g}, gorder, base,
-                         {n: floor[n] for n in gorder if n in floor})
+        _all_placed(want_g, GATE_ORDER)
+        self.g_y = _pack({n: want_g[n] for n in GATE_ORDER if n in want_g}, GATE_ORDER, base,
+                         {n: floor[n] for n in GATE_ORDER if n in floor}, quiet=GATE_QUIET)
         self.content_top = max(self.g_y.values()) + HALF
         # rows
         for name, row in self.columns:
@@ -474,9 +480,14 @@ def _span(xs):
     return min(xs) - VIA_REACH, max(xs) + VIA_REACH
 
 
-def _pack(want, order, y0, floor=None, pitch=R.TRACK_PITCH):
-    """y of each net's bus by first fit in order, from y0 and at or above floor[net]."""
-    spans = {}           # track index: list of (lo, hi)
+def _overlap(a, b):
+    return a[0] < b[1] and b[0] < a[1]
+
+
+def _pack(want, order, y0, floor=None, pitch=R.TRACK_PITCH, quiet=()):
+    """y of each net's bus by first fit in order, from y0 and at or above floor[net]. Two quiet nets
+    never take neighbouring tracks where they run side by side."""
+    spans = {}           # track index: list of (lo, hi, net)
     out = {}
     for net in order:
         if net not in want:
@@ -485,9 +496,16 @@ def _pack(want, order, y0, floor=None, pitch=R.TRACK_PITCH):
         t = 0
         if floor:
             t = max(0, -(-(floor[net] - y0) // pitch))
-        while not all(hi + R.METAL_SPACE <= a or lo >= b + R.METAL_SPACE for a, b in spans.get(t, [])):
+
+        def blocked(t):
+            if any(_overlap((lo - R.METAL_SPACE, hi + R.METAL_SPACE), (a, b)) for a, b, _ in spans.get(t, [])):
+                return True
+            return net in quiet and any(_overlap((lo, hi), (a, b)) and other in quiet
+                                        for k in (t - 1, t + 1) for a, b, other in spans.get(k, []))
+
+        while blocked(t):
             t += 1
-        spans.setdefault(t, []).append((lo, hi))
+        spans.setdefault(t, []).append((lo, hi, net))
         out[net] = y0 + t * pitch
     return out
 
