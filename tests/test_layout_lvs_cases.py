@@ -42,8 +42,9 @@ def test_committed_point_matches(tmp_path):
     assert code == 0 and "wrote build/extracted/comparator.spice" in out, out[-2000:]
 
 
-@pytest.mark.parametrize("case", ["design_layout_small.toml", "design_layout_lvt_latch.toml"])
-def test_small_and_lvt_points_match(case, tmp_path):
+@pytest.mark.parametrize("case", ["design_layout_small.toml", "design_layout_lvt_latch.toml",
+                                  "design_layout_m1_short_strip.toml"])
+def test_small_lvt_and_short_strip_points_match(case, tmp_path):
     code, out = extract(design.load(CASES / case), tmp_path)
     assert code == 0 and "wrote build/extracted/comparator.spice" in out, out[-2000:]
 
@@ -65,16 +66,12 @@ def test_only_own_devices_touch_the_inner_nets(tmp_path):
     assert {d[1] for d in dummies} <= {"tail", "VSS", "VDD"}, dummies
 
 
-@pytest.mark.parametrize("case", ["design_layout_m5_nf2_narrow.toml", "design_layout_m5_nf2_mid.toml"])
-def test_tail_too_short_for_its_track_is_refused(case):
-    with pytest.raises(ValueError, match="M5: its straps end .* short of the VSS track's via"):
-        layout.floorplan(design.load(CASES / case))
-
-
-def test_input_pair_two_fingers_with_a_narrow_tail_is_refused():
-    # M1 and M2 in 2 fingers are drawn at half width in both halves; this point's 1 um tail is not
-    with pytest.raises(ValueError, match="M5: its straps end"):
-        layout.floorplan(design.load(CASES / "design_layout_m1_nf2.toml"))
+@pytest.mark.parametrize("case", ["design_layout_m5_nf2_narrow.toml", "design_layout_m5_nf2_mid.toml",
+                                  "design_layout_m1_nf2.toml"])
+def test_narrow_tail_fingers_match(case, tmp_path):
+    # the tail's straps run on past its half fingers to the VSS track, under gate pads raised for them
+    code, out = extract(design.load(CASES / case), tmp_path)
+    assert code == 0 and "wrote build/extracted/comparator.spice" in out, out[-2000:]
 
 
 def test_unequal_input_pair_fingers_are_refused_with_a_message():

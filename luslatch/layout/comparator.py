@@ -153,7 +153,7 @@ def _columns(point):
     return [
         ("input", build_row(_common_centroid(point, "M1", "M2"))),
         ("cal", build_row(_pair_row(point, "M1c", "M2c"))),
-        ("tail", build_row([_fresh_start(_tail_fingers(point), "VSS")], straddle=True)),
+        ("tail", build_row([_fresh_start(_tail_fingers(point), "VSS")], straddle=True, gate_floor=TAIL_GATE_FLOOR)),
         ("latch", build_row(_chain([_fingers(point, "M12"), _fingers(point, "M6")]))),
         # the inverter's narrow fingers sit at their own height, so the latch stays low
         ("inverter", build_row(_chain([_fingers(point, "M14")]))),
@@ -174,6 +174,8 @@ SD_PITCH = 400                    # axis channel track pitch
 TRACK0 = 400                      # first channel track above the axis; y = 0 holds only a shared net
 MIN_ROW_Y = 240                   # poly end caps of a row and its mirror keep poly.2
 GATE_CLEAR = 250                  # top of the highest gate contact to the first gate track
+# the tail's gate contacts stay clear of a strap that runs up to the first track's via: m1.2 and m1.5
+TAIL_GATE_FLOOR = TRACK0 + VIA_REACH + R.METAL_SPACE + R.MET1_OVER_MCON_END
 LANE_END = 210                    # lanes stop this far from the axis, where the twist takes over
 TWIST_HALF = 70                   # half the twist's met1 bar (m1.1); LANE_END keeps m1.2 to it
 
@@ -312,10 +314,12 @@ class Layout:
                 bottom = min(y - VIA_REACH, top - R.MET1_WIDTH) if y > 0 else 0
                 self.upper.append((R.MET1, (x - HALF, bottom, x + HALF, top)))
             elif y + VIA_REACH > top:
-                # the tail's straps end at its half-finger. A longer strap would crowd the gate pad
-                # above it, so such a tail is refused.
-                raise ValueError(f"M5: its straps end {top} nm above the axis, short of the {net} track's via "
-                                 f"({y + VIA_REACH} nm); draw M5 with wider fingers")
+                # a short tail finger's strap runs on past its diffusion to the via, below the gate pads
+                pads = min(q.y for q in self.row["tail"].pins if q.kind == "gate")
+                if y + VIA_REACH + R.METAL_SPACE > pads:
+                    raise ValueError(f"M5: its straps cannot reach the {net} track's via ({y + VIA_REACH} nm) below "
+                                     f"its gate pads ({pads} nm)")
+                self.upper.append((R.MET1, (x - HALF, 0, x + HALF, y + VIA_REACH)))
             self._via(self.upper, x, y)
         for net, x, name, p in gate:
             y = self.g_y[net]

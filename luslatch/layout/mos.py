@@ -75,7 +75,7 @@ def _levels(segments):
     return [level[i] for i in range(len(segments))]
 
 
-def build_row(runs, nmos=True, run_gap=R.DIFF_SPACE + 60, straddle=False):
+def build_row(runs, nmos=True, run_gap=R.DIFF_SPACE + 60, straddle=False, gate_floor=0):
     """A row of runs, each (fingers, start_net) on one continuous diffusion, in local nm."""
     # local y runs from 0, where the straps leave downwards, to the finger width, with the gate pads above
     row = Row(nmos=nmos)
@@ -122,7 +122,7 @@ def build_row(runs, nmos=True, run_gap=R.DIFF_SPACE + 60, straddle=False):
             row.lvt.append((first - R.LVT_OVER_GATE, -R.LVT_OVER_GATE, last + R.LVT_OVER_GATE, w + R.LVT_OVER_GATE))
         x += run_gap
     row.width = x - run_gap
-    _gates(row, poly_x, wmax, outer)
+    _gates(row, poly_x, wmax, outer, gate_floor)
     return row
 
 
@@ -166,7 +166,7 @@ def _sd_contacts(row, cx, w, net, straddle=False):
     row.pins.append(Pin(cx, net, top, "sd"))
 
 
-def _gates(row, poly_x, wmax, outer):
+def _gates(row, poly_x, wmax, outer, floor=0):
     # segments: one per gate net, one per dummy finger
     segments = []
     index_of = {}
@@ -190,7 +190,8 @@ def _gates(row, poly_x, wmax, outer):
     for s, fs in enumerate(members):
         for i in fs:
             level_of_finger[i] = levels[s]
-    lic_bottom = [wmax + R.GATE_LICON_TO_DIFF + k * R.LEVEL_PITCH for k in range(max(levels) + 1)]
+    first = max(wmax + R.GATE_LICON_TO_DIFF, floor)
+    lic_bottom = [first + k * R.LEVEL_PITCH for k in range(max(levels) + 1)]
     # poly fingers up to their pad
     for i, (xl, f) in enumerate(poly_x):
         k = level_of_finger[i]
@@ -231,7 +232,8 @@ def _gates(row, poly_x, wmax, outer):
             ox, ow = outer[i0]
             lo, hi = min(lo, ox - R.CONTACT // 2), max(hi, ox + R.CONTACT // 2)
             row.shapes.append((R.LI, (lo, y1, hi, y1 + R.CONTACT)))
-            row.shapes.append((R.LI, (ox - R.CONTACT // 2, ow - 100, ox + R.CONTACT // 2, y1 + R.CONTACT)))
+            # the tie overlaps the contact strip, whose top falls anywhere up to 0.14 um under the edge
+            row.shapes.append((R.LI, (ox - R.CONTACT // 2, ow // 2, ox + R.CONTACT // 2, y1 + R.CONTACT)))
             continue
         row.shapes.append((R.LI, (lo, y1, hi, y1 + R.CONTACT)))
         # one met1 pad at the middle finger of the segment

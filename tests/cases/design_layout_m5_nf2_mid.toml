@@ -1,4 +1,4 @@
-# design point of attempt m02 with M5 in 2 fingers of 0.8 um, once drawn with an extra nfet and a split TAIL, now refused
+# design point of attempt m02 with M5 in 2 fingers of 0.8 um, once drawn with an extra nfet and a split TAIL
 cell = "comparator"
 
 [device.M1]

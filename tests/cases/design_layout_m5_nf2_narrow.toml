@@ -1,4 +1,4 @@
-# design point of attempt m02 with M5 in 2 fingers of 0.5 um, once drawn with STR1 on VSS, now refused
+# design point of attempt m02 with M5 in 2 fingers of 0.5 um, once drawn with STR1 on VSS
 cell = "comparator"
 
 [device.M1]
