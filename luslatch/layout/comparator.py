@@ -162,13 +162,15 @@ def _columns(point):
     ]
 
 
-# crossing pairs: the gap they stand in (before the named column), and the net whose upper lane is left
-CROSSINGS = (("input", "INP", "INN"), ("cal", "TIN", "TIP"), ("rings", "LN", "LP"))
+# crossing pairs: the gap they stand in (before the named column), and the net whose upper lane is left.
+# TIP and TIN cross past the tail, where no TAIL bus runs over their twist. Over the twist the TAIL bus
+# would face the met1 bar of one net and not the other.
+CROSSINGS = (("input", "INP", "INN"), ("latch", "TIN", "TIP"), ("rings", "LN", "LP"))
 
 
 HALF = R.MET1_WIDTH // 2          # 130: half a strap, lane or bus
 VIA_REACH = 160                   # via centre to the end of its metal (via.5a, m2.5)
-PAIR_PITCH = 800                  # the two lanes of a crossing pair
+PAIR_PITCH = 800                  # the two lanes of a crossing pair, with the twist's jog between them
 LANE_EDGE = 300                   # diffusion edge to a lane's centre: strap inset, m1.2, half a lane
 SD_PITCH = 400                    # axis channel track pitch
 TRACK0 = 400                      # first channel track above the axis; y = 0 holds only a shared net
@@ -178,6 +180,7 @@ GATE_CLEAR = 250                  # top of the highest gate contact to the first
 TAIL_GATE_FLOOR = TRACK0 + VIA_REACH + R.METAL_SPACE + R.MET1_OVER_MCON_END
 LANE_END = 210                    # lanes stop this far from the axis, where the twist takes over
 TWIST_HALF = 70                   # half the twist's met1 bar (m1.1); LANE_END keeps m1.2 to it
+TWIST_REACH = LANE_END + R.MET1_WIDTH                      # 470: reach of the twist's met1 arms
 
 
 class Layout:
@@ -260,7 +263,8 @@ class Layout:
                 want_sd[net].add(self.rail_x[net])
         # axis channel, with TAIL (its own mirror) on the axis
         self.sd_y = {"TAIL": 0}
-        order = ["TIN", "VSS", "TIP", "VDD", "QP", "LN"]
+        # VSS first, so that the tail's straps meet it on the lowest track
+        order = ["VSS", "TIN", "TIP", "VDD", "QP", "LN"]
         _all_placed(want_sd, order + ["TAIL"])
         self.sd_y.update(_pack({n: want_sd[n] for n in order if n in want_sd}, order, TRACK0, pitch=SD_PITCH))
         # row heights, low enough for every strap to reach its track and clear of the mirror
@@ -346,20 +350,32 @@ class Layout:
             self._twist(lx[left], lx[right])
 
     def _twist(self, x1, x2):
-        """Joins the upper left lane to the lower right one in met1, and the upper right lane to the
-        lower left one in li1, so that the pair is mirror-symmetric outside |y| < LANE_END."""
-        c = R.CONTACT // 2
-        self.whole.append((R.MET1, (x1 - HALF, -TWIST_HALF, x2 + HALF, TWIST_HALF)))
-        self.whole.append((R.MET1, (x1 - HALF, 0, x1 + HALF, LANE_END)))
-        self.whole.append((R.MET1, (x2 - HALF, -LANE_END, x2 + HALF, 0)))
-        # the mcons sit at the lanes' ends, met1 0.06 um past them (m1.5)
-        y0 = LANE_END + R.MET1_OVER_MCON_END
-        for x, sign in ((x2, 1), (x1, -1)):
-            y1, y2 = sorted((sign * y0, sign * (y0 + R.CONTACT)))
-            self.whole.append((R.MCON, (x - c, y1, x + c, y2)))
-        self.whole.append((R.LI, (x2 - c, -c, x2 + c, y0 + R.CONTACT)))
-        self.whole.append((R.LI, (x1 - c, -c, x2 + c, c)))
-        self.whole.append((R.LI, (x1 - c, -y0 - R.CONTACT, x1 + c, c)))
+        """Joins the upper left lane to the lower right one (net A) and the upper right lane to the lower
+        left one (net B). Each lane ends in a met1 arm towards the pair's centre, and the four arms are
+        mirror images. Only the bridges between the arms differ: A crosses in li1 under B's met1."""
+        xc = (x1 + x2) // 2
+        gap = R.METAL_SPACE // 2
+        reach = gap + R.MET1_WIDTH                      # 330: half the bridges' width
+        arm = (LANE_END, TWIST_REACH)
+        whole = self.whole
+        # arms: A upper left and lower right, B upper right and lower left
+        for left, right, sign in ((x1 - HALF, xc - gap, 1), (xc + gap, x2 + HALF, -1),
+                                  (xc + gap, x2 + HALF, 1), (x1 - HALF, xc - gap, -1)):
+            lo, hi = sorted((sign * arm[0], sign * arm[1]))
+            whole.append((R.MET1, (left, lo, right, hi)))
+        # B: a met1 step down through the centre
+        whole.append((R.MET1, (xc + gap, 0, xc + reach, LANE_END)))
+        whole.append((R.MET1, (xc - reach, -TWIST_HALF, xc + reach, TWIST_HALF)))
+        whole.append((R.MET1, (xc - reach, -LANE_END, xc - gap, 0)))
+        # A: the same step in li1, from an mcon at the end of each arm
+        c = R.CONTACT
+        inner, outer = xc - gap - R.MET1_OVER_MCON_END - c, xc - gap - R.MET1_OVER_MCON_END
+        mid = (arm[0] + arm[1]) // 2
+        whole.append((R.MCON, (inner, mid - c // 2, outer, mid + c // 2)))
+        whole.append((R.MCON, (2 * xc - outer, -mid - c // 2, 2 * xc - inner, -mid + c // 2)))
+        whole.append((R.LI, (inner, -c // 2, outer, mid + c // 2)))
+        whole.append((R.LI, (inner, -c // 2, 2 * xc - inner, c // 2)))
+        whole.append((R.LI, (2 * xc - outer, -mid - c // 2, 2 * xc - inner, c // 2)))
 
     @staticmethod
     def _via(shapes, x, y):
