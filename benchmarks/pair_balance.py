@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 DEFAULT = "build/signoff/luslatch/netlists/comparator.spice"
-PAIRS = (("TIP", "TIN"), ("QP", "QN"), ("INP", "INN"), ("CALP", "CALN"))
+PAIRS = (("TIP", "TIN"), ("LP", "LN"), ("QP", "QN"), ("INP", "INN"), ("CALP", "CALN"))
 PARTNER = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
 # tolerance, 0.002 fF or 0.05 % of the larger value, whichever is larger. 1 % of TIP's capacitance is
 # about 1.5 mV at the input (Comparator design, "Offset"), so 0.05 % is about 0.08 mV, near the 0.05 mV

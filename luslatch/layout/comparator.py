@@ -277,9 +277,6 @@ class Layout:
             for p in row.pins:
                 if p.kind == "sd":
                     y = max(y, self.sd_y[p.net] + VIA_REACH - p.y)
-            if row.lvt:
-                # lvtn.2 to the mirror's lvtn, or the two merge across the axis
-                y = max(y, (R.LVT_SPACE + 1) // 2 + R.LVT_OVER_GATE) if y < R.LVT_OVER_GATE + R.LVT_SPACE // 2 else y
             self.row_y[name] = snap(y)
         # a gate bus sits just above its own gate contacts and clear of the channel's buses under it;
         # it may pass over taller rows, whose pads reach up through it in met1
