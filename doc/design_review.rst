@@ -234,11 +234,12 @@ Findings of the project's own runs
        under about 2 um gave a short or an extra nfet, and a 1 um M5 failed DRC (via.4a) unnoticed
        by bench-only sizing runs. M1 and M2 in 2 fingers leave TIP and TIN open.
      - high
-     - A tail too short for its VSS via is refused with a message. M1 and M2 in 2 fingers are not
-       mended yet.
-     - ``tests/test_layout_lvs_cases.py``; the two-finger input pair is a listed miss
-       (``test_input_pair_two_fingers``)
-     - open for M1 and M2 in 2 fingers (Listed misses)
+     - A tail too short for its VSS via is refused with a message. In the layout of the second
+       structure the tail's straps run past short fingers to the VSS track, and M1 and M2 in 2 fingers
+       are drawn as 4 fingers of half width in each half (Comparator layout, "Input pair").
+     - ``tests/test_layout_lvs_cases.py::test_narrow_tail_fingers_match`` (the M5 points above and
+       M1/M2 at 8 um in 2 fingers); ``test_small_lvt_and_short_strip_points_match``
+     - closed
    * - P3
      - The extracted layout had a systematic offset of more than 1 mV against the 0.05 mV budget:
        the axis crossings broke the mirror and TIP carried 1 % more wiring than TIN. At fs 1.62 V
@@ -248,10 +249,11 @@ Findings of the project's own runs
      - Identical VSS shields around each crossing pair and a TAIL bus mirrored about the input
        crossing; every pair's extracted wiring now agrees within 0.002 fF.
      - ``benchmarks/pair_balance.py`` on the extracted netlist (0 of 35 rows outside tolerance);
-       ``tests/test_layout.py::test_each_crossing_pair_is_a_rotation_image_between_equal_shields``;
        every history decides right at every corner in ``signoff run signoff/luslatch.toml``
      - open: the systematic offset is measured at tt only, 0.025 mV without mismatch (Comparator
-       design, "Offset")
+       design, "Offset"). The layout of the second structure draws no shields; its twists leave 8
+       of 45 rows outside tolerance, by up to 0.069 fF, and its offset is not simulated (Comparator
+       layout, "Pair balance").
 
    * - P4
      - The layout generator reads the sizes of the upper half only. A design point with M4 at 3 um

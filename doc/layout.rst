@@ -7,164 +7,181 @@ Design
 The comparator is one cell, mirror-symmetric about a horizontal axis at y = 0. Each half holds one
 row of devices in each column. A row faces the axis with its source/drain side and has its gates on
 the side away from it. The lower half is the mirror image of the upper half with the nets of each
-differential pair exchanged (TIP and TIN, QP and QN, INP and INN, CALP and CALN). M2 is therefore
-drawn as the mirror of M1, M2c of M1c, M4 of M3, M7 of M6, M9 of M8, M11 of M10 and M13 of M12. The
-tail switch M5 is the only device drawn once, as one row that straddles the axis.
+differential pair exchanged (TIP and TIN, LP and LN, QP and QN, INP and INN, CALP and CALN). M2 is
+therefore drawn as the mirror of M1, M2c of M1c, M4 of M3, M7 of M6, M9 of M8, M11 of M10, M13 of
+M12, M16 of M14 and M17 of M15. The tail switch M5 is the only device drawn once, as one row that
+straddles the axis.
 
-The source/drain buses run in met2 along the axis, in a channel that both halves share. The gate buses
-run in met2 above the rows. Each differential net crosses the axis once, on a met1 lane of its own,
-from its bus in the upper half to the mirror of its partner's bus. These six lanes are the only
-shapes off the mirror. They stand in pairs, and each pair stands between two VSS shields.
+The output inverter of the upper half (M14, M15) drives QP from LN, and LN is a drain net of the same
+half. QP and QN therefore stay in their own halves, and only INP/INN, TIP/TIN and LP/LN cross the
+axis. The source/drain buses run in met2 along the axis, in a channel that both halves share, and the
+gate buses run in met2 above the rows. Each crossing pair has two met1 lanes that meet in a twist at
+the axis. Outside the twist the lanes of a pair are mirror images of each other, so no shield is
+drawn.
 
 The NMOS columns lie inside a p+ tap ring on VSS. The PMOS column lies inside an n+ tap ring on VDD,
 in one n-well that spans the axis. Each ring carries li1 and a closed met1 ring over its tap.
 
-The committed design point is attempt l1 (designs/comparator.toml). The figures below come from
-``make test`` (which runs ``signoff run signoff/luslatch.toml``) on 2026-12-25 at commit b38a5eb.
-That run's extracted netlist is build/signoff/luslatch/netlists/comparator.spice, and every figure of
-l1 in this manual is taken from it unless another run is named.
+``luslatch.layout.comparator.build(point, gds_path)`` writes the GDS with the top cell
+``comparator``, in um with a database unit of 0.001 um and every vertex on the 5 nm grid.
+``floorplan(point)`` returns the same width, height and area without writing a file, in about 1 ms,
+and a build takes about 16 ms. The code is in luslatch/layout/: rules.py holds the layer map and the
+drawn rules, mos.py the MOS rows, comparator.py the placement, wiring, rings and ports. The generator
+draws from its own connection table (``UPPER`` in comparator.py), and LVS compares the result with
+the netlist that luslatch/topology.py writes.
+
+The generator reads the sizes of the upper-half devices (M1, M1c, M3, M5, M6, M8, M10, M12, M14,
+M15) and those of M2 for the input rows. A design point whose mirrored devices differ in W, L, nf or
+model is refused with a message, because the lower half would hold the wrong device.
+
+Figures
+~~~~~~~
+
+The figures of this manual were made on 2026-12-25 with the generator of commit c173b3e, in a scratch
+copy of the project whose cells/comparator.spice was written by ``luslatch.netlist.write`` and whose
+build/gds/comparator.gds by ``luslatch.layout.comparator.build``. ``luslatch build`` itself also
+writes the clock drivers and the top cell, which are not drawn yet. The commands were
+``signoff run signoff/luslatch.toml --only drc,lvs``, ``signoff extract signoff/luslatch.toml
+comparator`` and ``python -m luslatch.cli wiring build/extracted/comparator.spice``. The committed
+point is designs/comparator.toml. The small point is tests/cases/design_layout_small.toml (M1 6 um
+in 2 fingers, M6 1.5 um, M8, M3, M10, M12 and M15 1 um, M14 0.42 um, each in one finger). The LVT
+point is tests/cases/design_layout_lvt_latch.toml, the committed point with M6 and M7 as
+``sky130_fd_pr__nfet_01v8_lvt``.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
-     - value
-     - source in that run
-   * - width x height
-     - 20.86 um x 12.67 um
-     - output of ``luslatch build``
-   * - area
-     - 264.36 um2 (the specification's limit is 600 um2)
-     - signoff figure comparator.area_um2, bounding box with rings, dummies and implants
-   * - wiring capacitance, all Cw lines
-     - 67.50 fF
-     - signoff pex, parasitics "c"
-   * - DRC
+   * - point
+     - width x height, um
+     - area, um2
+     - DRC
+     - LVS
+   * - committed
+     - 22.785 x 12.67
+     - 288.69
      - no violation
-     - signoff drc
-   * - LVS
-     - 15 devices and 10 ports match
-     - signoff lvs
+     - 19 devices and 10 ports match
+   * - small
+     - 18.945 x 11.48
+     - 217.49
+     - no violation
+     - 19 devices and 10 ports match
+   * - LVT latch
+     - 22.785 x 12.67
+     - 288.69
+     - no violation
+     - 19 devices and 10 ports match
 
-``luslatch build`` calls ``luslatch.layout.comparator.build(point, gds_path)``, which writes
-build/gds/comparator.gds with the top cell ``comparator``, in um with a database unit of 0.001 um and
-every vertex on the 5 nm grid. ``floorplan(point)`` returns the same width, height and area without
-writing a file. The code is in luslatch/layout/: rules.py holds the layer map and the drawn rules,
-mos.py the MOS rows, comparator.py the placement, wiring, rings and ports. The generator draws from
-its own connection table (``UPPER`` in comparator.py), and LVS compares the result with the netlist
-that luslatch/topology.py writes.
-
-The generator reads the sizes of the upper-half devices (M1, M1c, M3, M5, M6, M8, M10, M12) and those
-of M2 for the input rows. The lower half is their mirror, so the design point must give both devices
-of a pair the same W, L and nf.
+The area is the bounding box with rings and implants. The specification's limit is 600 um2.
 
 Placement
 ---------
 
-The columns of the upper half at l1 are listed from left to right below. A diffusion is written as
-its regions from left to right, with the devices between them. Neighbouring devices of a column share
-one diffusion where their finger widths are equal and their nets allow it. Otherwise each device gets
-its own diffusion, 0.33 um from the next.
+The columns of the upper half at the committed point are listed from left to right below. A
+diffusion is written as its regions from left to right, with the devices between them. Neighbouring
+devices of a column share one diffusion where their finger widths, flavours and nets allow it.
+Otherwise each device gets its own diffusion, 0.33 um from the next.
 
 .. list-table::
    :header-rows: 1
 
    * - column
-     - upper half at l1
+     - upper half at the committed point
      - finger width
-     - lower half
    * - INP/INN crossing
-     - shield, INP lane, INN lane, shield
+     - INP lane, INN lane
      -
-     - the same lanes and shields (the lanes cross the axis)
    * - input pair
      - TAIL (dummy) TAIL (M1) TIP (M1) TAIL (M2) TIN (M2) TAIL (dummy) TAIL
      - 3.5 um
-     - dummy, M2, M2, M1, M1, dummy
-   * - TIP/TIN crossing
-     - shield, TIP lane, TIN lane, shield
-     -
-     - the same lanes and shields
    * - calibration load
-     - TIP (dummy) TIP (M1c) TAIL (dummy) TAIL. The left dummy is tied to TIP, the right one to TAIL.
+     - TAIL (dummy) TAIL (M1c) TIP, then a dummy on a diffusion of its own, all on TAIL
      - 0.5 um
-     - dummy, M2c, dummy. The left dummy is tied to TIN, the right one to TAIL.
    * - tail switch
      - VSS (M5) TAIL, one finger across the axis
      - 6 um, 3 um of it above the axis
-     - the same row
    * - latch NMOS
-     - TIP (M6) QN (M6) TIP, then VSS (M12) TIP (M12) VSS on a second diffusion
-     - 3 um (M6), 2 um (M12)
-     - M7 and M13
-   * - QN/QP crossing
-     - shield, QN lane, QP lane, shield
+     - VSS (M12) TIP (M12) VSS, then LN (M6) TIP (M6) LN
+     - 2 um (M12), 3 um (M6)
+   * - TIP/TIN crossing
+     - TIN lane, TIP lane
      -
-     - the same lanes and shields
+   * - inverter NMOS
+     - VSS (M14) QP
+     - 0.5 um
+   * - LN/LP crossing
+     - LN lane, LP lane
+     -
    * - rings
      - right side of the p ring, left side of the n ring
      -
-     -
    * - PMOS
-     - VDD (M3) TIP (M3) VDD, VDD (M10) QN (M10) VDD, VDD (M8) QN (M8) VDD on three diffusions
-     - 0.85 um (M3), 1.0 um (M10), 2.5 um (M8)
-     - M4, M11 and M9
+     - M3, M15, M8 and M10 on four diffusions, each VDD (device) drain (device) VDD
+     - 0.85 um (M3), 1.0 um (M15), 2.5 um (M8), 1.0 um (M10)
 
-Each row other than that of M5 sits at least 0.24 um above the axis, and higher where one of its
-straps must reach a track above that. At l1 the source/drain edge of the input rows and of the latch NMOS lies 0.24 um from the
-axis, that of the calibration rows 0.565 um and that of the PMOS 0.37 um.
+M3 is the first PMOS, next to the rings, so that the TIP bus ends there. The inverter NMOS has a
+column of its own, so that its narrow fingers can rise to reach the QP track without lifting the
+latch rows. Each row other than that of M5 sits at least 0.24 um above the axis, and higher where one
+of its straps must reach a track above that. At the committed point the input and latch rows sit
+0.24 um above the axis, the inverter NMOS 0.565 um, the PMOS 0.77 um and the calibration rows
+0.965 um.
 
 Input pair
 ~~~~~~~~~~
 
 M1 and M2 form common-centroid rows, ABBA above the axis and BAAB below it, because the mirror
-exchanges A and B. With an even nf, each half holds nf/2 fingers of each device at the full finger
-width w/nf. When
-nf/2 is even, each letter is a pair of fingers around a shared drain, so the row ends on TAIL and both
-end dummies sit on TAIL. At l1 (nf 4) each half holds one letter of each device, so the upper row is
-M1 M1 M2 M2 and the lower row M2 M2 M1 M1, and the centroids of M1 and M2 meet on the axis.
-
-An odd nf draws all nf fingers in each half at half the finger width, w/(2 nf), and a half finger
-below 0.42 um is refused with a message. When nf is odd or nf/2 is odd (nf 2 or 6, for example), each
-letter is one finger and the row starts on a TIP region, so its end dummies sit on TIP and TIN.
+exchanges A and B. Each letter is a pair of fingers around a shared drain, so every row starts and
+ends on TAIL and both end dummies sit on TAIL. When nf is a multiple of 4, each half holds nf/2
+fingers of each device at the full finger width w/nf. When nf/2 is odd (nf 2 or 6), each half holds nf
+fingers of each device at half the finger width, w/(2 nf), and a half finger under 0.42 um is refused.
+An odd nf is refused with a message. At the committed point (nf 4) the upper row is M1 M1 M2 M2 and
+the lower row M2 M2 M1 M1. At the small point (6 um in 2 fingers) each half holds two fingers of
+1.5 um of each device.
 
 Calibration loads
 ~~~~~~~~~~~~~~~~~
 
-M1c is drawn above the axis and M2c below it, as a mirror pair beside the input pair, with a dummy at
-each end. Only an odd nf is drawn (l1 has nf 1). The row starts on the drain, so its left end is a TIP
-region (TIN below) and its right end a TAIL region. An even nf is refused with a message, because a
-common-centroid row would need a CALP/CALN gate crossing, which is not drawn.
+M1c is drawn above the axis and M2c below it, as a mirror pair beside the input pair. Only an odd nf
+is drawn, and an even nf is refused with a message, because a common-centroid row would need a
+CALP/CALN gate crossing. The row starts on TAIL, so it ends on a TIP region (TIN below). The dummy
+at that end stands on a diffusion of its own, 0.33 um away, with its gate and both regions on TAIL.
 
 Dummies
 ~~~~~~~
 
 A dummy is an end finger of the width and length of its neighbour. Its gate, drain and source are
-tied in li1 to the outer diffusion region, so LVS drops it as a shorted device. At l1 the cell holds
-eight dummies. The four of the input rows (3.5 um) are tied to TAIL. Of the four of the calibration
-rows (0.5 um), the two at the right ends, beside M5, are tied to TAIL. The two at the left ends are
-tied to TIP (upper row) and TIN (lower row), and the extracted netlist shows them as the devices
-``tip tip tip`` and ``tin tin tin``.
+tied in li1 to its outer diffusion region, so LVS drops it as a shorted device. The cell holds eight
+dummies, all on TAIL: two at the ends of each input row and two in each calibration row. No dummy
+touches TIP, TIN, LP, LN, QP or QN.
 
 Tail switch
 ~~~~~~~~~~~
 
 M5 is one row across the axis with nf fingers of the full width w/nf. Its gate pads lie above and
 below the row, and its contacts are centred on the axis so that the mirror completes them. The row
-joins TAIL and STR1 of the two halves. Its source/drain straps run up from the axis to the top of the
-half finger and must reach the via of the VSS track (0.56 um above the axis at l1). A tail whose
-straps end short of it is refused with a message. This sets a smallest M5 finger of about 2 um
-(Layout record, "Changes of 2026-12-25, afternoon (b51d245)").
+joins TAIL and STR1 of the two halves. Its source/drain straps run up from the axis and reach the via
+of the VSS track, 0.56 um above the axis. A finger whose half is shorter than that gets a strap that
+runs on past its diffusion. The gate contacts of M5 therefore lie at least 0.76 um from the axis.
+
+LVT devices
+~~~~~~~~~~~
+
+A device whose design point gives ``flavour = "lvt"`` is drawn with lvtn (125/44) over its gates,
+0.18 um past each gate (lvtn.4b). An LVT device never shares a diffusion with a standard one, so the
+next standard gate lies at least 0.91 um away (lvtn.3b asks 0.415 um). The lvtn of a row and that of
+its mirror merge across the axis where they would stand closer than 0.38 um (lvtn.2). At the
+committed point with M6 and M7 as LVT, the extracted netlist holds exactly their four fingers as
+``sky130_fd_pr__nfet_01v8_lvt``.
 
 Guard rings and wells
 ~~~~~~~~~~~~~~~~~~~~~
 
-The p+ tap ring (psdm) surrounds the NMOS columns and the crossing lanes and is tied to VSS. The n+ tap
-ring (nsdm) surrounds the PMOS column inside the n-well and is tied to VDD. The NMOS area inside the p
-ring is covered by nsdm and the PMOS area inside the n ring by psdm. The nsdm of the n ring reaches
-over to the p ring's psdm, so the two implants abut along the whole gap between the rings. The VSS
-bus ends on the right side of the p ring and the VDD bus on the right side of the n ring, each through
-a via.
+The p+ tap ring (psdm) surrounds the NMOS columns and the crossing lanes and is tied to VSS. The n+
+tap ring (nsdm) surrounds the PMOS column inside the n-well and is tied to VDD. The NMOS area inside
+the p ring is covered by nsdm and the PMOS area inside the n ring by psdm. The nsdm of the n ring
+reaches over to the p ring's psdm, so the two implants abut along the whole gap between the rings.
+The VSS bus ends on the right side of the p ring and the VDD bus on the right side of the n ring,
+each through a via.
 
 Wiring
 ------
@@ -178,38 +195,33 @@ Wiring
      - One licon column, li1 strip and met1 strap per region. The strap runs down to its net's track in
        the axis channel and reaches it over the row where it can.
    * - axis channel
-     - TAIL on the axis, since it is its own mirror. The other source/drain buses take tracks from 0.40 um
-       up, 0.40 um apart, by first fit in the order TIN, VSS, VDD, TIP, QN. Each bus spans only its
-       pins and lanes.
-   * - TAIL bus, left end
-     - The bus runs on to the left over the INP/INN lanes. Its left end is the mirror, about the lanes'
-       centre line, of the point where it would otherwise end over the input row, so that both lanes
-       see the same TAIL above them.
+     - TAIL on the axis, since it is its own mirror. The other source/drain buses take tracks from
+       0.40 um up, 0.40 um apart, by first fit in the order VSS, TIN, TIP, VDD, QP, LN. VSS comes
+       first so that M5's straps meet it on the lowest track. Each bus spans only its pins and lanes.
    * - gates
      - One li1 segment per gate net and gate level, and one met1 pad per segment, at its middle finger,
        up to the net's met2 bus. Segments closer than one finger take different levels, 0.47 um apart.
    * - gate buses
-     - Each bus lies 0.25 um or more above the highest gate contact of the rows it passes over. Tracks
-       are taken by first fit in the order STR1, QP, STR2, INP, INN, CALP.
+     - Each bus lies 0.25 um or more above the highest gate contact of its own pins and one track
+       above the channel buses under it. It may pass over taller rows. Tracks are taken by first fit
+       in the order LP, LN, STR1, STR2, INP, INN, CALP, and STR1 and STR2 never take neighbouring
+       tracks where they run side by side.
    * - STR1 and TAIL
      - Joined across the axis by M5 itself.
    * - STR2
      - The poly of M12 and M10 runs down to the axis and meets that of M13 and M11, with no lane.
+   * - LN
+     - The drains of M6, M8 and M10 on the channel bus, the gates of M14 and M15 on a gate bus, both
+       on the LN lane.
    * - crossings
-     - INP/INN left of the input pair, TIP/TIN between the input pair and M1c, QN/QP between the latch
-       NMOS and the p ring. One met1 lane per net runs from its bus in the upper half to the mirror of
-       its partner's bus.
-   * - crossing pair
-     - The two lanes lie 0.40 um apart and are images of each other under the half-turn about the
-       pair's centre on the axis.
-   * - shields
-     - Two per crossing pair, each 0.40 um outside a lane. A shield is li1 under met1, both 0.26 um wide
-       and full height, joined to the top and bottom sides of the p ring (VSS). The li1 takes the lanes'
-       fringe field that would otherwise reach the rows and the ring.
+     - INP/INN left of the input pair, TIP/TIN between the latch NMOS and the inverter NMOS, LN/LP
+       between the inverter NMOS and the p ring. The TAIL bus ends at M5, so it runs over none of the
+       twists. In each half a lane runs from the axis gap up to every bus of its net.
+   * - twist
+     - See below.
 
-The buses of the upper half at l1 are listed below, with y from the axis. The lower half holds their
-mirror images with the differential nets exchanged. At l1 the lanes' centre line of the INP/INN pair
-lies 1.19 um and the left end of the TAIL bus 0.30 um from the outer left edge of the p ring.
+The buses of the upper half at the committed point are listed below, with y from the axis. The lower
+half holds their mirror images with the differential nets exchanged.
 
 .. list-table::
    :header-rows: 1
@@ -220,66 +232,56 @@ lies 1.19 um and the left end of the TAIL bus 0.30 um from the outer left edge o
    * - TAIL
      - 0
      - input row, calibration row, M5
-   * - TIN
-     - 0.40
-     - the M2 drains of the input row, to the TIP/TIN lanes
    * - VSS
      - 0.40
-     - M5 and M12 sources, to the right side of the p ring
+     - M5, M12 and M14 sources, to the right side of the p ring
    * - VDD
      - 0.40
      - PMOS sources, to the right side of the n ring
-   * - TIP
+   * - TIN
      - 0.80
-     - input row, calibration row, latch NMOS, M3
-   * - QN
+     - the M2 drains of the input row, to the TIN lane
+   * - QP
+     - 0.80
+     - M14 and M15 drains
+   * - TIP
      - 1.20
-     - M6, M10 and M8 drains
+     - input row, calibration row, M12, M6 and M3
+   * - LN
+     - 1.60
+     - M6, M8 and M10 drains, to the LN lane
    * - CALP
-     - 2.205
+     - 2.605
      - the M1c gate pad
    * - STR1
-     - 4.605
+     - 4.205
      - gates of M5 and M3
-   * - QP
-     - 5.005
-     - gates of M6 and M8
+   * - LP
+     - 4.605
+     - gates of M6 and M8, to the LP lane
    * - INP
+     - 4.605
+     - gates of M1, to the INP lane
+   * - LN (gates)
      - 5.005
-     - gates of M1
+     - gates of M14 and M15, to the LN lane
+   * - INN
+     - 5.005
+     - gates of M2, to the INN lane
    * - STR2
      - 5.405
      - gates of M12 and M10
-   * - INN
-     - 5.405
-     - gates of M2
 
-The lanes of each crossing pair at l1 run between these ends (y in um).
+Twist
+~~~~~
 
-.. list-table::
-   :header-rows: 1
-
-   * - lane
-     - upper end
-     - lower end
-   * - INP
-     - INP gate bus, 5.005
-     - mirror of the INN gate bus, -5.405
-   * - INN
-     - INN gate bus, 5.405
-     - mirror of the INP gate bus, -5.005
-   * - TIP
-     - TIP channel bus, 0.80
-     - mirror of the TIN channel bus, -0.40
-   * - TIN
-     - TIN channel bus, 0.40
-     - mirror of the TIP channel bus, -0.80
-   * - QN
-     - QN channel bus, 1.20
-     - mirror of the QP gate bus, -5.005
-   * - QP
-     - QP gate bus, 5.005
-     - mirror of the QN channel bus, -1.20
+The two lanes of a pair stand 0.80 um apart and end 0.21 um from the axis. Call the net whose upper
+lane is the left one A, and the other B. Each lane ends in a met1 arm, 0.26 um high, that runs
+towards the pair's centre and stops 0.07 um short of it. A's arms lie upper left and lower right, B's
+upper right and lower left, so the four arms are mirror images. B joins its arms with a met1 step
+through the centre (two risers and a bar 0.14 um high across the axis). A joins its arms with the
+same step drawn in li1, from an mcon at the end of each arm, and passes under B's met1. The two steps
+are the only shapes of the pair off the mirror.
 
 Ports
 -----
@@ -292,31 +294,31 @@ on the longest met2 bus of its net in either half.
 
    * - port
      - pin and label
-     - shape at l1
+     - shape at the committed point
    * - INP
      - met2 69/16, 69/5
-     - INP gate bus of the lower half, y = -5.405 um
+     - INP gate bus of the lower half, y = -5.005 um
    * - INN
      - met2 69/16, 69/5
-     - INN gate bus, y = 5.405 um
+     - INN gate bus, y = 5.005 um
    * - STR1
      - met2 69/16, 69/5
-     - STR1 gate bus, y = 4.605 um
+     - STR1 gate bus, y = 4.205 um
    * - STR2
      - met2 69/16, 69/5
      - STR2 gate bus, y = 5.405 um
    * - CALP
      - met2 69/16, 69/5
-     - CALP gate bus, y = 2.205 um
+     - CALP gate bus, y = 2.605 um
    * - CALN
      - met2 69/16, 69/5
-     - CALN gate bus of the lower half, y = -2.205 um
+     - CALN gate bus of the lower half, y = -2.605 um
    * - QP
      - met2 69/16, 69/5
-     - QP gate bus, y = 5.005 um
+     - QP channel bus, y = 0.80 um
    * - QN
      - met2 69/16, 69/5
-     - QN channel bus, y = 1.20 um
+     - QN channel bus of the lower half, y = -0.80 um
    * - VSS
      - met1 68/16, 68/5
      - left side of the p ring, middle half of its height
@@ -342,6 +344,9 @@ Layers
    * - nwell
      - 64/20
      - one well under the PMOS column and its n+ ring
+   * - lvtn
+     - 125/44
+     - over the gates of LVT devices
    * - poly
      - 66/20
      - gates, gate pads, the STR2 poly across the axis
@@ -359,13 +364,13 @@ Layers
      - the p+ ring, PMOS area inside the n+ ring
    * - li1
      - 67/20
-     - source/drain strips, gate segments, dummy ties, rings, shields
+     - source/drain strips, gate segments, dummy ties, rings, one step of each twist
    * - mcon
      - 67/44
      - li1 to met1
    * - met1
      - 68/20
-     - source/drain straps, gate pads, crossing lanes, shields, rings
+     - source/drain straps, gate pads, crossing lanes and twists, rings
    * - via
      - 68/44
      - met1 to met2
@@ -403,8 +408,9 @@ Rule names are those of the kit (sky130A_mr.drc and Magic's sky130A.tech).
      - 0.33 um
      - difftap.3 (0.27 um) with 0.06 um added
    * - first gate level
-     - licon 0.25 um above the diffusion
-     - licon.14 (0.19 um), kept clear of the implant edge (0.125 um)
+     - licon 0.25 um above the diffusion, 0.76 um from the axis for M5
+     - licon.14 (0.19 um), kept clear of the implant edge (0.125 um). M5's pads keep m1.2 to a strap
+       that reaches the first track's via.
    * - gate level pitch
      - 0.47 um
      - poly.2 (0.21 um) across the diagonal between pads of neighbouring fingers
@@ -426,25 +432,28 @@ Rule names are those of the kit (sky130A_mr.drc and Magic's sky130A.tech).
    * - first channel track
      - 0.40 um above the axis
      - the axis itself holds TAIL only
-   * - met1 lane pitch
-     - 0.40 um
-     - via.4a, m1.2
+   * - lanes of a crossing pair
+     - 0.80 um apart
+     - room for the twist's arms and steps at m1.2
    * - lane to diffusion edge
      - 0.30 um
      - strap inset 0.02 um, m1.2, half a lane
-   * - shield to lane
-     - 0.40 um
-     - m1.2 between 0.26 um lines. This is also the lane pitch, so a shield stands where a lane would.
-   * - first and last shield to the p ring
-     - 0.17 um of li1 (first), 0.19 um (last)
-     - li.3 (0.17 um) between the shield's li1 and the ring's li1
+   * - lane end and twist bar
+     - lanes end 0.21 um from the axis, the bar reaches 0.07 um
+     - m1.2 between them; a bar of 0.14 um is the met1 minimum width (m1.1)
+   * - first and last lane to the p ring
+     - 0.15 um
+     - m1.2 (0.14 um) with 0.01 um added
    * - row above the axis
      - at least 0.24 um
      - poly.2 between the end caps of a row and of its mirror, more where a strap must reach its track
    * - contacts of M5
      - centred on the axis, 0.34 um (licon) and 0.36 um (mcon) pitch
      - licon.2, ct.2. The mirror completes the squares on the axis.
-   * - gate bus above the rows
+   * - lvtn
+     - 0.18 um past the gates; merged across the axis under 0.38 um
+     - lvtn.4b, lvtn.2
+   * - gate bus above its pins
      - 0.25 um above the highest gate contact
      - a margin of the generator, not a single rule
    * - via end
@@ -459,9 +468,6 @@ Rule names are those of the kit (sky130A_mr.drc and Magic's sky130A.tech).
    * - n-well
      - 0.18 um past the n+ ring's tap
      - difftap.8, difftap.10
-   * - NMOS diffusion to the p ring
-     - at least 0.25 um from the tap, 0.30 um past the nearest lane
-     - nsd.5a, psd.5a, difftap.3
    * - PMOS diffusion to the n ring
      - 0.50 um
      - a margin of the generator, not a single rule
@@ -469,20 +475,40 @@ Rule names are those of the kit (sky130A_mr.drc and Magic's sky130A.tech).
      - 0.30 um from the highest met2 to the ring's tap
      - a margin of the generator, not a single rule
 
+Range of sizes
+--------------
+
+The generator draws every point of the sizer's range: M1/M2 4 to 16 um in 2 or 4 fingers, M1c/M2c
+0.42 to 1 um in one finger, M3/M4 0.84 to 2 um, M5 2 to 8 um, M6/M7 1 to 6 um, M8/M9 0.84 to 5 um,
+M10/M11 0.84 to 2.5 um, M12/M13 0.84 to 4 um, M14/M16 0.42 to 1 um and M15/M17 0.84 to 4 um, the last
+eight in 1 or 2 fingers of at least 0.42 um. On 2026-12-25, 1,000 random points of that range (seed
+11 of a scratch script, three in ten with M6/M7 as LVT) were all drawn. 24 of them (7 with LVT), and
+the eight corners of the range (all devices at their smallest or largest width, in 1 or 2 fingers,
+with and without LVT), passed DRC and LVS with the commands above. The corners span 188.31 um2 (all
+smallest, one finger) to 349.14 um2 (all largest, one finger).
+
+Refused with a message (ValueError):
+
+- mirrored devices that differ in W, L, nf or model;
+- an odd nf of M1/M2, or a half finger of the input pair under 0.42 um;
+- an even nf of M1c/M2c;
+- a tail whose straps cannot reach the VSS track below its gate pads, which no point of the range
+  reaches.
+
 Pair balance
 ------------
 
-The balance of each differential pair is read from signoff's pex netlist. Every Cw line is summed per
-pair of nets, in fF. For each net X and its partner X', the total of X is compared with that of X',
-and each coupling X-Y with X'-Y', where Y' is the partner of Y or Y itself. A row is within tolerance
-when the two values differ by at most 0.002 fF or 0.05 % of the larger, whichever is larger. The
-tolerance follows from the estimate in (Comparator design, "Offset"), by which a 1 % difference on
-TIP is about 1.5 mV at the input. 0.05 % is then about 0.08 mV, near the 0.05 mV budget for the
-systematic offset.
+The balance of each differential pair is read from the extracted netlist with
+``benchmarks/pair_balance.py``. Every Cw line is summed per pair of nets, in fF. For each net X and
+its partner X', the total of X is compared with that of X', and each coupling X-Y with X'-Y'. A row
+is within tolerance when the two values differ by at most 0.002 fF or 0.05 % of the larger,
+whichever is larger.
 
-The figures below come from ``.venv/bin/python benchmarks/pair_balance.py`` on the extracted netlist of
-the run of b38a5eb. None of the 35 rows lies outside tolerance. The largest imbalance is
-C(INP) - C(INN) = -0.0014 fF (0.03 %).
+At the committed point 8 of 45 rows lie outside tolerance (run of the figures above). Each twist
+puts one net's step in li1, nearer the substrate, and the other's in met1, so the remaining
+difference is mostly to VSS. The mirror-exact layout of the first structure, with VSS shields around
+each crossing, held every row within tolerance. The systematic offset of this layout is not
+simulated yet.
 
 .. list-table::
    :header-rows: 1
@@ -490,103 +516,110 @@ C(INP) - C(INN) = -0.0014 fF (0.03 %).
    * - pair
      - total of X, fF
      - total of X', fF
+     - largest row outside tolerance
    * - TIP / TIN
-     - 10.2146
-     - 10.2145
+     - 10.771
+     - 10.815
+     - TIP-VSS / TIN-VSS, -0.041 fF
+   * - LP / LN
+     - 12.203
+     - 12.253
+     - LP-VSS / LN-VSS, -0.046 fF
    * - QP / QN
-     - 9.3095
-     - 9.3103
+     - 2.007
+     - 2.007
+     - none
    * - INP / INN
-     - 5.3723
-     - 5.3736
+     - 4.212
+     - 4.153
+     - INP-VSS / INN-VSS, +0.069 fF
    * - CALP / CALN
-     - 0.4040
-     - 0.4040
+     - 0.377
+     - 0.376
+     - none
 
-The largest couplings of TIP and QP in the same netlist are listed below. TIN and QN carry the
-mirrored couplings within the tolerance above.
+Wiring capacitance per net
+--------------------------
+
+Each figure is the sum of every Cw line that touches the net, as ``luslatch wiring`` prints it. The
+goal is at most 3 fF on each of TIP, TIN, LP, LN, QP, QN, STR1 and STR2. Only QP and QN meet it.
+The lvtn layer adds no wiring, so the LVT point gives the committed point's figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - committed, fF
+     - small, fF
+     - LVT latch, fF
+   * - TIP
+     - 10.771
+     - 7.080
+     - 10.771
+   * - TIN
+     - 10.815
+     - 7.126
+     - 10.815
+   * - LP
+     - 12.203
+     - 7.601
+     - 12.203
+   * - LN
+     - 12.253
+     - 7.652
+     - 12.253
+   * - QP
+     - 2.007
+     - 1.639
+     - 2.007
+   * - QN
+     - 2.007
+     - 1.639
+     - 2.007
+   * - STR1
+     - 5.118
+     - 4.529
+     - 5.118
+   * - STR2
+     - 7.418
+     - 4.893
+     - 7.418
+
+At the committed point all Cw lines add up to 73.54 fF. The largest couplings of the nets furthest
+from the goal are listed below.
 
 .. list-table::
    :header-rows: 1
 
    * - coupling
      - fF
+     - where
    * - TIP-TAIL
-     - 3.51
+     - 3.37
+     - straps of the input rows, 0.17 um apart over 3.5 um fingers
    * - TIP-VSS
-     - 2.86
-   * - TIP-QN
-     - 1.82
-   * - TIP-VDD
-     - 0.45
-   * - QP-VDD
-     - 2.44
-   * - QP-VSS
-     - 2.03
-   * - QP-TIN
-     - 1.82
-   * - QP-STR1
-     - 0.97
-   * - QP-STR2
-     - 0.98
+     - 2.48
+     - substrate under the TIP bus and straps
+   * - TIP-LN
+     - 1.86
+     - M6 straps, and the TIP and LN buses over the latch
+   * - LN-VDD
+     - 3.09
+     - straps of M8 and M10, and LN wiring over the n-well
+   * - LN-LP
+     - 3.04
+     - M6 and M8 drains beside their gates, the LN/LP lanes and twist
+   * - STR2-VSS
+     - 2.48
+     - the STR2 bus from M12 to M10 and its pads
+   * - STR2-VDD
+     - 2.41
+     - the same, over the n-well
 
-Wiring capacitance per net
---------------------------
-
-Each figure is the sum of every Cw line that touches the net, in the extracted netlist of the run of
-b38a5eb. The goal column gives the wiring goal of at most 3 fF on each of TIP, TIN, LP, LN, QP, QN,
-STR1 and STR2. That goal belongs to the comparator's second structure, with output inverters driven
-from the latch nodes LP and LN, which is not built. The present cell has no LP or LN, and none of its
-six nets under the goal meets it yet.
-
-.. list-table::
-   :header-rows: 1
-
-   * - net
-     - fF
-     - goal, fF
-   * - VSS
-     - 37.185
-     -
-   * - VDD
-     - 21.587
-     -
-   * - TAIL
-     - 13.84
-     -
-   * - TIP
-     - 10.215
-     - at most 3, not met
-   * - TIN
-     - 10.215
-     - at most 3, not met
-   * - QN
-     - 9.31
-     - at most 3, not met
-   * - QP
-     - 9.31
-     - at most 3, not met
-   * - STR2
-     - 6.636
-     - at most 3, not met
-   * - INN
-     - 5.374
-     -
-   * - INP
-     - 5.372
-     -
-   * - STR1
-     - 5.144
-     - at most 3, not met
-   * - CALP
-     - 0.404
-     -
-   * - CALN
-     - 0.404
-     -
-   * - all Cw lines
-     - 67.50
-     -
+Two parts of this wiring do not depend on routing. The source/drain straps run over the whole finger,
+so a strap beside straps of other nets at the finger pitch costs about 0.1 fF per um on each side.
+The gate buses lie above the tallest rows they serve (M5, M6 and M8 at the committed point), so the
+LN and LP lanes are about 5 um long in each half.
 
 LVS
 ---
@@ -598,17 +631,19 @@ LVS
      - seen
    * - fingers
      - signoff reads W of the schematic as the total width and ignores nf. Magic extracts one device per
-       finger, and parallel fingers merge by summing W.
+       finger, and parallel fingers merge by summing W. An input pair in 2 fingers is therefore drawn
+       as 4 fingers of half width in each half.
    * - shorted dummy
-     - signoff drops a device only when its drain, gate and source are on one net. A dummy with its gate
-       on VSS is kept and fails LVS, so each dummy is tied to its own outer diffusion.
+     - signoff drops a device only when its drain, gate and source are on one net. Each dummy is tied
+       to its own outer diffusion, on TAIL.
    * - bodies
      - NMOS bodies reach VSS through the p+ ring, PMOS bodies VDD through the n+ ring.
-   * - result at l1
-     - 15 devices and 10 ports match (run of b38a5eb).
+   * - result
+     - 19 devices and 10 ports match at the committed, small and LVT points.
    * - planted fault tail_short
-     - The patch ties TAIL to VSS in metal. The run of b38a5eb caught it by lvs (12 nets in the layout,
-       13 in the schematic).
+     - The patch ties TAIL to VSS in met2. In a patched copy at commit 9faa319, lvs failed with 14 nets
+       in the layout and 15 in the schematic (``signoff run signoff/luslatch.toml --only drc,lvs``,
+       2026-12-25).
 
 Not drawn yet
 -------------
@@ -618,32 +653,21 @@ Not drawn yet
 
    * - item
      - state
-   * - second structure
-     - Output inverters on LP and LN, a smaller first stage and the clock drivers beside the cell are
-       not drawn.
    * - wiring goal of 3 fF
-     - Not met. At l1 TIP and TIN carry 10.215 fF each, QP and QN 9.31 fF each, STR2 6.636 fF and STR1
-       5.144 fF.
-   * - calibration-row dummies
-     - With an odd nf one end of each calibration row is a TIP region (TIN below), so one dummy of
-       each row sits on TIP or TIN and loads it.
-   * - input pair with nf or nf/2 odd
-     - The end dummies sit on TIP and TIN. M1 and M2 in 2 fingers are drawn wrong (Listed misses).
+     - Met on QP and QN only (see "Wiring capacitance per net").
+   * - pair balance
+     - The twists leave 8 of 45 rows outside tolerance, by up to 0.069 fF.
+   * - clock drivers and top cell
+     - Not drawn by this generator.
    * - M1c/M2c at even nf
      - Refused with a message. A common-centroid row needs a CALP/CALN gate crossing.
-   * - M1c/M2c centroid at odd nf
+   * - M1c/M2c centroid
      - They are a mirror pair, M1c above the axis and M2c below, so their centroids do not coincide.
-   * - crossings
-     - The six crossing lanes are the only parts off the mirror. Each pair is balanced by its half-turn
-       symmetry and its shields, not by the mirror.
-   * - systematic offset of the extracted cell
-     - Measured at 0.025 mV at tt, the offset bench's smallest reading (Comparator design, "Offset").
-       The bench cannot resolve it further against the 0.05 mV budget.
    * - LEF, xschem symbol, Verilog model
      - Not built.
    * - own checks (centroid, guard ring) and their planted faults
      - Not built.
    * - density and antenna rules
-     - Not run by signoff on this cell (notes of the run of b38a5eb).
+     - Not run by signoff on this cell.
    * - wire resistance
      - Not extracted. The pex runs with parasitics "c".

@@ -5,15 +5,7 @@ A listed miss is a test case that fails and stays in the unit tests, marked as a
 with its reason. None fails CI. Each mark is strict, so a miss that starts to pass fails the unit
 tests.
 
-.. list-table::
-   :header-rows: 1
-
-   * - test
-     - reason
-     - since
-   * - tests/test_layout_lvs_cases.py::test_input_pair_two_fingers
-     - The layout generator draws M1 and M2 in 2 fingers of 4 um with TIP and TIN left open.
-     - 2026-12-25
+No test case is listed at present.
 
 Planted faults
 --------------
