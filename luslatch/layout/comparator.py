@@ -28,7 +28,7 @@ SWAP = {"TIP": "TIN", "TIN": "TIP", "LP": "LN", "LN": "LP", "QP": "QN", "QN": "Q
 PORTS = ("INP", "INN", "STR1", "STR2", "CALP", "CALN", "QP", "QN", "VDD", "VSS")
 RAILS = ("VSS", "VDD")
 # gate buses by first fit in this order; the two strobes never take neighbouring tracks where they run
-# side by side, which cost STR1 and STR2 about 0.8 fF each
+# side by side
 GATE_ORDER = ("LP", "LN", "STR1", "STR2", "INP", "INN", "CALP")
 GATE_QUIET = ("STR1", "STR2")
 
@@ -170,7 +170,7 @@ CROSSINGS = (("input", "INP", "INN"), ("latch", "TIN", "TIP"), ("rings", "LN", "
 
 HALF = R.MET1_WIDTH // 2          # 130: half a strap, lane or bus
 VIA_REACH = 160                   # via centre to the end of its metal (via.5a, m2.5)
-PAIR_PITCH = 800                  # the two lanes of a crossing pair, with the twist's jog between them
+PAIR_PITCH = 800                  # the two lanes of a crossing pair, with the twist's arms between them
 LANE_EDGE = 300                   # diffusion edge to a lane's centre: strap inset, m1.2, half a lane
 SD_PITCH = 400                    # axis channel track pitch
 TRACK0 = 400                      # first channel track above the axis; y = 0 holds only a shared net
@@ -179,7 +179,7 @@ GATE_CLEAR = 250                  # top of the highest gate contact to the first
 # the tail's gate contacts stay clear of a strap that runs up to the first track's via: m1.2 and m1.5
 TAIL_GATE_FLOOR = TRACK0 + VIA_REACH + R.METAL_SPACE + R.MET1_OVER_MCON_END
 LANE_END = 210                    # lanes stop this far from the axis, where the twist takes over
-TWIST_HALF = 70                   # half the twist's met1 bar (m1.1); LANE_END keeps m1.2 to it
+TWIST_HALF = 70                   # half of B's bar across the axis (m1.1); LANE_END keeps m1.2 to it
 TWIST_REACH = LANE_END + R.MET1_WIDTH                      # 470: reach of the twist's met1 arms
 
 
@@ -212,7 +212,7 @@ class Layout:
         edge = None                                    # right diffusion edge of the last column
         for name, row in self.columns:
             if name in gaps:
-                # the first lane keeps m1.2 to the ring's met1 and its twist li.3 to the ring's li1
+                # the first lane keeps m1.2 to the ring's met1
                 base = inner + R.METAL_SPACE + HALF + 10 if edge is None else edge + LANE_EDGE
                 for i, net in enumerate(gaps[name]):
                     self.lane_x[net] = base + i * PAIR_PITCH

@@ -53,4 +53,3 @@ IMPLANT_SPACE = 380           # nsdm.1, psdm.1
 TAP_WIDTH = 290               # licon in tap with 0.06 um each side
 LVT_OVER_GATE = 180           # lvtn.4b
 LVT_SPACE = 380               # lvtn.2
-LVT_TO_GATE = 415             # lvtn.3b: to a standard gate across source/drain
