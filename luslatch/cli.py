@@ -49,6 +49,9 @@ def main(argv=None):
     sizing.add_argument("--cores", default="0", help="cores for the bench runs of a trial, e.g. 0,1")
     sizing.add_argument("--record", required=True, help="JSON-lines file that every trial is appended to")
     sizing.add_argument("--work", default="build/search")
+    wires = commands.add_parser("wiring", help="print the wiring capacitance of the goal nets from an extracted netlist")
+    wires.add_argument("netlist")
+    wires.add_argument("--prefix", default="", help="prefix of the comparator's inner nets in a top cell, such as xc_")
     args = parser.parse_args(argv)
     if args.command == "search":
         return _search(args)
@@ -56,6 +59,10 @@ def main(argv=None):
         return _noise(args)
     if args.command == "dstr":
         return _dstr(args)
+    if args.command == "wiring":
+        from . import wiring
+
+        return wiring.main(args.netlist, args.prefix)
     try:
         made = build(args.design, args.out)
     except design.DesignError as error:

@@ -11,6 +11,7 @@ class Finger:
     source: str
     w: int             # finger width, nm
     l: int             # gate length, nm
+    lvt: bool = False
 
 
 @dataclass
@@ -30,6 +31,7 @@ class Row:
     shapes: list = field(default_factory=list)     # (layer, (x1, y1, x2, y2))
     pins: list = field(default_factory=list)
     fingers: list = field(default_factory=list)    # (x_left, Finger)
+    lvt: list = field(default_factory=list)        # lvtn boxes over the gates of LVT runs
 
 
 def snap(v):
@@ -73,7 +75,7 @@ def _levels(segments):
     return [level[i] for i in range(len(segments))]
 
 
-def build_row(runs, nmos=True, run_gap=R.DIFF_SPACE + 60, straddle=False):
+def build_row(runs, nmos=True, run_gap=R.DIFF_SPACE + 60, straddle=False, gate_floor=0):
     """A row of runs, each (fingers, start_net) on one continuous diffusion, in local nm."""
     # local y runs from 0, where the straps leave downwards, to the finger width, with the gate pads above
     row = Row(nmos=nmos)
@@ -85,6 +87,8 @@ def build_row(runs, nmos=True, run_gap=R.DIFF_SPACE + 60, straddle=False):
     for fingers, start in runs:
         if len({f.w for f in fingers}) != 1:
             raise ValueError("one diffusion run holds fingers of one width")
+        if len({f.lvt for f in fingers}) != 1:
+            raise ValueError("one diffusion run holds fingers of one flavour")
         w = fingers[0].w
         nets = regions(fingers, start)
         x0 = x
@@ -112,9 +116,13 @@ def build_row(runs, nmos=True, run_gap=R.DIFF_SPACE + 60, straddle=False):
                 row.fingers.append((x, f))
                 x += f.l
         row.shapes.append((R.DIFF, (x0, 0, x, w)))
+        if fingers[0].lvt:
+            # lvtn.4b around the gates; the end regions are wide enough to hold it
+            first, last = poly_x[-len(fingers)][0], poly_x[-1][0] + fingers[-1].l
+            row.lvt.append((first - R.LVT_OVER_GATE, -R.LVT_OVER_GATE, last + R.LVT_OVER_GATE, w + R.LVT_OVER_GATE))
         x += run_gap
     row.width = x - run_gap
-    _gates(row, poly_x, wmax, outer)
+    _gates(row, poly_x, wmax, outer, gate_floor)
     return row
 
 
@@ -158,7 +166,7 @@ def _sd_contacts(row, cx, w, net, straddle=False):
     row.pins.append(Pin(cx, net, top, "sd"))
 
 
-def _gates(row, poly_x, wmax, outer):
+def _gates(row, poly_x, wmax, outer, floor=0):
     # segments: one per gate net, one per dummy finger
     segments = []
     index_of = {}
@@ -182,7 +190,8 @@ def _gates(row, poly_x, wmax, outer):
     for s, fs in enumerate(members):
         for i in fs:
             level_of_finger[i] = levels[s]
-    lic_bottom = [wmax + R.GATE_LICON_TO_DIFF + k * R.LEVEL_PITCH for k in range(max(levels) + 1)]
+    first = max(wmax + R.GATE_LICON_TO_DIFF, floor)
+    lic_bottom = [first + k * R.LEVEL_PITCH for k in range(max(levels) + 1)]
     # poly fingers up to their pad
     for i, (xl, f) in enumerate(poly_x):
         k = level_of_finger[i]
@@ -223,7 +232,8 @@ def _gates(row, poly_x, wmax, outer):
             ox, ow = outer[i0]
             lo, hi = min(lo, ox - R.CONTACT // 2), max(hi, ox + R.CONTACT // 2)
             row.shapes.append((R.LI, (lo, y1, hi, y1 + R.CONTACT)))
-            row.shapes.append((R.LI, (ox - R.CONTACT // 2, ow - 100, ox + R.CONTACT // 2, y1 + R.CONTACT)))
+            # the tie overlaps the contact strip, whose top falls anywhere up to 0.14 um under the edge
+            row.shapes.append((R.LI, (ox - R.CONTACT // 2, ow // 2, ox + R.CONTACT // 2, y1 + R.CONTACT)))
             continue
         row.shapes.append((R.LI, (lo, y1, hi, y1 + R.CONTACT)))
         # one met1 pad at the middle finger of the segment
