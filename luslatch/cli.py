@@ -49,6 +49,7 @@ def main(argv=None):
     sizing.add_argument("--cores", default="0", help="cores for the bench runs of a trial, e.g. 0,1")
     sizing.add_argument("--record", required=True, help="JSON-lines file that every trial is appended to")
     sizing.add_argument("--work", default="build/search")
+    sizing.add_argument("--start", action="store_true", help="the first trial takes the design point's own widths")
     wires = commands.add_parser("wiring", help="print the wiring capacitance of the goal nets from an extracted netlist")
     wires.add_argument("netlist")
     wires.add_argument("--prefix", default="", help="prefix of the comparator's inner nets in a top cell, such as xc_")
@@ -106,7 +107,8 @@ def _search(args):
     def evaluator(text, number):
         return search.evaluate(text, Path(args.work) / f"trial_{number:04d}", root, cores, python=sys.executable)
 
-    study = search.run(base, args.trials, args.seed, evaluator, args.record, lvt)
+    enqueue = [search.widths_of(base)] if args.start else []
+    study = search.run(base, args.trials, args.seed, evaluator, args.record, lvt, enqueue)
     best = study.best_trial
     print(f"best trial {best.number}: objective {best.value:.1f}")
     return 0

@@ -192,6 +192,12 @@ def evaluate(text, folder, root, cores, corners=DELAY_CORNERS, python="python3")
     return outcome
 
 
+def widths_of(text):
+    """The searched widths of a design point, as a trial's parameters."""
+    point = design.parse(text, "<start>")
+    return {name: point.device(name).w_um for name, _, _ in SPACE}
+
+
 def run(base_text, trials, seed, evaluator, record, lvt=(), enqueue=()):
     """An optuna study of `trials` trials from a fixed seed. evaluator(text, number) gives an Outcome;
     every trial goes into the record file as one JSON line. Returns the study."""

@@ -138,3 +138,9 @@ def test_a_refused_point_is_recorded_without_a_run(tmp_path):
     search.run(BASE.replace("[device.M12]", "[device.M12x]"), 1, 3, counting, tmp_path / "r.jsonl")
     record = json.loads((tmp_path / "r.jsonl").read_text())
     assert calls == [] and record["value"] == search.INFEASIBLE and "design point" in record["reason"]
+
+
+def test_start_takes_the_design_points_widths(tmp_path):
+    start = search.widths_of(search.point_text(BASE, middle()))
+    study = search.run(BASE, 2, 3, fake, tmp_path / "s.jsonl", enqueue=[start])
+    assert study.trials[0].params == pytest.approx(middle(), abs=0.006)
