@@ -19,8 +19,11 @@ DELAY_MAX_PS = 450.0
 DELAY_CORNERS = ("ss_1v62", "sf_1v62", "fs_1v62", "ff_1v62")
 # objective: energy, plus this many fJ for each ps of the worst delay past its row
 PS_WEIGHT = 4.0
-# a trial whose build, extraction or bench fails, or that decides a wrong sign
+# a trial whose build, extraction or energy bench fails
 INFEASIBLE = 1e4
+# a corner with no decision of the right sign counts as this delay, past the 1 ns evaluation half, so
+# that the search still sees how far such a point is from the row
+UNDECIDED_PS = 1000.0
 # input pair area at least 0.75 um2, from the offset target of 11.6 mV sigma (plan review B4) and the
 # first point's 6.92 mV at 2.1 um2, scaled as 1/sqrt(W L). It sets M1's narrowest width at L 0.15 um.
 PAIR_AREA_MIN_UM2 = 0.75
@@ -130,10 +133,12 @@ class Outcome:
 
 
 def objective(outcome):
-    """Energy in fJ, with PS_WEIGHT fJ for every ps by which the worst delay passes its row."""
-    if not outcome.feasible():
+    """Energy in fJ, with PS_WEIGHT fJ for every ps by which the worst delay passes its row; an
+    undecided corner counts as UNDECIDED_PS."""
+    if outcome.energy_fj is None or not outcome.delay_ps or outcome.reason.startswith(("build", "design point", "energy")):
         return INFEASIBLE
-    return outcome.energy_fj + PS_WEIGHT * max(0.0, outcome.worst_delay() - DELAY_MAX_PS)
+    worst = max(UNDECIDED_PS if value is None else value for value in outcome.delay_ps.values())
+    return outcome.energy_fj + PS_WEIGHT * max(0.0, worst - DELAY_MAX_PS)
 
 
 # files a trial's own copy of the project needs

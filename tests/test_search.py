@@ -92,14 +92,20 @@ def test_worst_delay_either_order(first, second):
     assert outcome.worst_delay() == 430.0
 
 
-def test_a_missing_delay_is_infeasible():
-    outcome = Outcome(energy_fj=250.0, delay_ps={"ss_1v62": 400.0, "fs_1v62": None})
-    assert outcome.worst_delay() is None and not outcome.feasible()
-    assert search.objective(outcome) == search.INFEASIBLE
+def test_an_undecided_corner_counts_past_the_half_period():
+    outcome = Outcome(energy_fj=250.0, delay_ps={"ss_1v62": 400.0, "fs_1v62": None},
+                      reason="delay at fs_1v62: no decision of the right sign")
+    assert outcome.worst_delay() is None and not outcome.feasible() and not outcome.meets()
+    assert search.objective(outcome) == pytest.approx(250.0 + search.PS_WEIGHT * (search.UNDECIDED_PS - 450.0))
 
 
-def test_a_reason_is_infeasible():
-    assert search.objective(Outcome(energy_fj=250.0, delay_ps={"tt": 300.0}, reason="build: refused")) == search.INFEASIBLE
+@pytest.mark.parametrize("reason", ["build: refused", "design point: M6 at 9 um", "energy at tt: no figure"])
+def test_a_failed_build_or_energy_is_infeasible(reason):
+    assert search.objective(Outcome(energy_fj=250.0, delay_ps={"tt": 300.0}, reason=reason)) == search.INFEASIBLE
+
+
+def test_no_energy_is_infeasible():
+    assert search.objective(Outcome(delay_ps={"tt": 300.0})) == search.INFEASIBLE
 
 
 @pytest.mark.parametrize("delay, value", [(450.0, 250.0), (450.5, 252.0), (400.0, 250.0)])
