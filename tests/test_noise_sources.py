@@ -33,7 +33,7 @@ def test_tables_match_noise_at_every_point(sources, tmp_path):
 def test_latch_devices_conduct_at_the_onset_point(sources, tmp_path, points):
     # the onset point is where the latch sources are sized and checked, so M6/M7 must carry noise there
     reference = noise.device_noise(CELL, points["onset"], tmp_path)
-    assert reference["qn"]["M6"] > noise.SHARE * sum(reference["qn"].values())
+    assert reference["ln"]["M6"] > noise.SHARE * sum(reference["ln"].values())
 
 
 def test_streams_match_their_tables(sources, tmp_path, points):
