@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 DESIGN := designs/comparator.toml
 
-.PHONY: all venv build noise extract dstr test unit signoff clean
+.PHONY: all venv build cells noise extract dstr test unit signoff clean
 
 all: build noise
 
@@ -17,6 +17,10 @@ venv: $(VENV)/.installed
 
 build: venv
 	$(PY) -m luslatch.cli build $(DESIGN) --out build
+
+# the committed schematics, written again from the design point
+cells: build
+	cp build/netlist/comparator.spice build/netlist/clockgen.spice build/netlist/comparator_top.spice cells/
 
 # noise sources of the noise bench, from the kit's .noise of every device (about a minute)
 noise: build
