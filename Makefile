@@ -29,6 +29,7 @@ noise: build
 # extracted netlists for the hand checks and the wiring report
 extract: build
 	signoff extract signoff/luslatch.toml comparator comparator_top
+	$(PY) -m luslatch.cli wiring build/extracted/comparator_top.spice --prefix xc_
 
 # the extracted top cell's dSTR at every corner, written into the design point (about a minute)
 dstr: build

@@ -1,3 +1,4 @@
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -43,3 +44,16 @@ def test_a_table_written_by_hand_is_refused():
     base = base.split("# dSTR of the extracted top cell")[0] + "[dstr_ps]\ntt = 80.0\n"
     with pytest.raises(design.DesignError, match="did not write"):
         dstr.record(base, dstr.parse((CASES / "dstr_all_corners.txt").read_text()), "a test")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_1v62"])
+def test_recorded_dstr_matches_the_extracted_top_cell(corner):
+    # one clock_order run on the extracted top cell, against the design point's record
+    recorded = design.load(ROOT / "designs" / "comparator.toml").dstr_ps
+    assert corner in recorded, "the design point records no dSTR: run `make dstr`"
+    done = subprocess.run(["signoff", "sim", dstr.CONFIG, "clock_order", "--corner", corner], cwd=ROOT,
+                          capture_output=True, text=True, timeout=600)
+    lines = [line for line in done.stdout.splitlines() if line.startswith(f"clock_order {corner}:")]
+    assert done.returncode == 0 and lines, done.stdout[-2000:] + done.stderr[-2000:]
+    measured = float(dict(part.split("=") for part in lines[0].split(": ", 1)[1].split(", "))["dstr_ps"])
+    assert measured == pytest.approx(recorded[corner], abs=1.0)
