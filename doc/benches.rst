@@ -1,32 +1,36 @@
 Benches
 =======
 
-Every bench is a plain ngspice deck that instantiates the cell ``comparator`` by name and takes the
+Every bench is a plain ngspice deck that instantiates the top cell ``comparator_top`` by name and takes the
 corner's parameters ``vdd``, ``vcm``, ``cload`` and ``fclk`` from signoff, and none sets its own value
 for them. Signoff runs each deck on the extracted netlist, one thread a run, and reads the lines it
 prints as ``name = number``. A measurement that cannot be made prints ``name = failed``, never a
 value.
 
-All benches share the same surroundings. The clock CK is a pulse from 0 to VDD with 20 ps edges and
-a period of 1/fclk, rising half a period in. STR1 and STR2 reach the cell from the transistor-level
-clock drivers (Comparator design, "Clock drivers") on their own supply VCLK at VDD, together with
-the dSTR line that ``luslatch build`` writes. CALP and CALN are held at 0 V, so the calibration
-loads are off, and each output carries ``cload``. A node held at the period lets the control
-scripts read ``fclk``. The clock drivers are transistor-level devices of the benches and are not
-laid out yet, which signoff notes for every deck.
+All benches share the same surroundings. The top cell holds the comparator and its clock drivers
+(Comparator design, "Clock drivers"), drawn side by side and extracted as one netlist, so the
+routes between them, the dSTR line and the drivers' own wiring are part of every run. The clock CK
+is a pulse from 0 to VDD with 20 ps edges and a period of 1/fclk, rising half a period in, and it
+is the only clock a deck drives. The clock drivers run from their own supply VCLK at VDD, and
+STR1 and STR2 are ports of the top cell, so a deck reads them where they reach the comparator.
+CALP and CALN are held at 0 V, so the calibration loads are off, and each output carries
+``cload``. A node held at the period lets the control scripts read ``fclk``. No deck holds a device
+of its own.
 
 The project's own ngspice runs (the characterisation decks, the bench-logic tests and the
 clock-energy hand check) go through the package's runner, with one folder and one thread a run. A
 run in which ngspice reports an error, or which exits non-zero, raises an error and is never read
 as a result.
 
-A decision is read in the comparator's sense: QP - QN is positive for INP above INN. The counts of
-each deck are fixed in the deck and stated in the Budget.
+A decision is read in the comparator's sense: QP - QN is positive for INP above INN. The outputs
+rest at 0 V and the winning output rises (Comparator design, "Phases"), and every deck reads only
+the sign of QP - QN with at least VDD/2 between the outputs, so a deck reads the same whichever
+way the outputs rest. The counts of each deck are fixed in the deck and stated in the Budget.
 
 delay
 -----
 
-The delay bench runs four instances of the cell, each with its own clock drivers and one history
+The delay bench runs four instances of the top cell, each with its own clock drivers and one history
 of the measured decision: np (-1 mV, then +1 mV), pn (+1 mV, then -1 mV), pp and nn (the same sign
 twice). The inputs step during the reset half of cycle 2, a quarter period before STR1 rises, and
 cycle 2 is measured. The last decision can leave an imbalance either way (Comparator design,
@@ -36,7 +40,9 @@ Each delay runs from STR1 rising through VDD/2 until the outputs differ by VDD/2
 sense. STR1 of instance np times all four, because the four drivers are equal and share CK. The
 sign is read again at 0.975 of a period after cycle 2's clock edge, since a latch does not turn
 back once decided. The bench prints ``delay_ps``, the slowest of the four, together with
-``dstr_ps`` (STR2's rise after STR1's) and ``str_fall_order_ps`` (STR1's fall after STR2's). It
+``dstr_ps`` (STR2's rise after STR1's) and ``str_fall_order_ps`` (STR1's fall after STR2's, both
+read in cycle 1 from CK's fall on, because at ss 1.62 V STR1 can fall later than a quarter period
+after CK). It
 prints ``delay_ps = failed`` when any history decides the wrong sign, decides after the evaluation
 half-period, or when either clock figure is negative, because the bench's conditions then do not
 hold (the planted fault str1_falls_first is such a case).
@@ -49,11 +55,10 @@ The energy bench runs one instance for 10 cycles. The input alternates its sign 
 from VCLK over the last 8 cycles, times VDD, divided by 8. It prints ``energy_fj`` and its two
 parts ``energy_vdd_fj`` and ``energy_clk_fj``.
 
-Two 0 V sources between the clock drivers and the cell measure the charge into the cell's STR1 and
-STR2 nets on their rising edges only. Times VDD, it gives ``energy_str_load_fj``, the figure of the
-clock-energy hand check (Comparator design, "Clock-energy hand check"). Each of the 8 decisions is
-checked for its sign at the end of its evaluation half, and a single wrong decision prints
-``energy_fj = failed``.
+Each of the 8 decisions is checked for its sign at the end of its evaluation half, and a single
+wrong decision prints ``energy_fj = failed``. The clock-energy hand check has its own deck, because
+the top cell holds no point between the drivers and the comparator where a current can be read
+(Comparator design, "Clock-energy hand check").
 
 clock_order
 -----------
@@ -172,11 +177,12 @@ point, 12 % for M5 at the evaluation point), so it is not small below that. Over
 it acts as an offset that wanders from one decision to the next, which the noise figure of this
 bench does not contain.
 
-``luslatch noise`` (part of ``make`` and ``make test``) characterises the seven tables, one for each
-pair, in about 46 s on one core, and writes ``build/noise/sources.spice``, the subcircuit
-``lus_noise`` with one stream, one table and one current source per device. Each bench instance
-connects it to the cell's inner nets by their hierarchical names (``xdut_1.tip``, ``xdut_1.tin``,
-``xdut_1.tail``) and to its ports.
+``luslatch noise`` (part of ``make`` and ``make test``) characterises the nine tables, one for each
+mirrored pair and one for M5, and writes ``build/noise/sources.spice``, the subcircuit ``lus_noise``
+with one stream, one table and one current source per device. A device drawn as nfet_01v8_lvt gets
+a table of that model. Each bench instance connects the subcircuit to the comparator's inner nets
+in the extracted top cell by their hierarchical names (``xdut_1.xc_tip``, ``xdut_1.xc_tin``,
+``xdut_1.xc_tail``, ``xdut_1.xc_lp``, ``xdut_1.xc_ln``) and to its ports.
 
 The sources are checked against ``.noise`` at four operating points of the cell, frozen from a
 transient at dVin = 0 at tt on the schematic netlist, with every inner node and output held by a
@@ -198,8 +204,9 @@ source whose current is the node's noise:
      - M6 carries 2 % of the tail's peak current (STR2 is then about half-way up)
      - M1, M2, M5, M6, M7, M10, M11, M12, M13
    * - latch
-     - 0.15 of a period after STR2 rises, QP = QN and TIP = TIN averaged to the metastable point
-     - M1, M2, M5, M6 to M9, M12, M13
+     - 0.15 of a period after STR2 rises, TIP = TIN, LP = LN and QP = QN averaged to the metastable
+       point
+     - M1, M2, M5, M6 to M9, M12, M13, and the inverters M14 to M17 at their switching point
 
 At each point the test compares, for each held node, the sum of the densities that the sources'
 tables give with ``.noise``'s density at that node, and for each device that carries at least 5 %
@@ -316,21 +323,13 @@ table of the draw at seed 7, printed sigma_mv = 0.737851, mu_mv = 0.101997, sigm
 draws of the test, fitted in a Python session the same day, spread sigma by 0.039 mV against a mean
 printed error of 0.037 mV.
 
-Characterisation decks
-----------------------
-
-The characterisation deck of the dSTR line measures dSTR and the order of the falling edges as the
-clock_order bench does, with +1 mV held every cycle, so that cycle 2 repeats cycle 1's sign. It
-also prints ``repeat_sign_right``, which is 0 when the last decision outweighs 1 mV. The caller
-supplies the models, the corner's parameters and the cell, as signoff does for the sign-off
-benches. It made the dSTR table of the clock drivers and the memory table of m02 (Sizing record,
-"Decision memory of m02").
-
 Stand-in comparator
 -------------------
 
 The benches' own measurement logic is tested on a stand-in comparator, a test input built from
-behavioural sources. It decides by the sign of INP - INN against a threshold and switches one output
+behavioural sources. It sits in a stand-in top cell beside the clock drivers' schematic, so the
+benches drive it as they drive the extracted top cell, and the inner nets that the noise bench
+reaches by name are tied down there. It decides by the sign of INP - INN against a threshold and switches one output
 a set time after STR1 rises through VDD/2, with no memory from one cycle to the next. Every bench
 test sets all of its parameters.
 
@@ -350,8 +349,8 @@ test sets all of its parameters.
      - threshold in volts: the decision is positive for INP - INN above it
      - 0
    * - stub_rest
-     - 0: both outputs rest at VDD and the losing one falls. 1: both rest at 0 V and the winning one
-       rises, as in the later structure.
+     - 0: both outputs rest at VDD and the losing one falls, as in the first structure. 1: both rest
+       at 0 V and the winning one rises, as the comparator's outputs do.
      - 0
    * - stub_noise
      - sigma in volts of a Gaussian term added to INP - INN, one value a cycle (``trrandom``), drawn

@@ -2,9 +2,10 @@ Design review table
 ===================
 
 Every finding made against the comparator's plan or its built parts has one row here. The rows come
-from four sources: the first design review of the plan (O, L and B rows; O1 and B3 are one finding,
-as are L2 and B5), a second review of the plan (cases 1 to 3), the project's own runs (P rows), and
-the review of the plan's second structure (R rows).
+from five sources: the first design review of the plan (O, L and B rows; O1 and B3 are one finding,
+as are L2 and B5), a second review of the plan (cases 1 to 3), the project's own runs (P rows), the
+review of the plan's second structure (R rows), and the review of the second structure's design
+change before it was built (D rows).
 
 Severity is high where a binding row or a sign-off check fails or is measured wrongly, medium where
 a stretch row, a study or the budget is affected, and low otherwise. A row is closed when its fix is
@@ -351,3 +352,78 @@ built yet.
        signoff/luslatch.toml``)
      - open: the line is generated from the design point, but the design point does not record
        the extracted dSTR per corner and the model is not built (``unbuilt:model:gmid``)
+
+Review of the second structure's design change
+----------------------------------------------
+
+One reviewer read the specification and the change (output inverters on LN and LP, wiring of at
+most 3 fF a signal net, the clock drivers drawn into one top cell with the comparator, an LVT latch
+where the record needs it, and an optuna search on the extracted top cell) and worked cases on
+schematic decks with 3 fF of wiring on each signal net, at ss 1.62 V and other corners. Nothing was
+extracted for the review. The sizing points S0 to S3 are the reviewer's own guesses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 25 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - state
+   * - D1
+     - Smaller M3, M4, M10 and M11 bring back the decision memory. With M3, M4, M10 and M11 at
+       0.42 um (point S2, no line pair) the alternating history decided every negative cycle wrong
+       at ss 1.62 V (27 C and -40 C) and at sf 1.62 V, while a constant history decided right in
+       369 ps. M6 ties the low LN to TIP through the reset, so M3 and M10 must charge both.
+     - high
+     - Every search trial runs the four-history delay bench at ss, sf, fs and ff 1.62 V, and a
+       corner without a decision of the right sign counts as 1 ns, far past the row. The searched
+       range of M3, M4, M10 and M11 starts at 0.84 um.
+     - ``tests/test_search.py::test_an_undecided_corner_counts_past_the_half_period``; the delay
+       bench at all nine corners in ``signoff run signoff/luslatch.toml``
+     - closed
+   * - D2
+     - With the lighter clock nets the dSTR line's constants no longer hold (54.5 ps at tt with no
+       pair against 80.3 ps from the constants, 152 ps with one pair against 178 ps), and with no
+       pair the first stage's gain at STR2's rise falls to 4.3 at tt and 2.2 at fs 1.62 V.
+     - high
+     - The constants are gone: the design point sets the number of line pairs, and ``luslatch
+       dstr`` records the dSTR that the extracted top cell gives at each corner. The first stage's
+       gain is not a search figure; noise and offset are measured by their benches on the chosen
+       point.
+     - ``tests/test_dstr_record.py::test_recorded_dstr_matches_the_extracted_top_cell`` (tt and ss
+       1.62 V); the noise and offset benches in ``signoff run signoff/luslatch.toml``
+     - closed for dSTR; the model's gain waits for the model (``unbuilt:model:gmid``)
+   * - D3
+     - An LVT latch on a small point still missed the delay row (451.9 ps at ss 1.62 V, 555.5 ps at
+       -40 C), ff 1.62 V with two line pairs took 456.5 ps, a corner outside the planned search
+       corners, and with two pairs LN and LP drooped to 1.353 V at ff 1.98 V before STR2.
+     - medium
+     - The search corners include ff 1.62 V, and signoff runs the delay bench at all nine corners
+       and at -40 C and 125 C. The committed point has no line pair. The offset bench is run on
+       the LVT point.
+     - the delay and offset benches in ``signoff run signoff/luslatch.toml``; the crossings in the
+       Sizing record
+     - closed
+   * - D4
+     - The structure's energy floor with the first point's clock-driver gates lay above 300 fJ:
+       point S1 drew 336 fJ at tt (139 fJ from VCLK) with only 3 fF of wiring.
+     - high
+     - The clock drivers' widths are searched with the comparator's (``SPACE`` in
+       luslatch/search.py holds MN1 to MP6).
+     - ``tests/test_search.py::test_point_text_sets_sizes_and_lvt``; the search records in the
+       Sizing record
+     - closed
+   * - D5
+     - A strong output PMOS lets the losing output rise to 0.53 V at tt and 0.86 V at ff 1.98 V with
+       an LVT latch, which costs about 23 fJ and gains no delay. An offset floor scaled from the
+       input pair alone leaves out the latch, estimated at 12.4 mV sigma against the 11.6 mV
+       target.
+     - medium
+     - No bound on the glitch: it stays below VDD/2, so every bench still reads the right sign, and
+       the energy bench counts its cost, which the search weighs. The offset is measured by the
+       offset bench on the chosen point, not taken from the floor.
+     - the energy and offset benches in ``signoff run signoff/luslatch.toml``
+     - closed
