@@ -285,9 +285,8 @@ Findings of the project's own runs
 Review of the plan's second structure
 -------------------------------------
 
-These findings concern parts that later work builds: the output inverters, the compact first
-stage, the drawn clock drivers and the low-threshold latch. Their fixes are in the plan; none is
-built yet.
+These findings concern the second structure: the output inverters, the compact first stage, the
+drawn clock drivers and the low-threshold devices. Their fixes are built with it.
 
 .. list-table::
    :header-rows: 1
@@ -307,17 +306,22 @@ built yet.
      - The clock drivers are drawn in the same step as the second structure, placed with the
        comparator in one top cell and extracted as one; energy and delay are met only on that
        netlist.
-     - none yet
-     - open: clock drivers not laid out (``unbuilt:cell:clockgen_layout``)
+     - every bench of ``signoff run signoff/luslatch.toml`` instantiates ``comparator_top``, the
+       comparator and its clock drivers drawn in one top cell and extracted as one, with lvs on
+       clockgen and comparator_top; ``tests/test_clockgen_layout.py``
+     - closed
    * - R2
      - Output inverters invert which output moves: with LP and LN reset to VDD, QP and QN rest at
        0 V and the winner rises, so a calibration loop that pulses the pump from the output that
        used to fall never steps, and the residual equals the raw offset.
      - high
-     - Every bench, the calibration logic and the noise points follow the new polarity, reading
-       the decision as QP - QN; a bench-logic case with outputs resting at 0 V.
-     - none yet
-     - open: output inverters not built; the bench-logic case with outputs at 0 V not written
+     - Every bench and the noise points follow the new polarity, reading the decision as the sign
+       of QP - QN; a bench-logic case with outputs resting at 0 V. The calibration logic is not
+       built yet and must pulse the pump from the output that rises.
+     - ``tests/test_bench_logic.py::test_outputs_resting_low_read_the_same`` (delay, energy and
+       offset) and ``::test_noise_counts_the_same_with_outputs_resting_low``; every bench on the
+       extracted top cell, whose outputs rest at 0 V, in ``signoff run signoff/luslatch.toml``
+     - closed for the benches; the calibration logic waits for ``unbuilt:bench:calibration``
    * - R3
      - An LVT M6/M7 conducts about 20 ps before STR2 rises at tt, and TIN - TIP falls from 5.1 to
        0.7 mV by then while the latch sources are off; the latch term reads 0.68 to 1.3 mV
@@ -329,8 +333,8 @@ built yet.
        so an LVT latch device gets an LVT table.
      - ``tests/test_noise_sources.py::test_latch_devices_conduct_at_the_onset_point`` and
        ``::test_tables_match_noise_at_every_point``
-     - closed for the standard-Vt latch; no LVT device is drawn yet, so the LVT case itself is not
-       run
+     - closed; the committed point draws M6 and M7 (and M1, M2) as nfet_01v8_lvt, and their tables
+       come from that model
    * - R4
      - Energy and delay met with 0.8 fJ and 12.8 ps to spare cannot be given back later, yet every
        noise lever costs one of them, so freezing the structure before noise and offset are
@@ -338,9 +342,11 @@ built yet.
      - high
      - The offset and noise benches are built first, on the committed cell, and the second
        structure is sized with all four rows in the loop.
-     - the offset and noise benches in ``signoff run signoff/luslatch.toml`` on the committed cell
-       (offset sigma 6.92 mV, noise sigma 0.290 mV)
-     - open until the second structure is sized with all four rows in the loop
+     - the offset and noise benches in ``signoff run signoff/luslatch.toml`` on the second
+       structure; the search records of the Sizing record ("Second structure"), whose trials hold
+       the input pair at or above the offset floor and whose chosen point was run through the
+       offset and noise benches before it was committed
+     - closed
    * - R5
      - With dSTR set both by the design point (88 ps at tt) and by the drawn line (66 to 130 ps
        over the corners), the model's integration time is about 40 ps short at ss 1.62 V and the
@@ -348,10 +354,11 @@ built yet.
      - medium
      - The dSTR line is generated from the design point, the design point records each corner's
        extracted dSTR, and the model reads it.
-     - clock_order bench (the extracted dSTR at each corner in ``signoff run
-       signoff/luslatch.toml``)
-     - open: the line is generated from the design point, but the design point does not record
-       the extracted dSTR per corner and the model is not built (``unbuilt:model:gmid``)
+     - ``tests/test_dstr_record.py::test_recorded_dstr_matches_the_extracted_top_cell`` (tt and ss
+       1.62 V against the design point's record); the clock_order bench at every corner in
+       ``signoff run signoff/luslatch.toml``
+     - closed for the line and the record; the model that reads it waits for
+       ``unbuilt:model:gmid``
 
 Review of the second structure's design change
 ----------------------------------------------
