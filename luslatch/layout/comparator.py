@@ -3,6 +3,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from . import rules as R
+from . import latch
 from .mos import Finger, build_row, regions, snap
 
 # upper half as (drain, gate, source), bodies on the guard rings. The lower half is its mirror about
@@ -29,7 +30,7 @@ PORTS = ("INP", "INN", "STR1", "STR2", "CALP", "CALN", "QP", "QN", "VDD", "VSS")
 RAILS = ("VSS", "VDD")
 # gate buses by first fit in this order; the two strobes never take neighbouring tracks where they run
 # side by side
-GATE_ORDER = ("LP", "LN", "STR1", "STR2", "INP", "INN", "CALP")
+GATE_ORDER = ("STR1", "INP", "INN", "CALP")
 GATE_QUIET = ("STR1", "STR2")
 
 CONTENT_TO_RING = 300           # from the top of the wiring to the ring's tap
@@ -147,25 +148,18 @@ def _fresh_start(fingers, net):
     return (fingers, net)
 
 
-# columns and crossing pairs left to right. TIP's devices sit close together, M3 first among the PMOS,
-# and the inverter next to the LN/LP crossing, where LN and QP pass anyway.
+# columns of the input block left to right; the latch block stands to their right
 def _columns(point):
     return [
         ("input", build_row(_common_centroid(point, "M1", "M2"))),
         ("cal", build_row(_pair_row(point, "M1c", "M2c"))),
         ("tail", build_row([_fresh_start(_tail_fingers(point), "VSS")], straddle=True, gate_floor=TAIL_GATE_FLOOR)),
-        ("latch", build_row(_chain([_fingers(point, "M12"), _fingers(point, "M6")]))),
-        # the inverter's narrow fingers sit at their own height, so the latch stays low
-        ("inverter", build_row(_chain([_fingers(point, "M14")]))),
-        ("pmos", build_row(_chain([_fingers(point, "M3"), _fingers(point, "M15"), _fingers(point, "M8"),
-                                   _fingers(point, "M10")]), nmos=False)),
     ]
 
 
-# crossing pairs: the gap they stand in (before the named column), and the net whose upper lane is left.
-# TIP and TIN cross past the tail, where no TAIL bus runs over their twist. Over the twist the TAIL bus
-# would face the met1 bar of one net and not the other.
-CROSSINGS = (("input", "INP", "INN"), ("latch", "TIN", "TIP"), ("rings", "LN", "LP"))
+# crossing pairs: the gap they stand in (before the named column, "latch" for the latch block), and the
+# net whose upper lane is left. TIP and TIN cross past the tail, where no TAIL bus runs over their twist.
+CROSSINGS = (("input", "INP", "INN"), ("latch", "TIN", "TIP"))
 
 
 HALF = R.MET1_WIDTH // 2          # 130: half a strap, lane or bus
@@ -181,6 +175,8 @@ TAIL_GATE_FLOOR = TRACK0 + VIA_REACH + R.METAL_SPACE + R.MET1_OVER_MCON_END
 LANE_END = 210                    # lanes stop this far from the axis, where the twist takes over
 TWIST_HALF = 70                   # half of B's bar across the axis (m1.1); LANE_END keeps m1.2 to it
 TWIST_REACH = LANE_END + R.MET1_WIDTH                      # 470: reach of the twist's met1 arms
+NMOS_TO_NWELL = 340               # difftap.9
+NWELL_TO_RING = 300               # the ring's p+ tap clear of the n-well
 
 
 class Layout:
@@ -200,43 +196,32 @@ class Layout:
         self._labels()
 
     def _place_x(self):
-        """x of every column and crossing lane."""
-        gaps = {}
-        for before, left, right in CROSSINGS:
-            gaps[before] = (left, right)
+        """x of every column, crossing lane and the latch block."""
+        gaps = {before: (left, right) for before, left, right in CROSSINGS}
         self.lane_x = {}
         self.col_x = {}
         self.ring_p_left = 0
         inner = R.TAP_WIDTH
         x = inner + R.IMPLANT_OVER_DIFF * 2            # diffusion clear of the ring's implant
         edge = None                                    # right diffusion edge of the last column
-        for name, row in self.columns:
+        for name, row in self.columns + [("latch", None)]:
             if name in gaps:
                 # the first lane keeps m1.2 to the ring's met1
                 base = inner + R.METAL_SPACE + HALF + 10 if edge is None else edge + LANE_EDGE
                 for i, net in enumerate(gaps[name]):
                     self.lane_x[net] = base + i * PAIR_PITCH
                 x = max(x, base + PAIR_PITCH + LANE_EDGE)
+            if row is None:
+                break
             self.col_x[name] = x
-            if name == "pmos":
-                continue
             edge = x + row.width
             x = edge + R.DIFF_SPACE + 60
-            if name == "inverter":
-                lx = edge + LANE_EDGE
-                for i, net in enumerate(gaps["rings"]):
-                    self.lane_x[net] = lx + i * PAIR_PITCH
-                self.ring_p_right = lx + PAIR_PITCH + HALF + R.METAL_SPACE + 10
-                x = self.ring_p_right + R.TAP_WIDTH
-                self.nwell_left = x + R.IMPLANT_OVER_DIFF + 25
-                self.ring_n_left = self.nwell_left + R.NWELL_OVER_DIFF
-                x = self.ring_n_left + R.TAP_WIDTH + PMOS_TO_RING
-        self.col_x["pmos"] = x
-        x += self.row["pmos"].width
-        self.ring_n_right = x + PMOS_TO_RING
-        self.nwell_right = self.ring_n_right + R.TAP_WIDTH + R.NWELL_OVER_DIFF
-        self.rail_x = {"VSS": self.ring_p_right + R.TAP_WIDTH // 2,
-                       "VDD": self.ring_n_right + R.TAP_WIDTH // 2}
+        # the latch block's PMOS sits in an n-well clear of the tail's diffusion and of the TIP lane
+        x0 = max(edge + NMOS_TO_NWELL + R.NWELL_OVER_DIFF, self.lane_x["TIP"] + HALF + R.METAL_SPACE + 130)
+        self.latch = latch.build(self.point, snap(x0))
+        self.nwell_left = self.latch.nwell[0]
+        self.ring_p_right = self.latch.nwell[2] + NWELL_TO_RING
+        self.rail_x = {"VSS": self.ring_p_left + R.TAP_WIDTH // 2}
 
     def _pins(self, kind):
         """(net, x, name, pin) of the upper half's pins of one kind ('sd' or 'gate')."""
@@ -247,24 +232,25 @@ class Layout:
         sd = self._pins("sd")
         gate = self._pins("gate")
         lx = self.lane_x
+        block = self.latch
         want_sd, want_g = {}, {}
         for net, x, _, _ in sd:
             want_sd.setdefault(net, set()).add(x)
         for net, x, _, _ in gate:
             want_g.setdefault(net, set()).add(x)
+        # the STR1 bus runs on to M3's pad in the latch block
+        want_g["STR1"].add(block.str1_x)
         # each upper bus of a crossing net reaches its own lane; the mirror brings its partner's
         for _, left, right in CROSSINGS:
             for net in (left, right):
                 for want in (want_sd, want_g):
                     if net in want:
                         want[net].add(lx[net])
-        for net in RAILS:
-            if net in want_sd:
-                want_sd[net].add(self.rail_x[net])
+        want_sd["VSS"].add(self.rail_x["VSS"])
         # axis channel, with TAIL (its own mirror) on the axis
         self.sd_y = {"TAIL": 0}
         # VSS first, so that the tail's straps meet it on the lowest track
-        order = ["VSS", "TIN", "TIP", "VDD", "QP", "LN"]
+        order = ["VSS", "TIN", "TIP"]
         _all_placed(want_sd, order + ["TAIL"])
         self.sd_y.update(_pack({n: want_sd[n] for n in order if n in want_sd}, order, TRACK0, pitch=SD_PITCH))
         # row heights, low enough for every strap to reach its track and clear of the mirror
@@ -286,6 +272,8 @@ class Layout:
             own = max(self.row_y[name] + p.y + R.MET1_OVER_MCON_END + R.CONTACT for net, _, name, p in gate if net == n)
             channel = max(y for net, y in self.sd_y.items() if _overlap(_span(want_sd[net]), (lo, hi)))
             floor[n] = max(own + GATE_CLEAR, channel + R.TRACK_PITCH)
+        # STR1 passes over the TIP track of the latch block, at or above M3's pad
+        floor["STR1"] = max(floor["STR1"], block.pad_y)
         base = min(floor.values())
         _all_placed(want_g, GATE_ORDER)
         self.g_y = _pack({n: want_g[n] for n in GATE_ORDER if n in want_g}, GATE_ORDER, base,
@@ -326,25 +314,33 @@ class Layout:
             y = self.g_y[net]
             self.upper.append((R.MET1, (x - HALF, self.row_y[name] + p.y, x + HALF, y + VIA_REACH)))
             self._via(self.upper, x, y)
-        # rails onto the ring sides
-        for net in RAILS:
-            if net in self.sd_y:
-                self._via(self.upper, self.rail_x[net], self.sd_y[net])
-        # STR2: the poly of M12 and M10 runs down to the axis and meets that of M13 and M11
-        for name in ("latch", "pmos"):
-            for xl, f in self.row[name].fingers:
-                if f.gate == "STR2":
-                    x = self.col_x[name] + xl
-                    self.upper.append((R.POLY, (x, 0, x + f.l, self.row_y[name])))
+        self._via(self.upper, self.rail_x["VSS"], self.sd_y["VSS"])
         # crossing lanes of the upper half, from the axis gap up to the last via of their net
+        tops = {"TIP": block.tip_y}
         for _, left, right in CROSSINGS:
             for net in (left, right):
-                ys = [table[net] for table in (self.sd_y, self.g_y) if net in table]
+                ys = [table[net] for table in (self.sd_y, self.g_y) if net in table] + ([tops[net]] if net in tops else [])
                 x = lx[net]
                 self.upper.append((R.MET1, (x - HALF, LANE_END, x + HALF, max(ys) + VIA_REACH)))
                 for y in ys:
                     self._via(self.upper, x, y)
             self._twist(lx[left], lx[right])
+        self._join_latch()
+
+    def _join_latch(self):
+        """The latch block, its TIP track from the lane, its VSS rail to the ring and M3's pad to STR1."""
+        block = self.latch
+        self.upper += block.upper
+        self.whole += block.whole
+        tip = (self.lane_x["TIP"] - VIA_REACH, block.tip_y - HALF, block.tip_right, block.tip_y + HALF)
+        self.upper.append((R.MET2, tip))
+        ring = self.ring_p_right + R.TAP_WIDTH // 2
+        self.upper.append((R.MET2, (block.vss_left, block.vss_y - HALF, ring + VIA_REACH, block.vss_y + HALF)))
+        self._via(self.upper, ring, block.vss_y)
+        y = self.g_y["STR1"]
+        x = block.str1_x
+        self.upper.append((R.MET1, (x - HALF, block.pad_y - HALF, x + HALF, y + VIA_REACH)))
+        self._via(self.upper, x, y)
 
     def _twist(self, x1, x2):
         """Joins the upper left lane to the lower right one (net A) and the upper right lane to the lower
@@ -384,19 +380,13 @@ class Layout:
         self.y_ring = top + R.TAP_WIDTH          # outer edge of the top tap
         yt = self.y_ring
         self._ring(self.ring_p_left, self.ring_p_right + R.TAP_WIDTH, yt, R.PSDM)
-        self._ring(self.ring_n_left, self.ring_n_right + R.TAP_WIDTH, yt, R.NSDM)
         imp = R.IMPLANT_OVER_DIFF
         w = R.TAP_WIDTH
-        # implants inside the rings
-        self.whole.append((R.NSDM, (self.ring_p_left + w + imp, -yt + w + imp, self.ring_p_right - imp, yt - w - imp)))
-        self.whole.append((R.PSDM, (self.ring_n_left + w + imp, -yt + w + imp, self.ring_n_right - imp, yt - w - imp)))
-        # the n ring's implant reaches over to the p ring's, leaving no gap below nsdm.1
-        self.whole.append((R.NSDM, (self.ring_p_right + w + imp, -yt - imp, self.ring_n_left, yt + imp)))
-        nw = R.NWELL_OVER_DIFF
-        self.whole.append((R.NWELL, (self.nwell_left, -yt - nw, self.nwell_right, yt + nw)))
+        # nsdm over the input block; the latch block draws its own implants
+        self.whole.append((R.NSDM, (self.ring_p_left + w + imp, -yt + w + imp, self.nwell_left, yt - w - imp)))
         self.x_min = self.ring_p_left - imp
-        self.x_max = max(self.nwell_right, self.ring_n_right + w + imp)
-        self.y_max = yt + max(nw, imp)
+        self.x_max = self.ring_p_right + w + imp
+        self.y_max = yt + imp
 
     def _ring(self, x1, x2, yt, implant):
         w = R.TAP_WIDTH
@@ -423,8 +413,13 @@ class Layout:
 
     def _labels(self):
         lower = [(swap(n), (x1, -y2, x2, -y1)) for n, (x1, y1, x2, y2) in self.buses]
+        block = self.latch
+        x1, y1, x2, y2 = block.qp_box
+        self.labels.append(("QP", R.MET1_LABEL, R.MET1_PIN, block.qp_box))
+        self.labels.append(("QN", R.MET1_LABEL, R.MET1_PIN, (x1, -y2, x2, -y1)))
+        self.labels.append(("STR2", R.MET2_LABEL, R.MET2_PIN, block.str2_box))
         for net in PORTS:
-            if net in RAILS:
+            if net in RAILS or net in ("QP", "QN", "STR2"):
                 continue
             cands = [b for n, b in self.buses + lower if n == net]
             box = max(cands, key=lambda b: b[2] - b[0])
@@ -432,7 +427,7 @@ class Layout:
         w = R.TAP_WIDTH
         yt = self.y_ring
         self.labels.append(("VSS", R.MET1_LABEL, R.MET1_PIN, (self.ring_p_left, -yt // 2, self.ring_p_left + w, yt // 2)))
-        self.labels.append(("VDD", R.MET1_LABEL, R.MET1_PIN, (self.ring_n_right, -yt // 2, self.ring_n_right + w, yt // 2)))
+        self.labels += block.labels
 
     def figures(self):
         width = (self.x_max - self.x_min) / 1000
