@@ -20,7 +20,7 @@ POLY_TO_DIFF = 75                                          # poly.4
 # across the axis (poly.2), the LN line clears the twist's pads (m1.2), and the PMOS straps clear the
 # LN line.
 BAR_Y = 250
-LINE_Y = 680
+LINE_Y = 700
 PMOS_Y = 1030
 TWIST_HALF = 200                   # the twist's two met1 strips stand this far either side of centre
 GAP_TIP = 380                      # top of the highest PMOS diffusion to the TIP track
@@ -29,6 +29,8 @@ PAD_ABOVE = 330                    # top of the highest NMOS diffusion to the ST
 RAIL_Y = 210                       # supply tracks over the rows, from the diffusion edge nearest the axis
 # a strap's metal starts 0.105 um inside a 0.42 um diffusion, so joins reach 0.15 um into it
 INTO_STRAP = 150
+MIN_STRAP = 330                    # m1.6: 0.083 um2 at 0.26 um width
+TAP_SHORT = 100
 TAP_GAP = 270                      # PMOS diffusion to the n+ tap (difftap.3)
 
 
@@ -255,7 +257,7 @@ class _Drawer:
                 gl = left if left is not None and _in_row(left, row) and run is not None else None
                 gr = right if right is not None and _in_row(right, row) and not item.split_after else None
                 if gl is not None and gr is not None:
-                    cx = (item.x1 + item.x2) // 2
+                    cx = snap((item.x1 + item.x2) / 2)
                 elif gr is not None:
                     cx = gr.x - R.LICON_TO_GATE - R.CONTACT // 2
                 else:
@@ -267,6 +269,10 @@ class _Drawer:
                 _sd_contacts(temp, cx, w, item.nets[row])
                 y0 = self._row_y(row)
                 for layer, (a, b, c, d) in temp.shapes:
+                    if layer == R.MET1:
+                        b, d = self._strap(item.nets[row], row, b + y0, d + y0)
+                        self._add(layer, (a, b, c, d))
+                        continue
                     self._add(layer, (a, b + y0, c, d + y0))
                 self.straps.append((item.nets[row], row, cx))
                 if gr is None:
@@ -275,6 +281,16 @@ class _Drawer:
                     run = None
                 else:
                     run[3].append(gr)
+
+    def _strap(self, net, row, bottom, top):
+        """A strap's met1 grown to m1.6 and, for a rail, over the rail's via."""
+        if top - bottom < MIN_STRAP:
+            grow = snap((MIN_STRAP - (top - bottom)) / 2 + 2)
+            bottom, top = bottom - grow, top + grow
+        rail = {("VSS", 0): self.n_bot + RAIL_Y, ("VDD", 1): PMOS_Y + RAIL_Y}.get((net, row))
+        if rail is not None:
+            bottom, top = min(bottom, rail - VIA_REACH), max(top, rail + VIA_REACH)
+        return bottom, top
 
     def _gates(self):
         items, l = self.items, self.l
@@ -347,7 +363,7 @@ class _Drawer:
         self._add(R.LICON, (cx - c, cy - c, cx + c, cy + c), whole)
         self._add(R.LI, (cx - c, cy - c - R.LI_OVER_LICON_END, cx + c, cy + c + R.LI_OVER_LICON_END), whole)
         self._add(R.MCON, (cx - c, cy - c, cx + c, cy + c), whole)
-        self._add(R.MET1, (cx - HALF, cy - c - R.MET1_OVER_MCON_END, cx + HALF, cy + c + R.MET1_OVER_MCON_END), whole)
+        self._add(R.MET1, (cx - HALF, cy - MIN_STRAP // 2, cx + HALF, cy + MIN_STRAP // 2), whole)
 
     def _via(self, x, y, whole=False):
         h = R.VIA_SIZE // 2
@@ -401,29 +417,27 @@ class _Drawer:
         self._add(R.MET2, (self.vdd_left, vdd_y - HALF, tap_c + VIA_REACH, vdd_y + HALF))
         self._via(tap_c, vdd_y)
         # STR1 and STR2 pads up to met2
-        for x in (self.str1_x, self.str2_x):
-            self._via(x, self.pad_y)
+        self._via(self.str2_x, self.pad_y)
         self.str2_box = (self.str2_x - VIA_REACH, self.pad_y - HALF, self.str2_x + VIA_REACH, self.pad_y + HALF)
         self._add(R.MET2, self.str2_box)
 
     def _wells(self):
         imp, nw = R.IMPLANT_OVER_DIFF, R.NWELL_OVER_DIFF
         top = self.p_top
-        # n+ tap column across the axis, with li1 and met1 over it
+        # n+ tap column across the axis, with li1 and met1 over it. It stops short of the PMOS tops, so
+        # that its nsdm keeps nsdm.1 to that of the NMOS rows.
+        tap = self.p_top - TAP_SHORT
         x1, x2 = self.tap_x1, self.tap_x2
         for layer in (R.TAP, R.LI, R.MET1):
-            self._add(layer, (x1, -top, x2, top), whole=True)
+            self._add(layer, (x1, -tap, x2, tap), whole=True)
         c = R.CONTACT
         cx = (x1 + x2) // 2
-        y = -top + 60
-        while y + c <= top - 60:
-            self._add(R.LICON, (cx - c // 2, y, cx + c // 2, y + c), whole=True)
-            y += c + R.LICON_SPACE
-        y = -top + 60
-        while y + c <= top - 60:
-            self._add(R.MCON, (cx - c // 2, y, cx + c // 2, y + c), whole=True)
-            y += c + R.MCON_SPACE
-        self._add(R.NSDM, (x1 - imp, -top - imp, x2 + imp, top + imp), whole=True)
+        # licon.7 asks 0.12 um of tap past the contact lengthwise
+        for y1, y2 in _squares(-tap, tap, c, R.LICON_SPACE, 120):
+            self._add(R.LICON, (cx - c // 2, y1, cx + c // 2, y2), whole=True)
+        for y1, y2 in _squares(-tap, tap, c, R.MCON_SPACE, 60):
+            self._add(R.MCON, (cx - c // 2, y1, cx + c // 2, y2), whole=True)
+        self._add(R.NSDM, (x1 - imp, -tap - imp, x2 + imp, tap + imp), whole=True)
         self._add(R.PSDM, (self.diff_left - imp, -top - imp, self.diff_right + imp, top + imp), whole=True)
         self.nwell = (self.diff_left - nw, -top - nw, x2 + nw, top + nw)
         self._add(R.NWELL, self.nwell, whole=True)
@@ -431,4 +445,11 @@ class _Drawer:
         n_right = max(r.x2 for r in self.regions if r.nets[0] is not None)
         self.n_box = (n_left - imp, self.n_bot - imp, n_right + imp, self.n_top + imp)
         self._add(R.NSDM, self.n_box)
-        self.block.labels.append(("VDD", R.MET1_LABEL, R.MET1_PIN, (x1, -top // 2, x2, top // 2)))
+        self.block.labels.append(("VDD", R.MET1_LABEL, R.MET1_PIN, (x1, -tap // 2, x2, tap // 2)))
+
+def _squares(lo, hi, size, space, margin):
+    room = hi - lo - 2 * margin
+    n = max(1, (room + space) // (size + space))
+    span = n * size + (n - 1) * space
+    a = snap(lo + margin + (room - span) / 2)
+    return [(a + i * (size + space), a + i * (size + space) + size) for i in range(n)]
