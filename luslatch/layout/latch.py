@@ -107,9 +107,13 @@ def _column(point, gate, nmos, pmos):
     return regions, polys, [d for d in (n, p) if d]
 
 
-def _joins(a, b):
-    """Whether the last region of one column and the first of the next can be one region."""
+def _joins(a, b, has_a, has_b):
+    """Whether the last region of one column and the first of the next can be one region. A row may be
+    missing from the shared region only where its column has no device in that row at all, since the
+    row's next diffusion would stand closer than difftap.3."""
     for row in (0, 1):
+        if (a.nets[row] is None and has_a[row]) or (b.nets[row] is None and has_b[row]):
+            return False
         if a.nets[row] is None or b.nets[row] is None:
             continue
         if a.nets[row] != b.nets[row] or a.widths[row] != b.widths[row] or a.lvt[row] != b.lvt[row]:
@@ -119,13 +123,16 @@ def _joins(a, b):
 
 def _sequence(point):
     """Regions and polys alternating, left to right: region, poly, region, ..., region."""
-    items = []
+    items, has_last = [], None
     for gate, nmos, pmos in COLUMNS:
         regions, polys, _ = _column(point, gate, nmos, pmos)
+        has = (nmos is not None, pmos is not None)
         seq = [regions[0]]
         for poly, region in zip(polys, regions[1:]):
             seq += [poly, region]
-        if items and _joins(items[-1], seq[0]):
+        joined = items and _joins(items[-1], seq[0], has_last, has)
+        has_last = has
+        if joined:
             last = items[-1]
             for row in (0, 1):
                 if last.nets[row] is None:
@@ -361,7 +368,8 @@ class _Drawer:
     def _contact(self, cx, cy, whole=False):
         c = R.CONTACT // 2
         self._add(R.LICON, (cx - c, cy - c, cx + c, cy + c), whole)
-        self._add(R.LI, (cx - c, cy - c - R.LI_OVER_LICON_END, cx + c, cy + c + R.LI_OVER_LICON_END), whole)
+        # li1 runs along the bar, clear of the diffusion contacts above and below it
+        self._add(R.LI, (cx - c - R.LI_OVER_LICON_END, cy - c, cx + c + R.LI_OVER_LICON_END, cy + c), whole)
         self._add(R.MCON, (cx - c, cy - c, cx + c, cy + c), whole)
         self._add(R.MET1, (cx - HALF, cy - MIN_STRAP // 2, cx + HALF, cy + MIN_STRAP // 2), whole)
 
