@@ -4,7 +4,7 @@ import klayout.db as kdb
 import pytest
 
 from luslatch import design
-from luslatch.layout import comparator
+from luslatch.layout import comparator, latch
 
 ROOT = Path(__file__).resolve().parents[1]
 POINT = ROOT / "designs" / "comparator.toml"
@@ -12,11 +12,12 @@ PORTS = ("INP", "INN", "STR1", "STR2", "CALP", "CALN", "QP", "QN", "VDD", "VSS")
 # label layer to the metal it names
 LABELS = {(68, 5): (68, 20), (69, 5): (69, 20)}
 DUMMIES = 8      # two at the ends of each of the four input and calibration rows
-# a second point with odd nf for M5 and the latch NMOS (fingers of 0.5 um to 2 um), so that the
-# generator is not tuned to the committed one
+# a second point with odd nf for M5 and one finger for every latch device, so that the generator is
+# not tuned to the committed one
 SCALED = {"M1": (6.0, 4), "M2": (6.0, 4), "M1c": (0.75, 1), "M2c": (0.75, 1), "M3": (1.5, 1),
-          "M4": (1.5, 1), "M5": (6.0, 3), "M6": (3.0, 3), "M7": (3.0, 3), "M8": (3.0, 2),
-          "M9": (3.0, 2), "M10": (1.5, 1), "M11": (1.5, 1), "M12": (1.5, 1), "M13": (1.5, 1)}
+          "M4": (1.5, 1), "M5": (6.0, 3), "M6": (3.0, 1), "M7": (3.0, 1), "M8": (3.0, 1),
+          "M9": (3.0, 1), "M10": (1.5, 1), "M11": (1.5, 1), "M12": (1.5, 1), "M13": (1.5, 1),
+          "M15": (1.0, 1), "M17": (1.0, 1)}
 
 
 def _point_text(sizes):
@@ -127,19 +128,39 @@ def test_even_nf_of_the_calibration_loads_fails_with_a_message():
         comparator.floorplan(point)
 
 
-def test_crossings_are_the_only_shapes_off_the_mirror(built):
-    # each crossing pair is mirror-symmetric but for its twist near the axis
-    _, _, layout = built
+def test_twists_and_the_strobe_pins_are_the_only_shapes_off_the_mirror(built):
+    # each crossing pair is mirror-symmetric but for its twist near the axis; above the axis only
+    # STR1's strap to M3 and STR2's pad are drawn once
+    point, _, layout = built
+    lay = comparator.Layout(point)
+    reach = latch.LINE_Y + latch.HALF
     flip = kdb.Trans(kdb.Trans.M0)
-    for layer, reach in (((68, 20), comparator.TWIST_REACH), ((67, 20), comparator.TWIST_REACH)):
+    for layer in ((68, 20), (67, 20)):
         region = _region(layout, layer).merged()
         off = (region ^ region.transformed(flip)).merged()
         assert off.count() > 0
-        assert all(-reach <= p.bbox().bottom and p.bbox().top <= reach for p in off.each()), layer
-    # three twists, each drawn once
+        for p in off.each():
+            box = p.bbox()
+            strobe = box.bottom >= lay.latch.pad_y - reach and (
+                abs(box.center().x - lay.latch.str1_x) <= 200 or abs(box.center().x - lay.latch.str2_x) <= 200)
+            assert (-reach <= box.bottom and box.top <= reach) or strobe, (layer, box)
+    # three twists, each drawn once: INP/INN, TIN/TIP and LP/LN
     met1 = _region(layout, (68, 20)).merged()
-    off = (met1 ^ met1.transformed(flip)).merged()
-    assert len({(p.bbox().left + p.bbox().right) // 800 for p in off.each()}) >= 3
+    off = (met1 ^ met1.transformed(flip)).merged() & kdb.Region(kdb.Box(-10 ** 6, -reach, 10 ** 6, reach))
+    assert len({(p.bbox().left + p.bbox().right) // 1600 for p in off.each()}) >= 3
+
+
+def test_twist_of_lp_and_ln_is_a_half_turn_of_itself(built):
+    # the LP and LN shapes near the axis map onto each other by a half turn about the twist's centre
+    point, _, layout = built
+    lay = comparator.Layout(point)
+    xa, xb = lay.latch.twist_x
+    centre = (xa + xb) // 2
+    window = kdb.Region(kdb.Box(xa - 400, -latch.LINE_Y + latch.HALF, xb + 400, latch.LINE_Y - latch.HALF))
+    turn = kdb.Trans(kdb.Trans.R180, kdb.Vector(2 * centre, 0))
+    for layer in ((68, 20), (67, 20), (66, 20), (67, 44)):
+        region = _region(layout, layer).merged() & window
+        assert (region ^ region.transformed(turn) & window).is_empty(), layer
 
 
 def test_lvtn_covers_exactly_the_lvt_gates():
@@ -170,3 +191,30 @@ def test_input_pair_in_two_fingers_is_drawn_at_half_width_with_tail_ends():
     assert [f.device for f in fingers] == ["dummy", "M1", "M1", "M2", "M2", "dummy"]
     assert {f.w for f in fingers} == {1500}
     assert fingers[0].gate == fingers[-1].gate == "TAIL"
+
+
+@pytest.mark.parametrize("sizes, message", [
+    ({"M6": (2.0, 2), "M7": (2.0, 2), "M8": (1.0, 1), "M9": (1.0, 1)}, "M6/M8: nf 2 and 1 differ"),
+    ({"M12": (3.0, 3), "M13": (3.0, 3), "M10": (3.0, 3), "M11": (3.0, 3)}, "M10: nf 3"),
+    ({"M15": (3.0, 3), "M17": (3.0, 3)}, "M14/M15: nf 1/3"),
+])
+def test_latch_fingers_it_cannot_draw_are_refused(sizes, message):
+    point = design.parse(_point_text(sizes), "latch")
+    with pytest.raises(ValueError, match=message):
+        comparator.floorplan(point)
+
+
+def test_shared_gate_polys_cross_both_rows(built):
+    # every latch poly but the inverter's second PMOS finger and M3's is a gate in both rows
+    point, _, layout = built
+    gates = (_region(layout, (66, 20)) & _region(layout, (65, 20))).merged()
+    lay = comparator.Layout(point)
+    columns = {}
+    for g in gates.each():
+        box = g.bbox()
+        if box.left > lay.latch.diff_left and box.bottom > 0:
+            columns.setdefault(box.left, []).append(box)
+    both = [x for x, boxes in columns.items() if len(boxes) == 2]
+    m3 = point.device("M3").nf
+    pmos_only = 1 if point.device("M15").nf == 2 else 0
+    assert len(columns) - len(both) == m3 + pmos_only
