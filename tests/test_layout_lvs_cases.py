@@ -43,8 +43,9 @@ def test_committed_point_matches(tmp_path):
 
 
 @pytest.mark.parametrize("case", ["design_layout_small.toml", "design_layout_lvt_latch.toml",
-                                  "design_layout_m1_short_strip.toml"])
-def test_small_lvt_and_short_strip_points_match(case, tmp_path):
+                                  "design_layout_m1_short_strip.toml", "design_layout_seed.toml",
+                                  "design_layout_large.toml"])
+def test_small_lvt_short_strip_seed_and_large_points_match(case, tmp_path):
     code, out = extract(design.load(CASES / case), tmp_path)
     assert code == 0 and "wrote build/extracted/comparator.spice" in out, out[-2000:]
 

@@ -21,7 +21,7 @@ POLY_TO_DIFF = 75                                          # poly.4
 # LN line.
 BAR_Y = 250
 LINE_Y = 700
-PMOS_Y = 1030
+PMOS_Y = 1060
 TWIST_HALF = 200                   # the twist's two met1 strips stand this far either side of centre
 GAP_TIP = 380                      # top of the highest PMOS diffusion to the TIP track
 GAP_NMOS = 580                     # top of the highest PMOS diffusion to the NMOS row (difftap.9 with nwell)
@@ -329,8 +329,9 @@ class _Drawer:
         self._add(R.POLY, (self.mid - half, BAR_Y - BAR_HALF, self.mid + half, BAR_Y + BAR_HALF))
         xa, xb = self.mid - TWIST_HALF, self.mid + TWIST_HALF
         self.twist_x = (xa, xb)
-        self._contact(xa, BAR_Y, whole=True)
-        self._contact(xb, -BAR_Y, whole=True)
+        # the twist's pads run across the bar, since the other net's strip passes 0.4 um away
+        self._contact(xa, BAR_Y, whole=True, along=False)
+        self._contact(xb, -BAR_Y, whole=True, along=False)
         self._add(R.NPC, (xa - R.CONTACT // 2 - R.NPC_OVER_LICON, -BAR_Y - R.CONTACT // 2 - R.NPC_OVER_LICON,
                           xb + R.CONTACT // 2 + R.NPC_OVER_LICON, BAR_Y + R.CONTACT // 2 + R.NPC_OVER_LICON), whole=True)
         # LP: from its pad down across the axis to the lower half's LP line; LN the same, rotated
@@ -365,13 +366,17 @@ class _Drawer:
         c = R.CONTACT // 2 + R.NPC_OVER_LICON
         self._add(R.NPC, (cx - c, cy - c, cx + c, cy + c))
 
-    def _contact(self, cx, cy, whole=False):
+    def _contact(self, cx, cy, whole=False, along=True):
+        """Gate contact with its met1 pad, lengthwise along the bar or across it."""
         c = R.CONTACT // 2
         self._add(R.LICON, (cx - c, cy - c, cx + c, cy + c), whole)
         # li1 runs along the bar, clear of the diffusion contacts above and below it
         self._add(R.LI, (cx - c - R.LI_OVER_LICON_END, cy - c, cx + c + R.LI_OVER_LICON_END, cy + c), whole)
         self._add(R.MCON, (cx - c, cy - c, cx + c, cy + c), whole)
-        self._add(R.MET1, (cx - HALF, cy - MIN_STRAP // 2, cx + HALF, cy + MIN_STRAP // 2), whole)
+        if along:
+            self._add(R.MET1, (cx - MIN_STRAP // 2, cy - HALF, cx + MIN_STRAP // 2, cy + HALF), whole)
+        else:
+            self._add(R.MET1, (cx - HALF, cy - MIN_STRAP // 2, cx + HALF, cy + MIN_STRAP // 2), whole)
 
     def _via(self, x, y, whole=False):
         h = R.VIA_SIZE // 2
