@@ -128,25 +128,19 @@ def test_even_nf_of_the_calibration_loads_fails_with_a_message():
         comparator.floorplan(point)
 
 
-def test_twists_and_the_strobe_pins_are_the_only_shapes_off_the_mirror(built):
-    # each crossing pair is mirror-symmetric but for its twist near the axis; above the axis only
-    # STR1's strap to M3 and STR2's pad are drawn once
-    point, _, layout = built
-    lay = comparator.Layout(point)
+def test_twists_are_the_only_shapes_off_the_mirror(built):
+    # each crossing pair is mirror-symmetric but for its twist near the axis
+    _, _, layout = built
     reach = latch.LINE_Y + latch.HALF
     flip = kdb.Trans(kdb.Trans.M0)
     for layer in ((68, 20), (67, 20)):
         region = _region(layout, layer).merged()
         off = (region ^ region.transformed(flip)).merged()
         assert off.count() > 0
-        for p in off.each():
-            box = p.bbox()
-            strobe = box.bottom >= lay.latch.pad_y - reach and (
-                abs(box.center().x - lay.latch.str1_x) <= 200 or abs(box.center().x - lay.latch.str2_x) <= 200)
-            assert (-reach <= box.bottom and box.top <= reach) or strobe, (layer, box)
+        assert all(-reach <= p.bbox().bottom and p.bbox().top <= reach for p in off.each()), layer
     # three twists, each drawn once: INP/INN, TIN/TIP and LP/LN
     met1 = _region(layout, (68, 20)).merged()
-    off = (met1 ^ met1.transformed(flip)).merged() & kdb.Region(kdb.Box(-10 ** 6, -reach, 10 ** 6, reach))
+    off = (met1 ^ met1.transformed(flip)).merged()
     assert len({(p.bbox().left + p.bbox().right) // 1600 for p in off.each()}) >= 3
 
 

@@ -273,7 +273,7 @@ class Layout:
             channel = max(y for net, y in self.sd_y.items() if _overlap(_span(want_sd[net]), (lo, hi)))
             floor[n] = max(own + GATE_CLEAR, channel + R.TRACK_PITCH)
         # STR1 passes over the TIP track of the latch block, at or above M3's pad
-        floor["STR1"] = max(floor["STR1"], block.pad_y)
+        floor["STR1"] = max(floor["STR1"], block.str1_y)
         base = min(floor.values())
         _all_placed(want_g, GATE_ORDER)
         self.g_y = _pack({n: want_g[n] for n in GATE_ORDER if n in want_g}, GATE_ORDER, base,
@@ -339,7 +339,7 @@ class Layout:
         self._via(self.upper, ring, block.vss_y)
         y = self.g_y["STR1"]
         x = block.str1_x
-        self.upper.append((R.MET1, (x - HALF, block.pad_y - HALF, x + HALF, y + VIA_REACH)))
+        self.upper.append((R.MET1, (x - HALF, block.str1_y - HALF, x + HALF, y + VIA_REACH)))
         self._via(self.upper, x, y)
 
     def _twist(self, x1, x2):

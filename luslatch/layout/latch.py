@@ -345,7 +345,9 @@ class _Drawer:
         # STR1 and STR2 pads above the NMOS row
         m3 = [p for p in self.polys if p.gate == "STR1"]
         self.str1_x = m3[0].x + l // 2 - TWIST_HALF
-        self._bar(m3, self.str1_x, self.pad_y)
+        # M3 has no NMOS above it, so its pad sits just over its TIP strap and STR1 stays low
+        self.str1_y = self.tip_y + VIA_REACH + R.METAL_SPACE + HALF
+        self._bar(m3, self.str1_x, self.str1_y)
         self.str2_x = snap((str2[0].x + str2[-1].x + l) / 2)
         self._bar(str2, self.str2_x, self.pad_y)
 
