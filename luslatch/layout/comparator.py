@@ -166,7 +166,7 @@ HALF = R.MET1_WIDTH // 2          # 130: half a strap, lane or bus
 VIA_REACH = 160                   # via centre to the end of its metal (via.5a, m2.5)
 PAIR_PITCH = 800                  # the two lanes of a crossing pair, with the twist's arms between them
 LANE_EDGE = 300                   # diffusion edge to a lane's centre: strap inset, m1.2, half a lane
-SD_PITCH = 400                    # axis channel track pitch
+SD_PITCH = 600                    # axis channel track pitch
 TRACK0 = 400                      # first channel track above the axis; y = 0 holds only a shared net
 MIN_ROW_Y = 240                   # poly end caps of a row and its mirror keep poly.2
 GATE_CLEAR = 250                  # top of the highest gate contact to the first gate track
