@@ -188,8 +188,8 @@ def test_input_pair_in_two_fingers_is_drawn_at_half_width_with_tail_ends():
 
 
 @pytest.mark.parametrize("sizes, message", [
-    ({"M6": (2.0, 2), "M7": (2.0, 2), "M8": (1.0, 1), "M9": (1.0, 1)}, "M6/M8: nf 2 and 1 differ"),
-    ({"M12": (3.0, 3), "M13": (3.0, 3), "M10": (3.0, 3), "M11": (3.0, 3)}, "M10: nf 3"),
+    ({"M6": (3.0, 3), "M7": (3.0, 3)}, "M6: nf 3"),
+    ({"M12": (3.0, 3), "M13": (3.0, 3), "M10": (3.0, 3), "M11": (3.0, 3)}, "M12: nf 3"),
     ({"M15": (3.0, 3), "M17": (3.0, 3)}, "M14/M15: nf 1/3"),
 ])
 def test_latch_fingers_it_cannot_draw_are_refused(sizes, message):
@@ -212,3 +212,12 @@ def test_shared_gate_polys_cross_both_rows(built):
     m3 = point.device("M3").nf
     pmos_only = 1 if point.device("M15").nf == 2 else 0
     assert len(columns) - len(both) == m3 + pmos_only
+
+
+def test_unequal_nf_under_one_gate_leaves_the_second_poly_to_one_row():
+    # M6 in one finger under M8 in two, and M12 in two over M10 in one
+    sizes = {"M6": (2.0, 1), "M7": (2.0, 1), "M8": (2.0, 2), "M9": (2.0, 2), "M12": (2.0, 2), "M13": (2.0, 2),
+             "M10": (1.0, 1), "M11": (1.0, 1)}
+    lay = comparator.Layout(design.parse(_point_text(sizes), "mixed"))
+    polys = {gate: [(p.nmos, p.pmos) for p in lay.latch.polys if p.gate == gate] for gate in ("LP", "STR2")}
+    assert polys == {"LP": [(True, True), (False, True)], "STR2": [(True, True), (True, False)]}

@@ -27,8 +27,6 @@ GAP_TIP = 380                      # top of the highest PMOS diffusion to the TI
 GAP_NMOS = 580                     # top of the highest PMOS diffusion to the NMOS row (difftap.9 with nwell)
 PAD_ABOVE = 330                    # top of the highest NMOS diffusion to the STR1 and STR2 licons
 RAIL_Y = 210                       # supply tracks over the rows, from the diffusion edge nearest the axis
-# a strap's metal starts 0.105 um inside a 0.42 um diffusion, so joins reach 0.15 um into it
-INTO_STRAP = 150
 MIN_STRAP = 330                    # m1.6: 0.083 um2 at 0.26 um width
 TAP_SHORT = 100
 TAP_GAP = 270                      # PMOS diffusion to the n+ tap (difftap.3)
@@ -82,21 +80,24 @@ def _column(point, gate, nmos, pmos):
             nets = [("QP", "QP"), ("VSS", "VDD")]
             polys = [Poly(gate, True, True)]
     else:
-        if n is not None and n.nf != p.nf:
-            raise ValueError(f"{nmos}/{pmos}: nf {n.nf} and {p.nf} differ; the two share their gate polys, "
-                             "so their nf must be equal")
-        if p.nf not in (1, 2):
-            raise ValueError(f"{pmos}: nf {p.nf}; the latch block draws one or two fingers")
+        for device in (n, p):
+            if device is not None and device.nf not in (1, 2):
+                raise ValueError(f"{device.name}: nf {device.nf}; the latch block draws one or two fingers")
+        count = max(p.nf, n.nf if n else 0)
         # every column ends on a TIP/VDD region where it can, so that the next one shares it
-        if gate == "STR1":
-            start = first if p.nf % 2 else second
-        elif gate == "LP":
-            start = first if p.nf % 2 else second
-        else:
-            start = first
+        start = first if gate == "STR2" or count % 2 else second
         other = second if start == first else first
-        nets = [start if i % 2 == 0 else other for i in range(p.nf + 1)]
-        polys = [Poly(gate, n is not None, True, tall=gate in ("STR1", "STR2")) for _ in range(p.nf)]
+        nets = [list(start if i % 2 == 0 else other) for i in range(count + 1)]
+        polys = [Poly(gate, n is not None, True, tall=gate in ("STR1", "STR2")) for _ in range(count)]
+        # a device in one finger beside one in two takes the first poly; the second is a gate in the
+        # other row only
+        for row, device in ((0, n), (1, p)):
+            if device is not None and device.nf < count:
+                nets[-1][row] = None
+                if row == 0:
+                    polys[-1].nmos = False
+                else:
+                    polys[-1].pmos = False
     widths = [_nm(n.finger_w_um) if n else 0, _nm(p.finger_w_um)]
     lvt = [bool(n and n.is_lvt), False]
     regions = [Region(list(pair), list(widths), list(lvt)) for pair in nets]
@@ -151,8 +152,12 @@ def _in_row(poly, row):
 
 
 def _crosses(poly, row):
-    """A poly that passes the row's height without being a gate there needs poly.4 to its diffusion."""
-    return row == 0 and poly.tall and not poly.nmos
+    """A poly that passes the row's height without being a gate there needs poly.4 to its diffusion.
+    Every poly runs down past the PMOS row to its bar or the axis; only STR1 and STR2 run up past
+    the NMOS row."""
+    if row == 0:
+        return poly.tall and not poly.nmos
+    return not poly.pmos
 
 
 def _region_widths(items):
@@ -227,6 +232,8 @@ class _Drawer:
         self.n_top = self.n_bot + max(r.widths[0] for r in self.regions)
         self.tip_y = self.p_top + GAP_TIP
         self.pad_y = self.n_top + PAD_ABOVE + R.CONTACT // 2
+        # M3 has no NMOS above it, so its pad sits just over its TIP strap and STR1 stays low
+        self.str1_y = self.tip_y + VIA_REACH + R.METAL_SPACE + HALF
 
     def _add(self, layer, box, whole=False):
         (self.block.whole if whole else self.block.upper).append((layer, tuple(box)))
@@ -279,9 +286,10 @@ class _Drawer:
                     if layer == R.MET1:
                         b, d = self._strap(item.nets[row], row, b + y0, d + y0)
                         self._add(layer, (a, b, c, d))
+                        mid = snap((b + d) / 2)
                         continue
                     self._add(layer, (a, b + y0, c, d + y0))
-                self.straps.append((item.nets[row], row, cx))
+                self.straps.append((item.nets[row], row, cx, mid))
                 if gr is None:
                     end = cx + R.CONTACT // 2 + R.DIFF_OVER_LICON
                     self._add(R.DIFF, (run[0], y0, end, y0 + w))
@@ -307,7 +315,7 @@ class _Drawer:
             left, right = items[i - 1], items[i + 1]
             bottom = self._poly_bottom(poly)
             if poly.tall:
-                top = self.pad_y + BAR_HALF
+                top = (self.str1_y if poly.gate == "STR1" else self.pad_y) + BAR_HALF
             elif poly.nmos:
                 top = self.n_bot + max(left.widths[0], right.widths[0]) + R.ENDCAP
             else:
@@ -345,8 +353,6 @@ class _Drawer:
         # STR1 and STR2 pads above the NMOS row
         m3 = [p for p in self.polys if p.gate == "STR1"]
         self.str1_x = m3[0].x + l // 2 - TWIST_HALF
-        # M3 has no NMOS above it, so its pad sits just over its TIP strap and STR1 stays low
-        self.str1_y = self.tip_y + VIA_REACH + R.METAL_SPACE + HALF
         self._bar(m3, self.str1_x, self.str1_y)
         self.str2_x = snap((str2[0].x + str2[-1].x + l) / 2)
         self._bar(str2, self.str2_x, self.pad_y)
@@ -389,31 +395,35 @@ class _Drawer:
         vdd_y = PMOS_Y + RAIL_Y
         vss_y = self.n_bot + RAIL_Y
         self.vdd_y, self.vss_y = vdd_y, vss_y
-        by_net = {}
-        for net, row, x in straps:
+        by_net, mid = {}, {}
+        for net, row, x, y in straps:
             by_net.setdefault(net, []).append((row, x))
-        # straps shared by both rows run straight across the gap
+            mid[(row, x)] = y
+        # straps shared by both rows run straight across the gap, each from its middle
+        gap_y = snap((self.p_top + self.n_bot) / 2)
         for net in ("LN", "QP"):
             xs = {row: sorted(x for r, x in by_net.get(net, []) if r == row) for row in (0, 1)}
             for xn in xs[0]:
                 xp = min(xs[1], key=lambda x: abs(x - xn))
-                box = (min(xn, xp) - HALF, PMOS_Y + INTO_STRAP, max(xn, xp) + HALF, self.n_bot + INTO_STRAP)
+                self._add(R.MET1, (xp - HALF, mid[(1, xp)], xp + HALF, gap_y + HALF))
+                self._add(R.MET1, (xn - HALF, gap_y - HALF, xn + HALF, mid[(0, xn)]))
+                box = (min(xn, xp) - HALF, gap_y - HALF, max(xn, xp) + HALF, gap_y + HALF)
                 self._add(R.MET1, box)
                 if net == "QP":
                     self.qp_box = box
         # LN line: the PMOS LN straps run down to it
         ln = [x for row, x in by_net["LN"] if row == 1]
         for x in ln:
-            self._add(R.MET1, (x - HALF, LINE_Y - HALF, x + HALF, PMOS_Y + INTO_STRAP))
+            self._add(R.MET1, (x - HALF, LINE_Y - HALF, x + HALF, mid[(1, x)]))
         xa, xb = self.twist_x
         self._add(R.MET1, (min(ln + [xa]) - HALF, LINE_Y - HALF, max(ln + [self.inv_x]) + HALF, LINE_Y + HALF))
         # TIP track in the gap
         tips = by_net["TIP"]
         for row, x in tips:
             if row == 0:
-                self._add(R.MET1, (x - HALF, self.tip_y - VIA_REACH, x + HALF, self.n_bot + INTO_STRAP))
+                self._add(R.MET1, (x - HALF, self.tip_y - VIA_REACH, x + HALF, mid[(row, x)]))
             else:
-                self._add(R.MET1, (x - HALF, PMOS_Y + INTO_STRAP, x + HALF, self.tip_y + VIA_REACH))
+                self._add(R.MET1, (x - HALF, mid[(row, x)], x + HALF, self.tip_y + VIA_REACH))
             self._via(x, self.tip_y)
         self.tip_right = max(x for _, x in tips) + VIA_REACH
         # supply rails over the rows
