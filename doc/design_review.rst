@@ -236,9 +236,9 @@ Findings of the project's own runs
      - high
      - A tail too short for its VSS via is refused with a message. In the layout of the second
        structure the tail's straps run past short fingers to the VSS track, and M1 and M2 in 2 fingers
-       are drawn as 4 fingers of half width in each half (Comparator layout, "Input pair").
+       are drawn as 4 fingers of half width in each half (Comparator layout, "Input block").
      - ``tests/test_layout_lvs_cases.py::test_narrow_tail_fingers_match`` (the M5 points above and
-       M1/M2 at 8 um in 2 fingers); ``test_small_lvt_and_short_strip_points_match``
+       M1/M2 at 8 um in 2 fingers); ``test_small_lvt_short_strip_seed_and_large_points_match``
      - closed
    * - P3
      - The extracted layout had a systematic offset of more than 1 mV against the 0.05 mV budget:
