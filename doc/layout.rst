@@ -184,7 +184,8 @@ covers both contacts.
 Input block
 -----------
 
-The input block is drawn as before the latch block existed. Its columns are, from left to right, the
+The input block keeps the rows, channel and crossings of the earlier generator, with the channel
+tracks 0.60 um apart instead of 0.40 um. Its columns are, from left to right, the
 INP/INN crossing, the input pair (ABBA above the axis and BAAB below, with dummies on TAIL), the
 calibration loads (M1c above the axis and M2c below, between dummies on TAIL), M5 in one row across
 the axis, and the TIN/TIP crossing. Each row faces the axis with its source/drain side and has its
