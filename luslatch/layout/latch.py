@@ -28,7 +28,7 @@ GAP_NMOS = 580                     # top of the highest PMOS diffusion to the NM
 PAD_ABOVE = 330                    # top of the highest NMOS diffusion to the STR1 and STR2 licons
 RAIL_Y = 210                       # supply tracks over the rows, from the diffusion edge nearest the axis
 MIN_STRAP = 330                    # m1.6: 0.083 um2 at 0.26 um width
-TAP_SHORT = 100
+TAP_SHORT = 100                    # the n+ tap column stops this short of the PMOS tops
 TAP_GAP = 270                      # PMOS diffusion to the n+ tap (difftap.3)
 
 
@@ -53,7 +53,8 @@ class Region:
 
 @dataclass
 class Block:
-    """The latch block of the upper half, in absolute nm from its left diffusion edge at x0."""
+    """Shapes of the latch block in nm: those of the upper half, which the mirror repeats, those drawn
+    once, and port labels."""
     upper: list = field(default_factory=list)
     whole: list = field(default_factory=list)
     labels: list = field(default_factory=list)
@@ -105,7 +106,7 @@ def _column(point, gate, nmos, pmos):
         for row in (0, 1):
             if region.nets[row] is None:
                 region.widths[row] = 0
-    return regions, polys, [d for d in (n, p) if d]
+    return regions, polys
 
 
 def _joins(a, b, has_a, has_b):
@@ -126,7 +127,7 @@ def _sequence(point):
     """Regions and polys alternating, left to right: region, poly, region, ..., region."""
     items, has_last = [], None
     for gate, nmos, pmos in COLUMNS:
-        regions, polys, _ = _column(point, gate, nmos, pmos)
+        regions, polys = _column(point, gate, nmos, pmos)
         has = (nmos is not None, pmos is not None)
         seq = [regions[0]]
         for poly, region in zip(polys, regions[1:]):
@@ -166,7 +167,7 @@ def _region_widths(items):
     for i, item in enumerate(items):
         if not isinstance(item, Region):
             continue
-        left = items[i - 1] if i > 0 and isinstance(items[i - 1], Poly) and not _split_before(items, i) else None
+        left = items[i - 1] if i > 0 and isinstance(items[i - 1], Poly) else None
         right = items[i + 1] if i + 1 < len(items) and not item.split_after else None
         need = 0
         for row in (0, 1):
@@ -182,12 +183,9 @@ def _region_widths(items):
     return out
 
 
-def _split_before(items, i):
-    return i >= 1 and isinstance(items[i - 1], Region) and items[i - 1].split_after
-
-
 def build(point, x0):
-    """Shapes of the latch block with its left PMOS diffusion edge at x0; see Block."""
+    """The latch block with its left PMOS diffusion edge at x0: its shapes, and the places where the
+    input block, the ring and the ports join it."""
     items = _sequence(point)
     widths = _region_widths(items)
     l = _nm(point.device("M6").l_um)
