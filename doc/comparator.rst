@@ -3,16 +3,23 @@ Comparator design
 
 The comparator is the proposed two-stage dynamic comparator of "A Reconfigurable Low-Noise Dynamic
 Comparator with Offset Calibration in 90nm CMOS" (Fig. 1(b), Section II), built on the SKY130
-devices sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8. A first stage clocked by STR1
-integrates the input difference on two nodes, TIP and TIN. A second stage clocked by STR2, a delay
-dSTR later, regenerates that difference into a full-swing decision on QP and QN. The first-stage
-outputs drive the sources of the latch NMOS, not their gates, so that the latch keeps current
-flowing through the input pair during dSTR and the pair stays in saturation longer (Section
-II.B.a). Device names follow Fig. 1(b), and no device is added.
+devices sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8, and on sky130_fd_pr__nfet_01v8_lvt
+where the design point asks for it ("Device flavours"). A first stage clocked by STR1 integrates the
+input difference on two nodes, TIP and TIN. A second stage clocked by STR2, a delay dSTR later,
+regenerates that difference on the latch nodes LN and LP. The first-stage outputs drive the sources
+of the latch NMOS, not their gates, so that the latch keeps current flowing through the input pair
+during dSTR and the pair stays in saturation longer (Section II.B.a). Devices M1 to M13 are named
+as in Fig. 1(b).
 
-The committed design point is attempt l1 of the Sizing record. It was sized by hand, by simulation
-of the extracted netlist, since the sizer is not built yet. It meets the delay row at 8 of 9 corners,
-the area row and both offset rows, and misses the energy row (see "Figures").
+Two output inverters are added to the figure. M14 and M15 make QP = not LN, and M16 and M17 make
+QN = not LP, so the 10 fF loads hang on the inverters and the latch carries only their gates
+("Output inverters"). In the first structure the latch nodes were the outputs themselves, and no
+attempt of the Sizing record (attempts 1 to 148) met the delay and energy rows together.
+
+The comparator and its clock drivers are drawn side by side in the top cell ``comparator_top`` and
+extracted as one netlist, which every bench instantiates ("Clock drivers"). The design point in the
+repository still holds the hand sizes of the first structure with M14 to M17 added, all standard
+devices, and the point chosen by the search is not committed yet.
 
 Circuit
 -------
@@ -28,16 +35,16 @@ Circuit
      - differential input, gates of M1 and M2
    * - STR1
      - input
-     - first-stage clock: gates of M3, M4 and M5
+     - first-stage clock, gates of M3, M4 and M5
    * - STR2
      - input
-     - second-stage clock: gates of M10 to M13
+     - second-stage clock, gates of M10 to M13
    * - CALP, CALN
      - input
      - calibration voltages on the gates of M1c and M2c; near ground they leave both off
    * - QP, QN
      - output
-     - decision; both at VDD in reset, QN falls for INP above INN and QP for INN above INP
+     - decision; both at 0 V in reset, QP rises for INP above INN and QN for INN above INP
    * - VDD, VSS
      - supply
      - supply and ground; NMOS bodies reach VSS and PMOS bodies VDD through the guard rings
@@ -77,28 +84,40 @@ Circuit
      - tail switch
    * - M6, M7
      - NMOS
-     - QN, QP
-     - QP, QN
+     - LN, LP
+     - LP, LN
      - TIP, TIN
      - latch NMOS, fed at their sources by the first stage
    * - M8, M9
      - PMOS
-     - QN, QP
-     - QP, QN
+     - LN, LP
+     - LP, LN
      - VDD
      - latch PMOS
    * - M10, M11
      - PMOS
-     - QN, QP
+     - LN, LP
      - STR2
      - VDD
-     - output precharge
+     - latch precharge
    * - M12, M13
      - NMOS
      - TIP, TIN
      - STR2
      - VSS
      - assist pull-down that STR2 opens ("Assist pair")
+   * - M14, M16
+     - NMOS
+     - QP, QN
+     - LN, LP
+     - VSS
+     - output inverter pull-down
+   * - M15, M17
+     - PMOS
+     - QP, QN
+     - LN, LP
+     - VDD
+     - output inverter pull-up
 
 Phases
 ------
@@ -113,7 +132,8 @@ Phases
    * - reset
      - 0
      - 0
-     - M3 and M4 charge TIP and TIN to VDD, M10 and M11 charge QN and QP to VDD; M5 is off.
+     - M3 and M4 charge TIP and TIN to VDD, and M10 and M11 charge LN and LP to VDD, so QP and QN
+       rest at 0 V. M5 is off.
    * - phase 1
      - 1
      - 0
@@ -122,67 +142,79 @@ Phases
    * - phase 2
      - 1
      - 1
-     - M10 and M11 turn off and M12, M13 pull TIP and TIN to VSS. The latch regenerates: one output
-       falls to 0 V and the other stays at VDD.
+     - M10 and M11 turn off and M12, M13 pull TIP and TIN to VSS. The latch regenerates: one latch
+       node falls to 0 V, the other stays at VDD, and the output driven by the falling node rises
+       to VDD.
 
-INP above INN makes TIP fall faster, so M6 turns on first and pulls QN down while QP stays at VDD.
-A positive input therefore gives a positive QP - QN, and every bench reads the decision in that
-sense. At the end of phase 2 STR2 falls first and STR1 follows ("Clock drivers"). In the interval
-between the two falls, M10 recharges the losing output through M6 into TIP, which is the origin of
-the decision memory ("Decision memory").
+INP above INN makes TIP fall faster, so M6 conducts first and pulls LN down while LP stays at VDD.
+QP then rises and QN stays at 0 V. A positive input therefore gives a positive QP - QN, and every
+bench reads only the sign of QP - QN, taking a difference above VDD/2 as a decision. At the end of
+phase 2 STR2 falls first and STR1 follows ("Clock drivers"). Through the next reset M6 ties the
+low LN to TIP, which is where the decision memory comes from ("Decision memory").
 
-Once a decision is made the cell draws no static current. For QN = 0 and QP = VDD (the other
-decision is the mirror image), M3, M4, M10 and M11 are off, M8 (gate QP) and M7 (gate QN) are off,
-and the devices that are on (M6, M9, M12, M13, M1, M2, M5) have no voltage across them. VDD reaches
-only QP through M9, and QP's path to VSS runs through M7, which is off.
+Once a decision is made the cell draws no static current. For LN = 0 and LP = VDD (the other
+decision is the mirror image), M3, M4, M10 and M11 are off, M8 (gate LP) and M7 (gate LN) are off,
+and the devices that are on (M6, M9, M12, M13, M1, M2, M5) have no voltage across them. In the
+inverters M15 holds QP at VDD with M14 off, and M16 holds QN at 0 V with M17 off. VDD reaches LP
+through M9 and QP through M15, and the paths from those nodes to VSS run through M7 and M14, which
+are off.
 
 Devices
 -------
 
-Widths are totals over all fingers, and every length is 0.15 um. Figures at ss 1.62 V are worst delays
-of the four-history delay bench on the extracted cell, from the Sizing record.
+The sizes come from an optuna search on the extracted top cell (``luslatch search``). Each trial
+builds its design point, extracts ``comparator_top`` and runs the energy bench at tt and the delay
+bench at ss, sf, fs and ff 1.62 V through signoff. The search minimises the energy at tt plus 4 fJ
+for every ps by which the worst of those delays passes 450 ps, and a corner without a decision of
+the right sign counts as 1 ns. A mirrored device takes its partner's width, and widths snap to
+0.01 um. The number of fingers follows the width. The input pair takes 2 fingers below 8 um and 4
+from there, M5, M14, M16 and the clock drivers take one, and the other devices take two wherever a
+finger keeps at least 0.42 um. M1c, M2c, MN2, MP4 and the number of line pairs are not searched.
+
+The input pair is held at or above 0.75 um2 (5 um at L 0.15 um). That floor scales the first
+point's offset of 6.92 mV at 2.1 um2 as 1/sqrt(W L) to the sizing target of 11.6 mV sigma (Design
+review table, row B4). It is a search bound only, because the latch adds its own offset. The offset
+and noise of the chosen point were run by their benches ("Offset", "Noise").
+
+W and L are in um, and W is the total over all fingers. The search records and the reasons for each
+size are in the Sizing record ("Second structure").
 
 .. list-table::
    :header-rows: 1
 
    * - device
      - W / L / nf
-     - reason
+     - flavour
    * - M1, M2
      - 14 / 0.15 / 4
-     - W*L of 2.1 um2, above the 0.9 um2 floor of the offset estimate. An even nf fills the ABBA
-       rows in letters of two fingers, so the dummies sit on TAIL. 10 to 14 um took 564 ps to
-       549 ps (attempts j4, k1); 20 um was slower (l2).
+     - standard
    * - M1c, M2c
      - 0.5 / 0.15 / 1
-     - Off in every bench built so far (CALP = CALN = 0); sized with the charge pump later.
+     - standard
    * - M3, M4
      - 1.7 / 0.15 / 2
-     - The precharge of TIP and TIN must end within the reset ("Decision memory"). 0.7 um failed
-       with the same sign twice (h4), 1.4 um brought the memory back (m6), and 2.0 um was slower
-       (k5).
+     - standard
    * - M5
-     - 6.0 / 0.15 / 1
-     - 4 to 6 um took 528 ps to 518 ps (k3, l1). The layout generator refuses tail fingers under
-       about 2 um.
+     - 6 / 0.15 / 1
+     - standard
    * - M6, M7
      - 6 / 0.15 / 2
-     - 3 to 5 um took 645 ps to 593 ps (h1, j1). 4 um in 1 um fingers was slower (j5).
+     - standard
    * - M8, M9
      - 5 / 0.15 / 2
-     - With M6, M7 at 6 um and M1, M2 at 14 um, 549 ps to 528 ps (k1, k3).
+     - standard
    * - M10, M11
-     - 2.0 / 0.15 / 2
-     - 1.5 um gave no value at ss 1.62 V on the earlier layout (g1) and 1.7 um was 104 ps slower
-       (m4). 2.5 um was no faster (i6), and together with M12 and M13 at 6 um on the wider latches
-       of l4 it brought the memory back (l5).
+     - 2 / 0.15 / 2
+     - standard
    * - M12, M13
      - 4 / 0.15 / 2
-     - 6 um was no faster (i5); see M10, M11 for l5.
-   * - dSTR
-     - 80 ps requested, no slow pair
-     - The shortest line. One slow pair was 63 ps slower at ss 1.62 V (i1). The extracted dSTR is
-       86.7 ps at tt ("Figures").
+     - standard
+   * - M14, M16
+     - 0.5 / 0.15 / 1
+     - standard
+   * - M15, M17
+     - 2 / 0.15 / 2
+     - standard
 
 Assist pair
 -----------
@@ -193,40 +225,100 @@ opened by STR2. The path bypasses the input pair and the tail, so once STR2 rise
 M6 and M7 have their sources pulled to VSS directly. Both devices are off in reset and phase 1 and
 carry no current once TIP and TIN are at VSS, so they add no static current.
 
-Section II.A also counts M12 and M13 among the "back-to-back dynamic inverters", which fits a
-cross-coupled NMOS pair on QN and QP. With the cell's ports (STR2 only, no inverted STR2) such a
-pair needs a tail switch, which would be an added device, and it pulls both outputs down together
-before they part. A schematic trial of that reading at tt and ss 1.62 V was no faster, but it ran
-with M10 and M11 too weak to clear the previous decision, so it does not settle the question.
+Section II.A also counts M12 and M13 among the "back-to-back dynamic inverters", which would fit a
+cross-coupled NMOS pair on LN and LP. With the cell's ports (STR2 only, no inverted STR2) such a
+pair needs a tail switch, which would be one more added device, and it pulls both latch nodes down
+together before they part. A schematic trial of that reading on the first structure was no faster,
+but M10 and M11 were too weak in it to clear the previous decision, so it does not settle the
+question.
 
 Decision memory
 ---------------
 
-The previous decision stays on TIP and TIN unless the reset clears it. In the gap between STR2's
-fall and STR1's fall, M10 recharges the losing output through M6 into TIP while M5 carries almost
-nothing, and M3 and M4 must then bring TIP and TIN back to VDD before STR1 rises again. A
-precharge that does not finish leaves TIP and TIN unequal at the start of phase 1, and the
-imbalance favours the opposite of the previous decision. With M3 and M4 at 0.7 um it outweighed
-1 mV at tt and at five other corners, and at ss 1.62 V it amounted to 174 mV (attempt m02, Sizing
-record, "Decision memory of m02").
+The previous decision can stay in the cell when the reset does not clear it. After a positive
+decision LN is at 0 V and LP at VDD, so M6 conducts through the reset and ties LN to TIP. M10 and
+M3 must charge both nodes back to VDD before STR1 rises again, and any charge they leave undone
+favours the previous decision. In a schematic case of the design review, with M3, M4, M10 and
+M11 at 0.42 um and no line pair, the alternating history decided every negative cycle wrong at ss
+and sf 1.62 V while a constant history decided right (Design review table, row D1). The search
+therefore starts M3, M4, M10 and M11 at 0.84 um.
 
-A second memory has the other sign. Where QP and QN are not fully recharged, the last decision is
-favoured again, so the alternating histories decide wrong. Weak output precharge (M10, M11 at 1.0
-or 1.2 um, attempts q07 and r04) and wide latches with wide assist devices (s03, l5) show it.
+The delay bench measures every decision after one of the same sign and after one of the opposite
+sign, at every corner, and a wrong decision fails the run (Benches, "delay"). Because the search
+runs the same bench and counts such a corner as undecided, a point with memory ranks far behind
+one without.
 
-The design point clears both with M3 and M4 at 1.7 um, M10 and M11 at 2.0 um, and a short gap
-between the falls (the NOR PMOS and XI3 NMOS of "Clock drivers"). The margin is thinnest at ss
-1.62 V, where 5.5 mV of imbalance remained at STR1's rise on attempt f02 and still decided right,
-because M3 and M4 conduct through most of STR1's slow rise there. The delay bench therefore
-measures every decision after one of the same sign and after one of the opposite sign, and any
-wrong decision fails the run.
+The first structure showed memories of both signs. Its M3 and M4 at 0.7 um favoured the opposite
+of the previous decision (attempt m02), and weak output precharge (M10 and M11 at 1.0 or 1.2 um,
+attempts q07 and r04) favoured the same one (Sizing record, "Decision memory of m02").
+
+Output inverters
+----------------
+
+M14 and M15 form the inverter from LN to QP, and M16 and M17 the inverter from LP to QN, both on
+VDD and VSS. The output loads hang on QP and QN, so LN and LP carry only the inverters' gates and
+their own wiring. The latch, its precharge and the clock nets therefore no longer have to be sized
+to drive the load.
+
+Because M10 and M11 precharge LN and LP to VDD, QP and QN rest at 0 V and only the winning output
+moves, charging its load once a decision. The benches read the sign of QP - QN and are unaffected.
+A calibration loop, however, must pulse its pump from the output that rises, because the output
+that used to fall now stays still (Design review table, row R2). The calibration logic is not built
+yet.
+
+The PMOS is the wider device of each inverter, because it drives the winning output up into its
+load, while the NMOS returns the output to 0 V during the reset. While the latch regenerates, the
+losing latch node dips before it recovers, and its inverter lifts the losing output for a moment.
+With an LVT latch the losing output reached 0.53 V at tt and 0.86 V at ff 1.98 V (Design review
+table, row D5). This stays below VDD/2, so the benches still read the right sign, and the energy
+bench counts its cost.
+
+Device flavours
+---------------
+
+Every device is a standard nfet_01v8 or pfet_01v8 unless its table in the design point says
+``flavour = "lvt"``. Only NMOS devices of the comparator take that flavour. Such a device is written
+as sky130_fd_pr__nfet_01v8_lvt and drawn with lvtn over its gates, and the reader refuses an LVT
+device in the clock drivers. The search draws the devices named by ``--lvt`` as LVT in every trial.
+
+The point chosen by the search draws M1, M2, M6 and M7 as LVT. With standard devices no searched
+point met the delay row at ss 1.62 V. The best took about 500 ps at more than 520 fJ on the compact
+layout, and 600 ps on the first layout. With M1, M2, M6 and M7 as LVT, searched points met it
+(Sizing record, "Second structure"). A schematic study put the LVT input pair at about 46 ps faster
+at ss 1.62 V for 6 fJ more, and the LVT latch at 90 to 170 ps faster.
+
+An LVT latch NMOS conducts before STR2 rises, so its noise enters during phase 1. The noise
+bench settles the noise row, because its sources follow each device's conduction at every moment
+(Benches, "Noise sources"), and the offset bench settles the offset rows. No model is used for
+either.
 
 Clock drivers
 -------------
 
-Every bench drives the cell through the same transistor-level clock drivers (cell
-``lus_clockgen``), supplied from their own source VCLK at the corner's VDD, so that the clock
-energy is counted and the edges are real. They make STR1 and STR2 from one clock CK.
+The clock drivers are a drawn cell, ``clockgen``, supplied from their own source VCLK, which every
+bench holds at the corner's VDD. They make STR1 and STR2 from one clock CK. The cell is placed
+beside the comparator in the top cell ``comparator_top``, and the two are extracted as one, so the
+routes between them and the drivers' own wiring are in every run (Clock drivers and top cell
+layout). The energy bench counts the charge from VDD and from VCLK.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port of comparator_top
+     - direction
+     - function
+   * - INP, INN, CALP, CALN, QP, QN, VDD, VSS
+     - as the comparator's
+     - connected to the comparator; VSS also serves the clock drivers
+   * - CK
+     - input
+     - system clock
+   * - STR1, STR2
+     - output
+     - the clocks where they reach the comparator, brought out for the benches to read
+   * - VCLK
+     - supply
+     - supply of the clock drivers, on its own n-well
 
 .. list-table::
    :header-rows: 1
@@ -235,79 +327,129 @@ energy is counted and the edges are real. They make STR1 and STR2 from one clock
      - logic
      - consequence
    * - STR1
-     - CK OR STR2: a NOR of CK and STR2 (XNO), then an inverter (XI3)
+     - CK OR STR2, a NOR of CK and STR2 into S1B followed by an inverter
      - STR1 rises with CK and falls only once STR2 is low, so the state STR1 = 0 with STR2 = 1,
-       which would recharge TIP and TIN under a live latch, never occurs.
+       which would recharge TIP and TIN under a live latch, cannot occur.
    * - STR2
-     - CK AND DP: a NAND of CK and DP (XNA), then an inverter (XI2), where DP is the cell's own STR1
-       net through the dSTR line
-     - STR2 rises only after STR1 has risen at the cell, whatever the extracted load of either net,
-       so dSTR is positive and follows the corner.
+     - CK AND DP, a NAND of DP and CK into S2B followed by an inverter, where DP is STR1 through
+       the dSTR line
+     - STR2 rises only after STR1 has risen at the comparator, whatever the extracted load of
+       either net, so dSTR is positive and follows the corner.
+
+Every clock device has L 0.15 um and one finger, with the widths of the design point's
+``[clockgen]`` table. NMOS bodies are on VSS and PMOS bodies on VCLK.
 
 .. list-table::
    :header-rows: 1
 
-   * - gate
-     - devices, W in um (L 0.15 um)
-   * - XNO (NOR)
-     - NMOS on CK 1.0, NMOS on STR2 0.42, PMOS on CK 2.52 (to VCLK), PMOS on STR2 2.52 (to the output)
-   * - XI3
-     - NMOS 1.4, PMOS 2.4
-   * - XNA (NAND)
-     - NMOS on DP 1.6 (next to the output), NMOS on CK 4.0 (next to VSS), PMOS on DP 0.42, PMOS on CK 0.84
-   * - XI2
-     - NMOS 1.0, PMOS 3.0
+   * - device
+     - type
+     - drain
+     - gate
+     - source
+     - W, um
+     - role
+   * - MN1
+     - NMOS
+     - S1B
+     - CK
+     - VSS
+     - 1
+     - NOR, on CK
+   * - MN2
+     - NMOS
+     - S1B
+     - STR2
+     - VSS
+     - 0.42
+     - NOR, on STR2
+   * - MP1
+     - PMOS
+     - X1
+     - CK
+     - VCLK
+     - 2.52
+     - NOR, on CK, next to VCLK
+   * - MP2
+     - PMOS
+     - S1B
+     - STR2
+     - X1
+     - 2.52
+     - NOR, on STR2
+   * - MN3
+     - NMOS
+     - STR1
+     - S1B
+     - VSS
+     - 1.4
+     - STR1 inverter
+   * - MP3
+     - PMOS
+     - STR1
+     - S1B
+     - VCLK
+     - 2.4
+     - STR1 inverter
+   * - MN4
+     - NMOS
+     - S2B
+     - DP
+     - X2
+     - 1.6
+     - NAND, on DP, next to the output
+   * - MN5
+     - NMOS
+     - X2
+     - CK
+     - VSS
+     - 4
+     - NAND, on CK, next to VSS
+   * - MP4
+     - PMOS
+     - S2B
+     - DP
+     - VCLK
+     - 0.42
+     - NAND, on DP
+   * - MP5
+     - PMOS
+     - S2B
+     - CK
+     - VCLK
+     - 0.84
+     - NAND, on CK
+   * - MN6
+     - NMOS
+     - STR2
+     - S2B
+     - VSS
+     - 1
+     - STR2 inverter
+   * - MP6
+     - PMOS
+     - STR2
+     - S2B
+     - VCLK
+     - 3
+     - STR2 inverter
 
-CK stands for the system clock and is an ideal source, so gates on CK cost VCLK nothing and the
-devices that CK drives are the wide ones. Gates on STR1, STR2 and the internal nodes cost C VDD^2
-a cycle each and are kept small. The late input DP sits on the NAND's NMOS next to the output,
-because the NMOS on CK has then already emptied the node between them. With the sizes of attempt
-c01 this order took 16 ps off fs 1.62 V at no energy. The NOR's PMOS (2.52 um) and XI3's NMOS
-(1.4 um) make STR1's fall, so they set the reset gap: a short gap leaves M10 less time to charge
-TIP or TIN through M6 and M7 and gives M3 and M4 a longer reset. A still shorter gap (3.5 um and
-2.0 um) was 20 ps slower at ss 1.62 V (attempt u03). XI3 and XI2 drive 20.1 fF on STR1 and
-25.9 fF on STR2, the cell's gates and wiring ("Clock-energy hand check"). They were chosen at a
-fan-out of about 2 to 3 on an earlier point with smaller clock loads, where drivers near fan-out 4
-made dSTR 131 ps at tt and cost more delay than they saved (attempt a00).
+CK is an ideal source in the benches, so gates on CK cost VCLK nothing and the devices that CK
+drives can be wide. Gates on STR1, STR2 and the inner nodes cost C VDD^2 a cycle each. The late
+input DP takes the NAND's NMOS next to the output, because the NMOS on CK has then already emptied
+X2.
+The NOR's PMOS and MN3 make STR1's fall, so they set the gap after STR2's fall. M3 and M4 stay off
+through that gap, and a short gap leaves them more of the reset.
 
-The dSTR line is generated from the design point's dstr_ps by ``luslatch build``. It is a chain of
-pairs of slow inverters (``lus_inv_slow``: NMOS 0.42 um, PMOS 0.84 um for even edges, L 0.25 um), or a 1 ohm bench
-wire where no pair is asked for. The line belongs to the benches' clock drivers and to no signed-off
-cell. L is 0.25 um rather than 0.5 um because the kit's pfet_01v8 at L 0.5 um has a threshold near
-0.95 V, and a pair of those added 280 ps at tt, too coarse a step. The generator picks the whole
-number of pairs nearest the request from two constants measured on the loads of attempt f02 with the
-characterisation deck of the dSTR line (Benches, "Characterisation decks"): 80.3 ps at no pair and
-97.9 ps a pair at tt, 1.8 V, 27 C.
+The dSTR line is a chain of ``line_pairs`` pairs of slow inverters (NMOS 0.42 um, PMOS 0.84 um,
+L 0.25 um) from STR1 to DP, drawn in ``clockgen``. With no pair the NAND reads STR1 directly. L is
+0.25 um rather than 0.5 um because the kit's pfet_01v8 at L 0.5 um has a threshold near 0.95 V,
+and a pair of those added 280 ps at tt, too coarse a step. The committed point has no line pair.
 
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - VDD, V
-     - slow pairs
-     - dSTR, ps
-     - STR1's fall after STR2's, ps
-   * - tt
-     - 1.80
-     - 0, 1, 2
-     - 80.3, 181.0, 276.1
-     - 102.8, 102.9, 102.9
-   * - ss
-     - 1.62
-     - 0, 1, 2
-     - 113.6, 260.3, 398.9
-     - 148.7 at each
-   * - ff
-     - 1.98
-     - 0, 1, 2
-     - 64.4, 139.2, 208.9
-     - 77.0, 77.1, 77.1
-
-The table was made on attempt f02's extracted cell, with the deck that follows the header of
-signoff's own run of each corner (models, ``.temp 27``, the corner's parameters) and lines of 0, 1
-and 2 pairs, ``ngspice -b``, one thread, 2026-12-25. The rows with no pair agree with the delay
-bench's dSTR at each corner within 0.4 ps. The committed point's extracted dSTR at every corner is
-in "Figures".
+The design point records the dSTR that the extracted top cell gives at each corner in its
+``[dstr_ps]`` table. ``luslatch dstr`` (``make dstr``) runs the clock_order bench at every corner
+and writes that table, and it must be run again after any change of size or layout. A unit test
+compares the record at tt and ss 1.62 V with a fresh run of the bench, within 1 ps.
 
 Figures
 -------
