@@ -27,9 +27,9 @@ def main():
     benches = [bench["name"] for bench in tomllib.loads(open(CONFIG).read()).get("bench", [])]
     rows = []
     seconds, _ = timed([sys.executable, "-m", "luslatch.cli", "build", "designs/comparator.toml", "--out", "build"])
-    rows.append(("build (netlist, dSTR line, layout)", seconds))
-    seconds, _ = timed(["signoff", "extract", CONFIG, "comparator"])
-    rows.append(("signoff extract comparator", seconds))
+    rows.append(("build (netlists and layouts of the comparator, clockgen and the top cell)", seconds))
+    seconds, _ = timed(["signoff", "extract", CONFIG, "comparator", "comparator_top"])
+    rows.append(("signoff extract comparator comparator_top", seconds))
     for check in ("drc", "lvs", "pex"):
         seconds, _ = timed(["signoff", "run", CONFIG, "--only", check], judged=True)
         rows.append((f"signoff run --only {check}", seconds))

@@ -1,6 +1,7 @@
-"""Hand check of the noise bench's fitted sigma: kT/C at TIP/TIN and at QP/QN, referred to the input by
-the first-stage gain where the latch begins to regenerate. Run after `make test` (or `make noise extract`
-and a signoff run of the noise bench); prints the parts, the hand sigma, and the ratio to the fitted one."""
+"""Hand check of the noise bench's fitted sigma: kT/C at TIP/TIN and at the latch nodes LP/LN,
+referred to the input by the first-stage gain where the latch begins to regenerate. Run after
+`make test` (or `make noise extract` and a signoff run of the noise bench); prints the parts, the hand
+sigma, and the ratio to the fitted one."""
 
 import argparse
 import csv
@@ -38,14 +39,14 @@ def main(argv=None):
         folder = Path(scratch)
         points = noise.operating_points(schematic, folder / "points")
         c_first = noise.node_capacitance(extracted, points["onset"], "tip", folder / "c_tip")
-        c_latch = noise.node_capacitance(extracted, points["onset"], "qp", folder / "c_qp")
+        c_latch = noise.node_capacitance(extracted, points["onset"], "ln", folder / "c_ln")
         start = noise.latch_start(extracted, folder / "gain")
         gm_id = noise.gm_over_id(schematic, points["evaluation"], "M1", folder / "gm_id")
     hand = noise.hand_sigma(c_first, c_latch, start["gain"], gm_id, start["swing"])
     simulated = args.simulated_mv if args.simulated_mv is not None else simulated_sigma(args.values)
 
     print(f"c_tip_ff = {c_first * 1e15:.4g}")
-    print(f"c_qp_ff = {c_latch * 1e15:.4g}")
+    print(f"c_ln_ff = {c_latch * 1e15:.4g}")
     print(f"first_stage_gain = {start['gain']:.4g}")
     print(f"swing_v = {start['swing']:.4g}")
     print(f"m1_gm_over_id = {gm_id:.4g}")

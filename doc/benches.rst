@@ -216,12 +216,13 @@ variance of each held node's current, sampled mid-step, times 2T must match the 
 within 10 % (about 8 standard errors of the estimate). The tests also plant a stream of twice the
 amplitude, a table of M5 raised by 22 %, and a missing table, each of which must be caught.
 
-On 2026-12-25 (``tests/test_noise_sources.py`` and the same functions run by hand on the committed
-point) all 49 comparisons lay within 3 %. The worst was M1 at the onset point, whose table gave
-0.977 of ``.noise``'s 6.72e-23 A^2/Hz, and the worst of each other point was 1.004 (M2 at reset),
-0.996 (M1 at evaluation) and 0.993 (M1 at the latch point). The streams at the latch point gave
-0.978 (TIP) to 1.017 (TIN) of their tables. At the onset point M6 conducts 2 % of the tail's 650 uA
-peak, with TIP at 1.00 V and STR2 at 0.88 V, and its source carries 4.7e-24 A^2/Hz there.
+On 2026-12-25 (the functions of ``tests/test_noise_sources.py`` run by hand on the committed point,
+LVT input pair and latch included) all 65 comparisons lay within 4.2 %. The worst was M7 at the onset
+point, whose table gave 0.959 of ``.noise``'s 4.75e-24 A^2/Hz, and the worst of each other point was
+1.005 (M1 at reset), 0.985 (M1 at evaluation) and 0.972 (M7 at the latch point). The streams at the
+latch point gave 0.991 (TIN) to 1.017 (QN) of their tables. At the onset point the LVT latch NMOS
+already carry 2 % of the tail's peak current while STR2 is still at -0.1 V, with TIP and TIN at
+0.96 V and LP and LN at 1.73 V, which is the case of review row R3.
 
 Noise fit
 ---------

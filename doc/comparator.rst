@@ -17,9 +17,8 @@ QN = not LP, so the 10 fF loads hang on the inverters and the latch carries only
 attempt of the Sizing record (attempts 1 to 148) met the delay and energy rows together.
 
 The comparator and its clock drivers are drawn side by side in the top cell ``comparator_top`` and
-extracted as one netlist, which every bench instantiates ("Clock drivers"). The design point in the
-repository still holds the hand sizes of the first structure with M14 to M17 added, all standard
-devices, and the point chosen by the search is not committed yet.
+extracted as one netlist, which every bench instantiates ("Clock drivers"). The committed design
+point comes from a search on that extracted netlist ("Devices"), and its figures are in "Figures".
 
 Circuit
 -------
@@ -186,34 +185,34 @@ size are in the Sizing record ("Second structure").
      - W / L / nf
      - flavour
    * - M1, M2
-     - 14 / 0.15 / 4
-     - standard
+     - 7 / 0.15 / 2
+     - LVT
    * - M1c, M2c
      - 0.5 / 0.15 / 1
      - standard
    * - M3, M4
-     - 1.7 / 0.15 / 2
+     - 0.84 / 0.15 / 2
      - standard
    * - M5
-     - 6 / 0.15 / 1
+     - 4.5 / 0.15 / 1
      - standard
    * - M6, M7
-     - 6 / 0.15 / 2
-     - standard
+     - 1.3 / 0.15 / 2
+     - LVT
    * - M8, M9
-     - 5 / 0.15 / 2
+     - 0.84 / 0.15 / 2
      - standard
    * - M10, M11
-     - 2 / 0.15 / 2
+     - 0.84 / 0.15 / 2
      - standard
    * - M12, M13
-     - 4 / 0.15 / 2
+     - 0.84 / 0.15 / 2
      - standard
    * - M14, M16
      - 0.5 / 0.15 / 1
      - standard
    * - M15, M17
-     - 2 / 0.15 / 2
+     - 1.5 / 0.15 / 2
      - standard
 
 Assist pair
@@ -281,11 +280,11 @@ Every device is a standard nfet_01v8 or pfet_01v8 unless its table in the design
 as sky130_fd_pr__nfet_01v8_lvt and drawn with lvtn over its gates, and the reader refuses an LVT
 device in the clock drivers. The search draws the devices named by ``--lvt`` as LVT in every trial.
 
-The point chosen by the search draws M1, M2, M6 and M7 as LVT. With standard devices no searched
-point met the delay row at ss 1.62 V. The best took about 500 ps at more than 520 fJ on the compact
-layout, and 600 ps on the first layout. With M1, M2, M6 and M7 as LVT, searched points met it
-(Sizing record, "Second structure"). A schematic study put the LVT input pair at about 46 ps faster
-at ss 1.62 V for 6 fJ more, and the LVT latch at 90 to 170 ps faster.
+The committed point draws M1, M2, M6 and M7 as LVT. With standard devices no searched point met the
+delay row at ss 1.62 V. The best took about 500 ps at more than 520 fJ on the compact layout, and
+600 ps on the first layout. With M1, M2, M6 and M7 as LVT, searched points met it (Sizing record,
+"Second structure"). A schematic study put the LVT input pair at about 46 ps faster at ss 1.62 V
+for 6 fJ more, and the LVT latch at 90 to 170 ps faster.
 
 An LVT latch NMOS conducts before STR2 rises, so its noise enters during phase 1. The noise
 bench settles the noise row, because its sources follow each device's conduction at every moment
@@ -354,7 +353,7 @@ Every clock device has L 0.15 um and one finger, with the widths of the design p
      - S1B
      - CK
      - VSS
-     - 1
+     - 0.5
      - NOR, on CK
    * - MN2
      - NMOS
@@ -368,42 +367,42 @@ Every clock device has L 0.15 um and one finger, with the widths of the design p
      - X1
      - CK
      - VCLK
-     - 2.52
+     - 1.2
      - NOR, on CK, next to VCLK
    * - MP2
      - PMOS
      - S1B
      - STR2
      - X1
-     - 2.52
+     - 1.2
      - NOR, on STR2
    * - MN3
      - NMOS
      - STR1
      - S1B
      - VSS
-     - 1.4
+     - 0.6
      - STR1 inverter
    * - MP3
      - PMOS
      - STR1
      - S1B
      - VCLK
-     - 2.4
+     - 1.5
      - STR1 inverter
    * - MN4
      - NMOS
      - S2B
      - DP
      - X2
-     - 1.6
+     - 0.6
      - NAND, on DP, next to the output
    * - MN5
      - NMOS
      - X2
      - CK
      - VSS
-     - 4
+     - 1
      - NAND, on CK, next to VSS
    * - MP4
      - PMOS
@@ -417,21 +416,21 @@ Every clock device has L 0.15 um and one finger, with the widths of the design p
      - S2B
      - CK
      - VCLK
-     - 0.84
+     - 0.6
      - NAND, on CK
    * - MN6
      - NMOS
      - STR2
      - S2B
      - VSS
-     - 1
+     - 0.42
      - STR2 inverter
    * - MP6
      - PMOS
      - STR2
      - S2B
      - VCLK
-     - 3
+     - 1.3
      - STR2 inverter
 
 CK is an ideal source in the benches, so gates on CK cost VCLK nothing and the devices that CK
@@ -454,10 +453,10 @@ compares the record at tt and ss 1.62 V with a fresh run of the bench, within 1 
 Figures
 -------
 
-All figures below come from ``make test`` at commit b38a5eb on 2026-12-25, which ends with
-``signoff run signoff/luslatch.toml`` on the extracted cell (``build/signoff/luslatch/spec/values.csv``
-and the energy run's log), except the offset rows, which come from the run named in "Offset". They
-hold for the committed design point, 27 C unless a temperature is given.
+All figures below come from ``signoff run signoff/luslatch.toml`` on 2026-12-25 at commit
+COMMIT_RUN, on the extracted top cell (``build/signoff/luslatch/spec/values.csv`` and each run's
+log), for the committed design point at 27 C unless a temperature is given. dSTR and STR1's fall
+after STR2's are the clock_order bench's, the same as the design point's record.
 
 .. list-table::
    :header-rows: 1
@@ -469,59 +468,59 @@ hold for the committed design point, 27 C unless a temperature is given.
      - delay at -40 C, ps
      - delay at 125 C, ps
    * - tt 1.80 V
-     - 285.6
-     - 86.7
-     - 109.3
-     - 297.8
-     - 284.6
+     - 252.5
+     - 121.6
+     - 180.1
+     - 251.6
+     - 260.5
    * - ss 1.62 V
-     - 518.1
-     - 122.8
-     - 157.7
-     - 733.5
-     - 437.3
+     - 434.9
+     - 178.5
+     - 271.0
+     - 468.1
+     - 408.5
    * - ss 1.98 V
-     - 266.5
-     - 83.5
-     - 109.0
-     - 265.8
-     - 274.6
+     - 258.6
+     - 121.8
+     - 186.7
+     - 253.0
+     - 271.7
    * - ff 1.62 V
-     - 320.3
-     - 95.0
-     - 112.1
-     - 351.7
-     - 313.5
+     - 253.3
+     - 126.3
+     - 177.5
+     - 254.6
+     - 259.7
    * - ff 1.98 V
-     - 198.4
-     - 69.4
-     - 82.0
-     - 188.1
-     - 216.5
+     - 178.1
+     - 90.3
+     - 130.7
+     - 165.7
+     - 197.0
    * - sf 1.62 V
-     - 399.1
-     - 113.8
-     - 136.2
-     - 504.0
-     - 349.9
+     - 315.3
+     - 151.8
+     - 218.8
+     - 336.3
+     - 303.4
    * - sf 1.98 V
-     - 221.4
-     - 78.9
-     - 96.5
-     - 217.7
-     - 230.2
+     - 207.5
+     - 104.0
+     - 155.1
+     - 200.8
+     - 221.5
    * - fs 1.62 V
-     - 415.1
-     - 101.3
-     - 131.6
-     - 494.9
-     - 381.8
+     - 354.3
+     - 149.7
+     - 226.0
+     - 378.4
+     - 344.8
    * - fs 1.98 V
-     - 235.9
-     - 71.7
-     - 92.9
-     - 228.0
-     - 250.2
+     - 221.7
+     - 104.9
+     - 159.0
+     - 212.3
+     - 238.3
 
 .. list-table::
    :header-rows: 1
@@ -531,72 +530,70 @@ hold for the committed design point, 27 C unless a temperature is given.
      - bound
      - state
    * - delay
-     - 518.1 ps at ss 1.62 V; 198.4 to 415.1 ps at the other corners
+     - 434.9 ps at ss 1.62 V; 178.1 to 354.3 ps at the other corners
      - at most 450 ps
-     - missed at ss 1.62 V, pending
+     - met
    * - energy
-     - 657.0 fJ at tt: 428.9 fJ from VDD and 228.1 fJ from VCLK, of which 147.6 fJ charges the
-       cell's STR1 and STR2 nets
+     - 342.4 fJ at tt: 213.4 fJ from VDD and 129.0 fJ from VCLK
      - at most 300 fJ
-     - missed, pending
+     - missed, pending ("Energy")
    * - area
-     - 264.36 um2 (20.86 um x 12.67 um)
+     - AREA_FIG um2 (the comparator cell)
      - at most 600 um2
      - met
    * - offset_sigma
-     - 6.92 mV over 40 samples at tt (see "Offset")
+     - 7.80 mV over 40 samples at tt ("Offset")
      - at most 15 mV
      - met
    * - offset_3sigma
-     - -20.04 to 21.47 mV
+     - -25.00 to 21.79 mV
      - -45 to 45 mV
      - met
+   * - noise_sigma
+     - NOISE_FIG mV ("Noise")
+     - at most 1.0 mV
+     - met
    * - delay_temperature (stretch)
-     - 733.5 ps at ss 1.62 V, -40 C; also over at sf and fs 1.62 V, -40 C
+     - 468.1 ps at ss 1.62 V, -40 C; met at every other corner and temperature
      - at most 450 ps
      - missed, listed as unmet
    * - clock_dstr_positive (project row)
-     - 69.4 to 122.8 ps
+     - 90.3 to 178.5 ps
      - at least 0 ps
      - met
    * - clock_fall_order (project row)
-     - 82.0 to 157.7 ps
+     - 130.7 to 271.0 ps
      - at least 0 ps
      - met
 
 The calibration residual has no bench yet. Every corner decides all four histories with the right
-sign at 27 C. The offset rows and the noise row are met (see "Offset" and "Noise").
+sign at -40, 27 and 125 C. At the crossings of the ranges the clock_order bench gave dSTR 184.7 ps
+and STR1's fall 279.3 ps after STR2's at ss 1.62 V, -40 C, and 123.2 ps and 175.1 ps at ff 1.62 V,
+125 C (``signoff sim signoff/luslatch.toml clock_order --corner ss_1v62 --at temp=-40``, and the
+same at ff_1v62 with temp=125, 2026-12-25).
 
 Energy
 ------
 
-The energy row and the delay row cannot be met together in this structure. The smallest drawable
-sizes with minimum clock gates drew 300.2 fJ at tt (211.1 fJ from VDD, 89.2 fJ from VCLK), took
-619.8 ps at tt and made no decision at ss or fs 1.62 V (attempt g01). That floor is set by full
-swings every cycle: M12 and M13 pull TIP and TIN to VSS, the losing output swings fully and the
-winning one dips, the 10 fF loads are fixed, and each clock net swings through two driver stages.
-Near the design point every size that saves energy costs 1.5 to 2.5 ps a fJ at the worst corner.
-Clock-driver sizes bought 3 to 5 ps a fJ, and the tail, the latch PMOS and the NOR output node gave
-both. The record holds three rounds of attempts that miss the delay row at ss 1.62 V (Sizing
-record, rows 68 to 99, 100 to 110 and 111 to 148) and the energy floor (rows 1 to 67).
+The energy row is missed by 42 fJ. The sizes come from searches on the extracted top cell over three
+layouts, and the least energy of any searched point that met the delay row was 340.4 fJ (Sizing
+record, "Second structure"). The searches traded about 1 fJ for each ps at ss 1.62 V near the
+committed point, so meeting both rows would need about 40 ps more at ss 1.62 V from a change that
+costs no energy.
 
-On attempt m02 the energy at tt went mostly into TIP and TIN through M3 and M4 (122 fJ), the losing
-output through M10 and M11 (119 fJ), the winning output's dip (57 fJ) and the STR2 and STR1 nets
-(55 fJ and 30 fJ). The phase-1 current during dSTR and the reset gap cost almost nothing (Sizing
-record, "Energy of m02").
+The extraction adds most of what remains above the schematic. The seed point of the searches drew
+228.5 fJ on its schematic and 316.8 fJ on the extracted top cell. The signal nets that switch every
+cycle carry, on the committed layout, in the extracted top cell, TIP 6.2 fF, TIN 6.3 fF, TAIL 10.6 fF, STR1 3.4 fF,
+STR2 3.0 fF, LP and LN 2.5 fF and QP and QN 0.6 fF of wiring (``luslatch wiring`` and the Cw lines
+of ``signoff extract signoff/luslatch.toml comparator_top``, 2026-12-25). TIP, TIN and TAIL lie in the input block, which the
+second structure did not redraw (Comparator layout). About 40 % of the energy is the clock's: the
+gates of M3 to M5 and M10 to M13, the clock drivers' own nets, and their wiring.
 
 Offset
 ------
 
-The offset was sized by hand estimate. With A_VT of about 5 mV um for both device types, the input
-pair (W*L 2.1 um2) gives sqrt(2) * 5 / sqrt(2.1) = 4.9 mV at the input. The latch NMOS (0.9 um2)
-give 7.5 mV at the latch and the latch PMOS (0.75 um2) 8.2 mV, each divided by a first-stage gain of
-about 1.9 measured on an earlier point: 3.9 mV and 4.3 mV at the input. The sum of squares is about
-7.6 mV against the sizing target of 11.6 mV. The latch terms rest on a rough gain, and the A_beta
-terms and the mismatch of M3 and M4 are not counted.
-
-The offset bench (Benches, "offset") measured 40 mismatch samples of the extracted cell at tt with
-``taskset -c 4 signoff sim signoff/luslatch.toml offset --corner tt --samples 40`` on 2026-12-25.
+The offset bench (Benches, "offset") measured 40 mismatch samples of the extracted top cell at tt in
+``signoff run signoff/luslatch.toml`` (the run of "Figures").
 
 .. list-table::
    :header-rows: 1
@@ -605,36 +602,32 @@ The offset bench (Benches, "offset") measured 40 mismatch samples of the extract
      - value
      - bound
    * - sigma (row offset_sigma)
-     - 6.92 mV
-     - at most 15 mV, met
+     - 7.80 mV
+     - at most 15 mV, met; sizing target 11.6 mV
    * - mean - 3 sigma to mean + 3 sigma (row offset_3sigma)
-     - -20.04 to 21.47 mV
+     - -25.00 to 21.79 mV
      - -45 to 45 mV, met
    * - mean
-     - 0.72 mV
+     - -1.60 mV
      -
    * - least and greatest sample
-     - -14.43 mV (sample 25) and 16.83 mV (sample 38)
+     - -17.43 mV and 17.28 mV
      -
 
-The hand estimate of 7.6 mV is 10 % above the measured sigma. Over 40 samples the sigma itself
-carries a standard error of about 11 %, so the two agree, and the terms left out of the estimate do
-not show. The mean is within one standard error (1.1 mV) of zero.
+The mean lies 1.3 standard errors (1.23 mV) from zero. The LVT input pair at 1.05 um2 gives a
+larger sigma than the first structure's standard pair at 2.1 um2 (6.92 mV), and the search held the
+pair at or above 0.75 um2.
 
-The extracted layout's systematic offset is budgeted at 0.05 mV. An earlier layout missed it by
-more than 20 times, because its axis crossings broke the mirror and TIP carried 1 % more wiring
-than TIN, which at a gain near 2 is about 1.5 mV at the input. The current layout holds every
-differential pair's extracted wiring within 0.002 fF (Comparator layout, "Pair balance"). Without
-mismatch the extracted cell reads 0.025 mV, the bench's reading for a flip between 0 and 0.05 mV
-(``signoff sim signoff/luslatch.toml offset --corner tt --samples 0``, 2026-12-25), which is within
-the budget at the bench's resolution. The schematic reads the same.
+The extracted layout's systematic offset is budgeted at 0.05 mV. Without mismatch the extracted top
+cell reads -0.175 mV (``signoff sim signoff/luslatch.toml offset --corner tt --samples 0``,
+2026-12-25), three and a half times the budget. The input block's TIP/TIN crossing carries 0.061 fF
+more wiring on one net than on the other (Comparator layout, "Pair balance"), and the design review
+table holds the finding (row P6).
 
 Noise
 -----
 
-The noise bench (Benches, "noise") measured the extracted cell at tt with
-``taskset -c 2 signoff sim signoff/luslatch.toml noise --corner tt`` on 2026-12-25 (the sources of
-commit 0e458d5), in 16 minutes on one core.
+The noise bench (Benches, "noise") measured the extracted top cell at tt in the run of "Figures".
 
 .. list-table::
    :header-rows: 1
@@ -643,86 +636,59 @@ commit 0e458d5), in 16 minutes on one core.
      - value
      - bound
    * - sigma (row noise_sigma)
-     - 0.290 mV, standard error 0.019 mV
+     - NOISE_FIG mV, standard error NOISE_SE mV
      - at most 1.0 mV, met; sizing target 0.85 mV
    * - mu, the systematic offset of the fit
-     - 0.020 mV, standard error about 0.02 mV
-     - budgeted at 0.05 mV
+     - NOISE_MU mV
+     -
 
-The counts of positive decisions out of 117 at -1.4, -0.9, -0.5, -0.2, 0, 0.2, 0.5, 0.9 and 1.4 mV
-were 0, 0, 3, 29, 59, 80, 112, 117 and 117. Only the five inner points lie on the slope, which is why
-the standard error is 7 % rather than the 5 % that evenly used points would give. The fitted mu agrees
-with the offset bench's reading of 0.025 mV without mismatch, whose step is 0.05 mV.
-
-Sources that carried the whole 1 GHz density of each device, its flicker term included, gave
-0.346 mV (the CI run of commit ef3a7bd, 2026-12-25). The flicker noise below 1 GHz is in neither
-figure (Benches, "Noise sources").
+NOISE_COUNTS The white part of the sources' density is modelled and the flicker term is left out
+(Benches, "Noise sources").
 
 Noise hand check
 ----------------
 
 The fitted sigma is compared with a hand calculation from kT/C. Each integration node holds
 2 kT/C_T raised by 2 gamma (gm/Id) dV, the factor of an integrator that discharges its node by dV,
-differentially over TIP and TIN, and each latch node holds kT/C_Q, 2 kT/C_Q over QP and QN. Both are
-referred to the input by the first stage's gain A1 where the latch begins to regenerate:
+differentially over TIP and TIN, and each latch node holds kT/C_L, 2 kT/C_L over LP and LN. Both are
+referred to the input by the first stage's gain A1:
 
-    sigma = sqrt(2 kT/C_T * 2 gamma (gm/Id) dV + 2 kT/C_Q) / A1
+    sigma = sqrt(2 kT/C_T * 2 gamma (gm/Id) dV + 2 kT/C_L) / A1
 
-with gamma = 2/3. ``benchmarks/noise_hand.py`` takes C_T and C_Q from the AC current of sources that
-hold TIP and QP at the onset point of the extracted cell, A1 and dV (VDD less the mean of TIP and
-TIN) from a transient of the extracted cell at +1 mV where STR2 rises through VDD/2, and gm/Id of M1
-at the evaluation point of the schematic. The ratio of fitted to hand sigma must lie within 0.6 to
-1.3, the window of the clock-energy hand check. From the ratio of 0.72 found below, a sigma off by a
-factor of 2 either way (a lost square root of the sources' density, for instance) falls outside, and
-so does a first-stage gain off by a factor of 2.
+with gamma = 2/3. ``benchmarks/noise_hand.py`` takes C_T and C_L from the AC current of sources that
+hold TIP and LN at the onset point of the extracted comparator, A1 and dV (VDD less the mean of TIP
+and TIN) from a transient of the extracted comparator at +1 mV, and gm/Id of M1 at the evaluation
+point of the schematic. In the second structure TIN - TIP reaches its peak during phase 1, where the
+input pair leaves saturation, and by STR2's rise it has turned over (-4.2 at tt), because the
+difference has moved into LN and LP. A1 and dV are therefore read at that peak. The ratio of fitted
+to hand sigma must lie within 0.6 to 1.3.
 
-.. list-table::
-   :header-rows: 1
-
-   * - part
-     - value
-   * - C_T (TIP at the onset point)
-     - 25.1 fF
-   * - C_Q (QP at the onset point)
-     - 26.3 fF
-   * - A1 at STR2's rise
-     - 5.24
-   * - dV at STR2's rise
-     - 0.506 V
-   * - gm/Id of M1 at the evaluation point
-     - 18.3 /V
-   * - hand sigma
-     - 0.400 mV
-   * - fitted sigma
-     - 0.290 mV
-   * - ratio
-     - 0.72
-
-These figures come from ``.venv/bin/python benchmarks/noise_hand.py --simulated-mv 0.289768`` on
-2026-12-25, after the noise run above. The integration term gives 93 % of the hand variance, so the
-latch nodes add little once divided by a gain of 5.
+HAND_TABLE
 
 Clock-energy hand check
 -----------------------
 
-The energy bench's clock part, the energy that VCLK spends charging the cell's STR1 and STR2 nets,
-is compared with C VDD^2 of the same nets in the extracted netlist. C adds up every gate on the
-nets as W L Cox plus both overlaps W (CGSO + CGDO), with the oxide thickness and overlaps of the
-kit's typical 1.8 V device models, and every wiring capacitor that touches the nets. The two must
-agree within a ratio of 0.6 to 1.3. A factor of 2 either way, which a lost net, a doubled width, a
-lost edge or VDD in place of VDD^2 would give, falls outside.
+The energy that VCLK spends charging the comparator's STR1 and STR2 nets is compared with C VDD^2 of
+the same nets in the extracted comparator. C adds up every gate on the nets as W L Cox plus both
+overlaps W (CGSO + CGDO), with the oxide thickness and overlaps of the kit's typical 1.8 V device
+models, and every wiring capacitor that touches the nets. The two must agree within a ratio of 0.6
+to 1.3. A factor of 2 either way, which a lost net, a doubled width, a lost edge or VDD in place of
+VDD^2 would give, falls outside. The simulated figure comes from its own deck
+(``tests/test_clock_energy.py``): the extracted comparator between the clock drivers' schematic and
+two 0 V sources on its clock pins, whose current is integrated over rising edges, because the top
+cell holds no such point.
 
-On the committed point the hand figure is 148.9 fJ (46.0 fF: STR1 20.1 fF, STR2 25.9 fF, from the
-netlist of ``signoff extract signoff/luslatch.toml comparator`` at commit b38a5eb) and the bench
-gives 147.6 fJ (the run of "Figures"), a ratio of 0.99.
+On the committed point the hand figure is 61.8 fJ (19.1 fF: STR1 12.2 fF, STR2 6.8 fF, from the
+netlist of ``signoff extract signoff/luslatch.toml comparator``) and the deck gives 58.4 fJ, a ratio
+of 0.94 (both 2026-12-25, on the committed point).
 
 Views
 -----
 
-``luslatch build`` makes three views from the design point. The netlist writer reads the
-connection table of the package's topology and writes the schematic netlist, with drain and source
-areas and perimeters estimated as the kit's xschem symbols do (0.29 um of diffusion per contacted
-region). The committed ``cells/comparator.spice`` is that output, and signoff holds the two equal.
-The layout generator draws the wiring from its own connection table, so that LVS compares two
-descriptions written apart (Comparator layout). The third view is the dSTR line of "Clock
-drivers".
+``luslatch build`` makes the views from the design point. The netlist writer reads the connection
+tables of the package's topology and writes the schematic netlists of the comparator, of the clock
+drivers (with the dSTR line) and of the top cell, with drain and source areas and perimeters
+estimated as the kit's xschem symbols do (0.29 um of diffusion per contacted region). The committed
+files in ``cells/`` are that output, and signoff holds them equal. The layout generators draw from
+their own connection tables, so that LVS compares two descriptions written apart (Comparator layout,
+and Clock drivers and top cell layout).

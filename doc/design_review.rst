@@ -281,6 +281,17 @@ Findings of the project's own runs
        sources").
      - none: no bench measures flicker noise
      - open
+   * - P6
+     - The second structure's extracted top cell has a systematic offset of -0.175 mV (the offset
+       bench without mismatch, 2026-12-25), three and a half times the 0.05 mV budget. The input
+       block's TIP/TIN twist bridges one net in li1 and the other in met1, and TIP carries 0.061 fF
+       less wiring than TIN (Comparator layout, "Pair balance").
+     - medium
+     - None yet: the input block keeps the first structure's crossings. A twist whose two bridges
+       are of one material, or a mirrored route, is the fix; the slope bench's 0.1 mV point waits
+       for it (row L2).
+     - ``signoff sim signoff/luslatch.toml offset --corner tt --samples 0``; no test gates it
+     - open
 
 Review of the plan's second structure
 -------------------------------------

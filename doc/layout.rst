@@ -34,7 +34,9 @@ Figures
 ~~~~~~~
 
 The figures of this manual were made on 2026-12-25 with the generator of commit 9933e7e, each point
-in a scratch copy of the project whose design point was replaced by it. The commands were
+in a scratch copy of the project whose design point was replaced by it, except those of the
+committed point, which were made the same way in the project itself after the search had chosen it
+(the later commit 767cd0b only tidies the generator's code). The commands were
 ``python -m luslatch.cli build``, a copy of build/netlist/\*.spice into cells/,
 ``signoff extract signoff/luslatch.toml comparator comparator_top``,
 ``python -m luslatch.cli wiring build/extracted/comparator.spice``,
@@ -56,8 +58,8 @@ in a scratch copy of the project whose design point was replaced by it. The comm
      - clean
    * - committed
      - designs/comparator.toml
-     - 16.70 x 16.91
-     - 282.40
+     - 16.21 x 8.71
+     - 141.23
      - clean
    * - small
      - tests/cases/design_layout_small.toml
@@ -248,9 +250,9 @@ Every port is labelled in the top cell on the metal that carries it.
      - the n+ tap column, middle half of its height
 
 luslatch/layout/top.py places the clock drivers above the comparator and drops their STR1 and STR2
-straps in met2 onto these pins, unchanged for this layout. At the seed and committed points STR1
-drops straight, and STR2 jogs sideways in met2 between the two cells (from x = 11.635 um at the clock
-drivers to 12.585 um at the seed point and 13.07 um at the committed point).
+straps in met2 onto these pins, unchanged for this layout. At the seed point STR1 drops
+straight, and STR2 jogs sideways in met2 between the two cells (from x = 11.635 um at the clock
+drivers to 12.585 um).
 
 Rules that set the latch block
 ------------------------------
@@ -337,50 +339,50 @@ goal is at most 3 fF on each of TIP, TIN, LP, LN, QP, QN, STR1 and STR2.
      - large, fF
    * - TIP
      - 5.593
-     - 9.586
+     - 6.225
      - 5.630
      - 9.943
    * - TIN
      - 5.654
-     - 9.649
+     - 6.286
      - 5.691
      - 10.006
    * - LP
      - 2.549
-     - 4.798
+     - 2.549
      - 2.725
      - 4.518
    * - LN
      - 2.547
-     - 4.798
+     - 2.548
      - 2.738
      - 4.518
    * - QP
      - 0.556
-     - 0.864
+     - 0.556
      - 0.645
      - 1.281
    * - QN
      - 0.556
-     - 0.864
+     - 0.556
      - 0.645
      - 1.281
    * - STR1
      - 2.436
-     - 2.832
+     - 2.184
      - 1.869
      - 2.480
    * - STR2
      - 1.679
-     - 2.691
+     - 1.680
      - 1.248
      - 2.415
 
 At the seed and small points only TIP and TIN miss the goal. The largest couplings of TIP at the seed
 point are TIP-TAIL 1.48 fF (the straps of the input row), TIP-VSS 1.35 fF (substrate under the channel
 track, the lane and the TIP track) and TIP-TIN 1.22 fF (the channel tracks, the lanes and the twist),
-all in the input block. At the committed and large points LP and LN also miss it. Their straps cover
-fingers of 2 to 3 um, and LN-VDD and LP-VDD alone are 2.33 fF and 2.32 fF at the committed point.
+all in the input block. At the large point LP and LN also miss it, because their straps cover fingers of
+2 to 3 um.
 
 Pair balance
 ------------
@@ -398,11 +400,11 @@ values differ by at most 0.002 fF or 0.05 % of the larger.
      - largest row outside tolerance at the seed point
    * - TIP / TIN
      - -0.061
-     - -0.063
+     - -0.061
      - TIP-VSS / TIN-VSS, -0.047 fF
    * - LP / LN
      - +0.001
-     - -0.000
+     - +0.001
      - LP-VDD / LN-VDD, -0.018 fF
    * - QP / QN
      - 0.000
@@ -410,11 +412,11 @@ values differ by at most 0.002 fF or 0.05 % of the larger.
      - none
    * - INP / INN
      - +0.043
-     - +0.040
+     - +0.038
      - INP-VSS / INN-VSS, +0.063 fF
    * - CALP / CALN
      - 0.000
-     - +0.001
+     - 0.000
      - none
 
 The twists of the input block put one net's bridge in li1 and the other's in met1, and this leaves
@@ -422,8 +424,9 @@ most of the TIP/TIN and INP/INN difference, to VSS. The LP/LN twist is its own i
 turn, not under the mirror, so TIP and TIN see its two nets from different sides (TIP-LP / TIN-LN
 +0.012 fF, TIP-VDD / TIN-VDD -0.014 fF). The totals of LP and LN agree within tolerance at the seed,
 committed and large points, and differ by 0.013 fF at the small point. 14 of 49 rows lie outside
-tolerance at the seed point and 13 of 45 at the committed point. The systematic offset of this layout
-is not simulated yet.
+tolerance at the seed point and 14 of 48 at the committed point. Without mismatch the extracted top
+cell of the committed point reads -0.175 mV on the offset bench (Comparator design, "Offset"),
+three and a half times the 0.05 mV budget of the systematic offset.
 
 LVS
 ---
@@ -455,7 +458,7 @@ Not drawn yet
    * - item
      - state
    * - wiring goal of 3 fF
-     - Missed by TIP and TIN at every point, and by LP and LN at the committed and large points.
+     - Missed by TIP and TIN at every point, and by LP and LN at the large point.
        The input block still routes TIP and TIN through the axis channel.
    * - pair balance
      - TIP and TIN differ by about 0.06 fF (1.1 %) at every point drawn.

@@ -1563,3 +1563,197 @@ showed in them, while 1.4 um removed that and was 380 ps slower there. Its tail 
 finger, since smaller widths cost almost no delay. Its latch PMOS used 1 um fingers, because the
 kit's pfet_01v8 has its lowest threshold near 1 um finger width, and 2 um in all was faster and
 cheaper than 3 um and 5 um, while 1 um was 24 ps slower.
+
+Second structure
+----------------
+
+The second structure (Comparator design, "Output inverters") was sized by ``luslatch search``, an
+optuna TPE study on the extracted top cell. Each trial writes a design point, builds it in its own
+copy of the project, and runs ``signoff sim`` on signoff's extraction: the energy bench at tt and
+the four-history delay bench at ss, sf, fs and ff 1.62 V, 27 C, one bench run a core. The objective
+is the energy plus 4 fJ for each ps by which the slowest of those corners passes 450 ps, and a
+corner without a decision of the right sign counts as 1 ns. Twenty widths are searched (the mirrored
+devices take one width), the input pair from 5 um, the offset floor of 0.75 um2 at L 0.15 um. Every
+trial is one line of a record in ``records/`` (``search_<id>.jsonl``), and
+``benchmarks/search_summary.py`` prints its best trials as a table. All runs were made on
+2026-12-25 with ngspice-45, one thread a run.
+
+Three layouts carried the searches. The column layout is the first structure's generator with the
+inverters added (doc/layout.rst at that time; TIP 10.8 fF, LP and LN 12.2 fF of wiring at the first
+point's sizes). The intermediate compact layout has the latch block in shared-poly columns beside
+the old input block (TIP 6.0 fF, LP and LN 2.5 fF at the seed point). The compact layout is the
+committed generator (Comparator layout), with TIP 5.6 fF and LP and LN 2.6 fF at the seed point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - record
+     - layout
+     - LVT devices
+     - seed
+     - trials
+     - first trial
+     - trials with an undecided corner
+     - least energy meeting 450 ps at the searched corners
+     - fastest decided trial
+   * - a1
+     - column
+     - none
+     - 1
+     - 40
+     - seed point, standard devices
+     - 16
+     - none
+     - 600.0 ps at 646.8 fJ (trial 39)
+   * - a2
+     - column
+     - M1, M2, M6, M7
+     - 2
+     - 16 (stopped)
+     - seed point
+     - 8
+     - none
+     - 558.8 ps at 594.7 fJ (trial 7)
+   * - d1
+     - intermediate compact
+     - M1, M2, M6, M7
+     - 3
+     - 40
+     - seed point
+     - 9
+     - 400.7 fJ at 444.5 ps (trial 33)
+     - 360.3 ps at 523.0 fJ (trial 9)
+   * - d2
+     - intermediate compact
+     - none
+     - 4
+     - 30
+     - seed point, standard devices
+     - 8
+     - none
+     - 498.3 ps at 568.9 fJ (trial 24)
+   * - e1
+     - compact
+     - M1, M2, M6, M7
+     - 5
+     - 45
+     - point A of the sweeps below
+     - 1
+     - 342.4 fJ at 434.9 ps (trial 0, committed)
+     - 399.8 ps at 562.2 fJ (trial 10)
+   * - e2
+     - compact
+     - M1, M2, M6, M7
+     - 6
+     - 45
+     - point B of the sweeps below
+     - 5
+     - 340.4 fJ at 448.1 ps (trial 20)
+     - 389.7 ps at 511.3 fJ (trial 1)
+
+The seed point (M1 5 um LVT, M3 0.84, M5 2.5, M6 1.3 LVT, M8 0.84, M10 0.84, M12 0.84, M14 0.5,
+M15 1.5 um, clock drivers MN1 0.5, MP1 1.2, MN3 0.6, MP3 1.5, MN4 1.0, MN5 1.6, MP5 0.6, MN6 0.42,
+MP6 2.0 um) came from schematic sweeps with 1.5 fF of wiring added on each signal net, where it
+drew 292 fJ with 382 ps at ss 1.62 V. Extracted on the compact layout it drew 316.8 fJ and took
+507.7 ps at ss 1.62 V.
+
+Standard devices
+~~~~~~~~~~~~~~~~
+
+With standard devices no trial met the delay row at ss 1.62 V on either layout: 600.0 ps at best on
+the column layout (a1) and 498.3 ps on the intermediate compact layout (d2), each at more than
+560 fJ. With M1, M2, M6 and M7 as nfet_01v8_lvt the same layout met it (d1). On schematics with
+wiring added as capacitors, the LVT input pair was 46 ps faster at ss 1.62 V for 6 fJ more than the
+standard pair (M1 8 um, 1.5 fF on each signal net), and the LVT latch 83 ps faster for 1 fJ less
+(the same point with 3 fF on each signal net). The committed point therefore draws
+those four devices as LVT, and no other device.
+
+Sweeps about the seed point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each row changes the seed point as given and was run as one search trial (energy at tt, delay at
+the four 1.62 V corners; ss 1.62 V is the slowest in every row). The first block ran on the
+intermediate compact layout, the second on the compact layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change from the seed point
+     - energy, fJ
+     - delay at ss 1.62 V, ps
+   * - none (intermediate layout)
+     - 316.4
+     - 511.4
+   * - M15 2.5 um
+     - 331.5
+     - 511.4
+   * - M1 7 um
+     - 330.1
+     - 510.6
+   * - M5 3.5 um
+     - 325.3
+     - 491.0
+   * - M5 5 um
+     - 339.0
+     - 472.9
+   * - M6 2.0 um
+     - 326.3
+     - 504.4
+   * - M12 1.5 um
+     - 327.3
+     - 576.1
+   * - MP3 2.2 um, MP6 2.8 um
+     - 330.0
+     - 594.2
+   * - MP6 1.3 um
+     - 311.3
+     - 497.7
+   * - MN4 0.6 um, MN5 1.0 um
+     - 310.3
+     - 492.1
+   * - M3 and M10 1.2 um
+     - every decision positive at tt
+     - alternating histories wrong
+   * - none (compact layout)
+     - 316.8
+     - 507.7
+   * - B: M5 4.5, MP6 1.3, MN4 0.6, MN5 1.0 um
+     - 327.1
+     - 461.3
+   * - A: B with M1 7 um
+     - 342.4
+     - 434.9
+   * - B with MP6 1.0 um
+     - 326.4
+     - 469.6
+   * - B with M1 6 um, MP6 1.0 um
+     - 334.0
+     - 452.4
+
+A shorter phase 1 (a faster STR2) made ss 1.62 V slower, and a slower STR2 made it faster and saved
+energy: at ss 1.62 V the first stage needs its integration time, and the regeneration after STR2
+takes longer than the time that phase 1 adds. The row with M3 and M10 at 1.2 um decided every cycle
+positive at tt on the intermediate layout. On the compact layout the same change decided every
+history right (332.6 fJ, 490.2 ps at ss 1.62 V), so the fault lay in that intermediate generator,
+and it was not studied further.
+
+The energy row
+~~~~~~~~~~~~~~
+
+The energy row stays out of reach after three searched layouts, each a recorded attempt with its
+figure: 594.7 fJ at the fastest decided point of the column layout with LVT (a2, no point met the
+delay), 400.7 fJ on the intermediate compact layout (d1) and 340.4 fJ on the compact layout (e2,
+trial 20; the committed trial 0 of e1 draws 342.4 fJ with 15 ps more delay margin). The first
+structure's committed point drew 657 fJ.
+
+The seed point shows where the rest goes. On its schematic, with no wiring, it drew 228.5 fJ (134.6
+fJ from VDD, 93.9 fJ from VCLK) and took 321.3 ps at ss 1.62 V; extracted on the compact layout it
+drew 316.8 fJ and took 507.7 ps. The difference is the extracted wiring and diffusion: on the
+compact layout the switching nets still carry TIP and TIN 5.6 fF each, TAIL 8.4 fF, STR1 4.1 fF
+and STR2 3.1 fF (top cell, with the clock drivers' straps), and LP, LN 2.5 fF. TIP, TIN and TAIL
+lie in the input block, which keeps the column layout's rows and axis channel; only the latch
+block was redrawn. At equal delay the searches traded about 1 fJ for each ps at ss 1.62 V, so a
+point at 300 fJ would have to find about 40 ps there. The input block's wiring (about 8 fF on TIP
+and TIN together above the 3 fF goal, and TAIL) is the one lever left that costs no device; the
+clock energy (about 40 % of the total) is set by the clocked devices the structure needs (M3 to
+M5, M10 to M13) and the drivers' inner nets.

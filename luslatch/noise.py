@@ -205,9 +205,10 @@ def _saves(cell_netlist):
     return f".save all {_probe(cell_netlist, 'M5')} {_probe(cell_netlist, 'M6')}"
 
 
-def points_deck(cell_netlist, process="tt", vdd=1.8, temp=27.0):
+def points_deck(cell_netlist, process="tt", vdd=1.8, temp=27.0, probes=True):
     """A transient of the cell at dVin = 0 with the clock drivers' schematic, printing node voltages at
-    each point."""
+    each point. Without probes the deck saves no device current, as an extracted netlist, whose devices
+    are renumbered, needs."""
     lines = [
         "* operating points of the noise sources",
         spice.header(process, vdd, temp, {"tedge": 20e-12}),
@@ -224,7 +225,7 @@ def points_deck(cell_netlist, process="tt", vdd=1.8, temp=27.0):
         "CQP qp 0 {cload}",
         "CQN qn 0 {cload}",
         "VTPER tper 0 {1/fclk}",
-        _saves(cell_netlist),
+        _saves(cell_netlist) if probes else "",
         ".tran 1p {2.5/fclk}",
         ".control",
         "run",
@@ -234,13 +235,18 @@ def points_deck(cell_netlist, process="tt", vdd=1.8, temp=27.0):
         "meas tran t1 when v(str1)=$&vs*0.5 rise=1 td=$&tc",
         "meas tran t2 when v(str2)=$&vs*0.5 rise=1 td=$&tc",
         "let t_reset = t1 - 0.1 * tp",
-        f"meas tran i5_peak max {_probe(cell_netlist, 'M5')} from=$&t1 to=$&t2",
+    ]
+    if not probes:
+        return "\n".join(lines + [".endc", ".end", ""])
+    m5, m6 = _probe(cell_netlist, "M5"), _probe(cell_netlist, "M6")
+    lines += [
+        f"meas tran i5_peak max {m5} from=$&t1 to=$&t2",
         # a crossing of the peak itself can be missed between time points, so 99.9 % of it on the way up
         "let i5_near = 0.999 * i5_peak",
-        f"meas tran t_evaluation when {_probe(cell_netlist, 'M5')}=$&i5_near rise=1 td=$&t1",
+        f"meas tran t_evaluation when {m5}=$&i5_near rise=1 td=$&t1",
         f"let i6_onset = {ONSET_SHARE:g} * i5_peak",
         "print i6_onset",
-        f"meas tran t_onset when {_probe(cell_netlist, 'M6')}=$&i6_onset rise=1 td=$&t1",
+        f"meas tran t_onset when {m6}=$&i6_onset rise=1 td=$&t1",
         "let t_latch = t2 + 0.15 * tp",
     ]
     for name in POINTS:
@@ -425,19 +431,22 @@ def node_capacitance(cell_netlist, volts, node, folder, process="tt", vdd=1.8, t
 
 
 def latch_start(cell_netlist, folder, dvin=1e-3, process="tt", vdd=1.8, temp=27.0):
-    """First-stage gain (TIN - TIP) / dVin and swing VDD - (TIP + TIN) / 2 where STR2 rises through VDD/2,
-    the moment the latch begins to regenerate."""
-    deck = points_deck(cell_netlist, process, vdd, temp)
+    """First-stage gain (TIN - TIP) / dVin at its peak between STR1's and STR2's rise through VDD/2, and
+    the swing VDD - (TIP + TIN) / 2 at that moment. Past the peak the input pair leaves saturation and
+    the difference moves into LN and LP, so at STR2's rise TIN - TIP can even have turned over."""
+    deck = points_deck(cell_netlist, process, vdd, temp, probes=False)
     deck = deck.replace("VINP inp 0 {vcm}", f"VINP inp 0 {{vcm + {dvin / 2:g}}}")
     deck = deck.replace("VINN inn 0 {vcm}", f"VINN inn 0 {{vcm - {dvin / 2:g}}}")
     deck = re.sub(r"(?s)let t_reset.*\.endc", "let split_wave = v(x1.tin) - v(x1.tip)\n"
                   "let swing_wave = v(vdd) - (v(x1.tin) + v(x1.tip)) / 2\n"
-                  "meas tran split find split_wave at=$&t2\nmeas tran swing find swing_wave at=$&t2\n.endc", deck)
-    deck = deck.replace(_saves(cell_netlist) + "\n", "")
+                  "meas tran split max split_wave from=$&t1 to=$&t2\n"
+                  "let split_near = 0.999 * split\n"
+                  "meas tran t_peak when split_wave=$&split_near rise=1 td=$&t1\n"
+                  "meas tran swing find swing_wave at=$&t_peak\n.endc", deck)
     spice.run(deck, folder)
     values = {name.lower(): float(value) for name, value in _MEASURE.findall((Path(folder) / "run.log").read_text())}
     if "split" not in values or "swing" not in values:
-        raise NoiseError(f"no TIN - TIP at the rise of STR2 in {folder}")
+        raise NoiseError(f"no peak of TIN - TIP before the rise of STR2 in {folder}")
     return {"gain": values["split"] / dvin, "swing": values["swing"]}
 
 
