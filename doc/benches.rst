@@ -1,11 +1,11 @@
 Benches
 =======
 
-Every bench is a plain ngspice deck that instantiates the top cell ``comparator_top`` by name and takes the
-corner's parameters ``vdd``, ``vcm``, ``cload`` and ``fclk`` from signoff, and none sets its own value
-for them. Signoff runs each deck on the extracted netlist, one thread a run, and reads the lines it
-prints as ``name = number``. A measurement that cannot be made prints ``name = failed``, never a
-value.
+Every bench is a plain ngspice deck that instantiates the top cell ``comparator_top`` by name and
+takes the corner's parameters ``vdd``, ``vcm``, ``cload`` and ``fclk`` from signoff, and none sets
+its own value for them. Signoff runs each deck on the extracted netlist, one thread a run, and reads
+the lines it prints as ``name = number``. A measurement that cannot be made prints ``name =
+failed``, never a value.
 
 All benches share the same surroundings. The top cell holds the comparator and its clock drivers
 (Comparator design, "Clock drivers"), drawn side by side and extracted as one netlist, so the
@@ -330,9 +330,9 @@ Stand-in comparator
 The benches' own measurement logic is tested on a stand-in comparator, a test input built from
 behavioural sources. It sits in a stand-in top cell beside the clock drivers' schematic, so the
 benches drive it as they drive the extracted top cell, and the inner nets that the noise bench
-reaches by name are tied down there. It decides by the sign of INP - INN against a threshold and switches one output
-a set time after STR1 rises through VDD/2, with no memory from one cycle to the next. Every bench
-test sets all of its parameters.
+reaches by name are tied down there. It decides by the sign of INP - INN against a threshold and
+switches one output a set time after STR1 rises through VDD/2, with no memory from one cycle to the
+next. Every bench test sets all of its parameters.
 
 .. list-table::
    :header-rows: 1

@@ -3,7 +3,7 @@ Budget
 
 The counts of each bench (runs, transients, cycles and decisions) are fixed in its deck, and they are
 written in this document before the bench is written. A bench that is not built yet has its planned
-counts here. Times are measured on the extracted netlist of the comparator (signoff's pex, parasitics
+counts here. Times are measured on signoff's extracted netlists (pex, parasitics
 "c"), and each names the run that made it.
 
 Counts of each bench
@@ -22,7 +22,7 @@ Counts of each bench
      - benches/delay.sp
      - 27: 9 corners at 27 C (row delay) and 18 at -40 C and 125 C (stretch row delay_temperature)
      - 1
-     - 2.25, four instances
+     - 2.25, four top cells
      - 4 (+1 mV and -1 mV, each after a decision of the same and of the opposite sign)
    * - energy
      - benches/energy.sp
@@ -53,7 +53,7 @@ Counts of each bench
      - benches/noise.sp (written by benches/noise_deck.py)
      - 1 (tt, no mismatch)
      - 1
-     - 119.25, nine instances with their own clock drivers and noise sources
+     - 119.25, nine top cells, each with its noise sources
      - 1,053: 117 at each of 9 input differences, after 1 settling cycle
 
 The offset bench was first written with its ramp ending at the high end of the last coarse step, at
@@ -197,6 +197,13 @@ each step is a breakpoint at which ngspice restarts its integration, so the deck
 slower than without them. A 10 ps step ran 28 s against 38.5 s on the cut deck, and was not taken,
 because the density of a 10 ps stream falls 3 % by 10 GHz and 12 % by 20 GHz, inside the latch's
 bandwidth, where a 5 ps stream loses 3 % by 20 GHz.
+
+The second structure's first whole run was timed on 2026-12-25 by ``taskset -c 0,4,5,6,7 signoff run
+signoff/luslatch.toml`` at commit 2f347ad: the spec check took 1,138 s on 5 cores, the faults 15 s.
+The benches now instantiate the extracted top cell, whose clock drivers were transistor-level in the
+decks before, so an instance-cycle holds the same devices as before, and the counts did not change.
+Its noise bench (nine top cells, LVT tables for M1, M2, M6 and M7) set the length of the run, as
+before. ``luslatch noise`` now characterises nine tables, M14 and M15 added.
 
 Projection
 ----------

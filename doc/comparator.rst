@@ -454,7 +454,7 @@ Figures
 -------
 
 All figures below come from ``signoff run signoff/luslatch.toml`` on 2026-12-25 at commit
-COMMIT_RUN, on the extracted top cell (``build/signoff/luslatch/spec/values.csv`` and each run's
+2f347ad, on the extracted top cell (``build/signoff/luslatch/spec/values.csv`` and each run's
 log), for the committed design point at 27 C unless a temperature is given. dSTR and STR1's fall
 after STR2's are the clock_order bench's, the same as the design point's record.
 
@@ -538,7 +538,8 @@ after STR2's are the clock_order bench's, the same as the design point's record.
      - at most 300 fJ
      - missed, pending ("Energy")
    * - area
-     - AREA_FIG um2 (the comparator cell)
+     - 141.23 um2 (16.21 um x 8.71 um, the comparator cell; the top cell with the clock
+       drivers is 239.5 um2)
      - at most 600 um2
      - met
    * - offset_sigma
@@ -550,7 +551,7 @@ after STR2's are the clock_order bench's, the same as the design point's record.
      - -45 to 45 mV
      - met
    * - noise_sigma
-     - NOISE_FIG mV ("Noise")
+     - 0.425 mV ("Noise")
      - at most 1.0 mV
      - met
    * - delay_temperature (stretch)
@@ -583,11 +584,12 @@ costs no energy.
 
 The extraction adds most of what remains above the schematic. The seed point of the searches drew
 228.5 fJ on its schematic and 316.8 fJ on the extracted top cell. The signal nets that switch every
-cycle carry, on the committed layout, in the extracted top cell, TIP 6.2 fF, TIN 6.3 fF, TAIL 10.6 fF, STR1 3.4 fF,
-STR2 3.0 fF, LP and LN 2.5 fF and QP and QN 0.6 fF of wiring (``luslatch wiring`` and the Cw lines
-of ``signoff extract signoff/luslatch.toml comparator_top``, 2026-12-25). TIP, TIN and TAIL lie in the input block, which the
-second structure did not redraw (Comparator layout). About 40 % of the energy is the clock's: the
-gates of M3 to M5 and M10 to M13, the clock drivers' own nets, and their wiring.
+cycle carry, on the committed layout, in the extracted top cell, TIP 6.2 fF, TIN 6.3 fF, TAIL 10.6
+fF, STR1 3.4 fF, STR2 3.0 fF, LP and LN 2.5 fF and QP and QN 0.6 fF of wiring (``luslatch wiring``
+and the Cw lines of ``signoff extract signoff/luslatch.toml comparator_top``, 2026-12-25). TIP, TIN
+and TAIL lie in the input block, which the second structure did not redraw (Comparator layout).
+About 40 % of the energy is the clock's: the gates of M3 to M5 and M10 to M13, the clock drivers'
+own nets, and their wiring.
 
 Offset
 ------
@@ -636,14 +638,18 @@ The noise bench (Benches, "noise") measured the extracted top cell at tt in the 
      - value
      - bound
    * - sigma (row noise_sigma)
-     - NOISE_FIG mV, standard error NOISE_SE mV
+     - 0.425 mV, standard error 0.025 mV
      - at most 1.0 mV, met; sizing target 0.85 mV
    * - mu, the systematic offset of the fit
-     - NOISE_MU mV
+     - -0.160 mV, near the -0.175 mV that the offset bench reads without mismatch
      -
 
-NOISE_COUNTS The white part of the sources' density is modelled and the flicker term is left out
-(Benches, "Noise sources").
+The counts of positive decisions out of 117 at -1.4, -0.9, -0.5, -0.2, 0, 0.2, 0.5, 0.9 and 1.4 mV
+were 0, 5, 25, 52, 75, 97, 111, 115 and 117, so seven of the nine points lie on the slope. The first
+structure gave 0.290 mV with a standard pair of 2.1 um2 and a first-stage gain near 5; the smaller
+input pair and node capacitances of the second structure raise the figure, which stays well inside
+the row and the 0.85 mV sizing target. The white part of the sources' density is modelled and the
+flicker term is left out (Benches, "Noise sources").
 
 Noise hand check
 ----------------
@@ -663,7 +669,31 @@ input pair leaves saturation, and by STR2's rise it has turned over (-4.2 at tt)
 difference has moved into LN and LP. A1 and dV are therefore read at that peak. The ratio of fitted
 to hand sigma must lie within 0.6 to 1.3.
 
-HAND_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - value
+   * - C_T (TIP at the onset point)
+     - 8.33 fF
+   * - C_L (LN at the onset point)
+     - 8.05 fF
+   * - A1 at its peak in phase 1
+     - 8.59
+   * - dV at that peak
+     - 0.852 V
+   * - gm/Id of M1 at the evaluation point
+     - 10.3 /V
+   * - hand sigma
+     - 0.414 mV
+   * - fitted sigma
+     - 0.425 mV
+   * - ratio
+     - 1.03
+
+These figures come from ``.venv/bin/python benchmarks/noise_hand.py --simulated-mv 0.42476`` on
+2026-12-25, after the run of "Figures", on the committed point's extracted comparator. Read at
+STR2's rise, as for the first structure, the gain is negative and the check cannot be made.
 
 Clock-energy hand check
 -----------------------
