@@ -84,7 +84,9 @@ def test_finger_counts_match_the_design_point(built):
     pmos = gates.inside(nwell)
     nmos = gates.outside(nwell)
     assert pmos.count() == sum(d.nf for d in point.devices if not d.is_nmos)
-    assert nmos.count() == sum(d.nf for d in point.devices if d.is_nmos) + DUMMIES
+    # an input device whose nf/2 is odd is drawn in both halves at half width
+    drawn = [2 * d.nf if d.name in ("M1", "M2") and d.nf % 4 else d.nf for d in point.devices if d.is_nmos]
+    assert nmos.count() == sum(drawn) + DUMMIES
     # each gate's extent along the poly is its finger width
     width_nm = sum(p.bbox().height() for p in pmos.each())
     assert width_nm / 1000 == pytest.approx(sum(d.w_um for d in point.devices if not d.is_nmos), abs=0.01)
@@ -159,7 +161,8 @@ def test_twist_of_lp_and_ln_is_a_half_turn_of_itself(built):
 
 def test_lvtn_covers_exactly_the_lvt_gates():
     point = design.load(ROOT / "tests" / "cases" / "design_layout_lvt_latch.toml")
-    for chosen, count in ((point, 4), (design.load(POINT), 0)):
+    standard = design.load(ROOT / "tests" / "cases" / "design_layout_small.toml")
+    for chosen, count in ((point, 4), (standard, 0)):
         layout = kdb.Layout()
         gds = Path(pytest.importorskip("tempfile").mkdtemp()) / "comparator.gds"
         comparator.build(chosen, gds)

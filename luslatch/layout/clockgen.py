@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from . import rules as R
-from .mos import Finger, regions, snap
+from .mos import Finger, regions, snap, squares
 
 CELL = "clockgen"
 PORTS = ("CK", "STR1", "STR2", "VCLK", "VSS")
@@ -510,9 +510,9 @@ class Layout:
             for layer in (R.TAP, R.LI, R.MET1):
                 self._box(layer, 0, y1, w, y2)
             cy = (y1 + y2) // 2
-            for a, b in _squares(0, w, R.CONTACT, R.LICON_SPACE, R.LICON_SPACE):
+            for a, b in squares(0, w, R.CONTACT, R.LICON_SPACE, R.LICON_SPACE):
                 self._box(R.LICON, a, cy - HALF_CONTACT, b, cy + HALF_CONTACT)
-            for a, b in _squares(0, w, R.CONTACT, R.MCON_SPACE, R.MCON_SPACE):
+            for a, b in squares(0, w, R.CONTACT, R.MCON_SPACE, R.MCON_SPACE):
                 self._box(R.MCON, a, cy - HALF_CONTACT, b, cy + HALF_CONTACT)
 
         # implant bands, each meeting the next so that no sliver is left between them
@@ -571,14 +571,6 @@ def _clash(first, second):
             if dx * dx + dy * dy < SPACE[layer] ** 2:
                 return True
     return False
-
-
-def _squares(lo, hi, size, space, margin):
-    room = hi - lo - 2 * margin
-    n = max(1, (room + space) // (size + space))
-    span = n * size + (n - 1) * space
-    a = snap(lo + margin + (room - span) / 2)
-    return [(a + i * (size + space), a + i * (size + space) + size) for i in range(n)]
 
 
 def _choose(point, count):

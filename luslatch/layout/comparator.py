@@ -4,7 +4,7 @@ import klayout.db as kdb
 
 from . import rules as R
 from . import latch
-from .mos import Finger, build_row, regions, snap
+from .mos import Finger, build_row, regions, snap, squares
 
 # upper half as (drain, gate, source), bodies on the guard rings. The lower half is its mirror about
 # y = 0 with the nets of SWAP exchanged. This table is kept apart from luslatch/topology.py so that LVS
@@ -400,15 +400,15 @@ class Layout:
         c = R.CONTACT
         for xa in (x1, x2 - w):
             cx = xa + w // 2
-            for y1, y2 in _squares(-yt, yt, c, R.LICON_SPACE, 120):
+            for y1, y2 in squares(-yt, yt, c, R.LICON_SPACE, 120):
                 self.whole.append((R.LICON, (cx - c // 2, y1, cx + c // 2, y2)))
-            for y1, y2 in _squares(-yt, yt, c, R.MCON_SPACE, 60):
+            for y1, y2 in squares(-yt, yt, c, R.MCON_SPACE, 60):
                 self.whole.append((R.MCON, (cx - c // 2, y1, cx + c // 2, y2)))
         for ya in (-yt, yt - w):
             cy = ya + w // 2
-            for xa, xb in _squares(x1 + w, x2 - w, c, R.LICON_SPACE, R.LICON_SPACE):
+            for xa, xb in squares(x1 + w, x2 - w, c, R.LICON_SPACE, R.LICON_SPACE):
                 self.whole.append((R.LICON, (xa, cy - c // 2, xb, cy + c // 2)))
-            for xa, xb in _squares(x1 + w, x2 - w, c, R.MCON_SPACE, R.MCON_SPACE):
+            for xa, xb in squares(x1 + w, x2 - w, c, R.MCON_SPACE, R.MCON_SPACE):
                 self.whole.append((R.MCON, (xa, cy - c // 2, xb, cy + c // 2)))
 
     def _labels(self):
@@ -520,14 +520,6 @@ def _pack(want, order, y0, floor=None, pitch=R.TRACK_PITCH, quiet=()):
         spans.setdefault(t, []).append((lo, hi, net))
         out[net] = y0 + t * pitch
     return out
-
-
-def _squares(lo, hi, size, space, margin):
-    room = hi - lo - 2 * margin
-    n = max(1, (room + space) // (size + space))
-    span = n * size + (n - 1) * space
-    a = snap(lo + margin + (room - span) / 2)
-    return [(a + i * (size + space), a + i * (size + space) + size) for i in range(n)]
 
 
 # each device and the one that its mirror draws

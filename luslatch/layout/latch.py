@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
 from . import rules as R
-from .mos import _sd_contacts, Row, snap
+from .mos import _sd_contacts, Row, snap, squares
 
 # the latch block: in each half one NMOS row away from the axis over one PMOS row next to it, with
 # vertical polys shared by the two rows. Columns left to right, as (gate, NMOS device, PMOS device).
@@ -456,9 +456,9 @@ class _Drawer:
         c = R.CONTACT
         cx = (x1 + x2) // 2
         # licon.7 asks 0.12 um of tap past the contact lengthwise
-        for y1, y2 in _squares(-tap, tap, c, R.LICON_SPACE, 120):
+        for y1, y2 in squares(-tap, tap, c, R.LICON_SPACE, 120):
             self._add(R.LICON, (cx - c // 2, y1, cx + c // 2, y2), whole=True)
-        for y1, y2 in _squares(-tap, tap, c, R.MCON_SPACE, 60):
+        for y1, y2 in squares(-tap, tap, c, R.MCON_SPACE, 60):
             self._add(R.MCON, (cx - c // 2, y1, cx + c // 2, y2), whole=True)
         self._add(R.NSDM, (x1 - imp, -tap - imp, x2 + imp, tap + imp), whole=True)
         self._add(R.PSDM, (self.diff_left - imp, -top - imp, self.diff_right + imp, top + imp), whole=True)
@@ -469,10 +469,3 @@ class _Drawer:
         self.n_box = (n_left - imp, self.n_bot - imp, n_right + imp, self.n_top + imp)
         self._add(R.NSDM, self.n_box)
         self.block.labels.append(("VDD", R.MET1_LABEL, R.MET1_PIN, (x1, -tap // 2, x2, tap // 2)))
-
-def _squares(lo, hi, size, space, margin):
-    room = hi - lo - 2 * margin
-    n = max(1, (room + space) // (size + space))
-    span = n * size + (n - 1) * space
-    a = snap(lo + margin + (room - span) / 2)
-    return [(a + i * (size + space), a + i * (size + space) + size) for i in range(n)]

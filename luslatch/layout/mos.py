@@ -126,6 +126,11 @@ def build_row(runs, nmos=True, run_gap=R.DIFF_SPACE + 60, straddle=False, gate_f
     return row
 
 
+def squares(lo, hi, size, space, margin):
+    """Centred squares of one size between lo and hi with the same margin at both ends, at least one."""
+    return _column(lo, hi, size, space, margin, margin)
+
+
 def _axis_column(top, size, space):
     """Squares centred on the axis and up from it; the mirror completes the first."""
     out, c = [], 0
