@@ -70,9 +70,11 @@ def test_length_just_below_kit_minimum_fails():
 
 
 def test_lvt_flavour_on_an_nmos_loads():
-    text = (ROOT / "designs" / "comparator.toml").read_text().replace("[device.M6]\n", '[device.M6]\nflavour = "lvt"\n')
-    point = design.parse(text)
-    assert point.device("M6").model == "sky130_fd_pr__nfet_01v8_lvt" and point.device("M6").is_nmos
+    # M12 is a standard device in the committed point
+    text = (ROOT / "designs" / "comparator.toml").read_text()
+    assert design.parse(text).device("M12").model == "sky130_fd_pr__nfet_01v8"
+    point = design.parse(text.replace("[device.M12]\n", '[device.M12]\nflavour = "lvt"\n'))
+    assert point.device("M12").model == "sky130_fd_pr__nfet_01v8_lvt" and point.device("M12").is_nmos
 
 
 def test_lvt_flavour_on_a_pmos_fails():
