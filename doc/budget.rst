@@ -138,6 +138,11 @@ The whole CI was timed on 2 cores.
      - ``taskset -c 6,7 bash .ci/run`` on a clean clone of main at commit 4828c2f, with an empty
        HOME, 2026-12-25: unit tests 437 s (158 passed, 1 expected failure), spec check 864 s,
        faults 14 s, noise_sigma 0.289768 mV as in the ``signoff sim`` run, SIGNOFF OPEN with exit 0
+   * - the same, with the second structure in the extracted top cell
+     - 1,515
+     - ``taskset -c 6,7 bash .ci/run`` on a clean clone of main at commit 7e5d6db, with an empty
+       HOME, 2026-12-25: unit tests 445 s (251 passed, 1 expected failure), spec check 990 s, faults
+       14 s, energy 342.4083 fJ and the other figures as in the run of 2f347ad, SIGNOFF OPEN with exit 0
 
 The offset bench and its tests were timed on one core each on 2026-12-25, on the extracted netlist of
 l1 and with the deck of commit b667828.
@@ -241,7 +246,11 @@ and calibration benches run. It is built from the measured times above and the p
      - 23.2 minutes: about 1.5 to install and build, 7.3 of unit tests on one core, 14.4 of the spec
        check, in which the noise bench's 14 to 16 minutes on one core hold the other core's benches
      - the CI run of 4828c2f above
+   * - whole CI with the second structure, measured on 2 cores
+     - 25.3 minutes: 7.4 of unit tests on one core and 16.5 of the spec check, the rest install, build
+       and extraction
+     - the CI run of 7e5d6db above
    * - whole CI with the calibration bench, projected on 2 cores
-     - about 23.2 + 760 / 60 = 36 minutes if the calibration bench's 1,520 s of one core are shared
+     - about 25.3 + 760 / 60 = 38 minutes if the calibration bench's 1,520 s of one core are shared
        by both cores only after the noise bench ends, less where they run beside it
      - Under the 60-minute bound. The unit tests run on one core and are the next to watch.
