@@ -186,7 +186,8 @@ class Layout:
         self.point = point
         self.columns = _columns(point)
         self.row = dict(self.columns)
-        self.upper = []        # shapes of the upper half
+        self.upper = []        # shapes of the upper half, which the mirror repeats in the lower half
+        self.own = {"upper": [], "lower": []}    # shapes of one half only, both in the upper half's coordinates
         self.whole = []        # shapes drawn once (rings, wells, implants, twists)
         self.buses = []        # (net, box) of the upper half
         self.labels = []       # (net, layer, pin layer, box)
@@ -219,6 +220,7 @@ class Layout:
         # the latch block's PMOS sits in an n-well clear of the tail's diffusion and of the TIP lane
         x0 = max(edge + NMOS_TO_NWELL + R.NWELL_OVER_DIFF, self.lane_x["TIP"] + HALF + R.METAL_SPACE + 130)
         self.latch = latch.build(self.point, snap(x0))
+        self.latch_lower = latch.build(self.point, snap(x0), half="lower")
         self.nwell_left = self.latch.nwell[0]
         self.ring_p_right = self.latch.nwell[2] + NWELL_TO_RING
         self.rail_x = {"VSS": self.ring_p_left + R.TAP_WIDTH // 2}
@@ -330,7 +332,8 @@ class Layout:
     def _join_latch(self):
         """The latch block, its TIP track from the lane, its VSS rail to the ring and M3's pad to STR1."""
         block = self.latch
-        self.upper += block.upper
+        self.own["upper"] += block.upper
+        self.own["lower"] += self.latch_lower.upper
         self.whole += block.whole
         tip = (self.lane_x["TIP"] - VIA_REACH, block.tip_y - HALF, block.tip_right, block.tip_y + HALF)
         self.upper.append((R.MET2, tip))
@@ -376,7 +379,8 @@ class Layout:
         shapes.append((R.VIA, (x - h, y - h, x + h, y + h)))
 
     def _rings(self):
-        top = max(self.content_top, max(b[3] for _, b in self.upper)) + CONTENT_TO_RING
+        drawn = self.upper + self.own["upper"] + self.own["lower"]
+        top = max(self.content_top, max(b[3] for _, b in drawn)) + CONTENT_TO_RING
         self.y_ring = top + R.TAP_WIDTH          # outer edge of the top tap
         yt = self.y_ring
         self._ring(self.ring_p_left, self.ring_p_right + R.TAP_WIDTH, yt, R.PSDM)
@@ -444,9 +448,9 @@ class Layout:
             return regions.setdefault(layer, kdb.Region())
 
         holes = {}
-        for item in self.upper:
-            layer, (x1, y1, x2, y2) = item
+        for layer, (x1, y1, x2, y2) in self.upper + self.own["upper"]:
             region(layer).insert(kdb.Box(x1, y1, x2, y2))
+        for layer, (x1, y1, x2, y2) in self.upper + self.own["lower"]:
             region(layer).insert(kdb.Box(x1, -y2, x2, -y1))
         for item in self.whole:
             if item[0] == "hole":

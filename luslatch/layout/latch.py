@@ -183,9 +183,12 @@ def _region_widths(items):
     return out
 
 
-def build(point, x0):
+def build(point, x0, half="upper"):
     """The latch block with its left PMOS diffusion edge at x0: its shapes, and the places where the
-    input block, the ring and the ports join it."""
+    input block, the ring and the ports join it. The lower half is drawn in the upper half's
+    coordinates, for the comparator to mirror."""
+    if half not in ("upper", "lower"):
+        raise ValueError(f"half must be 'upper' or 'lower', not {half!r}")
     items = _sequence(point)
     widths = _region_widths(items)
     l = _nm(point.device("M6").l_um)
