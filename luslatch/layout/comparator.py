@@ -1,3 +1,4 @@
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as kdb
@@ -28,13 +29,10 @@ SWAP = {"TIP": "TIN", "TIN": "TIP", "LP": "LN", "LN": "LP", "QP": "QN", "QN": "Q
         "INN": "INP", "CALP": "CALN", "CALN": "CALP"}
 PORTS = ("INP", "INN", "STR1", "STR2", "CALP", "CALN", "QP", "QN", "VDD", "VSS")
 RAILS = ("VSS", "VDD")
-# gate buses by first fit in this order; the two strobes never take neighbouring tracks where they run
-# side by side
-GATE_ORDER = ("STR1", "INP", "INN", "CALP")
+# the two strobes never take neighbouring bus tracks where they run side by side
 GATE_QUIET = ("STR1", "STR2")
 
 CONTENT_TO_RING = 300           # from the top of the wiring to the ring's tap
-PMOS_TO_RING = 500
 
 
 def swap(net):
@@ -53,52 +51,45 @@ def _fingers(point, name, count=None, width=None):
     return [Finger(name, g, d, s, w, _nm(dev.l_um), dev.is_lvt) for _ in range(n)]
 
 
-def _half(point, name):
-    """Fingers of an input device in one half: pairs around a shared drain, so that the row ends on TAIL."""
+def _unit_count(point, name):
+    """Fingers of each device in one row: ABBA units of two fingers each, at the finger width this asks."""
     dev = point.device(name)
-    if dev.nf % 2:
-        raise ValueError(f"{name}: nf {dev.nf} is odd; the input rows draw even nf only")
     if dev.nf % 4 == 0:
-        return _fingers(point, name, dev.nf // 2)
-    # nf/2 is odd: every finger is drawn in both halves at half width
-    width = _nm(dev.w_um / (2 * dev.nf))
+        count = dev.nf // 2
+    elif dev.nf % 2 == 0:
+        count = dev.nf
+    else:
+        count = 2 * dev.nf
+    width = _nm(dev.w_um / (2 * count))
     if width < 420:
-        raise ValueError(f"{name}: nf {dev.nf} needs half fingers of {width} nm in each half, below 0.42 um")
-    return _fingers(point, name, dev.nf, width)
+        raise ValueError(f"{name}: w {dev.w_um:g} um in nf {dev.nf} needs fingers of {width} nm in the ABBA rows, "
+                         "below 0.42 um")
+    return count, width
 
 
-def _dummy(f, net):
+def _dummy(f, net="VSS"):
     # gate, drain and source on one net, because signoff's LVS drops a dummy only when all three agree
     return Finger("dummy", net, net, net, f.w, f.l, f.lvt)
 
 
-def _with_dummies(fingers, start):
-    nets = regions(fingers, start)
-    return [_dummy(fingers[0], nets[0])] + fingers + [_dummy(fingers[-1], nets[-1])]
-
-
 def _common_centroid(point, a, b):
-    """ABBA row of the upper half, BAAB below the axis by the mirror, with both ends and dummies on TAIL."""
-    fa, fb = _half(point, a), _half(point, b)
-    if len(fa) != len(fb) or fa[0].w != fb[0].w:
-        raise ValueError(f"{a} and {b} must have equal fingers for the common-centroid rows")
-    ua = [fa[i:i + 2] for i in range(0, len(fa), 2)]
-    ub = [fb[i:i + 2] for i in range(0, len(fb), 2)]
-    seq = []
-    for i in range(len(ua) + len(ub)):
-        seq.extend(ua.pop() if i % 4 in (0, 3) else ub.pop())
-    return [(_with_dummies(seq, "TAIL"), "TAIL")]
-
-
-def _pair_row(point, a, b):
-    """The calibration load of one half between dummies on TAIL."""
-    if point.device(a).nf % 2 == 0:
-        # even nf would put CALP and CALN in both halves, and no crossing is drawn for their gates
-        raise ValueError(f"{a}/{b}: nf {point.device(a).nf} is even; this generator draws odd nf only")
-    fa = _fingers(point, a)
-    # an odd row ends on TIP, so its right dummy stands on a diffusion of its own, all on TAIL, and
-    # loads neither TIP nor TIN
-    return [([_dummy(fa[0], "TAIL")] + fa, "TAIL"), ([_dummy(fa[0], "TAIL")], "TAIL")]
+    """Runs of one ABBA row, upper half (the mirror gives BAAB below the axis), with a dummy on its own
+    diffusion at both ends, so that no dummy adds junction to TIP, TIN or TAIL."""
+    count, width_a = _unit_count(point, a)
+    _, width_b = _unit_count(point, b)
+    fa, fb = _fingers(point, a, 1, width_a)[0], _fingers(point, b, 1, width_b)[0]
+    order = []
+    for _ in range(count // 2):
+        order += [fa, fb, fb, fa]
+    groups = []
+    for finger in order:
+        if groups and groups[-1][0].device == finger.device:
+            groups[-1].append(finger)
+        else:
+            groups.append([finger])
+    runs = _chain(groups)
+    first, last = runs[0][0][0], runs[-1][0][-1]
+    return [([_dummy(first)], "VSS")] + runs + [([_dummy(last)], "VSS")]
 
 
 def _chain(groups):
@@ -106,7 +97,7 @@ def _chain(groups):
     runs = []
     for fingers in groups:
         last = runs[-1][0][-1] if runs else None
-        if last and last.w == fingers[0].w and last.lvt == fingers[0].lvt:
+        if last and last.w == fingers[0].w and last.lvt == fingers[0].lvt and last.l == fingers[0].l:
             joined, start = runs[-1][0] + fingers, runs[-1][1]
             for first in (start, _other(runs[-1][0][0], start)):
                 try:
@@ -127,7 +118,7 @@ def _other(f, net):
 
 
 def _fresh(fingers):
-    for first in (fingers[0].source, fingers[0].drain):
+    for first in (fingers[0].drain, fingers[0].source):
         try:
             regions(fingers, first)
             return (fingers, first)
@@ -143,181 +134,180 @@ def _tail_fingers(point):
     return [Finger("M5", g, d, s, _nm(dev.finger_w_um / 2), _nm(dev.l_um), dev.is_lvt) for _ in range(dev.nf)]
 
 
-def _fresh_start(fingers, net):
-    regions(fingers, net)
-    return (fingers, net)
+def _strap(net):
+    # the integrating nodes in li1 alone, which keeps their wiring low; TAIL carries the tail current in metal
+    return {"TIP": "li", "TIN": "li", "VSS": "tie"}.get(net, "metal")
 
 
-# columns of the input block left to right; the latch block stands to their right
 def _columns(point):
+    """The input row, the calibration row and the tail switch of one half."""
     return [
-        ("input", build_row(_common_centroid(point, "M1", "M2"))),
-        ("cal", build_row(_pair_row(point, "M1c", "M2c"))),
-        ("tail", build_row([_fresh_start(_tail_fingers(point), "VSS")], straddle=True, gate_floor=TAIL_GATE_FLOOR)),
+        ("input", build_row(_common_centroid(point, "M1", "M2"), run_gap=R.DIFF_SPACE, style=_strap)),
+        ("cal", build_row(_common_centroid(point, "M1c", "M2c"), run_gap=R.DIFF_SPACE, style=_strap)),
+        ("tail", build_row([(_tail_fingers(point), "TAIL")], straddle=True)),
     ]
 
 
-# crossing pairs: the gap they stand in (before the named column, "latch" for the latch block), and the
-# net whose upper lane is left. TIP and TIN cross past the tail, where no TAIL bus runs over their twist.
-CROSSINGS = (("input", "INP", "INN"), ("latch", "TIN", "TIP"))
-
+# crossing pairs, left to right: the gap they stand in ("rows" before the stacked rows, "tail" before
+# the tail switch, which then stands next to M3 and keeps STR1 short) and the net whose upper lane is left
+CROSSINGS = (("rows", "CALP", "CALN"), ("rows", "INP", "INN"), ("tail", "TIN", "TIP"))
+# the input row faces the axis with its gates, so its buses lie under it and the crossing of INP and
+# INN is short; the calibration row faces the channel from above, with CALP, CALN and STR1 over it
+BELOW = ("INP", "INN")
+ABOVE = ("STR1", "CALP", "CALN")
+# channel tracks from the input row up, TAIL in met1 and the others in met2. The calibration row's
+# straps, which come down from above at another pitch, then pass no pad of the input row's.
+CHANNEL = ("TIN", "TIP", "TAIL")
 
 HALF = R.MET1_WIDTH // 2          # 130: half a strap, lane or bus
 VIA_REACH = 160                   # via centre to the end of its metal (via.5a, m2.5)
 PAIR_PITCH = 800                  # the two lanes of a crossing pair, with the twist's arms between them
 LANE_EDGE = 300                   # diffusion edge to a lane's centre: strap inset, m1.2, half a lane
-SD_PITCH = 600                    # axis channel track pitch
-TRACK0 = 400                      # first channel track above the axis; y = 0 holds only a shared net
-MIN_ROW_Y = 240                   # poly end caps of a row and its mirror keep poly.2
-GATE_CLEAR = 250                  # top of the highest gate contact to the first gate track
-# the tail's gate contacts stay clear of a strap that runs up to the first track's via: m1.2 and m1.5
-TAIL_GATE_FLOOR = TRACK0 + VIA_REACH + R.METAL_SPACE + R.MET1_OVER_MCON_END
+SD_PITCH = 700                    # channel track pitch: TIP and TIN apart, each pad clear of the TAIL track
+TRACK0 = 450                      # first bus under the input row; its via pads keep m1.2 to the twists' arms
+ROW_TO_TRACK = 210                # a row's diffusion edge to its nearest channel track
+GATE_CLEAR = 250                  # the gate contact farthest from a row to its nearest bus
+JOG = 400                         # the tail's TAIL strap steps this far left, clear of its gate pad
 LANE_END = 210                    # lanes stop this far from the axis, where the twist takes over
 TWIST_HALF = 70                   # half of B's bar across the axis (m1.1); LANE_END keeps m1.2 to it
 TWIST_REACH = LANE_END + R.MET1_WIDTH                      # 470: reach of the twist's met1 arms
 NMOS_TO_NWELL = 340               # difftap.9
 NWELL_TO_RING = 300               # the ring's p+ tap clear of the n-well
+# each device and the one drawn in its place in the lower half
+MIRRORED = (("M1", "M2"), ("M1c", "M2c"), ("M3", "M4"), ("M6", "M7"), ("M8", "M9"), ("M10", "M11"), ("M12", "M13"),
+            ("M14", "M16"), ("M15", "M17"))
+
+
+def mirrored(point):
+    """The design point with each device of a mirrored pair at its partner's width: the lower half is the
+    mirror of the upper half drawn from it."""
+    partner = {}
+    for a, b in MIRRORED:
+        partner[a], partner[b] = b, a
+    devices = tuple(replace(d, w_um=point.device(partner[d.name]).w_um) if d.name in partner else d
+                    for d in point.devices)
+    return replace(point, devices=devices)
 
 
 class Layout:
-    """The drawn comparator: every shape in nm, and the figures that the floorplan reports."""
+    """The drawn comparator: every shape in nm, and the figures that the floorplan reports. Both halves
+    share one placement; each is drawn at its own devices' widths."""
 
     def __init__(self, point):
+        _check_halves(point)
         self.point = point
-        self.columns = _columns(point)
+        self.points = {"upper": point, "lower": mirrored(point)}
+        self.halves = {half: _columns(p) for half, p in self.points.items()}
+        self.columns = self.halves["upper"]
         self.row = dict(self.columns)
+        for (name, upper), (_, lower) in zip(self.halves["upper"], self.halves["lower"]):
+            if upper.width != lower.width:
+                raise ValueError(f"{name}: the rows of the two halves differ in length, so they cannot be mirrored")
         self.upper = []        # shapes of the upper half, which the mirror repeats in the lower half
         self.own = {"upper": [], "lower": []}    # shapes of one half only, both in the upper half's coordinates
         self.whole = []        # shapes drawn once (rings, wells, implants, twists)
         self.buses = []        # (net, box) of the upper half
         self.labels = []       # (net, layer, pin layer, box)
+        self.taps = []         # p+ tap columns of the upper half, (x1, bottom, x2, top)
+        self.tap_implants = []  # their psdm, cut out of the input block's nsdm
         self._place_x()
         self._route()
         self._rings()
         self._labels()
 
     def _place_x(self):
-        """x of every column, crossing lane and the latch block."""
-        gaps = {before: (left, right) for before, left, right in CROSSINGS}
+        """x of the crossing lanes, the stacked rows between two tap columns, the tail and the latch block."""
         self.lane_x = {}
-        self.col_x = {}
         self.ring_p_left = 0
         inner = R.TAP_WIDTH
-        x = inner + R.IMPLANT_OVER_DIFF * 2            # diffusion clear of the ring's implant
-        edge = None                                    # right diffusion edge of the last column
-        for name, row in self.columns + [("latch", None)]:
-            if name in gaps:
-                # the first lane keeps m1.2 to the ring's met1
-                base = inner + R.METAL_SPACE + HALF + 10 if edge is None else edge + LANE_EDGE
-                for i, net in enumerate(gaps[name]):
-                    self.lane_x[net] = base + i * PAIR_PITCH
-                x = max(x, base + PAIR_PITCH + LANE_EDGE)
-            if row is None:
-                break
-            self.col_x[name] = x
-            edge = x + row.width
-            x = edge + R.DIFF_SPACE + 60
+        x = inner + R.METAL_SPACE + HALF + 10          # the first lane keeps m1.2 to the ring's met1
+        for before, left, right in CROSSINGS:
+            if before == "rows":
+                self.lane_x[left], self.lane_x[right] = x, x + PAIR_PITCH
+                x += PAIR_PITCH + R.LANE_PITCH
+        x += LANE_EDGE - R.LANE_PITCH
+        self.tap_x = [x]
+        x += R.TAP_WIDTH + R.DIFF_SPACE
+        span = max(self.row["input"].width, self.row["cal"].width)
+        self.col_x = {name: snap(x + (span - self.row[name].width) / 2) for name in ("input", "cal")}
+        x += span + R.DIFF_SPACE
+        self.tap_x.append(x)
+        x += R.TAP_WIDTH
+        for before, left, right in CROSSINGS:
+            if before == "tail":
+                self.lane_x[left], self.lane_x[right] = x + LANE_EDGE, x + LANE_EDGE + PAIR_PITCH
+                x += LANE_EDGE + PAIR_PITCH
+        # the tail's TAIL riser stands between the TIP lane and the tail
+        self.col_x["tail"] = x + HALF + R.METAL_SPACE + HALF + JOG - self.row["tail"].pins[0].x
+        edge = self.col_x["tail"] + self.row["tail"].width
         # the latch block's PMOS sits in an n-well clear of the tail's diffusion and of the TIP lane
-        x0 = max(edge + NMOS_TO_NWELL + R.NWELL_OVER_DIFF, self.lane_x["TIP"] + HALF + R.METAL_SPACE + 130)
-        self.latch = latch.build(self.point, snap(x0))
-        self.latch_lower = latch.build(self.point, snap(x0), half="lower")
+        x0 = snap(edge + NMOS_TO_NWELL + R.NWELL_OVER_DIFF)
+        self.latch = latch.build(self.point, x0)
+        self.latch_lower = latch.build(self.point, x0, half="lower")
         self.nwell_left = self.latch.nwell[0]
         self.ring_p_right = self.latch.nwell[2] + NWELL_TO_RING
-        self.rail_x = {"VSS": self.ring_p_left + R.TAP_WIDTH // 2}
 
-    def _pins(self, kind):
-        """(net, x, name, pin) of the upper half's pins of one kind ('sd' or 'gate')."""
+    def _y(self, name, y):
+        """Global y of a column's local y: the input row is drawn upside down, gates towards the axis."""
+        return self.row_base[name] - y if name == "input" else self.row_base[name] + y
+
+    def _box(self, name, box):
+        x1, y1, x2, y2 = box
+        dx = self.col_x[name]
+        ya, yb = sorted((self._y(name, y1), self._y(name, y2)))
+        return (x1 + dx, ya, x2 + dx, yb)
+
+    def _pins(self, half, kind):
+        """(net, x, column, pin) of one half's pins of one kind ('sd' or 'gate')."""
         return [(p.net, self.col_x[name] + p.x, name, p)
-                for name, row in self.columns for p in row.pins if p.kind == kind]
+                for name, row in self.halves[half] for p in row.pins if p.kind == kind]
 
     def _route(self):
-        sd = self._pins("sd")
-        gate = self._pins("gate")
-        lx = self.lane_x
         block = self.latch
+        lx = self.lane_x
         want_sd, want_g = {}, {}
-        for net, x, _, _ in sd:
-            want_sd.setdefault(net, set()).add(x)
-        for net, x, _, _ in gate:
-            want_g.setdefault(net, set()).add(x)
-        # the STR1 bus runs on to M3's pad in the latch block
+        for half in self.halves:
+            for net, x, _, _ in self._pins(half, "sd"):
+                want_sd.setdefault(net, set()).add(x)
+            for net, x, _, _ in self._pins(half, "gate"):
+                want_g.setdefault(net, set()).add(x)
         want_g["STR1"].add(block.str1_x)
-        # each upper bus of a crossing net reaches its own lane; the mirror brings its partner's
         for _, left, right in CROSSINGS:
             for net in (left, right):
                 for want in (want_sd, want_g):
                     if net in want:
                         want[net].add(lx[net])
-        want_sd["VSS"].add(self.rail_x["VSS"])
-        # axis channel, with TAIL (its own mirror) on the axis
-        self.sd_y = {"TAIL": 0}
-        # VSS first, so that the tail's straps meet it on the lowest track
-        order = ["VSS", "TIN", "TIP"]
-        _all_placed(want_sd, order + ["TAIL"])
-        self.sd_y.update(_pack({n: want_sd[n] for n in order if n in want_sd}, order, TRACK0, pitch=SD_PITCH))
-        # row heights, low enough for every strap to reach its track and clear of the mirror
-        self.row_y = {}
-        for name, row in self.columns:
-            if name == "tail":
-                self.row_y[name] = 0
-                continue
-            y = MIN_ROW_Y
-            for p in row.pins:
-                if p.kind == "sd":
-                    y = max(y, self.sd_y[p.net] + VIA_REACH - p.y)
-            self.row_y[name] = snap(y)
-        # a gate bus sits just above its own gate contacts and clear of the channel's buses under it;
-        # it may pass over taller rows, whose pads reach up through it in met1
+        # the tail's TAIL strap steps left to a riser that meets the channel's TAIL track
+        tail_x = [x for net, x, name, _ in self._pins("upper", "sd") if name == "tail" and net == "TAIL"]
+        self.jog_x = min(tail_x) - JOG
+        want_sd["TAIL"].add(self.jog_x)
+        _all_placed(want_sd, CHANNEL + ("VSS",))
+        _all_placed(want_g, BELOW + ABOVE)
+
+        # buses under the input row, then the row, the channel and the calibration row
+        self.row_base = {"tail": 0}
+        self.g_y = _pack({n: want_g[n] for n in BELOW}, BELOW, TRACK0)
+        reach = max(row.gate_top for _, row in (self.halves["upper"][0], self.halves["lower"][0]))
+        self.row_base["input"] = max(self.g_y.values()) + GATE_CLEAR + reach
+        self.sd_y = {net: self.row_base["input"] + ROW_TO_TRACK + i * SD_PITCH for i, net in enumerate(CHANNEL)}
+        self.row_base["cal"] = max(self.sd_y.values()) + ROW_TO_TRACK
         floor = {}
-        for n, xs in want_g.items():
-            lo, hi = _span(xs)
-            own = max(self.row_y[name] + p.y + R.MET1_OVER_MCON_END + R.CONTACT for net, _, name, p in gate if net == n)
-            channel = max(y for net, y in self.sd_y.items() if _overlap(_span(want_sd[net]), (lo, hi)))
-            floor[n] = max(own + GATE_CLEAR, channel + R.TRACK_PITCH)
-        # STR1 passes over the TIP track of the latch block, at or above M3's pad
+        for half in self.halves:
+            for net, _, name, p in self._pins(half, "gate"):
+                if net in ABOVE:
+                    top = self._y(name, p.y) + R.MET1_OVER_MCON_END + R.CONTACT + GATE_CLEAR
+                    floor[net] = max(floor.get(net, 0), top)
         floor["STR1"] = max(floor["STR1"], block.str1_y)
-        base = min(floor.values())
-        _all_placed(want_g, GATE_ORDER)
-        self.g_y = _pack({n: want_g[n] for n in GATE_ORDER if n in want_g}, GATE_ORDER, base,
-                         {n: floor[n] for n in GATE_ORDER if n in floor}, quiet=GATE_QUIET)
+        self.g_y.update(_pack({n: want_g[n] for n in ABOVE}, ABOVE, min(floor.values()), floor, quiet=GATE_QUIET))
         self.content_top = max(self.g_y.values()) + HALF
-        # rows
-        for name, row in self.columns:
-            dx, dy = self.col_x[name], self.row_y[name]
-            for layer, (x1, y1, x2, y2) in row.shapes:
-                self.upper.append((layer, (x1 + dx, y1 + dy, x2 + dx, y2 + dy)))
-            for x1, y1, x2, y2 in row.lvt:
-                # a row too close to its mirror shares one lvtn across the axis
-                bottom = y1 + dy if y1 + dy >= R.LVT_SPACE // 2 else 0
-                self.upper.append((R.LVTN, (x1 + dx, bottom, x2 + dx, y2 + dy)))
-        # buses
+
+        # buses and lanes, the same in both halves
         for table, want in ((self.sd_y, want_sd), (self.g_y, want_g)):
             for net, y in table.items():
-                box = (*_span(want[net])[:1], y - HALF, _span(want[net])[1], y + HALF)
-                self.upper.append((R.MET2, box))
+                lo, hi = _span(want[net])
+                box = (lo, y - HALF, hi, y + HALF)
+                self.upper.append((R.MET1 if net == "TAIL" else R.MET2, box))
                 self.buses.append((net, box))
-        # straps down to their tracks, pads up to theirs
-        for net, x, name, p in sd:
-            y = self.sd_y[net]
-            top = self.row_y[name] + p.y
-            if name != "tail":
-                # a strap already over its track keeps its length; one above it extends down
-                bottom = min(y - VIA_REACH, top - R.MET1_WIDTH) if y > 0 else 0
-                self.upper.append((R.MET1, (x - HALF, bottom, x + HALF, top)))
-            elif y + VIA_REACH > top:
-                # a short tail finger's strap runs on past its diffusion to the via, below the gate pads
-                pads = min(q.y for q in self.row["tail"].pins if q.kind == "gate")
-                if y + VIA_REACH + R.METAL_SPACE > pads:
-                    raise ValueError(f"M5: its straps cannot reach the {net} track's via ({y + VIA_REACH} nm) below "
-                                     f"its gate pads ({pads} nm)")
-                self.upper.append((R.MET1, (x - HALF, 0, x + HALF, y + VIA_REACH)))
-            self._via(self.upper, x, y)
-        for net, x, name, p in gate:
-            y = self.g_y[net]
-            self.upper.append((R.MET1, (x - HALF, self.row_y[name] + p.y, x + HALF, y + VIA_REACH)))
-            self._via(self.upper, x, y)
-        self._via(self.upper, self.rail_x["VSS"], self.sd_y["VSS"])
-        # crossing lanes of the upper half, from the axis gap up to the last via of their net
         tops = {"TIP": block.tip_y}
         for _, left, right in CROSSINGS:
             for net in (left, right):
@@ -327,7 +317,86 @@ class Layout:
                 for y in ys:
                     self._via(self.upper, x, y)
             self._twist(lx[left], lx[right])
+        self._tail()
+        for half in self.halves:
+            self._draw_half(half)
+        self._taps()
         self._join_latch()
+
+    def _tail(self):
+        """The tail's TAIL strap up to the channel by a jog and a riser; its source to the ring's right
+        side along the axis in met2, under which only the crossings' twists lie."""
+        pins = [(net, x, p) for net, x, name, p in self._pins("upper", "sd") if name == "tail"]
+        top = max(p.y for net, _, p in pins if net == "TAIL")
+        xs = [x for net, x, _ in pins if net == "TAIL"]
+        self.upper.append((R.MET1, (self.jog_x - HALF, top - R.MET1_WIDTH, max(xs) + HALF, top)))
+        self.upper.append((R.MET1, (self.jog_x - HALF, top - R.MET1_WIDTH, self.jog_x + HALF, self.sd_y["TAIL"] + HALF)))
+        vss = [x for net, x, _ in pins if net == "VSS"]
+        ring = self.ring_p_right + R.TAP_WIDTH // 2
+        for x in vss:
+            self._via(self.upper, x, 0)
+        self.upper.append((R.MET2, (min(vss) - VIA_REACH, 0, ring + VIA_REACH, HALF)))
+        self._via(self.upper, ring, 0)
+
+    def _draw_half(self, half):
+        """Rows, straps and gate risers of one half at its own widths."""
+        shapes = self.own[half]
+        for name, row in self.halves[half]:
+            for layer, box in row.shapes:
+                shapes.append((layer, self._box(name, box)))
+            for box in row.lvt:
+                x1, y1, x2, y2 = self._box(name, box)
+                # a row too close to its mirror shares one lvtn across the axis
+                shapes.append((R.LVTN, (x1, y1 if y1 >= R.LVT_SPACE // 2 else 0, x2, y2)))
+        c = R.CONTACT // 2
+        for net, x, name, p in self._pins(half, "sd"):
+            if name == "tail":
+                continue
+            end = self._y(name, p.y)
+            near = self._y(name, 0)
+            y = self.sd_y[net]
+            if net == "TAIL":
+                # straps from both rows end inside the met1 track, which leaves no sliver between them
+                shapes.append((R.MET1, (x - HALF, min(end, near, y - HALF), x + HALF, max(end, near, y + HALF))))
+                continue
+            lo, hi = min(end, near, y - VIA_REACH), max(end, near, y + VIA_REACH)
+            # li1 to the track, then an mcon, a met1 pad of m1.6 and the via
+            shapes.append((R.LI, (x - c, min(lo, y - c - R.LI_OVER_LICON_END), x + c, max(hi, y + c + R.LI_OVER_LICON_END))))
+            shapes.append((R.MCON, (x - c, y - c, x + c, y + c)))
+            shapes.append((R.MET1, (x - HALF, y - VIA_REACH, x + HALF, y + VIA_REACH)))
+            self._via(shapes, x, y)
+        for net, x, name, p in self._pins(half, "gate"):
+            y = self.g_y[net]
+            pad = self._y(name, p.y)
+            shapes.append((R.MET1, (x - HALF, min(pad, y - VIA_REACH), x + HALF, max(pad, y + VIA_REACH))))
+            self._via(shapes, x, y)
+
+    def _taps(self):
+        """A p+ tap column on VSS either side of the stacked rows, joined in li1 to the dummies' ties."""
+        c = R.CONTACT // 2
+        imp = R.IMPLANT_OVER_DIFF
+        spans = []
+        for half in self.halves:
+            for name, row in self.halves[half]:
+                for tie in row.ties:
+                    x1, y1, x2, y2 = self._box(name, tie)
+                    spans.append((y1, y2))
+                    left = x1 + x2 < self.tap_x[0] + self.tap_x[1]
+                    tap = self.tap_x[0] if left else self.tap_x[1]
+                    lo, hi = (tap + R.TAP_WIDTH // 2 - c, x2) if left else (x1, tap + R.TAP_WIDTH // 2 + c)
+                    self.own[half].append((R.LI, (lo, y1, hi, y2)))
+        bottom, top = min(y for y, _ in spans), max(y for _, y in spans)
+        for x1 in self.tap_x:
+            x2 = x1 + R.TAP_WIDTH
+            cx = (x1 + x2) // 2
+            self.taps.append((x1, bottom, x2, top))
+            self.upper.append((R.TAP, (x1, bottom, x2, top)))
+            self.upper.append((R.LI, (cx - c, bottom, cx + c, top)))
+            for y1, y2 in squares(bottom, top, R.CONTACT, R.LICON_SPACE, 120):
+                self.upper.append((R.LICON, (cx - c, y1, cx + c, y2)))
+            for box in ((x1 - imp, bottom - imp, x2 + imp, top + imp), (x1 - imp, -top - imp, x2 + imp, -bottom + imp)):
+                self.whole.append((R.PSDM, box))
+                self.tap_implants.append(box)
 
     def _join_latch(self):
         """The latch block, its TIP track from the lane, its VSS rail to the ring and M3's pad to STR1."""
@@ -465,6 +534,8 @@ class Layout:
                 # a ring's implant is a frame, its own implant minus its inside, plus the rest
                 ring = merged - holes[layer] + (merged & _others(self.whole, layer, holes[layer]))
                 merged = ring.merged()
+            if layer == R.NSDM:
+                merged -= kdb.Region([kdb.Box(*box) for box in self.tap_implants])
             top.shapes(layout.layer(*layer)).insert(merged)
         for net, layer, pin, (x1, y1, x2, y2) in self.labels:
             top.shapes(layout.layer(*pin)).insert(kdb.Box(x1, y1, x2, y2))
@@ -526,32 +597,24 @@ def _pack(want, order, y0, floor=None, pitch=R.TRACK_PITCH, quiet=()):
     return out
 
 
-# each device and the one that its mirror draws
-MIRRORED = (("M1", "M2"), ("M1c", "M2c"), ("M3", "M4"), ("M6", "M7"), ("M8", "M9"), ("M10", "M11"), ("M12", "M13"),
-            ("M14", "M16"), ("M15", "M17"))
-
-
-def _equal_halves(point):
-    """Refuses a design point whose two halves differ, because the lower half is drawn as the mirror
-    of the upper one and would hold the wrong device without a word."""
+def _check_halves(point):
+    """Refuses a design point whose mirrored devices differ in finger count, length or flavour: the two
+    halves share one placement and differ only in the width of each finger."""
     for upper, lower in MIRRORED:
         a, b = point.device(upper), point.device(lower)
-        sizes = [(device.w_um, device.l_um, device.nf, device.model) for device in (a, b)]
-        if sizes[0] != sizes[1]:
-            raise ValueError(f"{lower} (w {b.w_um:g} um, l {b.l_um:g} um, nf {b.nf}) differs from {upper} "
-                             f"(w {a.w_um:g} um, l {a.l_um:g} um, nf {a.nf}): the layout draws the lower half "
-                             "as the mirror of the upper half, so the two must be equal")
+        for what, first, second in (("nf", a.nf, b.nf), ("l", a.l_um, b.l_um), ("flavour", a.model, b.model)):
+            if first != second:
+                raise ValueError(f"{lower} and {upper} differ in {what} ({second} against {first}): the two halves "
+                                 "are drawn in one placement, so only their widths may differ")
 
 
 def floorplan(point):
     """Width, height and area of the cell for a design point, without writing a file."""
-    _equal_halves(point)
     return Layout(point).figures()
 
 
 def build(point, gds_path):
     """Writes the comparator's GDS (top cell 'comparator', dbu 0.001 um); returns its figures."""
-    _equal_halves(point)
     lay = Layout(point)
     lay.write(gds_path)
     return lay.figures()

@@ -32,6 +32,7 @@ class Row:
     pins: list = field(default_factory=list)
     fingers: list = field(default_factory=list)    # (x_left, Finger)
     lvt: list = field(default_factory=list)        # lvtn boxes over the gates of LVT runs
+    ties: list = field(default_factory=list)       # li1 bar of each tied dummy: (x1, y1, x2, y2)
 
 
 def snap(v):
@@ -75,8 +76,9 @@ def _levels(segments):
     return [level[i] for i in range(len(segments))]
 
 
-def build_row(runs, nmos=True, run_gap=R.DIFF_SPACE + 60, straddle=False, gate_floor=0):
-    """A row of runs, each (fingers, start_net) on one continuous diffusion, in local nm."""
+def build_row(runs, nmos=True, run_gap=R.DIFF_SPACE + 60, straddle=False, gate_floor=0, style=None):
+    """A row of runs, each (fingers, start_net) on one continuous diffusion, in local nm. style(net) gives
+    each region's strap: 'metal' (li1 and met1), 'li' (li1 only) or 'tie' (li1 only, no pin)."""
     # local y runs from 0, where the straps leave downwards, to the finger width, with the gate pads above
     row = Row(nmos=nmos)
     wmax = max(f.w for fingers, _ in runs for f in fingers)
@@ -104,11 +106,11 @@ def build_row(runs, nmos=True, run_gap=R.DIFF_SPACE + 60, straddle=False, gate_f
                 cx = x + width - R.LICON_TO_GATE - R.CONTACT // 2
             else:
                 cx = x + R.LICON_TO_GATE + R.CONTACT // 2
-            _sd_contacts(row, cx, w, net, straddle)
+            _sd_contacts(row, cx, w, net, straddle, style(net) if style else "metal")
             if end_left and fingers[0].device == "dummy":
-                outer[len(poly_x)] = (cx, w)
+                outer.setdefault(len(poly_x), []).append((cx, w))
             if end_right and fingers[-1].device == "dummy":
-                outer[len(poly_x) - 1] = (cx, w)
+                outer.setdefault(len(poly_x) - 1, []).append((cx, w))
             x += width
             if not end_right:
                 f = fingers[i]
@@ -140,8 +142,17 @@ def _axis_column(top, size, space):
     return out
 
 
-def _sd_contacts(row, cx, w, net, straddle=False):
+def _sd_contacts(row, cx, w, net, straddle=False, style="metal"):
     x1, x2 = cx - R.CONTACT // 2, cx + R.CONTACT // 2
+    if straddle and style != "metal":
+        licons = _axis_column(w - R.DIFF_OVER_LICON, R.CONTACT, R.LICON_SPACE)
+        for y1, y2 in licons:
+            row.shapes.append((R.LICON, (x1, y1, x2, y2)))
+        top = licons[-1][1] + R.LI_OVER_LICON_END
+        row.shapes.append((R.LI, (x1, 0, x2, top)))
+        if style == "li":
+            row.pins.append(Pin(cx, net, top, "sd"))
+        return
     if straddle:
         # upper half of a device drawn across the mirror axis: contacts centred on the axis, straps reaching it
         licons = _axis_column(w - R.DIFF_OVER_LICON, R.CONTACT, R.LICON_SPACE)
@@ -161,6 +172,10 @@ def _sd_contacts(row, cx, w, net, straddle=False):
         row.shapes.append((R.LICON, (x1, y1, x2, y2)))
     li_lo, li_hi = licons[0][0] - R.LI_OVER_LICON_END, licons[-1][1] + R.LI_OVER_LICON_END
     row.shapes.append((R.LI, (x1, li_lo, x2, li_hi)))
+    if style != "metal":
+        if style == "li":
+            row.pins.append(Pin(cx, net, li_hi, "sd"))
+        return
     # mcons stop 20 nm under the diffusion edge so the strap clears the gate pads' met1
     mcons = _column(li_lo, min(li_hi, w - 20), R.CONTACT, R.MCON_SPACE, 0, 0)
     for y1, y2 in mcons:
@@ -234,11 +249,12 @@ def _gates(row, poly_x, wmax, outer, floor=0):
         if poly_x[i0][1].device == "dummy" and i0 in outer:
             # a dummy's gate joins its own diffusion in li, so drain, gate and source are one net
             # and LVS drops it as a shorted dummy
-            ox, ow = outer[i0]
-            lo, hi = min(lo, ox - R.CONTACT // 2), max(hi, ox + R.CONTACT // 2)
+            for ox, ow in outer[i0]:
+                lo, hi = min(lo, ox - R.CONTACT // 2), max(hi, ox + R.CONTACT // 2)
+                # the tie overlaps the contact strip, whose top falls anywhere up to 0.14 um under the edge
+                row.shapes.append((R.LI, (ox - R.CONTACT // 2, ow // 2, ox + R.CONTACT // 2, y1 + R.CONTACT)))
             row.shapes.append((R.LI, (lo, y1, hi, y1 + R.CONTACT)))
-            # the tie overlaps the contact strip, whose top falls anywhere up to 0.14 um under the edge
-            row.shapes.append((R.LI, (ox - R.CONTACT // 2, ow // 2, ox + R.CONTACT // 2, y1 + R.CONTACT)))
+            row.ties.append((lo, y1, hi, y1 + R.CONTACT))
             continue
         row.shapes.append((R.LI, (lo, y1, hi, y1 + R.CONTACT)))
         # one met1 pad at the middle finger of the segment
