@@ -50,9 +50,10 @@ def main(argv=None):
     sizing.add_argument("--record", required=True, help="JSON-lines file that every trial is appended to")
     sizing.add_argument("--work", default="build/search")
     sizing.add_argument("--start", action="store_true", help="the first trial takes the design point's own widths")
-    wires = commands.add_parser("wiring", help="print the wiring capacitance of the goal nets from an extracted netlist")
-    wires.add_argument("netlist")
-    wires.add_argument("--prefix", default="", help="prefix of the comparator's inner nets in a top cell, such as xc_")
+    wires = commands.add_parser("wiring", help="print each bounded net's wiring capacitance in the extracted top cell")
+    wires.add_argument("netlist", help="the extracted comparator_top, such as build/extracted/comparator_top.spice")
+    wires.add_argument("--prefix", default="xc_", help="prefix of the comparator's inner nets (default xc_)")
+    wires.add_argument("--clock-prefix", default="xg_", help="prefix of the clock drivers' inner nets (default xg_)")
     args = parser.parse_args(argv)
     if args.command == "search":
         return _search(args)
@@ -63,7 +64,7 @@ def main(argv=None):
     if args.command == "wiring":
         from . import wiring
 
-        return wiring.main(args.netlist, args.prefix)
+        return wiring.main(args.netlist, args.prefix, args.clock_prefix)
     try:
         made = build(args.design, args.out)
     except design.DesignError as error:

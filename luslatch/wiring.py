@@ -4,8 +4,14 @@ import math
 import sys
 from pathlib import Path
 
-GOAL_NETS = ("TIP", "TIN", "LP", "LN", "QP", "QN", "STR1", "STR2")
-GOAL_FF = 3.0
+# bound on each net's wiring in the extracted top cell, fF. S1B and S2B share one bound, and QP and QN
+# may carry no more than they did before the compact top cell (0.556 fF each).
+BOUNDS = (("TIP", ("TIP",), 3.1), ("TIN", ("TIN",), 3.1), ("LP", ("LP",), 1.3), ("LN", ("LN",), 1.3),
+          ("STR1", ("STR1",), 1.7), ("STR2", ("STR2",), 1.5), ("S1B+S2B", ("S1B", "S2B"), 1.2),
+          ("TAIL", ("TAIL",), 5.3), ("QP", ("QP",), 0.556), ("QN", ("QN",), 0.556))
+# top-cell ports keep their own names; the inner nets of each subcell carry its instance prefix
+PORTS = ("QP", "QN", "STR1", "STR2")
+CLOCK_NETS = ("S1B", "S2B")
 
 
 class WiringError(ValueError):
@@ -39,33 +45,41 @@ def read(path):
     return totals
 
 
-def goal_nets(totals, prefix=""):
-    """(name, fF) of each goal net. Names are matched without regard to case, because Magic writes inner
-    nets in lower case; in the top cell the comparator's ports keep their own names."""
+def net_name(net, prefix="xc_", clock_prefix="xg_"):
+    """The lower-case name of a net of the bounds in the extracted top cell."""
+    if net in PORTS:
+        return net.lower()
+    return f"{clock_prefix if net in CLOCK_NETS else prefix}{net}".lower()
+
+
+def rows(totals, prefix="xc_", clock_prefix="xg_"):
+    """(row, fF, bound) for each bound. Names are matched without regard to case, because Magic writes
+    inner nets in lower case."""
     lower = {}
     for net, value in totals.items():
         lower[net.lower()] = lower.get(net.lower(), 0.0) + value
-    out = {}
-    for net in GOAL_NETS:
-        names = [f"{prefix}{net}".lower()]
-        if prefix and net in ("QP", "QN", "STR1", "STR2"):
-            names.append(net.lower())
-        found = [name for name in names if name in lower]
-        if not found:
-            raise WiringError(f"net {' or '.join(names)} is not in the netlist")
-        out[net] = (found[0], lower[found[0]])
+    out = []
+    for row, nets, bound in BOUNDS:
+        value = 0.0
+        for net in nets:
+            name = net_name(net, prefix, clock_prefix)
+            if name not in lower:
+                raise WiringError(f"net {name} is not in the netlist: the bounds hold for the extracted top cell "
+                                  "comparator_top, whose subcell nets carry the prefixes given")
+            value += lower[name]
+        out.append((row, value, bound))
     return out
 
 
-def main(path, prefix=""):
+def main(path, prefix="xc_", clock_prefix="xg_"):
     try:
-        nets = goal_nets(read(path), prefix)
+        table = rows(read(path), prefix, clock_prefix)
     except WiringError as error:
         print(f"luslatch: wiring: {error}", file=sys.stderr)
         return 2
-    over = [net for net, (_, value) in nets.items() if value > GOAL_FF]
-    for net, (name, value) in nets.items():
-        mark = f"  over {GOAL_FF:g} fF" if net in over else ""
-        print(f"{name if prefix else net:<8} {value:7.3f} fF{mark}")
-    print(f"{len(over)} of {len(nets)} nets over {GOAL_FF:g} fF")
+    over = [row for row, value, bound in table if value > bound]
+    for row, value, bound in table:
+        mark = "  over" if row in over else ""
+        print(f"{row:<8} {value:7.3f} fF  bound {bound:5.3f} fF{mark}")
+    print(f"{len(over)} of {len(table)} rows over their bounds")
     return 0

@@ -11,10 +11,10 @@ POINT = ROOT / "designs" / "comparator.toml"
 PORTS = ("INP", "INN", "STR1", "STR2", "CALP", "CALN", "QP", "QN", "VDD", "VSS")
 # label layer to the metal it names
 LABELS = {(68, 5): (68, 20), (69, 5): (69, 20)}
-DUMMIES = 8      # two at the ends of each of the four input and calibration rows
+DUMMIES = 8      # two at the ends of each of the four input and calibration rows, on VSS
 # a second point with odd nf for M5 and one finger for every latch device, so that the generator is
 # not tuned to the committed one
-SCALED = {"M1": (6.0, 4), "M2": (6.0, 4), "M1c": (0.75, 1), "M2c": (0.75, 1), "M3": (1.5, 1),
+SCALED = {"M1": (6.0, 4), "M2": (6.0, 4), "M1c": (2.0, 4), "M2c": (2.0, 4), "M3": (1.5, 1),
           "M4": (1.5, 1), "M5": (6.0, 3), "M6": (3.0, 1), "M7": (3.0, 1), "M8": (3.0, 1),
           "M9": (3.0, 1), "M10": (1.5, 1), "M11": (1.5, 1), "M12": (1.5, 1), "M13": (1.5, 1),
           "M15": (1.0, 1), "M17": (1.0, 1)}
@@ -84,8 +84,10 @@ def test_finger_counts_match_the_design_point(built):
     pmos = gates.inside(nwell)
     nmos = gates.outside(nwell)
     assert pmos.count() == sum(d.nf for d in point.devices if not d.is_nmos)
-    # an input device whose nf/2 is odd is drawn in both halves at half width
-    drawn = [2 * d.nf if d.name in ("M1", "M2") and d.nf % 4 else d.nf for d in point.devices if d.is_nmos]
+    # the input pair and the calibration loads hold their fingers in both halves, in ABBA units
+    abba = ("M1", "M2", "M1c", "M2c")
+    drawn = [2 * comparator._unit_count(point, d.name)[0] if d.name in abba else d.nf
+             for d in point.devices if d.is_nmos]
     assert nmos.count() == sum(drawn) + DUMMIES
     # each gate's extent along the poly is its finger width
     width_nm = sum(p.bbox().height() for p in pmos.each())
@@ -124,10 +126,16 @@ def test_tail_switch_is_one_row_across_the_axis(built):
     assert all(g.bbox().height() / 1000 == pytest.approx(m5.finger_w_um, abs=0.01) for g in across)
 
 
-def test_even_nf_of_the_calibration_loads_fails_with_a_message():
-    point = design.parse(_point_text({"M1c": (1.0, 2), "M2c": (1.0, 2)}), "even")
-    with pytest.raises(ValueError, match="nf 2 is even"):
+def test_calibration_fingers_under_the_kit_minimum_fail_with_a_message():
+    # two fingers of 0.5 um become four of 0.25 um in the ABBA rows, which need at least 0.42 um
+    point = design.parse(_point_text({"M1c": (1.0, 2), "M2c": (1.0, 2)}), "narrow")
+    with pytest.raises(ValueError, match="M1c: w 1 um in nf 2 needs fingers of 250 nm"):
         comparator.floorplan(point)
+
+
+def test_calibration_fingers_just_at_the_kit_minimum_are_drawn():
+    point = design.parse(_point_text({"M1c": (1.68, 4), "M2c": (1.68, 4)}), "least")
+    assert comparator.floorplan(point)["area_um2"] > 0
 
 
 def test_twists_are_the_only_shapes_off_the_mirror(built):
@@ -140,10 +148,10 @@ def test_twists_are_the_only_shapes_off_the_mirror(built):
         off = (region ^ region.transformed(flip)).merged()
         assert off.count() > 0
         assert all(-reach <= p.bbox().bottom and p.bbox().top <= reach for p in off.each()), layer
-    # three twists, each drawn once: INP/INN, TIN/TIP and LP/LN
+    # four twists, each drawn once: CALP/CALN, INP/INN, TIN/TIP and LP/LN
     met1 = _region(layout, (68, 20)).merged()
     off = (met1 ^ met1.transformed(flip)).merged()
-    assert len({(p.bbox().left + p.bbox().right) // 1600 for p in off.each()}) >= 3
+    assert len({(p.bbox().left + p.bbox().right) // 1600 for p in off.each()}) >= 4
 
 
 def test_twist_of_lp_and_ln_is_a_half_turn_of_itself(built):
@@ -175,19 +183,45 @@ def test_lvtn_covers_exactly_the_lvt_gates():
             assert lvtn.covering(kdb.Region(gate.bbox().enlarged(180, 180))).count() == 1
 
 
-def test_odd_nf_of_the_input_pair_fails_with_a_message():
+def test_odd_nf_of_the_input_pair_is_drawn_in_three_abba_units_a_row():
     point = design.parse(_point_text({"M1": (6.0, 3), "M2": (6.0, 3)}), "odd")
-    with pytest.raises(ValueError, match="M1: nf 3 is odd"):
+    lay = comparator.Layout(point)
+    fingers = [f.device for _, f in lay.row["input"].fingers]
+    assert fingers == ["dummy"] + ["M1", "M2", "M2", "M1"] * 3 + ["dummy"]
+
+
+def test_input_fingers_under_the_kit_minimum_fail_with_a_message():
+    point = design.parse(_point_text({"M1": (1.6, 2), "M2": (1.6, 2)}), "narrow")
+    with pytest.raises(ValueError, match="M1: w 1.6 um in nf 2 needs fingers of 400 nm"):
         comparator.floorplan(point)
 
 
-def test_input_pair_in_two_fingers_is_drawn_at_half_width_with_tail_ends():
+def test_input_pair_in_two_fingers_is_drawn_abba_at_half_width_between_dummies_on_vss():
     point = design.load(ROOT / "tests" / "cases" / "design_layout_small.toml")
     lay = comparator.Layout(point)
     fingers = [f for _, f in lay.row["input"].fingers]
-    assert [f.device for f in fingers] == ["dummy", "M1", "M1", "M2", "M2", "dummy"]
+    assert [f.device for f in fingers] == ["dummy", "M1", "M2", "M2", "M1", "dummy"]
     assert {f.w for f in fingers} == {1500}
-    assert fingers[0].gate == fingers[-1].gate == "TAIL"
+    assert {(f.gate, f.drain, f.source) for f in fingers if f.device == "dummy"} == {("VSS", "VSS", "VSS")}
+
+
+def test_each_half_is_drawn_at_its_own_widths():
+    # M1 at half the width of M2: the upper row's M1 fingers and the lower row's M1 fingers (drawn in
+    # M2's places of the mirrored point) are both 0.875 um, and M2's are 1.75 um
+    point = design.load(ROOT / "tests" / "cases" / "design_layout_m1_half_width.toml")
+    lay = comparator.Layout(point)
+    upper = [(f.device, f.w) for _, f in lay.halves["upper"][0][1].fingers if f.device != "dummy"]
+    lower = [(f.device, f.w) for _, f in lay.halves["lower"][0][1].fingers if f.device != "dummy"]
+    assert upper == [("M1", 875), ("M2", 1750), ("M2", 1750), ("M1", 875)]
+    # in the lower half the mirror gives the places drawn as M1 to M2, and those drawn as M2 to M1
+    assert lower == [("M1", 1750), ("M2", 875), ("M2", 875), ("M1", 1750)]
+
+
+def test_halves_of_unequal_flavour_are_refused():
+    text = _point_text({}).replace('[device.M2]\nw_um = 7\nl_um = 0.15\nnf = 2\nflavour = "lvt"',
+                                   '[device.M2]\nw_um = 7\nl_um = 0.15\nnf = 2')
+    with pytest.raises(ValueError, match="M2 and M1 differ in flavour"):
+        comparator.floorplan(design.parse(text, "flavour"))
 
 
 @pytest.mark.parametrize("sizes, message", [

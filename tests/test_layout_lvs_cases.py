@@ -76,7 +76,7 @@ def test_narrow_tail_fingers_match(case, tmp_path):
 
 
 def test_unequal_input_pair_fingers_are_refused_with_a_message():
-    with pytest.raises(ValueError, match="M1"):
+    with pytest.raises(ValueError, match="M2 and M1 differ in nf"):
         layout.floorplan(design.load(CASES / "design_layout_m2_nf2.toml"))
 
 
@@ -85,7 +85,21 @@ def test_unequal_mirror_pair_is_refused():
         layout.floorplan(design.load(CASES / "design_layout_m4_wide.toml"))
 
 
-def test_half_width_input_device_is_refused():
-    # drawn before with M1 and M2 both at 10.5 um, because each half held one letter's fingers of the other
-    with pytest.raises(ValueError, match="M2 .* differs from M1"):
+def test_input_devices_of_unequal_nf_are_refused():
+    # drawn once with M1 and M2 both at 10.5 um, because each half held one letter's fingers of the other
+    with pytest.raises(ValueError, match="M2 and M1 differ in nf"):
         layout.floorplan(design.load(CASES / "design_layout_m1_half.toml"))
+
+
+def test_input_device_at_half_width_is_drawn_as_written(tmp_path):
+    # each half draws its own devices' fingers, so LVS holds M1 at 3.5 um beside M2 at 7 um
+    point = design.load(CASES / "design_layout_m1_half_width.toml")
+    code, out = extract(point, tmp_path)
+    assert code == 0 and "wrote build/extracted/comparator.spice" in out, out[-2000:]
+    widths = {}
+    for line in (tmp_path / "build" / "extracted" / "comparator.spice").read_text().splitlines():
+        fields = line.split()
+        if line.startswith("X") and fields[5].endswith("_lvt") and fields[2] in ("INP", "INN"):
+            w = float(next(f for f in fields if f.startswith("w="))[2:])
+            widths[fields[2]] = widths.get(fields[2], 0.0) + w
+    assert widths == pytest.approx({"INP": 3.5, "INN": 7.0})

@@ -18,14 +18,14 @@ l_um = 0.15
 nf = 4
 
 [device.M1c]
-w_um = 0.5
-l_um = 0.15
-nf = 1
+w_um = 1.68
+l_um = 0.505
+nf = 4
 
 [device.M2c]
-w_um = 0.5
-l_um = 0.15
-nf = 1
+w_um = 1.68
+l_um = 0.505
+nf = 4
 
 # precharge. At 0.7 um the previous decision stays on TIP/TIN and outweighs 1 mV (Comparator design,
 # "Decision memory", and Sizing record, attempt h4). 1.7 um in 2 fingers, with M10/M11 at 2 um, decides

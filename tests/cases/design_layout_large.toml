@@ -14,14 +14,14 @@ l_um = 0.15
 nf = 4
 
 [device.M1c]
-w_um = 1
-l_um = 0.15
-nf = 1
+w_um = 3.36
+l_um = 0.505
+nf = 4
 
 [device.M2c]
-w_um = 1
-l_um = 0.15
-nf = 1
+w_um = 3.36
+l_um = 0.505
+nf = 4
 
 [device.M3]
 w_um = 2

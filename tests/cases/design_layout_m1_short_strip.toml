@@ -1,5 +1,5 @@
-# designs/comparator.toml with M1 and M2 at 5.04 um in 4 fingers and M1c and M2c at 0.87 um: the contact
-# strips of these fingers end 0.125 um under the diffusion edge, where the dummy ties once missed them
+# designs/comparator.toml with M1 and M2 at 5.04 um in 4 fingers and M1c and M2c in four fingers of 0.42 um:
+# the contact strips of these fingers end 0.125 um under the diffusion edge, where the dummy ties once missed them
 cell = "comparator"
 
 [device.M1]
@@ -13,14 +13,14 @@ l_um = 0.15
 nf = 4
 
 [device.M1c]
-w_um = 0.87
-l_um = 0.15
-nf = 1
+w_um = 1.68
+l_um = 0.505
+nf = 4
 
 [device.M2c]
-w_um = 0.87
-l_um = 0.15
-nf = 1
+w_um = 1.68
+l_um = 0.505
+nf = 4
 
 [device.M3]
 w_um = 1.7

@@ -1,13 +1,17 @@
-* wiring case: TIP at 2.999 fF, just under the goal
-.subckt comparator INP INN STR1 STR2 CALP CALN QP QN VDD VSS
-X0 ln lp tip VSS sky130_fd_pr__nfet_01v8 ad=0.42 pd=3.28 as=0.87 ps=6.58 w=3 l=0.15
-Cw1 tail tip 1.999e-15
-Cw2 tip VSS 1.0e-15
-Cw3 tin tail 2.0e-15
-Cw4 ln lp 1.5e-15
-Cw5 QP VDD 0.8e-15
-Cw6 QN VDD 0.8e-15
-Cw7 STR1 VSS 1.2e-15
-Cw8 STR2 VSS 1.3e-15
-Cw9 ln VSS 0.2e-15
-.ends comparator
+* wiring case: TIP at 3.099 fF, just under its bound, every other net under its own
+.subckt comparator_top INP INN CK CALP CALN QP QN STR1 STR2 VDD VCLK VSS
+X0 xc_ln xc_lp xc_tip VSS sky130_fd_pr__nfet_01v8 ad=0.42 pd=3.28 as=0.87 ps=6.58 w=3 l=0.15
+Cw1 xc_tail xc_tip 2.099e-15
+Cw2 xc_tip VSS 1.0e-15
+Cw3 xc_tin xc_tail 2.0e-15
+Cw4 xc_tin VSS 1.0e-15
+Cw5 xc_ln xc_lp 0.6e-15
+Cw6 xc_lp VDD 0.6e-15
+Cw7 VDD xc_ln 0.6e-15
+Cw8 QP VDD 0.5e-15
+Cw9 QN VDD 0.5e-15
+Cw10 STR1 VSS 1.6e-15
+Cw11 STR2 VSS 1.4e-15
+Cw12 xg_s1b VSS 0.6e-15
+Cw13 xg_s2b VSS 0.5e-15
+.ends comparator_top
