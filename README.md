@@ -16,7 +16,7 @@ Offset Calibration in 90nm CMOS" (Fig. 1(b), Sections II and III).
 | `make cells` | writes the committed schematics in `cells/` again from the design point |
 | `make dstr` | runs the clock_order bench at every corner on the extracted top cell and records its dSTR in the design point's `[dstr_ps]` table |
 | `luslatch search --trials N --seed S --record FILE [--lvt M6,M7] [--cores 0,1] [--start]` | optuna search of the widths, each trial built, extracted and run through signoff's energy (tt) and delay (ss, sf, fs and ff at 1.62 V) benches; every trial goes into FILE |
-| `luslatch wiring FILE [--prefix xc_]` | the wiring capacitance of TIP, TIN, LP, LN, QP, QN, STR1 and STR2 in an extracted netlist |
+| `luslatch wiring FILE [--prefix xc_] [--clock-prefix xg_]` | the wiring capacitance of each bounded net of the extracted top cell (TIP, TIN, LP, LN, STR1, STR2, S1B with S2B, TAIL, QP, QN) beside its bound |
 
 Both `make` and `make test` work on a fresh clone with an empty HOME. `.ci/run` is CI: it installs what is missing, runs
 `make test`, and prints `signoff/pending`.
