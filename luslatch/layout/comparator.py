@@ -150,14 +150,18 @@ def _columns(point):
 
 # crossing pairs, left to right: the gap they stand in ("rows" before the stacked rows, "tail" before
 # the tail switch, which then stands next to M3 and keeps STR1 short) and the net whose upper lane is left
-CROSSINGS = (("rows", "CALP", "CALN"), ("rows", "INP", "INN"), ("tail", "TIN", "TIP"))
-# the input row faces the axis with its gates, so its buses lie under it and the crossing of INP and
-# INN is short; the calibration row faces the channel from above, with CALP, CALN and STR1 over it
-BELOW = ("INP", "INN")
-ABOVE = ("STR1", "CALP", "CALN")
-# channel tracks from the input row up, TAIL in met1 and the others in met2. The calibration row's
-# straps, which come down from above at another pitch, then pass no pad of the input row's.
-CHANNEL = ("TIN", "TIP", "TAIL")
+CROSSINGS = (("rows", "INP", "INN"), ("rows", "CALP", "CALN"), ("tail", "TIN", "TIP"))
+# the calibration row faces the axis with its gates, so its buses lie under it and the crossing of
+# CALP and CALN is short. The input row faces the channel from above, with INP, INN and STR1 over
+# it, which brings the channel down to the latch block's TIP track.
+NEAR = "cal"
+FAR = "input"
+BELOW = ("CALP", "CALN")
+ABOVE = ("STR1", "INP", "INN")
+# channel tracks from the calibration row up, TAIL in met1 and the others in met2. TAIL lies under
+# TIP so that the input row's straps, which come down at another pitch, pass no TAIL strap of the
+# calibration row's, and TIN lies under TAIL so that the TIP and TIN tracks stand apart.
+CHANNEL = ("TIN", "TAIL", "TIP")
 
 HALF = R.MET1_WIDTH // 2          # 130: half a strap, lane or bus
 VIA_REACH = 160                   # via centre to the end of its metal (via.5a, m2.5)
@@ -248,8 +252,8 @@ class Layout:
         self.ring_p_right = self.latch.nwell[2] + NWELL_TO_RING
 
     def _y(self, name, y):
-        """Global y of a column's local y: the input row is drawn upside down, gates towards the axis."""
-        return self.row_base[name] - y if name == "input" else self.row_base[name] + y
+        """Global y of a column's local y: the row next to the axis is drawn upside down, gates towards it."""
+        return self.row_base[name] - y if name == NEAR else self.row_base[name] + y
 
     def _box(self, name, box):
         x1, y1, x2, y2 = box
@@ -267,8 +271,10 @@ class Layout:
         lx = self.lane_x
         want_sd, want_g = {}, {}
         for half in self.halves:
-            for net, x, _, _ in self._pins(half, "sd"):
-                want_sd.setdefault(net, set()).add(x)
+            for net, x, name, _ in self._pins(half, "sd"):
+                # the tail's own strap reaches the TAIL track by the jog below
+                if name != "tail":
+                    want_sd.setdefault(net, set()).add(x)
             for net, x, _, _ in self._pins(half, "gate"):
                 want_g.setdefault(net, set()).add(x)
         want_g["STR1"].add(block.str1_x)
@@ -284,13 +290,14 @@ class Layout:
         _all_placed(want_sd, CHANNEL + ("VSS",))
         _all_placed(want_g, BELOW + ABOVE)
 
-        # buses under the input row, then the row, the channel and the calibration row
+        # buses under the calibration row, then the row, the channel and the input row
         self.row_base = {"tail": 0}
         self.g_y = _pack({n: want_g[n] for n in BELOW}, BELOW, TRACK0)
-        reach = max(row.gate_top for _, row in (self.halves["upper"][0], self.halves["lower"][0]))
-        self.row_base["input"] = max(self.g_y.values()) + GATE_CLEAR + reach
-        self.sd_y = {net: self.row_base["input"] + ROW_TO_TRACK + i * SD_PITCH for i, net in enumerate(CHANNEL)}
-        self.row_base["cal"] = max(self.sd_y.values()) + ROW_TO_TRACK
+        reach = max(dict(self.halves[half])[NEAR].gate_top for half in self.halves)
+        self.row_base[NEAR] = max(self.g_y.values()) + GATE_CLEAR + reach
+        first = self.row_base[NEAR] + self._row_to_track(NEAR, CHANNEL[0], want_sd)
+        self.sd_y = {net: first + i * SD_PITCH for i, net in enumerate(CHANNEL)}
+        self.row_base[FAR] = max(self.sd_y.values()) + self._row_to_track(FAR, CHANNEL[-1], want_sd)
         floor = {}
         for half in self.halves:
             for net, _, name, p in self._pins(half, "gate"):
@@ -313,15 +320,35 @@ class Layout:
             for net in (left, right):
                 ys = [table[net] for table in (self.sd_y, self.g_y) if net in table] + ([tops[net]] if net in tops else [])
                 x = lx[net]
-                self.upper.append((R.MET1, (x - HALF, LANE_END, x + HALF, max(ys) + VIA_REACH)))
-                for y in ys:
-                    self._via(self.upper, x, y)
+                # met1 up to the first track, met2 between the tracks, so that the TAIL track can pass
+                self.upper.append((R.MET1, (x - HALF, LANE_END, x + HALF, min(ys) + VIA_REACH)))
+                self._via(self.upper, x, min(ys))
+                if len(ys) > 1:
+                    self.upper.append((R.MET2, (x - HALF, min(ys), x + HALF, max(ys))))
             self._twist(lx[left], lx[right])
         self._tail()
         for half in self.halves:
             self._draw_half(half)
         self._taps()
         self._join_latch()
+
+    def _row_to_track(self, name, net, want):
+        """Diffusion edge of a row to the track next to it: farther than ROW_TO_TRACK where a pad of the
+        track's net from the other row stands beside the li1 or met1 of this row's contacts."""
+        gap = ROW_TO_TRACK
+        own = {x for half in self.halves for n, x, column, _ in self._pins(half, "sd") if column == name and n == net}
+        pads = [x for x in want[net] if x not in own]
+        dx = self.col_x[name]
+        sides = {R.LI: (R.CONTACT // 2, R.CONTACT // 2 + R.LI_OVER_LICON_END, R.LI_SPACE),
+                 R.MET1: (HALF, VIA_REACH, R.METAL_SPACE)}
+        for half in self.halves:
+            for layer, (x1, y1, x2, y2) in dict(self.halves[half])[name].shapes:
+                if layer not in sides:
+                    continue
+                across, along, space = sides[layer]
+                if any(x1 + dx - space < x + across and x - across < x2 + dx + space for x in pads):
+                    gap = max(gap, along + space - y1)
+        return gap
 
     def _tail(self):
         """The tail's TAIL strap up to the channel by a jog and a riser; its source to the ring's right
