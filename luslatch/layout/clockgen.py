@@ -35,7 +35,10 @@ STRAP_COLUMN = STRAP_CLEAR + HALF_CONTACT
 INNER_PLAIN = 330               # gate pads side by side keep poly.2
 INNER_STRAP = 2 * STRAP_CLEAR + R.CONTACT
 CELL_EDGE = R.DIFF_SPACE // 2
-CHANNEL_EDGE = 400              # diffusion edge to the nearest track's centre
+# diffusion edge to the nearest track's centre. In the channel a gate pad's li keeps li.3 to the
+# contact columns of the row beside it; over the PMOS row the CK track keeps clear of VCLK.
+CHANNEL_EDGE = 350
+ABOVE_EDGE = 400
 PAD_HALF_X = HALF_CONTACT + R.POLY_OVER_LICON
 PAD_HALF_Y = HALF_CONTACT + R.POLY_OVER_LICON_END
 TRACK_END = HALF_CONTACT + R.MET1_OVER_MCON_END
@@ -392,8 +395,8 @@ class Layout:
         rail = self.p_top + R.DIFF_SPACE
         if self.above:
             for net in self.above:
-                self.track_y[net] = self.p_top + CHANNEL_EDGE
-            rail = self.p_top + 2 * CHANNEL_EDGE
+                self.track_y[net] = self.p_top + ABOVE_EDGE
+            rail = self.p_top + 2 * ABOVE_EDGE
         self.vclk_rail = (rail, rail + R.TAP_WIDTH)
         nw = R.NWELL_OVER_DIFF
         self.bbox = (-nw, -R.IMPLANT_OVER_DIFF, self.width + nw, self.vclk_rail[1] + nw)
