@@ -31,7 +31,8 @@ class Cell:
         self.name = name
         self.cell = cell
         self.box = cell.bbox()
-        self.layers = {layer: self._region(layout, layer) for layer in (R.MET1, R.MET2, R.NWELL)}
+        self.layers = {layer: self._region(layout, layer)
+                       for layer in (R.TAP, R.LICON, R.LI, R.MCON, R.MET1, R.MET2, R.NWELL)}
         self.pins = {}
         for label, pin, metal in LABELS:
             boxes = [s.box for s in self._shapes(layout, pin) if s.is_box()]
@@ -150,16 +151,16 @@ class Top:
             if drops is None:
                 continue
             jog = sum(abs(a - b) for a, b in drops.values())
-            gap = self._gap(dx)
-            box = self.comp.box + self.clock.box.moved(dx, self.comp.box.top + gap - self.clock.box.bottom)
+            dy, fill = self._stack(dx)
+            box = self.comp.box + self.clock.box.moved(dx, dy)
             key = (jog, box.width() * box.height(), abs(dx + self.clock.box.left - self.comp.box.left))
             if best is None or key < best[0]:
-                best = (key, dx, gap, drops)
+                best = (key, dx, dy, fill, drops)
         if best is None:
             raise ValueError(f"no shift of {CLOCK} keeps the STR1 and STR2 straps to the "
                              f"{self.comp.name}'s pins apart in met2")
-        _, self.dx, self.gap, self.drops = best
-        self.dy = self.comp.box.top + self.gap - self.clock.box.bottom
+        _, self.dx, self.dy, self.fill, self.drops = best
+        self.gap = self.clock.box.bottom + self.dy - self.comp.box.top
         self.move = kdb.Trans(kdb.Vector(self.dx, self.dy))
 
     def _drops(self, dx, up, down):
@@ -189,9 +190,45 @@ class Top:
                     best = (key, {"STR1": first, "STR2": second})
         return None if best is None else best[1]
 
-    def _gap(self, dx):
-        """Space between the outlines: at least MIN_GAP, and the two wells nwell.2a apart."""
-        need = MIN_GAP
+    def _stack(self, dx):
+        """Shift dy of the clock drivers and the VSS fill between the cells, or None. Where the
+        comparator's top edge is a VSS tap strip under the whole clock rail, the rail stands on it and
+        the fill joins the two; the rail's contacts keep licon.2 and ct.2 to the strip's."""
+        wells = self._gap(dx, -10 ** 7)
+        rail = self._rail(dx)
+        if rail is not None:
+            y, left, right, contacts = rail
+            dy = max([y - self.clock_rail.bottom] + contacts)
+            if self.clock.box.bottom + dy - self.comp.box.top >= wells:
+                return dy, kdb.Box(left, y, right, dy + self.clock_rail.bottom)
+        return self.comp.box.top + self._gap(dx, MIN_GAP) - self.clock.box.bottom, None
+
+    def _rail(self, dx):
+        """(top, left, right, contact shifts) of the comparator's VSS strip under the clock rail, or
+        None when tap, li and met1 of the strip do not reach the whole rail."""
+        high = self.clock.net_metal("VSS")
+        bottom = min(b.bottom for b in _boxes(high))
+        rails = [b for b in _boxes(high) if b.bottom == bottom]
+        self.clock_rail = max(rails, key=lambda b: b.width())
+        left, right = self.clock_rail.left + dx, self.clock_rail.right + dx
+        low = self.comp.net_metal("VSS")
+        y = max(b.top for b in _boxes(low))
+        edge = kdb.Region(kdb.Box(left, y - 1, right, y))
+        for layer in (R.TAP, R.LI, R.MET1):
+            if not (edge - self.comp.layers[layer]).is_empty():
+                return None
+        contacts = []
+        for layer, space in ((R.LICON, R.LICON_SPACE), (R.MCON, R.MCON_SPACE)):
+            window = kdb.Box(left - space, y - 1000, right + space, y)
+            below = [b.top for b in _boxes(self.comp.layers[layer] & kdb.Region(window))]
+            above = [b.bottom for b in _boxes(self.clock.layers[layer])]
+            if below and above:
+                contacts.append(max(below) + space - min(above))
+        return y, left, right, [snap(c + 4) for c in contacts]
+
+    def _gap(self, dx, least):
+        """Space between the outlines: at least least, and the two wells nwell.2a apart."""
+        need = least
         below = self.comp.box.top
         above = self.clock.box.bottom
         for c in _boxes(self.comp.layers[R.NWELL]):
@@ -205,6 +242,9 @@ class Top:
 
     def _bridge(self):
         """A met1 bridge from the comparator's VSS ring up to that of the clock drivers."""
+        if self.fill is not None:
+            self.bridge = None
+            return
         low = self.comp.net_metal("VSS")
         high = self.clock.net_metal("VSS").transformed(self.move)
         y1 = max(b.top for b in _boxes(low))
@@ -236,7 +276,13 @@ class Top:
         top.insert(kdb.CellInstArray(self.comp.cell.cell_index(), kdb.Trans()))
         top.insert(kdb.CellInstArray(self.clock.cell.cell_index(), self.move))
         layer = self.layout.layer
-        top.shapes(layer(*R.MET1)).insert(self.bridge)
+        if self.bridge is not None:
+            top.shapes(layer(*R.MET1)).insert(self.bridge)
+        if self.fill is not None:
+            for fill in (R.TAP, R.LI, R.MET1):
+                top.shapes(layer(*fill)).insert(self.fill)
+            grow = R.IMPLANT_OVER_DIFF
+            top.shapes(layer(*R.PSDM)).insert(self.fill.enlarged(grow, 0))
         pins = {}
         for net in OUTPUTS:
             low, high_x = self.drops[net]
@@ -251,9 +297,14 @@ class Top:
                 top.shapes(layer(*R.VIA)).insert(kdb.Box(high_x - half, y - half, high_x + half, y + half))
             if low == high_x:
                 top.shapes(layer(*R.MET2)).insert(kdb.Box(low - HALF, bottom, low + HALF, end))
-                label = kdb.Box(low - HALF, self.comp.box.top, low + HALF, self.clock.box.bottom + self.dy)
+                seam = sorted((self.comp.box.top, self.clock.box.bottom + self.dy))
+                label = kdb.Box(low - HALF, seam[0], low + HALF, seam[1])
             else:
-                y = self.comp.box.top + snap(self.gap / 2)
+                # a jog runs in the gap, or with no gap just above the clock rail, off the VSS metal
+                if self.fill is None:
+                    y = self.comp.box.top + snap(self.gap / 2)
+                else:
+                    y = self.dy + self.clock_rail.top + R.METAL_SPACE + HALF
                 label = kdb.Box(min(low, high_x) - HALF, y - HALF, max(low, high_x) + HALF, y + HALF)
                 for box in (kdb.Box(low - HALF, bottom, low + HALF, y + HALF), label,
                             kdb.Box(high_x - HALF, y - HALF, high_x + HALF, end)):
