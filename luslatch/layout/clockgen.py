@@ -42,7 +42,7 @@ ABOVE_EDGE = 400
 PAD_HALF_X = HALF_CONTACT + R.POLY_OVER_LICON
 PAD_HALF_Y = HALF_CONTACT + R.POLY_OVER_LICON_END
 TRACK_END = HALF_CONTACT + R.MET1_OVER_MCON_END
-BAR = 170                       # li joining the two halves of a split region
+STEP = 250                      # poly.7: a wider gate's diffusion runs on this far before it narrows
 LANDING = 200                   # half width of the met1 pad where the top cell lands STR1 or STR2
 SPACE = {R.LI: R.LI_SPACE, R.MET1: R.METAL_SPACE, R.MCON: R.MCON_SPACE}
 
@@ -207,13 +207,13 @@ class Layout:
         return min(drains)
 
     def _kind(self, net, left, right):
-        """'rail', 'channel' or 'none' for a region, and whether its diffusion is split."""
-        split = left is not None and right is not None and left.w != right.w
+        """'rail', 'channel' or 'none' for a region, and whether its diffusion steps between two widths."""
+        stepped = left is not None and right is not None and left.w != right.w
         if net in SUPPLIES:
-            return "rail", split
+            return "rail", stepped
         if self.uses[net] > 1 or left is None or right is None:
-            return "channel", split
-        return "none", split
+            return "channel", stepped
+        return "none", stepped
 
     def _offset(self, nmos, kind, finger):
         """Gate edge to the centre of a contact column beside it."""
@@ -225,12 +225,9 @@ class Layout:
         return self._offset(nmos, kind, finger) + HALF_CONTACT + R.DIFF_OVER_LICON + R.GRID
 
     def _need(self, nmos, net, left, right):
-        kind, split = self._kind(net, left, right)
+        kind, stepped = self._kind(net, left, right)
         if left is None or right is None:
             return self._end(nmos, kind, left or right)
-        if split:
-            plain = "rail" if kind == "rail" else "none"
-            return self._end(nmos, plain, left) + R.DIFF_SPACE + self._end(nmos, plain, right)
         if kind == "channel" or STRAP_COLUMN in (self._offset(nmos, kind, left), self._offset(nmos, kind, right)):
             return INNER_STRAP
         return INNER_PLAIN
@@ -238,7 +235,7 @@ class Layout:
     def _place_x(self):
         """Left edge of every poly, and each row's regions."""
         self.polys = []            # (x_left, length, nmos finger, pmos finger)
-        self.regions = []          # (nmos, net, kind, split, x_left, x_right, left finger, right finger)
+        self.regions = []          # (nmos, net, kind, stepped, x_left, x_right, left finger, right finger)
         right_edge = None
         ends = None
         for order, rows, _ in self.gates:
@@ -262,26 +259,28 @@ class Layout:
                 for index, net in enumerate(nets):
                     left = sides[s][index - 1] if index else None
                     right = sides[s][index] if index < len(order) else None
-                    kind, split = self._kind(net, left, right)
+                    kind, stepped = self._kind(net, left, right)
                     x1 = self.polys[first + index - 1][0] + left.l if left else \
                         self.polys[first][0] - lefts[s]
                     x2 = self.polys[first + index][0] if right else right_edge + ends[s]
-                    self.regions.append((s == 0, net, kind, split, x1, x2, left, right))
+                    self.regions.append((s == 0, net, kind, stepped, x1, x2, left, right))
         self.width = right_edge + max(ends) + CELL_EDGE
 
     def _pieces(self, region):
-        """Diffusion boxes of a region as (x1, x2, finger): one, or two for a split region."""
-        nmos, net, kind, split, x1, x2, left, right = region
-        if not split:
+        """Diffusion boxes of a region as (x1, x2, finger): one, or the narrower width across the region
+        and the wider one beside its gate."""
+        nmos, net, kind, stepped, x1, x2, left, right = region
+        if not stepped:
             return [(x1, x2, left or right)]
-        plain = "rail" if kind == "rail" else "none"
-        return [(x1, x1 + self._end(nmos, plain, left), left), (x2 - self._end(nmos, plain, right), x2, right)]
+        narrow, wide = sorted((left, right), key=lambda finger: finger.w)
+        step = (x1, x1 + STEP) if wide is left else (x2 - STEP, x2)
+        return [(x1, x2, narrow), (*step, wide)]
 
     def _contacts(self, region):
         """x of the contact columns of a region, and x of its strap into the channel if any."""
-        nmos, net, kind, split, x1, x2, left, right = region
+        nmos, net, kind, stepped, x1, x2, left, right = region
         strap = None
-        if kind == "none" and not split:
+        if kind == "none":
             return [], None
         if left is None:
             columns = [x2 - self._offset(nmos, kind, right)]
@@ -289,10 +288,6 @@ class Layout:
         elif right is None:
             columns = [x1 + self._offset(nmos, kind, left)]
             strap = columns[0]
-        elif split:
-            plain = "rail" if kind == "rail" else "none"
-            columns = [x1 + self._offset(nmos, plain, left), x2 - self._offset(nmos, plain, right)]
-            strap = snap((x1 + x2) / 2)
         else:
             columns = [snap((x1 + x2) / 2)]
             strap = columns[0]
@@ -408,7 +403,7 @@ class Layout:
         self._box(layer, x - HALF_CONTACT, y - HALF_CONTACT, x + HALF_CONTACT, y + HALF_CONTACT)
 
     def draw(self):
-        # diffusion, the gates first, then each region beside them; a split region leaves its gap
+        # diffusion, the gates first, then each region beside them
         for x, length, n, p in self.polys:
             self._diff(True, n.w, x, x + length)
             self._diff(False, p.w, x, x + length)
@@ -416,12 +411,12 @@ class Layout:
             for x1, x2, finger in self._pieces(region):
                 self._diff(region[0], finger.w, x1, x2)
 
-        # contact columns, rail straps, split bars and straps into the channel
+        # contact columns, rail straps and straps into the channel
         ends = {}
         for region in self.regions:
-            nmos, net, kind, split, x1, x2, left, right = region
+            nmos, net, kind, stepped, x1, x2, left, right = region
             columns, strap = self._contacts(region)
-            widths = [left.w, right.w] if split else [(left or right).w]
+            widths = [min(left.w, right.w)] if stepped else [(left or right).w]
             extents = []
             for cx, w in zip(columns, widths):
                 lo, hi = self._column(nmos, cx, w)
@@ -430,13 +425,6 @@ class Layout:
                     self._box(R.LI, cx - HALF_CONTACT, self.vss_rail[0], cx + HALF_CONTACT, hi)
                 elif kind == "rail":
                     self._box(R.LI, cx - HALF_CONTACT, lo, cx + HALF_CONTACT, self.vclk_rail[1])
-            if split and kind != "rail":
-                # the bar reaches the columns' ends, leaving no notch under li.3 beside the strap
-                if nmos:
-                    extents = [(self.n_top - BAR, max(self.n_top, *(hi for _, hi in extents)))]
-                else:
-                    extents = [(min(self.p_bottom, *(lo for lo, _ in extents)), self.p_bottom + BAR)]
-                self._box(R.LI, columns[0] - HALF_CONTACT, extents[0][0], columns[1] + HALF_CONTACT, extents[0][1])
             if strap is not None:
                 ends.setdefault(net, []).append((strap, nmos, extents[0]))
 
