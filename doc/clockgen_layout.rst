@@ -36,8 +36,8 @@ Devices
 
 Every device is drawn in one finger. All diffusions of a row end at the channel's edge, so that
 every strap into the channel starts there and only the supply straps grow with a narrower device. Neighbouring devices of one gate share diffusion when
-their widths are equal. When they differ, the shared region is split into two diffusions, each with
-its own contacts, joined by li over the gap. A series node in shared diffusion (X1, X2) has no
+their widths are equal. When they differ, the region steps down to the narrower width 0.25 um from
+the wider gate (poly.7), and its contact column covers the narrower width only. A series node in shared diffusion (X1, X2) has no
 contact. A device in more than one finger, or with a width or length off the 5 nm grid, is refused
 with its name. The tests run DRC and LVS with every device at 0.42 um, with every device at 3.5 um,
 and with the devices alternately at the two and 2 line pairs. One further run, with widths of 0.42,
@@ -52,9 +52,10 @@ every inverter's output, a single li strap crosses the channel.
 Channel
 ~~~~~~~
 
-Every gate pad and every strap of a net ends on one level of the channel, 0.4 um apart. A net whose
-pins can be joined without crossing another net's li is joined by an li jumper on its level.
-Otherwise it takes a met1 track there, with an mcon on each pin. A net that would cross another net's
+Every gate pad and every strap of a net ends on one level of the channel. The levels are 0.4 um
+apart, and the outer levels stand 0.35 um from the diffusion edges, which keeps li.3 between a gate
+pad's li and the contact columns beside its gate. A net whose pins can be joined without crossing
+another net's li is joined by an li jumper on its level. Otherwise it takes a met1 track there, with an mcon on each pin. A net that would cross another net's
 li strap through the channel always takes met1. The nets are placed in turn on the lowest level that
 keeps li.3, m1.2 and ct.2 to every net placed before, and a level is slipped in under the others when
 none fits. With no line pair the channel has two levels, S1B and S2B on met1 and STR1 and STR2 as li
@@ -94,15 +95,19 @@ Every pin of both cells is found from its label (text on 69/5 or 68/5 over a pin
 comparator's pin straight upwards, with m2.2 kept to its other met2, and the x range where a via can
 land on the clock drivers' pad. The clock drivers are shifted sideways so that each strap drops
 straight from the comparator's bus to the pad, with a via at its top. A strap that cannot drop
-straight at any shift that suits the other jogs sideways in met2 in the gap between the cells. The
-shift with the least jog is kept, then the one with the smallest outline. The two straps, jogs
-included, stay a track pitch (0.4 um) apart, and a layout in which no shift allows that is refused.
+straight at any shift that suits the other jogs sideways in met2 between the cells. The shift with
+the least jog is kept, then the one with the smallest outline. The two straps, jogs included, stay a
+track pitch (0.4 um) apart, and a layout in which no shift allows that is refused.
 
-The gap between the two outlines is at least 0.4 um, which clears the implants, and is widened if
-the VCLK well would come within 1.27 um of the VDD well (nwell.2a). VSS of both cells is one net,
-joined by a met1 bridge of up to 2 um between the comparator's VSS ring and the clock drivers' VSS
-rail, clear of the STR1 and STR2 straps. Every port of the top cell is labelled on metal in the top
-cell.
+VSS of both cells is one net. Where the comparator's top edge is a VSS strip of tap, li and met1
+under the whole of the clock drivers' VSS rail, the rail stands directly on it. The rail is raised
+just far enough that its licons and mcons keep licon.2 and ct.2 to those of the strip (70 nm with
+the present comparator), and the space between is filled with tap, li and met1 under p+ implant. A
+jog then runs just above the rail, off the VSS metal. Otherwise the outlines stay at least 0.4 um
+apart, which clears the implants, the jog runs in the gap, and a met1 bridge of up to 2 um joins the
+comparator's VSS ring to the rail clear of the straps. In both cases the VCLK well must stay 1.27 um
+from the VDD well (nwell.2a), and the gap is widened where it would not. Every port of the top cell
+is labelled on metal in the top cell.
 
 .. list-table:: Ports of comparator_top
    :header-rows: 1

@@ -9,6 +9,7 @@ import pytest
 
 from luslatch import design, netlist
 from luslatch.layout import clockgen, top
+from luslatch.layout import rules as R
 from luslatch.layout import comparator as comparator_layout
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -167,3 +168,46 @@ def test_nearer_straps_are_kept_apart_either_way(first, second):
     drops = top.Top._drops(None, 7000, up, {"STR1": [first], "STR2": [second]})
     (a, _), (b, _) = drops["STR1"], drops["STR2"]
     assert abs(a - b) >= 400
+
+
+@pytest.fixture(scope="module")
+def placed(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("placed")
+    point = design.load(POINT)
+    comparator_layout.build(point, folder / "comparator.gds")
+    clockgen.build(point, folder / "clockgen.gds")
+    return point, folder
+
+
+def test_clock_rail_stands_on_the_comparator_ring(placed):
+    point, folder = placed
+    placement = top.Top(point, folder)
+    assert placement.fill is not None and placement.bridge is None
+    assert placement.fill.top == placement.dy + placement.clock_rail.bottom
+    assert placement.gap < 0
+
+
+def test_rail_past_the_ring_end_is_not_stacked(placed):
+    # the ring's VSS strip has to reach the whole clock rail: flush with its end, and 5 nm past it
+    point, folder = placed
+    placement = top.Top(point, folder)
+    strip = placement.comp.layers[R.TAP] & kdb.Region(kdb.Box(-10 ** 7, placement.fill.bottom - 1,
+                                                              10 ** 7, placement.fill.bottom))
+    end = max(box.right for box in (polygon.bbox() for polygon in strip.each()))
+    flush = end - placement.clock_rail.right
+    assert placement._rail(flush) is not None
+    assert placement._rail(flush + 5) is None
+
+
+def test_comparator_without_a_tap_strip_keeps_the_gap(placed, tmp_path):
+    point, folder = placed
+    layout = kdb.Layout()
+    layout.read(str(folder / "comparator.gds"))
+    tap = layout.find_layer(*R.TAP)
+    for cell in layout.each_cell():
+        cell.shapes(tap).clear()
+    layout.write(str(tmp_path / "comparator.gds"))
+    shutil.copy(folder / "clockgen.gds", tmp_path / "clockgen.gds")
+    placement = top.Top(point, tmp_path)
+    assert placement.fill is None and placement.bridge is not None
+    assert placement.gap >= top.MIN_GAP
