@@ -202,6 +202,60 @@ With the first-structure comparator and no line pair, the same nets gave STR1 1.
 added, S1B 1.44, S2B 1.32, X1 0.13 and X2 0.59 fF. The previous layout, with NMOS and PMOS rows side
 by side, gave 7.09 and 8.00 fF added, 6.50, 8.34, 1.02 and 2.68 fF on the same comparator.
 
+At the committed design point with the second-structure comparator of 051951e, the top cell was
+extracted with ``signoff extract signoff/luslatch.toml comparator clockgen comparator_top`` before
+and after the changes of this layout round. The comparator alone carries 2.184 fF on STR1 and
+1.680 fF on STR2, and the "outside" figures are the top cell's less these. The CK pin load
+includes the gates.
+
+.. list-table:: Extracted wiring in comparator_top, committed point (fF)
+   :header-rows: 1
+
+   * - Net
+     - 051951e
+     - e290559 (channel edge)
+     - 5e415c2 (rail on ring)
+     - 02640cb (stepped diffusion)
+   * - STR1 (outside)
+     - 3.441 (1.257)
+     - 3.420 (1.236)
+     - 3.345 (1.160)
+     - 3.351 (1.167)
+   * - STR2 (outside)
+     - 2.972 (1.291)
+     - 2.950 (1.270)
+     - 2.879 (1.199)
+     - 2.891 (1.211)
+   * - S1B
+     - 1.222
+     - 1.200
+     - 1.205
+     - 1.141
+   * - S2B
+     - 1.166
+     - 1.148
+     - 1.150
+     - 1.066
+   * - CK
+     - 1.861
+     - 1.835
+     - 1.836
+     - 1.762
+   * - VCLK
+     - 5.227
+     - 5.235
+     - 5.242
+     - 4.882
+   * - CK pin load
+     - 6.862
+     - 6.836
+     - 6.837
+     - 6.762
+
+With 02640cb the energy at tt fell from 342.4 to 339.4 fJ (212.6 fJ from VDD, 126.8 fJ from VCLK),
+and the delay at ss_1v62 from 434.9 to 432.5 ps. The extracted dSTR is 119.5 ps at tt and 175.2 ps
+at ss_1v62, and both clock order rows are met at every corner.
+
 Limits
 ------
 
@@ -222,3 +276,10 @@ resistance that the capacitance-only extraction would not show.
 
 With a line pair, STR1 and STR2 are still joined in li, but S1B, S2B and D0 each cross a gate on
 met1, because a folded loop keeps only two of its connections between neighbouring gates.
+
+At 02640cb STR1 carries 1.17 fF outside the comparator, of which 0.46 fF is to VSS (mostly the strap,
+about 2.5 um from the comparator's bus to the pad), 0.26 fF to VCLK, 0.23 fF to S2B and 0.08 fF to
+S1B. STR2 carries 1.21 fF, of which 0.58 fF is to VSS and 0.26 fF to S1B, and its strap jogs 0.95 um
+because the comparator's STR1 bus ends 2.7 um left of its STR2 pad while the clock drivers' drains
+stand 1.7 um apart. S1B and S2B couple to each other and to the STR1 and STR2 jumpers where their
+met1 tracks cross the two inverters.
