@@ -36,8 +36,8 @@ Devices
 
 Every device is drawn in one finger. All diffusions of a row end at the channel's edge, so that
 every strap into the channel starts there and only the supply straps grow with a narrower device. Neighbouring devices of one gate share diffusion when
-their widths are equal. When they differ, the shared region is split into two diffusions, each with
-its own contacts, joined by li over the gap. A series node in shared diffusion (X1, X2) has no
+their widths are equal. When they differ, the region steps down to the narrower width 0.25 um from
+the wider gate (poly.7), and its contact column covers the narrower width only. A series node in shared diffusion (X1, X2) has no
 contact. A device in more than one finger, or with a width or length off the 5 nm grid, is refused
 with its name. The tests run DRC and LVS with every device at 0.42 um, with every device at 3.5 um,
 and with the devices alternately at the two and 2 line pairs. One further run, with widths of 0.42,
@@ -52,9 +52,10 @@ every inverter's output, a single li strap crosses the channel.
 Channel
 ~~~~~~~
 
-Every gate pad and every strap of a net ends on one level of the channel, 0.4 um apart. A net whose
-pins can be joined without crossing another net's li is joined by an li jumper on its level.
-Otherwise it takes a met1 track there, with an mcon on each pin. A net that would cross another net's
+Every gate pad and every strap of a net ends on one level of the channel. The levels are 0.4 um
+apart, and the outer levels stand 0.35 um from the diffusion edges, which keeps li.3 between a gate
+pad's li and the contact columns beside its gate. A net whose pins can be joined without crossing
+another net's li is joined by an li jumper on its level. Otherwise it takes a met1 track there, with an mcon on each pin. A net that would cross another net's
 li strap through the channel always takes met1. The nets are placed in turn on the lowest level that
 keeps li.3, m1.2 and ct.2 to every net placed before, and a level is slipped in under the others when
 none fits. With no line pair the channel has two levels, S1B and S2B on met1 and STR1 and STR2 as li
@@ -94,15 +95,19 @@ Every pin of both cells is found from its label (text on 69/5 or 68/5 over a pin
 comparator's pin straight upwards, with m2.2 kept to its other met2, and the x range where a via can
 land on the clock drivers' pad. The clock drivers are shifted sideways so that each strap drops
 straight from the comparator's bus to the pad, with a via at its top. A strap that cannot drop
-straight at any shift that suits the other jogs sideways in met2 in the gap between the cells. The
-shift with the least jog is kept, then the one with the smallest outline. The two straps, jogs
-included, stay a track pitch (0.4 um) apart, and a layout in which no shift allows that is refused.
+straight at any shift that suits the other jogs sideways in met2 between the cells. The shift with
+the least jog is kept, then the one with the smallest outline. The two straps, jogs included, stay a
+track pitch (0.4 um) apart, and a layout in which no shift allows that is refused.
 
-The gap between the two outlines is at least 0.4 um, which clears the implants, and is widened if
-the VCLK well would come within 1.27 um of the VDD well (nwell.2a). VSS of both cells is one net,
-joined by a met1 bridge of up to 2 um between the comparator's VSS ring and the clock drivers' VSS
-rail, clear of the STR1 and STR2 straps. Every port of the top cell is labelled on metal in the top
-cell.
+VSS of both cells is one net. Where the comparator's top edge is a VSS strip of tap, li and met1
+under the whole of the clock drivers' VSS rail, the rail stands directly on it. The rail is raised
+just far enough that its licons and mcons keep licon.2 and ct.2 to those of the strip (70 nm with
+the present comparator), and the space between is filled with tap, li and met1 under p+ implant. A
+jog then runs just above the rail, off the VSS metal. Otherwise the outlines stay at least 0.4 um
+apart, which clears the implants, the jog runs in the gap, and a met1 bridge of up to 2 um joins the
+comparator's VSS ring to the rail clear of the straps. In both cases the VCLK well must stay 1.27 um
+from the VDD well (nwell.2a), and the gap is widened where it would not. Every port of the top cell
+is labelled on metal in the top cell.
 
 .. list-table:: Ports of comparator_top
    :header-rows: 1
@@ -197,6 +202,60 @@ With the first-structure comparator and no line pair, the same nets gave STR1 1.
 added, S1B 1.44, S2B 1.32, X1 0.13 and X2 0.59 fF. The previous layout, with NMOS and PMOS rows side
 by side, gave 7.09 and 8.00 fF added, 6.50, 8.34, 1.02 and 2.68 fF on the same comparator.
 
+At the committed design point with the second-structure comparator of 051951e, the top cell was
+extracted with ``signoff extract signoff/luslatch.toml comparator clockgen comparator_top`` before
+and after the changes of this layout round. The comparator alone carries 2.184 fF on STR1 and
+1.680 fF on STR2, and the "outside" figures are the top cell's less these. The CK pin load
+includes the gates.
+
+.. list-table:: Extracted wiring in comparator_top, committed point (fF)
+   :header-rows: 1
+
+   * - Net
+     - 051951e
+     - e290559 (channel edge)
+     - 5e415c2 (rail on ring)
+     - 02640cb (stepped diffusion)
+   * - STR1 (outside)
+     - 3.441 (1.257)
+     - 3.420 (1.236)
+     - 3.345 (1.160)
+     - 3.351 (1.167)
+   * - STR2 (outside)
+     - 2.972 (1.291)
+     - 2.950 (1.270)
+     - 2.879 (1.199)
+     - 2.891 (1.211)
+   * - S1B
+     - 1.222
+     - 1.200
+     - 1.205
+     - 1.141
+   * - S2B
+     - 1.166
+     - 1.148
+     - 1.150
+     - 1.066
+   * - CK
+     - 1.861
+     - 1.835
+     - 1.836
+     - 1.762
+   * - VCLK
+     - 5.227
+     - 5.235
+     - 5.242
+     - 4.882
+   * - CK pin load
+     - 6.862
+     - 6.836
+     - 6.837
+     - 6.762
+
+With 02640cb the energy at tt fell from 342.4 to 339.4 fJ (212.6 fJ from VDD, 126.8 fJ from VCLK),
+and the delay at ss_1v62 from 434.9 to 432.5 ps. The extracted dSTR is 119.5 ps at tt and 175.2 ps
+at ss_1v62, and both clock order rows are met at every corner.
+
 Limits
 ------
 
@@ -217,3 +276,10 @@ resistance that the capacitance-only extraction would not show.
 
 With a line pair, STR1 and STR2 are still joined in li, but S1B, S2B and D0 each cross a gate on
 met1, because a folded loop keeps only two of its connections between neighbouring gates.
+
+At 02640cb STR1 carries 1.17 fF outside the comparator, of which 0.46 fF is to VSS (mostly the strap,
+about 2.5 um from the comparator's bus to the pad), 0.26 fF to VCLK, 0.23 fF to S2B and 0.08 fF to
+S1B. STR2 carries 1.21 fF, of which 0.58 fF is to VSS and 0.26 fF to S1B, and its strap jogs 0.95 um
+because the comparator's STR1 bus ends 2.7 um left of its STR2 pad while the clock drivers' drains
+stand 1.7 um apart. S1B and S2B couple to each other and to the STR1 and STR2 jumpers where their
+met1 tracks cross the two inverters.
