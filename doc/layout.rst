@@ -27,8 +27,9 @@ luslatch/layout/: rules.py holds the layer map and the drawn rules, mos.py the r
 block, latch.py the latch block, and comparator.py the input block, the channel, the ring and the
 ports. The generator draws from its own connection table (``UPPER`` in comparator.py, ``COLUMNS`` and
 ``PAIRS`` in latch.py), and LVS compares the result with the netlist that luslatch/topology.py writes.
-A design point whose mirrored devices differ in W, L, nf or model is refused with a message, because
-the lower half would hold the wrong device.
+Mirrored devices of the input block must agree in W, L, nf and model. The partners in the latch
+block must agree in nf, L and model, and may differ in width. A design point that breaks either rule
+is refused with a message, because the lower half would hold the wrong device.
 
 Figures
 ~~~~~~~
@@ -110,14 +111,25 @@ both rows share stand one above the other.
      - QP over QP, VSS over VDD
 
 Every column ends on a TIP over VDD region where it can, so that the next column shares it. Two
-neighbouring columns share a region only where the nets, finger widths and flavours of both rows
-agree, and a row may be missing from the shared region only in a column that has no device in that
-row (M3). Otherwise each column gets its own diffusions, 0.27 um apart. At the seed point M3 and the
+neighbouring columns share a region only where the nets, flavours and finger widths of both rows
+agree, the widths in both halves, and a row may be missing from the shared region only in a column
+that has no device in that row (M3). Otherwise each column gets its own diffusions, 0.27 um apart. At the seed point M3 and the
 latch share their VDD region, and the latch and the assist column do not, since M6 is LVT.
 
 A device in one finger beside one in two fingers takes the first poly of the column, and the second
 poly is a gate in the other row only. M14 is drawn in one finger under the second finger of a
 two-finger M15.
+
+Halves
+~~~~~~
+
+``latch.build`` draws the upper half, or with ``half="lower"`` the lower half in the upper half's
+coordinates, each device in the place of its upper partner (M7 in that of M6, and so on). Every
+region, poly, height, rail, pad, bar, well and implant is placed alike in both halves, with the row
+heights set by the larger finger width of each pair. A narrower device has its diffusion, contacts
+and straps drawn at its own width from the same row edge, and its polys keep the longer end caps
+of the wider partner. The comparator mirrors the lower half's shapes below the axis and takes the
+shapes drawn once (wells, implants, tap column, twist) from the upper half.
 
 Heights
 ~~~~~~~
@@ -316,7 +328,8 @@ comparator and comparator_top with the commands above.
 
 Refused with a message (ValueError):
 
-- mirrored devices that differ in W, L, nf or model;
+- mirrored devices of the input block that differ in W, L, nf or model;
+- latch partners that differ in nf, L or model, named with the quantity that differs;
 - an odd nf of M1/M2, or a half finger of the input pair under 0.42 um;
 - an even nf of M1c/M2c;
 - a latch device in more than 2 fingers, or M14 in more than one;

@@ -224,3 +224,16 @@ def test_unequal_nf_under_one_gate_leaves_the_second_poly_to_one_row():
     lay = comparator.Layout(design.parse(_point_text(sizes), "mixed"))
     polys = {gate: [(p.nmos, p.pmos) for p in lay.latch.polys if p.gate == gate] for gate in ("LP", "STR2")}
     assert polys == {"LP": [(True, True), (False, True)], "STR2": [(True, True), (True, False)]}
+
+
+def test_both_latch_halves_share_every_place():
+    # M8 at 2 um against M9 at 0.84 um: the lower half's M9 is narrower, in the same columns and rows
+    point = design.load(ROOT / "tests" / "cases" / "design_layout_m8_wide.toml")
+    upper, lower = latch.build(point, 5000), latch.build(point, 5000, half="lower")
+    assert [p.x for p in upper.polys] == [p.x for p in lower.polys]
+    assert [(r.x1, r.x2) for r in upper.regions] == [(r.x1, r.x2) for r in lower.regions]
+    for name in ("p_top", "n_bot", "n_top", "tip_y", "pad_y", "str1_y", "vdd_y", "vss_y"):
+        assert getattr(upper, name) == getattr(lower, name), name
+    assert upper.whole == lower.whole
+    widths = {(r.widths[1], s.widths[1]) for r, s in zip(upper.regions, lower.regions) if "LN" in r.nets[1:]}
+    assert (1000, 420) in widths

@@ -80,9 +80,22 @@ def test_unequal_input_pair_fingers_are_refused_with_a_message():
         layout.floorplan(design.load(CASES / "design_layout_m2_nf2.toml"))
 
 
-def test_unequal_mirror_pair_is_refused():
-    with pytest.raises(ValueError, match="M4"):
-        layout.floorplan(design.load(CASES / "design_layout_m4_wide.toml"))
+@pytest.mark.parametrize("case", ["design_layout_m8_wide.toml", "design_layout_m6_wide.toml",
+                                  "design_layout_m4_wide.toml"])
+def test_latch_partners_of_unequal_width_match(case, tmp_path):
+    # each half of the latch block holds its own devices' widths in the same places
+    code, out = extract(design.load(CASES / case), tmp_path)
+    assert code == 0 and "wrote build/extracted/comparator.spice" in out, out[-2000:]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("design_layout_m7_standard.toml", r"M6 and M7 differ in flavour \(lvt and std\)"),
+    ("design_layout_m11_nf1.toml", r"M10 and M11 differ in nf \(2 and 1\)"),
+    ("design_layout_m17_long.toml", r"M15 and M17 differ in gate length \(0.15 um and 0.18 um\)"),
+])
+def test_latch_partners_of_unequal_flavour_nf_or_length_are_refused(case, message):
+    with pytest.raises(ValueError, match=message):
+        layout.floorplan(design.load(CASES / case))
 
 
 def test_half_width_input_device_is_refused():

@@ -534,7 +534,11 @@ MIRRORED = (("M1", "M2"), ("M1c", "M2c"), ("M3", "M4"), ("M6", "M7"), ("M8", "M9
 def _equal_halves(point):
     """Refuses a design point whose two halves differ, because the lower half is drawn as the mirror
     of the upper one and would hold the wrong device without a word."""
+    # the latch block draws each half at its own widths and refuses partners that differ otherwise
+    latch.check_partners(point)
     for upper, lower in MIRRORED:
+        if upper in latch.PARTNER:
+            continue
         a, b = point.device(upper), point.device(lower)
         sizes = [(device.w_um, device.l_um, device.nf, device.model) for device in (a, b)]
         if sizes[0] != sizes[1]:

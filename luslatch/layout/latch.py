@@ -1,6 +1,7 @@
 from dataclasses import dataclass, field
 
 from . import rules as R
+from ..topology import FLAVOURS
 from .mos import _sd_contacts, Row, snap, squares
 
 # the latch block: in each half one NMOS row away from the axis over one PMOS row next to it, with
@@ -10,6 +11,9 @@ COLUMNS = (("STR1", None, "M3"), ("LP", "M6", "M8"), ("STR2", "M12", "M10"), ("L
 # its two pairs, so that the regions shared by both rows (LN, QP) stand one above the other
 PAIRS = {"STR1": ((None, "TIP"), (None, "VDD")), "LP": (("LN", "LN"), ("TIP", "VDD")),
          "STR2": (("TIP", "VDD"), ("VSS", "LN")), "LN": (("QP", "QP"), ("VSS", "VDD"))}
+# each device of the upper half and its partner in the lower half
+PARTNER = {"M3": "M4", "M6": "M7", "M8": "M9", "M10": "M11", "M12": "M13", "M14": "M16", "M15": "M17"}
+FLAVOUR_OF = {model: name for choices in FLAVOURS.values() for name, model in choices.items()}
 
 HALF = R.MET1_WIDTH // 2
 VIA_REACH = 160
@@ -44,11 +48,13 @@ class Poly:
 @dataclass
 class Region:
     nets: list                     # [NMOS net or None, PMOS net or None]
-    widths: list                   # finger width of each row, nm
+    sizes: list                    # finger width of each row in the upper and the lower half, nm
     lvt: list
     split_after: bool = False
     x1: int = 0
     x2: int = 0
+    widths: list = None            # drawn in this half
+    place: list = None             # the larger of the two halves, which sets every height
 
 
 @dataclass
@@ -62,6 +68,22 @@ class Block:
 
 def _nm(um):
     return snap(um * 1000)
+
+
+def check_partners(point):
+    """Refuses partners that differ in nf, gate length or flavour; only their widths may differ."""
+    for upper, lower in PARTNER.items():
+        a, b = point.device(upper), point.device(lower)
+        for quantity, first, second in (("nf", a.nf, b.nf), ("gate length", f"{_nm(a.l_um) / 1000:g} um",
+                                        f"{_nm(b.l_um) / 1000:g} um"),
+                                        ("flavour", FLAVOUR_OF[a.model], FLAVOUR_OF[b.model])):
+            if first != second:
+                raise ValueError(f"{upper} and {lower} differ in {quantity} ({first} and {second}): the latch "
+                                 "block draws the two halves with one nf, gate length and flavour per pair")
+
+
+def _width(point, name, half):
+    return _nm(point.device(name if half == "upper" else PARTNER[name]).finger_w_um)
 
 
 def _column(point, gate, nmos, pmos):
@@ -99,26 +121,27 @@ def _column(point, gate, nmos, pmos):
                     polys[-1].nmos = False
                 else:
                     polys[-1].pmos = False
-    widths = [_nm(n.finger_w_um) if n else 0, _nm(p.finger_w_um)]
+    sizes = [tuple(_width(point, nmos, half) if n else 0 for half in ("upper", "lower")),
+             tuple(_width(point, pmos, half) for half in ("upper", "lower"))]
     lvt = [bool(n and n.is_lvt), False]
-    regions = [Region(list(pair), list(widths), list(lvt)) for pair in nets]
+    regions = [Region(list(pair), list(sizes), list(lvt)) for pair in nets]
     for region in regions:
         for row in (0, 1):
             if region.nets[row] is None:
-                region.widths[row] = 0
+                region.sizes[row] = (0, 0)
     return regions, polys
 
 
 def _joins(a, b, has_a, has_b):
-    """Whether the last region of one column and the first of the next can be one region. A row may be
-    missing from the shared region only where its column has no device in that row at all, since the
-    row's next diffusion would stand closer than difftap.3."""
+    """Whether the last region of one column and the first of the next can be one region, in both
+    halves. A row may be missing from the shared region only where its column has no device in that
+    row at all, since the row's next diffusion would stand closer than difftap.3."""
     for row in (0, 1):
         if (a.nets[row] is None and has_a[row]) or (b.nets[row] is None and has_b[row]):
             return False
         if a.nets[row] is None or b.nets[row] is None:
             continue
-        if a.nets[row] != b.nets[row] or a.widths[row] != b.widths[row] or a.lvt[row] != b.lvt[row]:
+        if a.nets[row] != b.nets[row] or a.sizes[row] != b.sizes[row] or a.lvt[row] != b.lvt[row]:
             return False
     return True
 
@@ -138,8 +161,8 @@ def _sequence(point):
             last = items[-1]
             for row in (0, 1):
                 if last.nets[row] is None:
-                    last.nets[row], last.widths[row], last.lvt[row] = (seq[0].nets[row], seq[0].widths[row],
-                                                                       seq[0].lvt[row])
+                    last.nets[row], last.sizes[row], last.lvt[row] = (seq[0].nets[row], seq[0].sizes[row],
+                                                                      seq[0].lvt[row])
             items += seq[1:]
         else:
             if items:
@@ -186,10 +209,16 @@ def _region_widths(items):
 def build(point, x0, half="upper"):
     """The latch block with its left PMOS diffusion edge at x0: its shapes, and the places where the
     input block, the ring and the ports join it. The lower half is drawn in the upper half's
-    coordinates, for the comparator to mirror."""
+    coordinates, for the comparator to mirror, with the partners' widths in the same places."""
     if half not in ("upper", "lower"):
         raise ValueError(f"half must be 'upper' or 'lower', not {half!r}")
+    check_partners(point)
     items = _sequence(point)
+    own = 0 if half == "upper" else 1
+    for item in items:
+        if isinstance(item, Region):
+            item.widths = [size[own] for size in item.sizes]
+            item.place = [max(size) for size in item.sizes]
     widths = _region_widths(items)
     l = _nm(point.device("M6").l_um)
     for _ in range(2):
@@ -208,8 +237,8 @@ def build(point, x0, half="upper"):
         lp = [p for p in items if isinstance(p, Poly) and p.gate == "LP"]
         str2 = next(p for p in items if isinstance(p, Poly) and p.gate == "STR2")
         mid = (lp[0].x + lp[-1].x + l) / 2
-        half = max(TWIST_HALF + PAD_HALF, mid - lp[0].x)
-        short = snap(mid + half + R.POLY_SPACE - str2.x + 4)
+        reach = max(TWIST_HALF + PAD_HALF, mid - lp[0].x)
+        short = snap(mid + reach + R.POLY_SPACE - str2.x + 4)
         if short <= 0:
             break
         between = items.index(str2) - 1
@@ -228,9 +257,9 @@ class _Drawer:
         self.block = Block()
         self.regions = [it for it in items if isinstance(it, Region)]
         self.polys = [it for it in items if isinstance(it, Poly)]
-        self.p_top = PMOS_Y + max(r.widths[1] for r in self.regions)
+        self.p_top = PMOS_Y + max(r.place[1] for r in self.regions)
         self.n_bot = self.p_top + GAP_NMOS
-        self.n_top = self.n_bot + max(r.widths[0] for r in self.regions)
+        self.n_top = self.n_bot + max(r.place[0] for r in self.regions)
         self.tip_y = self.p_top + GAP_TIP
         self.pad_y = self.n_top + PAD_ABOVE + R.CONTACT // 2
         # M3 has no NMOS above it, so its pad sits just over its TIP strap and STR1 stays low
@@ -318,14 +347,14 @@ class _Drawer:
             if poly.tall:
                 top = (self.str1_y if poly.gate == "STR1" else self.pad_y) + BAR_HALF
             elif poly.nmos:
-                top = self.n_bot + max(left.widths[0], right.widths[0]) + R.ENDCAP
+                top = self.n_bot + max(left.place[0], right.place[0]) + R.ENDCAP
             else:
-                top = PMOS_Y + max(left.widths[1], right.widths[1]) + R.ENDCAP
+                top = PMOS_Y + max(left.place[1], right.place[1]) + R.ENDCAP
             self._add(R.POLY, (poly.x, bottom, poly.x + l, top))
             if poly.nmos and (left.lvt[0] or right.lvt[0]):
                 lvt.setdefault(poly.gate, []).append(poly)
         for gate, polys in lvt.items():
-            w = max(max(self.items[self.items.index(p) + k].widths[0] for k in (-1, 1)) for p in polys)
+            w = max(max(self.items[self.items.index(p) + k].place[0] for k in (-1, 1)) for p in polys)
             self._add(R.LVTN, (polys[0].x - R.LVT_OVER_GATE, self.n_bot - R.LVT_OVER_GATE,
                                polys[-1].x + l + R.LVT_OVER_GATE, self.n_bot + w + R.LVT_OVER_GATE))
         # LP bars and the twist

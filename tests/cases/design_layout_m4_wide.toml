@@ -1,4 +1,4 @@
-# committed point of attempt l1 with M4 at 3 um against M3's 1.7 um, which the mirror cannot draw
+# committed point of attempt l1 with M4 at 3 um against M3's 1.7 um
 cell = "comparator"
 
 [device.M1]
