@@ -156,7 +156,7 @@ Heights
    * - STR1 pad of M3
      - 0.43 um above the TIP track
    * - STR2 pad
-     - licon 0.33 um above the highest NMOS diffusion
+     - licon 0.25 um above the NMOS diffusion of the STR2 column
 
 Wiring
 ~~~~~~
@@ -180,7 +180,8 @@ Wiring
      - Every NMOS VSS strap has a via to the VSS rail, which ends on the right side of the ring.
    * - STR2
      - The STR2 polys run down across the axis into those of M13 and M11, and up to a bar with a pad,
-       a via and a met2 pin box.
+       a via and a met2 pin box. The lower half's bar has no pad, since the polys that cross the axis
+       drive it.
    * - STR1
      - The M3 polys run up to a bar whose pad reaches the STR1 bus of the input block in met1.
 

@@ -131,13 +131,17 @@ def test_even_nf_of_the_calibration_loads_fails_with_a_message():
 
 
 def test_twists_are_the_only_shapes_off_the_mirror(built):
-    # each crossing pair is mirror-symmetric but for its twist near the axis
-    _, _, layout = built
+    # each crossing pair is mirror-symmetric but for its twist near the axis, and the STR2 pad is drawn
+    # in the upper half only
+    point, _, layout = built
     reach = latch.LINE_Y + latch.HALF
     flip = kdb.Trans(kdb.Trans.M0)
+    x1, y1, x2, y2 = comparator.Layout(point).latch.str2_box
+    pad = kdb.Region(kdb.Box(x1 - 200, y1 - 200, x2 + 200, y2 + 200))
+    pad += pad.transformed(flip)
     for layer in ((68, 20), (67, 20)):
         region = _region(layout, layer).merged()
-        off = (region ^ region.transformed(flip)).merged()
+        off = (region ^ region.transformed(flip)).merged() - pad
         assert off.count() > 0
         assert all(-reach <= p.bbox().bottom and p.bbox().top <= reach for p in off.each()), layer
     # three twists, each drawn once: INP/INN, TIN/TIP and LP/LN

@@ -29,7 +29,6 @@ PMOS_Y = 1060
 TWIST_HALF = 200                   # the twist's two met1 strips stand this far either side of centre
 GAP_TIP = 380                      # top of the highest PMOS diffusion to the TIP track
 GAP_NMOS = 580                     # top of the highest PMOS diffusion to the NMOS row (difftap.9 with nwell)
-PAD_ABOVE = 330                    # top of the highest NMOS diffusion to the STR1 and STR2 licons
 RAIL_Y = 210                       # supply tracks over the rows, from the diffusion edge nearest the axis
 MIN_STRAP = 330                    # m1.6: 0.083 um2 at 0.26 um width
 TAP_SHORT = 100                    # the n+ tap column stops this short of the PMOS tops
@@ -243,13 +242,14 @@ def build(point, x0, half="upper"):
             break
         between = items.index(str2) - 1
         widths[between] += short
-    return _Drawer(point, items).draw()
+    return _Drawer(point, items, half).draw()
 
 
 class _Drawer:
-    def __init__(self, point, items):
+    def __init__(self, point, items, half):
         self.point = point
         self.items = items
+        self.half = half
         self.l = _nm(point.device("M6").l_um)
         for name in ("M3", "M6", "M8", "M10", "M12", "M14", "M15"):
             if _nm(point.device(name).l_um) != self.l:
@@ -261,7 +261,9 @@ class _Drawer:
         self.n_bot = self.p_top + GAP_NMOS
         self.n_top = self.n_bot + max(r.place[0] for r in self.regions)
         self.tip_y = self.p_top + GAP_TIP
-        self.pad_y = self.n_top + PAD_ABOVE + R.CONTACT // 2
+        # the STR2 pad sits over its own column's NMOS, which may be lower than the others
+        column = [self.items[self.items.index(p) + k] for p in self.polys if p.gate == "STR2" for k in (-1, 1)]
+        self.pad_y = self.n_bot + max(r.place[0] for r in column) + R.GATE_LICON_TO_DIFF + R.CONTACT // 2
         # M3 has no NMOS above it, so its pad sits just over its TIP strap and STR1 stays low
         self.str1_y = self.tip_y + VIA_REACH + R.METAL_SPACE + HALF
 
@@ -385,7 +387,8 @@ class _Drawer:
         self.str1_x = m3[0].x + l // 2 - TWIST_HALF
         self._bar(m3, self.str1_x, self.str1_y)
         self.str2_x = snap((str2[0].x + str2[-1].x + l) / 2)
-        self._bar(str2, self.str2_x, self.pad_y)
+        # the lower half's STR2 polys are driven through those that cross the axis, so its bar has no pad
+        self._bar(str2, self.str2_x, self.pad_y, pad=self.half == "upper")
 
     def _poly_bottom(self, poly):
         if poly.gate == "STR2":
@@ -396,10 +399,12 @@ class _Drawer:
             return LINE_Y - BAR_HALF
         return PMOS_Y - R.ENDCAP
 
-    def _bar(self, polys, cx, cy):
+    def _bar(self, polys, cx, cy, pad=True):
         left = min(polys[0].x, cx - PAD_HALF)
         right = max(polys[-1].x + self.l, cx + PAD_HALF)
         self._add(R.POLY, (left, cy - BAR_HALF, right, cy + BAR_HALF))
+        if not pad:
+            return
         self._contact(cx, cy)
         c = R.CONTACT // 2 + R.NPC_OVER_LICON
         self._add(R.NPC, (cx - c, cy - c, cx + c, cy + c))
@@ -471,10 +476,11 @@ class _Drawer:
         tap_c = (self.tap_x1 + self.tap_x2) // 2
         self._add(R.MET2, (self.vdd_left, vdd_y - HALF, tap_c + VIA_REACH, vdd_y + HALF))
         self._via(tap_c, vdd_y)
-        # STR1 and STR2 pads up to met2
-        self._via(self.str2_x, self.pad_y)
+        # STR2 pad up to met2
         self.str2_box = (self.str2_x - VIA_REACH, self.pad_y - HALF, self.str2_x + VIA_REACH, self.pad_y + HALF)
-        self._add(R.MET2, self.str2_box)
+        if self.half == "upper":
+            self._via(self.str2_x, self.pad_y)
+            self._add(R.MET2, self.str2_box)
 
     def _wells(self):
         imp, nw = R.IMPLANT_OVER_DIFF, R.NWELL_OVER_DIFF
