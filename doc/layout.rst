@@ -179,9 +179,9 @@ Wiring
    * - VSS
      - Every NMOS VSS strap has a via to the VSS rail, which ends on the right side of the ring.
    * - STR2
-     - The STR2 polys run down across the axis into those of M13 and M11, and up to a bar with a pad,
-       a via and a met2 pin box. The lower half's bar has no pad, since the polys that cross the axis
-       drive it.
+     - The last STR2 poly runs down across the axis into that of the lower half, and the others end
+       past their own rows. In the upper half the bar over the NMOS row holds a pad, a via and a met2
+       pin box. The lower half's bar has no pad, since the poly that crosses the axis drives it.
    * - STR1
      - The M3 polys run up to a bar whose pad reaches the STR1 bus of the input block in met1.
 

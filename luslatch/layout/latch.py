@@ -232,7 +232,7 @@ def build(point, x0, half="upper"):
             else:
                 item.x = x
                 x += l
-        # the LP polys' bar keeps poly.2 to the STR2 polys, which run on across the axis
+        # the LP polys' bar keeps poly.2 to the STR2 polys, one of which runs on across the axis
         lp = [p for p in items if isinstance(p, Poly) and p.gate == "LP"]
         str2 = next(p for p in items if isinstance(p, Poly) and p.gate == "STR2")
         mid = (lp[0].x + lp[-1].x + l) / 2
@@ -391,8 +391,12 @@ class _Drawer:
         self._bar(str2, self.str2_x, self.pad_y, pad=self.half == "upper")
 
     def _poly_bottom(self, poly):
+        # one STR2 poly crosses the axis into the lower half; the others end past their own rows, since
+        # the bars over the NMOS rows join them
         if poly.gate == "STR2":
-            return 0
+            if poly is [p for p in self.polys if p.gate == "STR2"][-1]:
+                return 0
+            return (PMOS_Y if poly.pmos else self.n_bot) - R.ENDCAP
         if poly.gate == "LP":
             return BAR_Y - BAR_HALF
         if poly.gate == "LN":
