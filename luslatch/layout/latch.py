@@ -27,6 +27,7 @@ BAR_Y = 250
 LINE_Y = 700
 PMOS_Y = 1060
 TWIST_HALF = 200                   # the twist's two met1 strips stand this far either side of centre
+STRIP_WIDTH = 140                  # m1.1: the twist's strips carry no via, and run side by side
 GAP_TIP = 380                      # top of the highest PMOS diffusion to the TIP track
 GAP_NMOS = 580                     # top of the highest PMOS diffusion to the NMOS row (difftap.9 with nwell)
 RAIL_Y = 210                       # supply tracks over the rows, from the diffusion edge nearest the axis
@@ -375,8 +376,9 @@ class _Drawer:
         self._add(R.NPC, (xa - R.CONTACT // 2 - R.NPC_OVER_LICON, -BAR_Y - R.CONTACT // 2 - R.NPC_OVER_LICON,
                           xb + R.CONTACT // 2 + R.NPC_OVER_LICON, BAR_Y + R.CONTACT // 2 + R.NPC_OVER_LICON), whole=True)
         # LP: from its pad down across the axis to the lower half's LP line; LN the same, rotated
-        self._add(R.MET1, (xa - HALF, -LINE_Y - HALF, xa + HALF, BAR_Y + R.CONTACT // 2 + R.MET1_OVER_MCON_END), whole=True)
-        self._add(R.MET1, (xb - HALF, -BAR_Y - R.CONTACT // 2 - R.MET1_OVER_MCON_END, xb + HALF, LINE_Y + HALF), whole=True)
+        thin = STRIP_WIDTH // 2
+        self._add(R.MET1, (xa - thin, -LINE_Y - HALF, xa + thin, BAR_Y + R.CONTACT // 2 + R.MET1_OVER_MCON_END), whole=True)
+        self._add(R.MET1, (xb - thin, -BAR_Y - R.CONTACT // 2 - R.MET1_OVER_MCON_END, xb + thin, LINE_Y + HALF), whole=True)
         # inverter gates on the LN line
         inv = [p for p in self.polys if p.gate == "LN"]
         cx = snap((inv[0].x + inv[-1].x + l) / 2)
