@@ -457,7 +457,8 @@ class _Drawer:
         for x in ln:
             self._add(R.MET1, (x - HALF, LINE_Y - HALF, x + HALF, mid[(1, x)]))
         xa, xb = self.twist_x
-        self._add(R.MET1, (min(ln + [xa]) - HALF, LINE_Y - HALF, max(ln + [self.inv_x]) + HALF, LINE_Y + HALF))
+        thin = STRIP_WIDTH // 2
+        self._add(R.MET1, (min(ln + [xa]) - HALF, LINE_Y - thin, max(ln + [self.inv_x]) + HALF, LINE_Y + thin))
         # TIP track in the gap
         tips = by_net["TIP"]
         for row, x in tips:
