@@ -377,8 +377,8 @@ class _Drawer:
                           xb + R.CONTACT // 2 + R.NPC_OVER_LICON, BAR_Y + R.CONTACT // 2 + R.NPC_OVER_LICON), whole=True)
         # LP: from its pad down across the axis to the lower half's LP line; LN the same, rotated
         thin = STRIP_WIDTH // 2
-        self._add(R.MET1, (xa - thin, -LINE_Y - HALF, xa + thin, BAR_Y + R.CONTACT // 2 + R.MET1_OVER_MCON_END), whole=True)
-        self._add(R.MET1, (xb - thin, -BAR_Y - R.CONTACT // 2 - R.MET1_OVER_MCON_END, xb + thin, LINE_Y + HALF), whole=True)
+        self._add(R.MET1, (xa - thin, -LINE_Y - thin, xa + thin, BAR_Y + R.CONTACT // 2 + R.MET1_OVER_MCON_END), whole=True)
+        self._add(R.MET1, (xb - thin, -BAR_Y - R.CONTACT // 2 - R.MET1_OVER_MCON_END, xb + thin, LINE_Y + thin), whole=True)
         # inverter gates on the LN line
         inv = [p for p in self.polys if p.gate == "LN"]
         cx = snap((inv[0].x + inv[-1].x + l) / 2)
@@ -441,23 +441,25 @@ class _Drawer:
             by_net.setdefault(net, []).append((row, x))
             mid[(row, x)] = y
         # straps shared by both rows run straight across the gap, each from its middle
+        # LN crosses at the minimum width, since it carries no via there; QP keeps the width of its pin
         gap_y = snap((self.p_top + self.n_bot) / 2)
+        thin = STRIP_WIDTH // 2
         for net in ("LN", "QP"):
+            w = thin if net == "LN" else HALF
             xs = {row: sorted(x for r, x in by_net.get(net, []) if r == row) for row in (0, 1)}
             for xn in xs[0]:
                 xp = min(xs[1], key=lambda x: abs(x - xn))
-                self._add(R.MET1, (xp - HALF, mid[(1, xp)], xp + HALF, gap_y + HALF))
-                self._add(R.MET1, (xn - HALF, gap_y - HALF, xn + HALF, mid[(0, xn)]))
-                box = (min(xn, xp) - HALF, gap_y - HALF, max(xn, xp) + HALF, gap_y + HALF)
+                self._add(R.MET1, (xp - w, mid[(1, xp)], xp + w, gap_y + w))
+                self._add(R.MET1, (xn - w, gap_y - w, xn + w, mid[(0, xn)]))
+                box = (min(xn, xp) - w, gap_y - w, max(xn, xp) + w, gap_y + w)
                 self._add(R.MET1, box)
                 if net == "QP":
                     self.qp_box = box
         # LN line: the PMOS LN straps run down to it
         ln = [x for row, x in by_net["LN"] if row == 1]
         for x in ln:
-            self._add(R.MET1, (x - HALF, LINE_Y - HALF, x + HALF, mid[(1, x)]))
+            self._add(R.MET1, (x - thin, LINE_Y - thin, x + thin, mid[(1, x)]))
         xa, xb = self.twist_x
-        thin = STRIP_WIDTH // 2
         self._add(R.MET1, (min(ln + [xa]) - HALF, LINE_Y - thin, max(ln + [self.inv_x]) + HALF, LINE_Y + thin))
         # TIP track in the gap
         tips = by_net["TIP"]
