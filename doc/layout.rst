@@ -141,7 +141,7 @@ Heights
      - y from the axis
    * - LP poly bar of the twist
      - 0.25 um, centre
-   * - LN line (met1)
+   * - LN line (met1, 0.14 um wide)
      - 0.70 um, centre
    * - PMOS row
      - from 1.06 um
@@ -170,7 +170,8 @@ Wiring
      - A straight met1 strap from the NMOS region across the gap to the PMOS region under it.
    * - LN
      - Every PMOS LN strap runs down to the LN line, which also holds the contact of the inverter's
-       gate bar.
+       gate bar. The line, the LN straps outside their contacts and the twist strips carry no via and
+       are drawn 0.14 um wide (m1.1), which takes capacitance off LP and LN.
    * - TIP
      - The NMOS TIP straps run down and the TIP straps of M3 up to the TIP track in the gap between the
        rows. The track runs left to the TIP lane of the input block.
@@ -292,10 +293,10 @@ pitches of mos.py and rules.py.
      - 0.50 um apart, centres
      - poly.2 across the axis
    * - twist strips
-     - 0.40 um apart
-     - m1.2 between two 0.26 um strips
+     - 0.40 um apart, centres, 0.14 um wide
+     - m1.2 between the 0.26 um pads of the twist
    * - LN line to the twist pads
-     - 0.155 um
+     - 0.215 um
      - m1.2
    * - PMOS row to the LN line
      - 0.14 um from a PMOS strap to the line
