@@ -27,8 +27,9 @@ luslatch/layout/: rules.py holds the layer map and the drawn rules, mos.py the r
 block, latch.py the latch block, and comparator.py the input block, the channel, the ring and the
 ports. The generator draws from its own connection table (``UPPER`` in comparator.py, ``COLUMNS`` and
 ``PAIRS`` in latch.py), and LVS compares the result with the netlist that luslatch/topology.py writes.
-A design point whose mirrored devices differ in W, L, nf or model is refused with a message, because
-the lower half would hold the wrong device.
+Mirrored devices of the input block must agree in W, L, nf and model. The partners in the latch
+block must agree in nf, L and model, and may differ in width. A design point that breaks either rule
+is refused with a message, because the lower half would hold the wrong device.
 
 Figures
 ~~~~~~~
@@ -110,14 +111,25 @@ both rows share stand one above the other.
      - QP over QP, VSS over VDD
 
 Every column ends on a TIP over VDD region where it can, so that the next column shares it. Two
-neighbouring columns share a region only where the nets, finger widths and flavours of both rows
-agree, and a row may be missing from the shared region only in a column that has no device in that
-row (M3). Otherwise each column gets its own diffusions, 0.27 um apart. At the seed point M3 and the
+neighbouring columns share a region only where the nets, flavours and finger widths of both rows
+agree, the widths in both halves, and a row may be missing from the shared region only in a column
+that has no device in that row (M3). Otherwise each column gets its own diffusions, 0.27 um apart. At the seed point M3 and the
 latch share their VDD region, and the latch and the assist column do not, since M6 is LVT.
 
 A device in one finger beside one in two fingers takes the first poly of the column, and the second
 poly is a gate in the other row only. M14 is drawn in one finger under the second finger of a
 two-finger M15.
+
+Halves
+~~~~~~
+
+``latch.build`` draws the upper half, or with ``half="lower"`` the lower half in the upper half's
+coordinates, each device in the place of its upper partner (M7 in that of M6, and so on). Every
+region, poly, height, rail, pad, bar, well and implant is placed alike in both halves, with the row
+heights set by the larger finger width of each pair. A narrower device has its diffusion, contacts
+and straps drawn at its own width from the same row edge, and its polys keep the longer end caps
+of the wider partner. The comparator mirrors the lower half's shapes below the axis and takes the
+shapes drawn once (wells, implants, tap column, twist) from the upper half.
 
 Heights
 ~~~~~~~
@@ -129,7 +141,7 @@ Heights
      - y from the axis
    * - LP poly bar of the twist
      - 0.25 um, centre
-   * - LN line (met1)
+   * - LN line (met1, 0.14 um wide)
      - 0.70 um, centre
    * - PMOS row
      - from 1.06 um
@@ -144,7 +156,7 @@ Heights
    * - STR1 pad of M3
      - 0.43 um above the TIP track
    * - STR2 pad
-     - licon 0.33 um above the highest NMOS diffusion
+     - licon 0.25 um above the NMOS diffusion of the STR2 column
 
 Wiring
 ~~~~~~
@@ -158,7 +170,8 @@ Wiring
      - A straight met1 strap from the NMOS region across the gap to the PMOS region under it.
    * - LN
      - Every PMOS LN strap runs down to the LN line, which also holds the contact of the inverter's
-       gate bar.
+       gate bar. The line, the LN straps outside their contacts and the twist strips carry no via and
+       are drawn 0.14 um wide (m1.1), which takes capacitance off LP and LN.
    * - TIP
      - The NMOS TIP straps run down and the TIP straps of M3 up to the TIP track in the gap between the
        rows. The track runs left to the TIP lane of the input block.
@@ -167,8 +180,9 @@ Wiring
    * - VSS
      - Every NMOS VSS strap has a via to the VSS rail, which ends on the right side of the ring.
    * - STR2
-     - The STR2 polys run down across the axis into those of M13 and M11, and up to a bar with a pad,
-       a via and a met2 pin box.
+     - The last STR2 poly runs down across the axis into that of the lower half, and the others end
+       past their own rows. In the upper half the bar over the NMOS row holds a pad, a via and a met2
+       pin box. The lower half's bar has no pad, since the poly that crosses the axis drives it.
    * - STR1
      - The M3 polys run up to a bar whose pad reaches the STR1 bus of the input block in met1.
 
@@ -279,10 +293,10 @@ pitches of mos.py and rules.py.
      - 0.50 um apart, centres
      - poly.2 across the axis
    * - twist strips
-     - 0.40 um apart
-     - m1.2 between two 0.26 um strips
+     - 0.40 um apart, centres, 0.14 um wide
+     - m1.2 between the 0.26 um pads of the twist
    * - LN line to the twist pads
-     - 0.155 um
+     - 0.215 um
      - m1.2
    * - PMOS row to the LN line
      - 0.14 um from a PMOS strap to the line
@@ -316,7 +330,8 @@ comparator and comparator_top with the commands above.
 
 Refused with a message (ValueError):
 
-- mirrored devices that differ in W, L, nf or model;
+- mirrored devices of the input block that differ in W, L, nf or model;
+- latch partners that differ in nf, L or model, named with the quantity that differs;
 - an odd nf of M1/M2, or a half finger of the input pair under 0.42 um;
 - an even nf of M1c/M2c;
 - a latch device in more than 2 fingers, or M14 in more than one;

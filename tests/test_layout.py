@@ -139,13 +139,17 @@ def test_calibration_fingers_just_at_the_kit_minimum_are_drawn():
 
 
 def test_twists_are_the_only_shapes_off_the_mirror(built):
-    # each crossing pair is mirror-symmetric but for its twist near the axis
-    _, _, layout = built
+    # each crossing pair is mirror-symmetric but for its twist near the axis, and the STR2 pad is drawn
+    # in the upper half only
+    point, _, layout = built
     reach = latch.LINE_Y + latch.HALF
     flip = kdb.Trans(kdb.Trans.M0)
+    x1, y1, x2, y2 = comparator.Layout(point).latch.str2_box
+    pad = kdb.Region(kdb.Box(x1 - 200, y1 - 200, x2 + 200, y2 + 200))
+    pad += pad.transformed(flip)
     for layer in ((68, 20), (67, 20)):
         region = _region(layout, layer).merged()
-        off = (region ^ region.transformed(flip)).merged()
+        off = (region ^ region.transformed(flip)).merged() - pad
         assert off.count() > 0
         assert all(-reach <= p.bbox().bottom and p.bbox().top <= reach for p in off.each()), layer
     # four twists, each drawn once: CALP/CALN, INP/INN, TIN/TIP and LP/LN
@@ -220,7 +224,7 @@ def test_each_half_is_drawn_at_its_own_widths():
 def test_halves_of_unequal_flavour_are_refused():
     text = _point_text({}).replace('[device.M2]\nw_um = 7\nl_um = 0.15\nnf = 2\nflavour = "lvt"',
                                    '[device.M2]\nw_um = 7\nl_um = 0.15\nnf = 2')
-    with pytest.raises(ValueError, match="M2 and M1 differ in flavour"):
+    with pytest.raises(ValueError, match="M1 and M2 differ in flavour"):
         comparator.floorplan(design.parse(text, "flavour"))
 
 
@@ -258,3 +262,16 @@ def test_unequal_nf_under_one_gate_leaves_the_second_poly_to_one_row():
     lay = comparator.Layout(design.parse(_point_text(sizes), "mixed"))
     polys = {gate: [(p.nmos, p.pmos) for p in lay.latch.polys if p.gate == gate] for gate in ("LP", "STR2")}
     assert polys == {"LP": [(True, True), (False, True)], "STR2": [(True, True), (True, False)]}
+
+
+def test_both_latch_halves_share_every_place():
+    # M8 at 2 um against M9 at 0.84 um: the lower half's M9 is narrower, in the same columns and rows
+    point = design.load(ROOT / "tests" / "cases" / "design_layout_m8_wide.toml")
+    upper, lower = latch.build(point, 5000), latch.build(point, 5000, half="lower")
+    assert [p.x for p in upper.polys] == [p.x for p in lower.polys]
+    assert [(r.x1, r.x2) for r in upper.regions] == [(r.x1, r.x2) for r in lower.regions]
+    for name in ("p_top", "n_bot", "n_top", "tip_y", "pad_y", "str1_y", "vdd_y", "vss_y"):
+        assert getattr(upper, name) == getattr(lower, name), name
+    assert upper.whole == lower.whole
+    widths = {(r.widths[1], s.widths[1]) for r, s in zip(upper.regions, lower.regions) if "LN" in r.nets[1:]}
+    assert (1000, 420) in widths

@@ -627,11 +627,16 @@ def _pack(want, order, y0, floor=None, pitch=R.TRACK_PITCH, quiet=()):
 def _check_halves(point):
     """Refuses a design point whose mirrored devices differ in finger count, length or flavour: the two
     halves share one placement and differ only in the width of each finger."""
+    # the latch block words its own refusals
+    latch.check_partners(point)
     for upper, lower in MIRRORED:
+        if upper in latch.PARTNER:
+            continue
         a, b = point.device(upper), point.device(lower)
-        for what, first, second in (("nf", a.nf, b.nf), ("l", a.l_um, b.l_um), ("flavour", a.model, b.model)):
+        for what, first, second in (("nf", a.nf, b.nf), ("gate length", f"{a.l_um:g} um", f"{b.l_um:g} um"),
+                                    ("flavour", latch.FLAVOUR_OF[a.model], latch.FLAVOUR_OF[b.model])):
             if first != second:
-                raise ValueError(f"{lower} and {upper} differ in {what} ({second} against {first}): the two halves "
+                raise ValueError(f"{upper} and {lower} differ in {what} ({first} and {second}): the two halves "
                                  "are drawn in one placement, so only their widths may differ")
 
 
