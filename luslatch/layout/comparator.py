@@ -175,6 +175,10 @@ JOG = 400                         # the tail's TAIL strap steps this far left, c
 LANE_END = 210                    # lanes stop this far from the axis, where the twist takes over
 TWIST_HALF = 70                   # half of B's bar across the axis (m1.1); LANE_END keeps m1.2 to it
 TWIST_REACH = LANE_END + R.MET1_WIDTH                      # 470: reach of the twist's met1 arms
+# A twist's li1 bridge carries about 0.07 fF more to the substrate than its met1 bridge. In the TIN/TIP
+# twist TIP's met1 bar runs on along the axis past the pair by this much, which evens out what the
+# two nets couple to, so that the extracted cell decides at 0 V without mismatch.
+TWIST_STUB = 750
 NMOS_TO_NWELL = 340               # difftap.9
 NWELL_TO_RING = 300               # the ring's p+ tap clear of the n-well
 # each device and the one drawn in its place in the lower half
@@ -316,7 +320,7 @@ class Layout:
                 self.upper.append((R.MET1 if net == "TAIL" else R.MET2, box))
                 self.buses.append((net, box))
         tops = {"TIP": block.tip_y}
-        for _, left, right in CROSSINGS:
+        for gap, left, right in CROSSINGS:
             for net in (left, right):
                 ys = [table[net] for table in (self.sd_y, self.g_y) if net in table] + ([tops[net]] if net in tops else [])
                 x = lx[net]
@@ -325,7 +329,7 @@ class Layout:
                 self._via(self.upper, x, min(ys))
                 if len(ys) > 1:
                     self.upper.append((R.MET2, (x - HALF, min(ys), x + HALF, max(ys))))
-            self._twist(lx[left], lx[right])
+            self._twist(lx[left], lx[right], TWIST_STUB if gap == "tail" else 0)
         self._tail()
         for half in self.halves:
             self._draw_half(half)
@@ -441,10 +445,11 @@ class Layout:
         self.upper.append((R.MET1, (x - HALF, block.str1_y - HALF, x + HALF, y + VIA_REACH)))
         self._via(self.upper, x, y)
 
-    def _twist(self, x1, x2):
+    def _twist(self, x1, x2, stub=0):
         """Joins the upper left lane to the lower right one (net A) and the upper right lane to the lower
         left one (net B). Each lane ends in a met1 arm towards the pair's centre, and the four arms are
-        mirror images. Only the bridges between the arms differ: A crosses in li1 under B's met1."""
+        mirror images. Only the bridges between the arms differ: A crosses in li1 under B's met1, whose
+        bar runs on to the left by stub."""
         xc = (x1 + x2) // 2
         gap = R.METAL_SPACE // 2
         reach = gap + R.MET1_WIDTH                      # 330: half the bridges' width
@@ -457,7 +462,7 @@ class Layout:
             whole.append((R.MET1, (left, lo, right, hi)))
         # B: a met1 step down through the centre
         whole.append((R.MET1, (xc + gap, 0, xc + reach, LANE_END)))
-        whole.append((R.MET1, (xc - reach, -TWIST_HALF, xc + reach, TWIST_HALF)))
+        whole.append((R.MET1, (xc - reach - stub, -TWIST_HALF, xc + reach, TWIST_HALF)))
         whole.append((R.MET1, (xc - reach, -LANE_END, xc - gap, 0)))
         # A: the same step in li1, from an mcon at the end of each arm
         c = R.CONTACT
