@@ -81,50 +81,17 @@ def _common_centroid(point, a, b):
     order = []
     for _ in range(count // 2):
         order += [fa, fb, fb, fa]
-    groups = []
-    for finger in order:
-        if groups and groups[-1][0].device == finger.device:
-            groups[-1].append(finger)
-        else:
-            groups.append([finger])
-    runs = _chain(groups)
-    first, last = runs[0][0][0], runs[-1][0][-1]
-    return [([_dummy(first)], "VSS")] + runs + [([_dummy(last)], "VSS")]
-
-
-def _chain(groups):
-    """Runs of fingers: neighbouring groups share diffusion where width, flavour and nets allow."""
+    # the regions of one unbroken row; where the widths of A and B differ the row breaks between them,
+    # and each piece keeps its regions, so that TAIL, not TIP or TIN, faces every break
+    nets = regions(order, fa.drain)
     runs = []
-    for fingers in groups:
+    for i, finger in enumerate(order):
         last = runs[-1][0][-1] if runs else None
-        if last and last.w == fingers[0].w and last.lvt == fingers[0].lvt and last.l == fingers[0].l:
-            joined, start = runs[-1][0] + fingers, runs[-1][1]
-            for first in (start, _other(runs[-1][0][0], start)):
-                try:
-                    regions(joined, first)
-                    runs[-1] = (joined, first)
-                    break
-                except ValueError:
-                    continue
-            else:
-                runs.append(_fresh(fingers))
-            continue
-        runs.append(_fresh(fingers))
-    return runs
-
-
-def _other(f, net):
-    return f.source if net == f.drain else f.drain
-
-
-def _fresh(fingers):
-    for first in (fingers[0].drain, fingers[0].source):
-        try:
-            regions(fingers, first)
-            return (fingers, first)
-        except ValueError:
-            continue
-    raise ValueError(f"fingers of {fingers[0].device} cannot share diffusion")
+        if last and (last.w, last.l, last.lvt) == (finger.w, finger.l, finger.lvt):
+            runs[-1][0].append(finger)
+        else:
+            runs.append(([finger], nets[i]))
+    return [([_dummy(order[0])], "VSS")] + runs + [([_dummy(order[-1])], "VSS")]
 
 
 def _tail_fingers(point):
@@ -144,7 +111,7 @@ def _columns(point):
     return [
         ("input", build_row(_common_centroid(point, "M1", "M2"), run_gap=R.DIFF_SPACE, style=_strap)),
         ("cal", build_row(_common_centroid(point, "M1c", "M2c"), run_gap=R.DIFF_SPACE, style=_strap)),
-        ("tail", build_row([(_tail_fingers(point), "TAIL")], straddle=True)),
+        ("tail", build_row([(_tail_fingers(point), "TAIL")], straddle=True, gate_floor=TAIL_GATE_FLOOR)),
     ]
 
 
@@ -171,6 +138,10 @@ SD_PITCH = 700                    # channel track pitch: TIP and TIN apart, each
 TRACK0 = 450                      # first bus under the input row; its via pads keep m1.2 to the twists' arms
 ROW_TO_TRACK = 210                # a row's diffusion edge to its nearest channel track
 GATE_CLEAR = 250                  # the gate contact farthest from a row to its nearest bus
+SHIFT_MAX = 2000                  # the far row may stand this far from the middle of the near one
+TAIL_BAR = 450                    # met2 bar of a tail's TAIL straps: m2.2 to the VSS bar on the axis
+# the tail's gate contacts stay clear of a strap that runs up to the TAIL bar's via: m1.2 and m1.5
+TAIL_GATE_FLOOR = TAIL_BAR + VIA_REACH + R.METAL_SPACE + R.MET1_OVER_MCON_END
 JOG = 400                         # the tail's TAIL strap steps this far left, clear of its gate pad
 LANE_END = 210                    # lanes stop this far from the axis, where the twist takes over
 TWIST_HALF = 70                   # half of B's bar across the axis (m1.1); LANE_END keeps m1.2 to it
@@ -236,9 +207,8 @@ class Layout:
         x += LANE_EDGE - R.LANE_PITCH
         self.tap_x = [x]
         x += R.TAP_WIDTH + R.DIFF_SPACE
-        span = max(self.row["input"].width, self.row["cal"].width)
-        self.col_x = {name: snap(x + (span - self.row[name].width) / 2) for name in ("input", "cal")}
-        x += span + R.DIFF_SPACE
+        self._stack(x)
+        x = max(self.col_x[name] + self.row[name].width for name in (NEAR, FAR)) + R.DIFF_SPACE
         self.tap_x.append(x)
         x += R.TAP_WIDTH
         for before, left, right in CROSSINGS:
@@ -255,6 +225,98 @@ class Layout:
         self.nwell_left = self.latch.nwell[0]
         self.ring_p_right = self.latch.nwell[2] + NWELL_TO_RING
 
+    def _stack(self, left):
+        """x of the two stacked rows from left on: the far row as near the middle of the near one as it can
+        stand without a strap of either row coming too close to a strap or pad of the other."""
+        near, far = self.row[NEAR].width, self.row[FAR].width
+        middle = snap((near - far) / 2)
+        for step in range(2 * SHIFT_MAX // R.GRID + 1):
+            shift = middle + (step + 1) // 2 * R.GRID * (1 if step % 2 else -1)
+            self.col_x = {NEAR: left + max(0, -shift), FAR: left + max(0, shift)}
+            want = {}
+            for half in self.halves:
+                for net, x, _, _ in self._pins(half, "sd", (NEAR, FAR)):
+                    want.setdefault(net, set()).add(x)
+            self._heights(want)
+            if not any(self._clash(half) for half in self.halves):
+                return
+        # the far row beside the near one, where no strap of one row passes the other's
+        for shift in (near + R.DIFF_SPACE, -far - R.DIFF_SPACE):
+            self.col_x = {NEAR: left + max(0, -shift), FAR: left + max(0, shift)}
+            self._heights(want)
+            if not any(self._clash(half) for half in self.halves):
+                return
+        raise ValueError(f"{NEAR} and {FAR} rows: no place of the one over the other keeps their straps apart")
+
+    def _heights(self, want_sd):
+        """Heights of the buses under the near row, the two rows and the channel between them."""
+        self.row_base = {"tail": 0}
+        want_g = {}
+        for half in self.halves:
+            for net, x, _, _ in self._pins(half, "gate", (NEAR,)):
+                want_g.setdefault(net, set()).add(x)
+        for net, x in self.lane_x.items():
+            if net in want_g:
+                want_g[net].add(x)
+        self.g_y = _pack({n: want_g[n] for n in BELOW}, BELOW, TRACK0)
+        reach = max(dict(self.halves[half])[NEAR].gate_top for half in self.halves)
+        self.row_base[NEAR] = max(self.g_y.values()) + GATE_CLEAR + reach
+        first = self.row_base[NEAR] + self._row_to_track(NEAR, CHANNEL[0], want_sd)
+        self.sd_y = {net: first + i * SD_PITCH for i, net in enumerate(CHANNEL)}
+        self.row_base[FAR] = max(self.sd_y.values()) + self._row_to_track(FAR, CHANNEL[-1], want_sd)
+
+    def _strap(self, net, x, name, p):
+        """Shapes of a row's strap into the channel: TAIL in met1 into its track, TIP and TIN in li1 up
+        to an mcon, a met1 pad of m1.6 and the via to their track."""
+        end, near, y = self._y(name, p.y), self._y(name, 0), self.sd_y[net]
+        if net == "TAIL":
+            # straps from both rows end inside the met1 track, which leaves no sliver between them
+            return [(R.MET1, (x - HALF, min(end, near, y - HALF), x + HALF, max(end, near, y + HALF)))]
+        c = R.CONTACT // 2
+        lo, hi = min(end, near, y - VIA_REACH), max(end, near, y + VIA_REACH)
+        h = R.VIA_SIZE // 2
+        return [(R.LI, (x - c, min(lo, y - c - R.LI_OVER_LICON_END), x + c, max(hi, y + c + R.LI_OVER_LICON_END))),
+                (R.MCON, (x - c, y - c, x + c, y + c)),
+                (R.MET1, (x - HALF, y - VIA_REACH, x + HALF, y + VIA_REACH)),
+                (R.VIA, (x - h, y - h, x + h, y + h))]
+
+    def _clash(self, half):
+        """Whether the channel straps of one half short two nets, break a spacing rule or merge two cuts."""
+        by_layer = {}
+        rows = {R.LI: kdb.Region(), R.MET1: kdb.Region()}
+        tail = []
+        for net, x, name, p in self._pins(half, "sd", (NEAR, FAR)):
+            for layer, box in self._strap(net, x, name, p):
+                by_layer.setdefault(layer, {}).setdefault(net, kdb.Region()).insert(kdb.Box(*box))
+            if net == "TAIL":
+                tail.append(x)
+        # the TAIL track, which the TAIL straps of both rows end in
+        y = self.sd_y["TAIL"]
+        by_layer[R.MET1]["TAIL"].insert(kdb.Box(min(tail) - HALF, y - HALF, max(tail) + HALF, y + HALF))
+        # the rows' own contacts, straps and pads, which the other row's straps must clear too
+        for name, row in self.halves[half]:
+            if name in (NEAR, FAR):
+                for layer, box in row.shapes:
+                    if layer in rows:
+                        rows[layer].insert(kdb.Box(*self._box(name, box)))
+        for layer, space in ((R.LI, R.LI_SPACE), (R.MET1, R.METAL_SPACE)):
+            nets = [region.merged() for region in by_layer.get(layer, {}).values()]
+            for i, region in enumerate(nets):
+                if any(region.interacting(other).count() for other in nets[i + 1:]):
+                    return True
+            everything = rows[layer].dup()
+            for region in nets:
+                everything += region
+            if not everything.merged().space_check(space).is_empty():
+                return True
+        for layer, size in ((R.MCON, R.CONTACT), (R.VIA, R.VIA_SIZE)):
+            cuts = kdb.Region()
+            for region in by_layer.get(layer, {}).values():
+                cuts += region
+            if any(p.bbox().width() != size or p.bbox().height() != size for p in cuts.merged().each()):
+                return True
+        return False
+
     def _y(self, name, y):
         """Global y of a column's local y: the row next to the axis is drawn upside down, gates towards it."""
         return self.row_base[name] - y if name == NEAR else self.row_base[name] + y
@@ -265,10 +327,11 @@ class Layout:
         ya, yb = sorted((self._y(name, y1), self._y(name, y2)))
         return (x1 + dx, ya, x2 + dx, yb)
 
-    def _pins(self, half, kind):
-        """(net, x, column, pin) of one half's pins of one kind ('sd' or 'gate')."""
+    def _pins(self, half, kind, names=None):
+        """(net, x, column, pin) of one half's pins of one kind ('sd' or 'gate'), of the named columns."""
         return [(p.net, self.col_x[name] + p.x, name, p)
-                for name, row in self.halves[half] for p in row.pins if p.kind == kind]
+                for name, row in self.halves[half] if names is None or name in names
+                for p in row.pins if p.kind == kind]
 
     def _route(self):
         block = self.latch
@@ -295,13 +358,9 @@ class Layout:
         _all_placed(want_g, BELOW + ABOVE)
 
         # buses under the calibration row, then the row, the channel and the input row
-        self.row_base = {"tail": 0}
-        self.g_y = _pack({n: want_g[n] for n in BELOW}, BELOW, TRACK0)
-        reach = max(dict(self.halves[half])[NEAR].gate_top for half in self.halves)
-        self.row_base[NEAR] = max(self.g_y.values()) + GATE_CLEAR + reach
-        first = self.row_base[NEAR] + self._row_to_track(NEAR, CHANNEL[0], want_sd)
-        self.sd_y = {net: first + i * SD_PITCH for i, net in enumerate(CHANNEL)}
-        self.row_base[FAR] = max(self.sd_y.values()) + self._row_to_track(FAR, CHANNEL[-1], want_sd)
+        self._heights(want_sd)
+        if any(self._clash(half) for half in self.halves):
+            raise ValueError("the channel's straps clash once the lanes are placed")
         floor = {}
         for half in self.halves:
             for net, _, name, p in self._pins(half, "gate"):
@@ -324,11 +383,15 @@ class Layout:
             for net in (left, right):
                 ys = [table[net] for table in (self.sd_y, self.g_y) if net in table] + ([tops[net]] if net in tops else [])
                 x = lx[net]
-                # met1 up to the first track, met2 between the tracks, so that the TAIL track can pass
-                self.upper.append((R.MET1, (x - HALF, LANE_END, x + HALF, min(ys) + VIA_REACH)))
-                self._via(self.upper, x, min(ys))
-                if len(ys) > 1:
-                    self.upper.append((R.MET2, (x - HALF, min(ys), x + HALF, max(ys))))
+                # met1 up to the first track or to below the TAIL track, met2 above, so that the TAIL track
+                # can pass
+                step = min(ys)
+                if gap == "tail":
+                    step = min(step, self.sd_y["TAIL"] - HALF - R.METAL_SPACE - VIA_REACH)
+                self.upper.append((R.MET1, (x - HALF, LANE_END, x + HALF, step + VIA_REACH)))
+                self._via(self.upper, x, step)
+                if max(ys) > step:
+                    self.upper.append((R.MET2, (x - HALF, step - VIA_REACH, x + HALF, max(ys))))
             self._twist(lx[left], lx[right], TWIST_STUB if gap == "tail" else 0)
         self._tail()
         for half in self.halves:
@@ -340,7 +403,7 @@ class Layout:
         """Diffusion edge of a row to the track next to it: farther than ROW_TO_TRACK where a pad of the
         track's net from the other row stands beside the li1 or met1 of this row's contacts."""
         gap = ROW_TO_TRACK
-        own = {x for half in self.halves for n, x, column, _ in self._pins(half, "sd") if column == name and n == net}
+        own = {x for half in self.halves for n, x, _, _ in self._pins(half, "sd", (name,)) if n == net}
         pads = [x for x in want[net] if x not in own]
         dx = self.col_x[name]
         sides = {R.LI: (R.CONTACT // 2, R.CONTACT // 2 + R.LI_OVER_LICON_END, R.LI_SPACE),
@@ -358,9 +421,18 @@ class Layout:
         """The tail's TAIL strap up to the channel by a jog and a riser; its source to the ring's right
         side along the axis in met2, under which only the crossings' twists lie."""
         pins = [(net, x, p) for net, x, name, p in self._pins("upper", "sd") if name == "tail"]
-        top = max(p.y for net, _, p in pins if net == "TAIL")
         xs = [x for net, x, _ in pins if net == "TAIL"]
-        self.upper.append((R.MET1, (self.jog_x - HALF, top - R.MET1_WIDTH, max(xs) + HALF, top)))
+        # a short finger's straps run on past its diffusion, to the TAIL bar's via and the axis via
+        top = max([p.y for net, _, p in pins if net == "TAIL"] + [TAIL_BAR + VIA_REACH])
+        for net, x, p in pins:
+            self.upper.append((R.MET1, (x - HALF, 0, x + HALF, max(p.y, top if net == "TAIL" else VIA_REACH))))
+        self.upper.append((R.MET1, (self.jog_x - HALF, top - R.MET1_WIDTH, min(xs) + HALF, top)))
+        if len(xs) > 1:
+            # a tail in several fingers joins its TAIL straps in met2 over its VSS straps, clear of the
+            # VSS bar on the axis
+            for x in xs:
+                self._via(self.upper, x, TAIL_BAR)
+            self.upper.append((R.MET2, (min(xs) - VIA_REACH, TAIL_BAR - HALF, max(xs) + VIA_REACH, TAIL_BAR + HALF)))
         self.upper.append((R.MET1, (self.jog_x - HALF, top - R.MET1_WIDTH, self.jog_x + HALF, self.sd_y["TAIL"] + HALF)))
         vss = [x for net, x, _ in pins if net == "VSS"]
         ring = self.ring_p_right + R.TAP_WIDTH // 2
@@ -379,23 +451,9 @@ class Layout:
                 x1, y1, x2, y2 = self._box(name, box)
                 # a row too close to its mirror shares one lvtn across the axis
                 shapes.append((R.LVTN, (x1, y1 if y1 >= R.LVT_SPACE // 2 else 0, x2, y2)))
-        c = R.CONTACT // 2
         for net, x, name, p in self._pins(half, "sd"):
-            if name == "tail":
-                continue
-            end = self._y(name, p.y)
-            near = self._y(name, 0)
-            y = self.sd_y[net]
-            if net == "TAIL":
-                # straps from both rows end inside the met1 track, which leaves no sliver between them
-                shapes.append((R.MET1, (x - HALF, min(end, near, y - HALF), x + HALF, max(end, near, y + HALF))))
-                continue
-            lo, hi = min(end, near, y - VIA_REACH), max(end, near, y + VIA_REACH)
-            # li1 to the track, then an mcon, a met1 pad of m1.6 and the via
-            shapes.append((R.LI, (x - c, min(lo, y - c - R.LI_OVER_LICON_END), x + c, max(hi, y + c + R.LI_OVER_LICON_END))))
-            shapes.append((R.MCON, (x - c, y - c, x + c, y + c)))
-            shapes.append((R.MET1, (x - HALF, y - VIA_REACH, x + HALF, y + VIA_REACH)))
-            self._via(shapes, x, y)
+            if name != "tail":
+                shapes += self._strap(net, x, name, p)
         for net, x, name, p in self._pins(half, "gate"):
             y = self.g_y[net]
             pad = self._y(name, p.y)
@@ -409,10 +467,12 @@ class Layout:
         spans = []
         for half in self.halves:
             for name, row in self.halves[half]:
-                for tie in row.ties:
+                # the dummy at the row's left end joins the left tap, the one at its right end the right tap
+                ties = sorted(row.ties)
+                for tie in ties:
                     x1, y1, x2, y2 = self._box(name, tie)
                     spans.append((y1, y2))
-                    left = x1 + x2 < self.tap_x[0] + self.tap_x[1]
+                    left = tie is ties[0]
                     tap = self.tap_x[0] if left else self.tap_x[1]
                     lo, hi = (tap + R.TAP_WIDTH // 2 - c, x2) if left else (x1, tap + R.TAP_WIDTH // 2 + c)
                     self.own[half].append((R.LI, (lo, y1, hi, y2)))

@@ -15,14 +15,14 @@ nf = 2
 flavour = "lvt"
 
 [device.M1c]
-w_um = 0.5
-l_um = 0.15
-nf = 1
+w_um = 1.68
+l_um = 0.505
+nf = 4
 
 [device.M2c]
-w_um = 0.5
-l_um = 0.15
-nf = 1
+w_um = 1.68
+l_um = 0.505
+nf = 4
 
 [device.M3]
 w_um = 0.84
