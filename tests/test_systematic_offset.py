@@ -19,7 +19,5 @@ def offset_without_mismatch():
     return float(figures["offset_mv"])
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: -0.175 mV from the input block's TIP/TIN twist (review row P6)")
 def test_extracted_top_cell_holds_the_systematic_offset_budget():
     assert abs(offset_without_mismatch()) <= BUDGET_MV + 1e-9
