@@ -169,6 +169,10 @@ the right sign counts as 1 ns. A mirrored device takes its partner's width, and 
 0.01 um. The number of fingers follows the width. The input pair takes 2 fingers below 8 um and 4
 from there, M5, M14, M16 and the clock drivers take one, and the other devices take two wherever a
 finger keeps at least 0.42 um. M1c, M2c, MN2, MP4 and the number of line pairs are not searched.
+The search ran with M1c and M2c at 0.5/0.15 um in one finger. They are now four fingers of 0.42 um
+at L 0.505 um, the least that an ABBA row over its mirror can hold, at the same W/L; the schematic's
+delay at ss 1.62 V moved from 303.6 to 302.7 ps with that change (``signoff sim
+signoff/luslatch.toml delay --corner ss_1v62 --schematic``, 2026-12-26).
 
 The input pair is held at or above 0.75 um2 (5 um at L 0.15 um). That floor scales the first
 point's offset of 6.92 mV at 2.1 um2 as 1/sqrt(W L) to the sizing target of 11.6 mV sigma (Design
@@ -188,7 +192,7 @@ size are in the Sizing record ("Second structure").
      - 7 / 0.15 / 2
      - LVT
    * - M1c, M2c
-     - 0.5 / 0.15 / 1
+     - 1.68 / 0.505 / 4
      - standard
    * - M3, M4
      - 0.84 / 0.15 / 2
@@ -453,8 +457,8 @@ compares the record at tt and ss 1.62 V with a fresh run of the bench, within 1 
 Figures
 -------
 
-All figures below come from ``signoff run signoff/luslatch.toml`` on 2026-12-25 at commit
-2f347ad, on the extracted top cell (``build/signoff/luslatch/spec/values.csv`` and each run's
+All figures below come from ``signoff run signoff/luslatch.toml`` in ``.ci/run`` on a clean clone of
+commit cd5e908 (2026-12-26), on the extracted top cell of the compact layout (``build/signoff/luslatch/spec/values.csv`` and each run's
 log), for the committed design point at 27 C unless a temperature is given. dSTR and STR1's fall
 after STR2's are the clock_order bench's, the same as the design point's record.
 
@@ -468,59 +472,59 @@ after STR2's are the clock_order bench's, the same as the design point's record.
      - delay at -40 C, ps
      - delay at 125 C, ps
    * - tt 1.80 V
-     - 252.5
-     - 121.6
-     - 180.1
-     - 251.6
-     - 260.5
-   * - ss 1.62 V
-     - 434.9
-     - 178.5
-     - 271.0
-     - 468.1
-     - 408.5
-   * - ss 1.98 V
-     - 258.6
-     - 121.8
-     - 186.7
-     - 253.0
-     - 271.7
-   * - ff 1.62 V
-     - 253.3
-     - 126.3
-     - 177.5
-     - 254.6
-     - 259.7
-   * - ff 1.98 V
+     - 246.5
+     - 119.4
      - 178.1
-     - 90.3
-     - 130.7
-     - 165.7
-     - 197.0
+     - 245.5
+     - 253.5
+   * - ss 1.62 V
+     - 440.2
+     - 175.4
+     - 267.7
+     - 491.7
+     - 409.0
+   * - ss 1.98 V
+     - 251.8
+     - 119.3
+     - 184.6
+     - 246.2
+     - 263.8
+   * - ff 1.62 V
+     - 248.3
+     - 124.1
+     - 175.5
+     - 249.2
+     - 254.0
+   * - ff 1.98 V
+     - 173.6
+     - 88.4
+     - 129.4
+     - 161.8
+     - 191.5
    * - sf 1.62 V
-     - 315.3
-     - 151.8
-     - 218.8
-     - 336.3
-     - 303.4
+     - 305.5
+     - 148.9
+     - 216.3
+     - 324.9
+     - 294.2
    * - sf 1.98 V
-     - 207.5
-     - 104.0
-     - 155.1
-     - 200.8
-     - 221.5
+     - 201.0
+     - 101.7
+     - 153.5
+     - 195.0
+     - 213.8
    * - fs 1.62 V
-     - 354.3
-     - 149.7
-     - 226.0
-     - 378.4
-     - 344.8
+     - 356.5
+     - 147.2
+     - 223.3
+     - 380.7
+     - 344.2
    * - fs 1.98 V
-     - 221.7
-     - 104.9
-     - 159.0
-     - 212.3
-     - 238.3
+     - 217.1
+     - 103.0
+     - 157.3
+     - 208.4
+     - 232.4
 
 .. list-table::
    :header-rows: 1
@@ -530,64 +534,66 @@ after STR2's are the clock_order bench's, the same as the design point's record.
      - bound
      - state
    * - delay
-     - 434.9 ps at ss 1.62 V; 178.1 to 354.3 ps at the other corners
+     - 440.2 ps at ss 1.62 V; 173.6 to 356.5 ps at the other corners
      - at most 450 ps
      - met
    * - energy
-     - 342.4 fJ at tt: 213.4 fJ from VDD and 129.0 fJ from VCLK
+     - 338.5 fJ at tt: 211.6 fJ from VDD and 126.9 fJ from VCLK
      - at most 300 fJ
      - missed, pending ("Energy")
    * - area
-     - 141.23 um2 (16.21 um x 8.71 um, the comparator cell; the top cell with the clock
-       drivers is 239.5 um2)
+     - 322.80 um2 (19.70 um x 16.39 um, the comparator cell; the top cell with the clock
+       drivers is 428.8 um2)
      - at most 600 um2
      - met
    * - offset_sigma
-     - 7.80 mV over 40 samples at tt ("Offset")
+     - 10.58 mV over 40 samples at tt ("Offset")
      - at most 15 mV
      - met
    * - offset_3sigma
-     - -25.00 to 21.79 mV
+     - -30.44 to 33.06 mV
      - -45 to 45 mV
      - met
    * - noise_sigma
-     - 0.425 mV ("Noise")
+     - 0.440 mV ("Noise")
      - at most 1.0 mV
      - met
    * - delay_temperature (stretch)
-     - 468.1 ps at ss 1.62 V, -40 C; met at every other corner and temperature
+     - 491.7 ps at ss 1.62 V, -40 C; met at every other corner and temperature
      - at most 450 ps
      - missed, listed as unmet
    * - clock_dstr_positive (project row)
-     - 90.3 to 178.5 ps
+     - 88.4 to 175.4 ps
      - at least 0 ps
      - met
    * - clock_fall_order (project row)
-     - 130.7 to 271.0 ps
+     - 129.4 to 267.7 ps
      - at least 0 ps
      - met
 
 The calibration residual has no bench yet. Every corner decides all four histories with the right
 sign at -40, 27 and 125 C. At the crossings of the ranges the clock_order bench gave dSTR 184.7 ps
 and STR1's fall 279.3 ps after STR2's at ss 1.62 V, -40 C, and 123.2 ps and 175.1 ps at ff 1.62 V,
-125 C (``signoff sim signoff/luslatch.toml clock_order --corner ss_1v62 --at temp=-40``, and the
-same at ff_1v62 with temp=125, 2026-12-25).
+125 C on the layout before the compact redraw (``signoff sim signoff/luslatch.toml clock_order
+--corner ss_1v62 --at temp=-40``, and the same at ff_1v62 with temp=125, 2026-12-25); they were not
+run again.
 
 Energy
 ------
 
-The energy row is missed by 42 fJ. The sizes come from searches on the extracted top cell over three
-layouts, and the least energy of any searched point that met the delay row was 340.4 fJ (Sizing
-record, "Second structure"). The searches traded about 1 fJ for each ps at ss 1.62 V near the
+The energy row is missed by 38.5 fJ. The sizes come from searches on the extracted top cell over
+three earlier layouts, and the least energy of any searched point that met the delay row was
+340.4 fJ (Sizing record, "Second structure"). The compact redraw of the layout took the committed
+point from 342.4 to 338.5 fJ without a new search (Layout record, "Compact top cell"). The searches traded about 1 fJ for each ps at ss 1.62 V near the
 committed point, so meeting both rows would need about 40 ps more at ss 1.62 V from a change that
 costs no energy.
 
 The extraction adds most of what remains above the schematic. The seed point of the searches drew
 228.5 fJ on its schematic and 316.8 fJ on the extracted top cell. The signal nets that switch every
-cycle carry, on the committed layout, in the extracted top cell, TIP 6.2 fF, TIN 6.3 fF, TAIL 10.6
-fF, STR1 3.4 fF, STR2 3.0 fF, LP and LN 2.5 fF and QP and QN 0.6 fF of wiring (``luslatch wiring``
-and the Cw lines of ``signoff extract signoff/luslatch.toml comparator_top``, 2026-12-25). TIP, TIN
-and TAIL lie in the input block, which the second structure did not redraw (Comparator layout).
+cycle carry, on the committed layout, in the extracted top cell, TIP 6.3 fF, TIN 6.3 fF, TAIL 6.6
+fF, STR1 3.5 fF, STR2 2.8 fF, S1B and S2B 2.2 fF together, LP and LN 2.5 fF and QP and QN 0.6 fF of
+wiring (``luslatch wiring`` in the CI run of "Figures"), against the bounds of the Comparator
+layout ("Wiring capacitance per net").
 About 40 % of the energy is the clock's: the gates of M3 to M5 and M10 to M13, the clock drivers'
 own nets, and their wiring.
 
@@ -604,27 +610,34 @@ The offset bench (Benches, "offset") measured 40 mismatch samples of the extract
      - value
      - bound
    * - sigma (row offset_sigma)
-     - 7.80 mV
+     - 10.58 mV
      - at most 15 mV, met; sizing target 11.6 mV
    * - mean - 3 sigma to mean + 3 sigma (row offset_3sigma)
-     - -25.00 to 21.79 mV
+     - -30.44 to 33.06 mV
      - -45 to 45 mV, met
    * - mean
-     - -1.60 mV
+     - 1.31 mV
      -
    * - least and greatest sample
-     - -17.43 mV and 17.28 mV
+     - -19.03 mV and 24.18 mV
      -
 
-The mean lies 1.3 standard errors (1.23 mV) from zero. The LVT input pair at 1.05 um2 gives a
-larger sigma than the first structure's standard pair at 2.1 um2 (6.92 mV), and the search held the
-pair at or above 0.75 um2.
+The mean lies 0.8 standard errors (1.67 mV) from zero. The same 40 samples of the layout before the
+compact redraw gave 7.80 mV, and so did a run of that layout now (7.80 mV). With ``--seed 2`` the
+compact layout gave 5.99 mV and the earlier layout 7.66 mV (``signoff sim signoff/luslatch.toml
+offset --corner tt --seed 2`` in scratch copies of commits cd5e908 and 95aa9b5, 2026-12-26). The
+spread between two seeds on the compact layout is wider than 40 samples make likely, and its cause
+was not found; the devices that set the offset have the sizes and finger counts of the earlier
+layout, while the extracted netlist holds more instances (the calibration loads in four fingers and
+the dummies), so each seed draws other numbers for the same devices. The LVT input pair at 1.05 um2
+gives a larger sigma than the first structure's standard pair at 2.1 um2 (6.92 mV), and the search
+held the pair at or above 0.75 um2.
 
 The extracted layout's systematic offset is budgeted at 0.05 mV. Without mismatch the extracted top
-cell reads -0.175 mV (``signoff sim signoff/luslatch.toml offset --corner tt --samples 0``,
-2026-12-25), three and a half times the budget. The input block's TIP/TIN crossing carries 0.061 fF
-more wiring on one net than on the other (Comparator layout, "Pair balance"), and the design review
-table holds the finding (row P6).
+cell reads -0.025 mV (``signoff sim signoff/luslatch.toml offset --corner tt --samples 0``,
+2026-12-26), held by ``tests/test_systematic_offset.py``. The TIN/TIP twist is evened out by a stub
+of TIP's bridge tuned on this bench (Comparator layout, "Crossings"); the seed point reads
++0.275 mV with the same stub, a listed miss.
 
 Noise
 -----
@@ -638,14 +651,14 @@ The noise bench (Benches, "noise") measured the extracted top cell at tt in the 
      - value
      - bound
    * - sigma (row noise_sigma)
-     - 0.425 mV, standard error 0.025 mV
+     - 0.440 mV, standard error 0.026 mV
      - at most 1.0 mV, met; sizing target 0.85 mV
    * - mu, the systematic offset of the fit
-     - -0.160 mV, near the -0.175 mV that the offset bench reads without mismatch
+     - -0.023 mV, near the -0.025 mV that the offset bench reads without mismatch
      -
 
 The counts of positive decisions out of 117 at -1.4, -0.9, -0.5, -0.2, 0, 0.2, 0.5, 0.9 and 1.4 mV
-were 0, 5, 25, 52, 75, 97, 111, 115 and 117, so seven of the nine points lie on the slope. The first
+were 0, 1, 21, 39, 57, 80, 110, 112 and 117, so seven of the nine points lie on the slope. The first
 structure gave 0.290 mV with a standard pair of 2.1 um2 and a first-stage gain near 5; the smaller
 input pair and node capacitances of the second structure raise the figure, which stays well inside
 the row and the 0.85 mV sizing target. The white part of the sources' density is modelled and the

@@ -2,10 +2,11 @@ Design review table
 ===================
 
 Every finding made against the comparator's plan or its built parts has one row here. The rows come
-from five sources: the first design review of the plan (O, L and B rows; O1 and B3 are one finding,
+from seven sources: the first design review of the plan (O, L and B rows; O1 and B3 are one finding,
 as are L2 and B5), a second review of the plan (cases 1 to 3), the project's own runs (P rows), the
-review of the plan's second structure (R rows), and the review of the second structure's design
-change before it was built (D rows).
+review of the plan's second structure (R rows), the review of the second structure's design change
+before it was built (D rows), the measurements of the second structure that its repairs were filed
+on (V rows), and the review of those repairs (T rows).
 
 Severity is high where a binding row or a sign-off check fails or is measured wrongly, medium where
 a stretch row, a study or the budget is affected, and low otherwise. A row is closed when its fix is
@@ -93,9 +94,9 @@ First review of the plan
        the extracted systematic offset is budgeted at 0.05 mV, and the input pair is drawn ABBA
        over BAAB about the cell's axis.
      - ``benches/delay.sp`` (1 mV points only) in ``signoff run signoff/luslatch.toml``; the
-       systematic offset of the extracted cell at tt is 0.025 mV in the offset bench without
-       mismatch (its smallest reading, one 0.05 mV step) and 0.020 mV, standard error about
-       0.02 mV, as the noise fit's mu (Comparator design, "Offset" and "Noise"). The offset bench's
+       systematic offset of the extracted cell at tt is -0.025 mV in the offset bench without
+       mismatch (its smallest reading, one 0.05 mV step), held by
+       ``tests/test_systematic_offset.py`` (row V3). The offset bench's
        range of +-51.2 mV lies past the 45 mV bound of offset_3sigma, so a missed row still prints
        its figure, and a sample past the range prints a failed figure
        (``tests/test_bench_logic.py::test_offset_past_the_range_fails``).
@@ -266,9 +267,11 @@ Findings of the project's own runs
        names both. M1 at 7 um in 2 fingers beside M2 at 14 um in 4, found while the fault
        m1_half_width was built, had been drawn with both at 10.5 um.
      - ``tests/test_layout_lvs_cases.py::test_unequal_input_pair_fingers_are_refused_with_a_message``,
-       ``::test_unequal_mirror_pair_is_refused``, ``::test_half_width_input_device_is_refused``; the
-       fault m1_half_width in ``signoff run signoff/luslatch.toml``
-     - closed
+       ``::test_input_devices_of_unequal_nf_are_refused``,
+       ``::test_latch_partners_of_unequal_flavour_nf_or_length_are_refused``; unequal widths are
+       drawn since the compact top cell (``::test_input_device_at_half_width_is_drawn_as_written``,
+       ``::test_latch_partners_of_unequal_width_match``)
+     - closed; the refusal of unequal widths is gone, each half being drawn at its own widths
    * - P5
      - The noise sources are white. At 1 GHz the kit's flicker term is still up to 31 % of a
        conducting device's density (M12 at the onset point), and below that it grows, so the noise
@@ -287,11 +290,11 @@ Findings of the project's own runs
        block's TIP/TIN twist bridges one net in li1 and the other in met1, and TIP carries 0.061 fF
        less wiring than TIN (Comparator layout, "Pair balance").
      - medium
-     - None yet: the input block keeps the first structure's crossings. A twist whose two bridges
-       are of one material, or a mirrored route, is the fix; the slope bench's 0.1 mV point waits
-       for it (row L2).
-     - ``signoff sim signoff/luslatch.toml offset --corner tt --samples 0``; no test gates it
-     - open
+     - The compact top cell runs TIP's met1 bar of the TIN/TIP twist 0.75 um on along the axis,
+       which gives -0.025 mV (row V3; Layout record, "Compact top cell").
+     - ``tests/test_systematic_offset.py::test_extracted_top_cell_holds_the_systematic_offset_budget``
+       (the offset bench at tt without mismatch, within 0.05 mV)
+     - closed
 
 Review of the plan's second structure
 -------------------------------------
@@ -445,3 +448,99 @@ extracted for the review. The sizing points S0 to S3 are the reviewer's own gues
        offset bench on the chosen point, not taken from the floor.
      - the energy and offset benches in ``signoff run signoff/luslatch.toml``
      - closed
+
+Review of the repairs of the second structure
+---------------------------------------------
+
+One reviewer read the plan with the repairs of the second structure and the figures measured on its
+extracted top cell (T rows, nothing simulated for the review). The V rows are findings of the decks
+that measured that cell before the repairs were filed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 25 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - state
+   * - V1
+     - With wiring on every net the extracted top cell draws 342.4 fJ at tt (213.4 fJ from VDD, 129.0
+       fJ from VCLK) against 300 fJ. Without wiring it draws 264.7 fJ, and every net's wiring halved
+       with TIP/TIN at 3 fF gave 303.8 fJ on a scaled copy. Redrawing the input block alone saves
+       about 12 fJ.
+     - high
+     - The compact top cell redraws the input block, the latch block's LN and STR2 wiring and the
+       clock drivers: 338.5 fJ. Eight of ten wiring bounds stay missed (row T1), and the row stays
+       open for the repair that sizes on this cell.
+     - the energy bench in ``signoff run signoff/luslatch.toml``; ``luslatch wiring`` in ``make
+       extract``; the pending rows ``luslatch:spec:energy`` and ``unmet:plan:wiring``
+     - open
+   * - V3
+     - The extracted top cell reads -0.165 mV without mismatch against the 0.05 mV budget, so every
+       -0.1 mV decision comes out wrong and the slope row cannot pass.
+     - high
+     - A capacitor study showed the offset moves 7 mV a fF of TIP's coupling to VSS and 13 mV a fF
+       to a strobe. The TIN/TIP twist's li1 bridge carries 0.07 fF more to the substrate than its
+       met1 bridge; TIP's met1 bar runs on 0.75 um along the axis, tuned on the bench: -0.025 mV.
+     - ``tests/test_systematic_offset.py::test_extracted_top_cell_holds_the_systematic_offset_budget``;
+       the seed point, which reads +0.275 mV, is a listed miss (``::test_seed_point_holds_the_systematic_offset_budget``)
+     - closed for the committed point; open for other points, whose stub must be tuned again
+   * - V5
+     - The input pair is drawn AABB over BBAA (a cross quad), while the specification, the layout
+       manual, the pending list and row L2 say ABBA over BAAB.
+     - medium
+     - The input pair and M1c/M2c are drawn ABBA in the upper half and BAAB below, n fingers of
+       each device in a row in units of four, with a dummy on VSS at both ends of each row.
+     - ``tests/test_layout.py::test_input_pair_in_two_fingers_is_drawn_abba_at_half_width_between_dummies_on_vss``
+       and ``::test_odd_nf_of_the_input_pair_is_drawn_in_three_abba_units_a_row``; LVS of every
+       case in ``tests/test_layout_lvs_cases.py``
+     - closed
+   * - T1
+     - A 3 fF goal per net can be met while energy is still about 30 fJ over: STR2 (2.97 fF) and
+       LP/LN (2.55 fF) already met it, and bringing TIP/TIN and STR1 to 3 fF saves 12 fJ. Per fF
+       the nets cost 0.4 (TAIL) to 8.1 fJ (S1B/S2B).
+     - high
+     - Per-net bounds at half of the earlier wiring (TIP/TIN 3.1, LP/LN 1.3, STR1 1.7, STR2 1.5,
+       S1B + S2B 1.2, TAIL 5.3 fF, QP/QN at most 0.556 fF), printed by ``luslatch wiring`` beside
+       each figure. At the committed point only QP and QN keep theirs.
+     - ``tests/test_wiring.py`` (a case just past and just under a bound, the shared bound of S1B
+       and S2B, missing and garbled input); ``luslatch wiring`` in ``make extract``; the pending row
+       ``unmet:plan:wiring``
+     - open: eight bounds missed (Comparator layout, "Wiring capacitance per net")
+   * - T2
+     - Minimising energy with the CK pin's energy beside it does not stop cost moving onto CK, since
+       the row and the acceptance rule read the row alone.
+     - medium
+     - A row of the project's own on ``ck_energy_fj``, part of the next repair. The compact top cell
+       lowered the CK pin's extracted load from 6.862 to 6.762 fF (Clock drivers and top cell
+       layout).
+     - none yet
+     - open: the CK energy row is not built
+   * - T3
+     - The offset bench's ramp cannot resolve a 0.05 mV memory bound and finds the flip point only
+       after negative decisions.
+     - medium
+     - The memory bench of the next repair bisects each flip point to 0.005 mV after a decision of
+       the chosen sign.
+     - none yet
+     - open: the memory bench is not built
+   * - T4
+     - M1c/M2c in one 0.5 um finger cannot be common-centroid, and drawing them later adds 1 to 2 fF
+       on TIP and TIN against a met energy row.
+     - medium
+     - M1c/M2c are four fingers of 0.42 um at L 0.505 um, which keeps their W/L, drawn ABBA over
+       BAAB in the calibration row of each half, before any energy row is met.
+     - ``tests/test_layout.py::test_calibration_fingers_under_the_kit_minimum_fail_with_a_message``
+       and ``::test_calibration_fingers_just_at_the_kit_minimum_are_drawn``; the committed point in
+       ``tests/test_layout_lvs_cases.py``
+     - closed
+   * - T5
+     - The sampled-input case at ss 1.62 V would judge the fixture switch's settling as much as the
+       cell.
+     - low
+     - An ideal switch of about 100 Ohm opened a fixed lead before STR1, in the next repair.
+     - none yet
+     - open: the sampled-input case is not built

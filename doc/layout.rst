@@ -6,19 +6,29 @@ Design
 
 The comparator is one cell, mirror-symmetric about a horizontal axis at y = 0. The lower half is the
 mirror image of the upper half with the nets of each differential pair exchanged (TIP and TIN, LP and
-LN, QP and QN, INP and INN, CALP and CALN). M2 is therefore drawn as the mirror of M1, M2c of M1c, M4
-of M3, M7 of M6, M9 of M8, M11 of M10, M13 of M12, M16 of M14 and M17 of M15. The tail switch M5 is
-the only device drawn once, as one row across the axis.
+LN, QP and QN, INP and INN, CALP and CALN). The input pair and the calibration loads are drawn ABBA in
+the upper half, so the mirror gives BAAB below the axis. M4 is drawn as the mirror of M3, M7 of M6, M9
+of M8, M11 of M10, M13 of M12, M16 of M14 and M17 of M15. The tail switch M5 is the only device drawn
+once, as one row across the axis.
 
-The cell holds two blocks side by side. The input block on the left holds the input pair, the
-calibration loads and M5 in columns, joined by met2 buses in a channel along the axis. The latch
-block on the right holds M3, M6, M8, M10, M12, M14 and M15 of each half in standard-cell style. In
-each half an NMOS row lies away from the axis and a PMOS row next to it, and one vertical poly is the
-gate of the NMOS and the PMOS device of a column. The two PMOS rows share one n-well across the axis,
-so the cross-coupled gates and drains of the latch meet within 1 um of the axis.
+The cell holds two blocks side by side. The input block on the left holds, in each half, the
+calibration loads M1c/M2c in a row next to the axis, a channel of three tracks over it and the input
+pair in a row over the channel, then the TIN/TIP crossing and M5, drawn once as one row across the
+axis. The latch block on the right holds M3, M6, M8, M10, M12, M14 and M15 of each half in
+standard-cell style. In each half an NMOS row lies away from the axis and a PMOS row next to it, and
+one vertical poly is the gate of the NMOS and the PMOS device of a column. The two PMOS rows share
+one n-well across the axis, so the cross-coupled gates and drains of the latch meet within 1 um of
+the axis.
 
 A p+ tap ring on VSS surrounds both blocks. A column of n+ taps on VDD stands at the right end of the
-n-well.
+n-well, and a p+ tap column on VSS stands either side of the stacked rows of the input block.
+
+Both halves share one placement, and each is drawn at its own devices' widths: the lower half is the
+mirror of an upper half drawn from the design point in which every device of a pair takes its
+partner's width (``mirrored`` in comparator.py). Partners must agree in nf, gate length and flavour,
+and a design point that breaks this is refused with a message that names both devices and the
+quantity that differs. A point whose halves differ in width is therefore drawn as written, and LVS
+holds it to its schematic.
 
 ``luslatch.layout.comparator.build(point, gds_path)`` writes the GDS with the top cell
 ``comparator``, in um with a database unit of 0.001 um and every vertex on the 5 nm grid.
@@ -27,22 +37,17 @@ luslatch/layout/: rules.py holds the layer map and the drawn rules, mos.py the r
 block, latch.py the latch block, and comparator.py the input block, the channel, the ring and the
 ports. The generator draws from its own connection table (``UPPER`` in comparator.py, ``COLUMNS`` and
 ``PAIRS`` in latch.py), and LVS compares the result with the netlist that luslatch/topology.py writes.
-Mirrored devices of the input block must agree in W, L, nf and model. The partners in the latch
-block must agree in nf, L and model, and may differ in width. A design point that breaks either rule
-is refused with a message, because the lower half would hold the wrong device.
 
 Figures
 ~~~~~~~
 
-The figures of this manual were made on 2026-12-25 with the generator of commit 9933e7e, each point
-in a scratch copy of the project whose design point was replaced by it, except those of the
-committed point, which were made the same way in the project itself after the search had chosen it
-(the later commit 767cd0b only tidies the generator's code). The commands were
+The figures of this manual were made on 2026-12-26 with the generator of commit 7da1b7b, each point
+in a scratch copy of the project whose design point was replaced by it. The commands were
 ``python -m luslatch.cli build``, a copy of build/netlist/\*.spice into cells/,
+``signoff run signoff/luslatch.toml --only drc,lvs,pex``,
 ``signoff extract signoff/luslatch.toml comparator comparator_top``,
-``python -m luslatch.cli wiring build/extracted/comparator.spice``,
-``python benchmarks/pair_balance.py build/extracted/comparator.spice`` and
-``signoff run signoff/luslatch.toml --only drc,lvs,pex``.
+``python -m luslatch.cli wiring build/extracted/comparator_top.spice`` and
+``python benchmarks/pair_balance.py build/extracted/comparator.spice``.
 
 .. list-table::
    :header-rows: 1
@@ -52,29 +57,36 @@ committed point, which were made the same way in the project itself after the se
      - width x height, um
      - area, um2
      - DRC and LVS, comparator and comparator_top
-   * - seed
-     - tests/cases/design_layout_seed.toml
-     - 16.21 x 8.71
-     - 141.23
-     - clean
    * - committed
      - designs/comparator.toml
-     - 16.21 x 8.71
-     - 141.23
+     - 19.70 x 16.39
+     - 322.80
+     - clean
+   * - seed
+     - tests/cases/design_layout_seed.toml
+     - 19.70 x 15.79
+     - 310.98
      - clean
    * - small
      - tests/cases/design_layout_small.toml
-     - 14.97 x 10.91
-     - 163.32
+     - 18.45 x 16.29
+     - 300.55
      - clean
    * - large
      - tests/cases/design_layout_large.toml
-     - 16.70 x 15.91
-     - 265.70
+     - 20.18 x 20.49
+     - 413.49
+     - clean
+   * - M1 at half width
+     - tests/cases/design_layout_m1_half_width.toml
+     - 25.13 x 16.39
+     - 411.80
      - clean
 
 The area is the bounding box with ring and implants. The specification's limit is 600 um2. The large
-point takes the top of the sizer's range for every device, with LVT input pair and latch NMOS.
+point takes the top of the sizer's range for every device, with LVT input pair and latch NMOS. At the
+point with M1 at half width the input row stands beside the calibration row instead of over it
+(Input block, "Stacked rows").
 
 Latch block
 -----------
@@ -200,38 +212,114 @@ covers both contacts.
 Input block
 -----------
 
-The input block keeps the rows, channel and crossings of the earlier generator, with the channel
-tracks 0.60 um apart instead of 0.40 um. Its columns are, from left to right, the
-INP/INN crossing, the input pair (ABBA above the axis and BAAB below, with dummies on TAIL), the
-calibration loads (M1c above the axis and M2c below, between dummies on TAIL), M5 in one row across
-the axis, and the TIN/TIP crossing. Each row faces the axis with its source/drain side and has its
-gates on the side away from it.
+Rows
+~~~~
+
+Each half holds two ABBA rows. A is the device of the upper half's nets (M1, M1c) and B its partner
+(M2, M2c). A row holds n fingers of each device in units of four (A B B A), and the two halves
+together hold 2n fingers of each, each of w/(2n):
 
 .. list-table::
    :header-rows: 1
 
-   * - part
-     - drawn
-   * - input pair
-     - When nf is a multiple of 4, each half holds nf/2 fingers of each device at the full finger
-       width. When nf/2 is odd, each half holds nf fingers of each device at half the finger width,
-       and a half finger under 0.42 um is refused. An odd nf is refused.
-   * - calibration loads
-     - Odd nf only. An even nf is refused, because a common-centroid row would need a CALP/CALN gate
-       crossing.
-   * - dummies
-     - Eight, all on TAIL, each tied in li1 to its outer region so that LVS drops it.
-   * - tail switch
-     - nf fingers of the full width, contacts centred on the axis, gate pads above and below the row.
-   * - axis channel
-     - TAIL on the axis, then VSS, TIN and TIP by first fit from 0.40 um, 0.60 um apart. VSS ends on
-       the left side of the ring.
-   * - gate buses
-     - STR1, INP, INN and CALP by first fit above the gate contacts of their rows. STR1 lies at or
-       above the pad of M3 and runs on to it.
-   * - crossings
-     - Two met1 lanes 0.80 um apart, joined at the axis by a twist whose bridges differ only in
-       layer (one in li1, one in met1). The TIP lane runs up to the TIP track of the latch block.
+   * - nf of the design point
+     - fingers of each device in a row
+     - committed point
+   * - a multiple of 4
+     - nf/2
+     -
+   * - even, nf/2 odd
+     - nf
+     - M1, M2 (7 um in 2 fingers: 2 fingers of 1.75 um a row)
+   * - odd
+     - 2 nf
+     -
+   * - any
+     - refused where a finger would be under 0.42 um
+     - M1c, M2c (1.68 um in 4 fingers: 2 fingers of 0.42 um a row)
+
+The fingers of one row share diffusion, so the upper row reads TIP A TAIL B TIN B TAIL A TIP. Where the
+widths of A and B differ the row breaks between them, and each piece keeps its regions, so that TAIL
+faces every break. A dummy finger stands at each end of a row on its own diffusion, 0.27 um from the
+row, with gate, drain and source joined in li1 on VSS, so no dummy adds junction to TIP, TIN or TAIL.
+The dummy copies the width, length and flavour of the finger next to it. Its li1 tie runs on to the
+p+ tap column on its side of the rows, which joins it to the substrate. Because signoff drops a
+device whose drain, gate and source are on one net, LVS never sees the dummies.
+
+The straps of TIP and TIN are li1 only, without met1 over the contacts, which keeps their wiring low.
+Each runs to its channel track, where an mcon, a met1 pad of 0.26 x 0.32 um and a via join the met2
+track. The straps of TAIL carry the tail current and are li1 and met1.
+
+Stacked rows
+~~~~~~~~~~~~
+
+From the axis up each half holds the CALP and CALN buses (met2, from 0.45 um, 0.40 um apart), the
+calibration row drawn upside down with its gates towards the axis, the channel, the input row with
+its gates up, and the buses STR1, INP and INN. The CALP/CALN crossing is therefore short, and the
+channel lies near the height of the latch block's TIP track.
+
+.. list-table::
+   :header-rows: 1
+
+   * - channel track, from the calibration row up
+     - layer
+     - height at the committed point
+   * - TIN
+     - met2
+     - 2.62 um
+   * - TAIL
+     - met1
+     - 3.32 um
+   * - TIP
+     - met2
+     - 4.02 um
+
+The tracks are 0.70 um apart. The first is 0.21 um from the calibration row's diffusion, and more
+where a pad of the other row would stand beside the row's own contacts. The calibration row's straps
+come up at its finger pitch (L + 0.28 um) and the input row's come down at theirs, so the input row is
+placed at the offset nearest to the middle of the calibration row at which no strap, pad or cut of one
+row comes too close to one of the other (``Layout._stack``, which checks shorts, m1.2, li.3 and merged
+cuts, up to 2 um either way in 5 nm steps). Where no offset serves, as with M1 at half the width of
+M2, the input row stands beside the calibration row, and the channel runs under both.
+
+Tail switch
+~~~~~~~~~~~
+
+M5 stands right of the TIN/TIP crossing, next to M3 of the latch block, so that the STR1 bus from its
+gate pad to M3's is 1.4 um long. Its fingers run across the axis with their contacts centred on it
+and the gate pads above and below. The TAIL strap steps 0.40 um left at its top, clear of the gate
+pad, and a met1 riser takes it up to the TAIL track. The source straps have a via on the axis to a
+met2 bar that runs right along the axis to the ring, under which only the latch's twist lies. With
+more than one finger, the TAIL straps are joined in met2 0.45 um from the axis, and the gate pads are
+raised for the straps of a short finger to reach that bar.
+
+Crossings
+~~~~~~~~~
+
+Every net that appears in both halves crosses the axis in a pair of met1 lanes 0.80 um apart, joined
+by a twist near the axis. The twist carries the left net's bridge in li1 under the right net's met1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair, left to right
+     - stands
+     - lanes reach
+   * - INP, INN
+     - left of the rows
+     - the input buses over the input row
+   * - CALP, CALN
+     - left of the rows
+     - the calibration buses under the calibration row
+   * - TIN, TIP
+     - between the rows and M5
+     - TIN its track; TIP the latch block's TIP track and its own track, in met2 above a step under
+       the TAIL track
+
+A li1 bridge carries about 0.07 fF more to the substrate than a met1 one, and an offset bench run
+without mismatch moves by about 7 mV a fF of imbalance of TIP to VSS (Layout record, "Compact top
+cell"). TIP's met1 bar in the TIN/TIP twist therefore runs on along the axis 0.75 um past the pair
+(``TWIST_STUB``), which brings the offset of the extracted top cell without mismatch to -0.025 mV.
 
 Ports
 -----
@@ -264,9 +352,7 @@ Every port is labelled in the top cell on the metal that carries it.
      - the n+ tap column, middle half of its height
 
 luslatch/layout/top.py places the clock drivers above the comparator and drops their STR1 and STR2
-straps in met2 onto these pins, unchanged for this layout. At the seed point STR1 drops
-straight, and STR2 jogs sideways in met2 between the two cells (from x = 11.635 um at the clock
-drivers to 12.585 um).
+straps in met2 onto these pins (Clock drivers and top cell layout).
 
 Rules that set the latch block
 ------------------------------
@@ -320,128 +406,137 @@ pitches of mos.py and rules.py.
 Range of sizes
 --------------
 
-The sizer's range is M1/M2 5 to 14 um in 2 or 4 fingers, M1c/M2c 0.42 to 1 um in one finger, M3/M4
-0.84 to 2 um, M5 2 to 7 um in one finger, M6/M7 1 to 6 um, M8/M9 0.84 to 4 um, M10/M11 0.84 to 2.5 um,
-M12/M13 0.84 to 4 um, M14/M16 0.42 to 1 um in one finger and M15/M17 0.84 to 4 um, the latch devices
-in 1 or 2 fingers of at least 0.42 um. On 2026-12-25, 1,000 random points of that range (seed 11 of a
-scratch script, M1/M2 and M6/M7 each LVT in three points of ten) were all drawn by ``floorplan``,
-from 161.38 um2 to 411.98 um2. The first 24 of them, 13 with an LVT device, passed DRC and LVS of
-comparator and comparator_top with the commands above.
+The sizer's range is M1/M2 5 to 14 um in 2 or 4 fingers, M1c/M2c in four fingers of at least
+0.42 um at the length that keeps their W/L, M3/M4 0.84 to 2 um, M5 2 to 7 um in one finger, M6/M7 1
+to 6 um, M8/M9 0.84 to 4 um, M10/M11 0.84 to 2.5 um, M12/M13 0.84 to 4 um, M14/M16 0.42 to 1 um in
+one finger and M15/M17 0.84 to 4 um, the latch devices in 1 or 2 fingers of at least 0.42 um. The
+points of tests/cases/design_layout_*.toml that the generator draws (the committed, seed, small,
+large, LVT latch, short-strip, M1 at half width, M4, M6 and M8 wide, M5 in two fingers and M1/M2 in
+two fingers of 4 um) pass LVS of comparator in ``tests/test_layout_lvs_cases.py``. The random study
+of the earlier generator was not repeated on this one.
 
 Refused with a message (ValueError):
 
-- mirrored devices of the input block that differ in W, L, nf or model;
-- latch partners that differ in nf, L or model, named with the quantity that differs;
-- an odd nf of M1/M2, or a half finger of the input pair under 0.42 um;
-- an even nf of M1c/M2c;
+- partners that differ in nf, gate length or flavour, named with the quantity that differs;
+- an input or calibration finger under 0.42 um in the ABBA rows;
 - a latch device in more than 2 fingers, or M14 in more than one;
 - latch devices of unequal gate length;
-- a tail whose straps cannot reach the VSS track below its gate pads.
+- stacked rows whose straps clash at every offset and side by side.
 
 Wiring capacitance per net
 --------------------------
 
-Each figure is the sum of every Cw line that touches the net, as ``luslatch wiring`` prints it. The
-goal is at most 3 fF on each of TIP, TIN, LP, LN, QP, QN, STR1 and STR2.
+Each figure is the sum of every Cw line that touches the net in the extracted top cell, as
+``luslatch wiring`` prints it beside its bound (Design review table, row T1). S1B and S2B are the
+clock drivers' nets and share one bound.
 
 .. list-table::
    :header-rows: 1
 
    * - net
-     - seed, fF
+     - bound, fF
      - committed, fF
+     - seed, fF
      - small, fF
      - large, fF
+     - M1 at half width, fF
    * - TIP
-     - 5.593
-     - 6.225
-     - 5.630
-     - 9.943
+     - 3.1
+     - 6.272
+     - 6.039
+     - 5.938
+     - 9.515
+     - 7.011
    * - TIN
-     - 5.654
-     - 6.286
-     - 5.691
-     - 10.006
+     - 3.1
+     - 6.299
+     - 6.061
+     - 5.942
+     - 9.511
+     - 7.505
    * - LP
-     - 2.549
-     - 2.549
-     - 2.725
-     - 4.518
+     - 1.3
+     - 2.495
+     - 2.495
+     - 2.695
+     - 4.484
+     - 2.495
    * - LN
-     - 2.547
-     - 2.548
-     - 2.738
-     - 4.518
-   * - QP
-     - 0.556
-     - 0.556
-     - 0.645
-     - 1.281
-   * - QN
-     - 0.556
-     - 0.556
-     - 0.645
-     - 1.281
+     - 1.3
+     - 2.493
+     - 2.493
+     - 2.711
+     - 4.481
+     - 2.493
    * - STR1
-     - 2.436
-     - 2.184
-     - 1.869
-     - 2.480
+     - 1.7
+     - 3.473
+     - 3.808
+     - 3.547
+     - 4.250
+     - 3.473
    * - STR2
-     - 1.679
-     - 1.680
-     - 1.248
-     - 2.415
+     - 1.5
+     - 2.813
+     - 2.935
+     - 2.869
+     - 3.788
+     - 2.813
+   * - S1B + S2B
+     - 1.2
+     - 2.199
+     - 2.236
+     - 2.456
+     - 2.459
+     - 2.199
+   * - TAIL
+     - 5.3
+     - 6.567
+     - 5.701
+     - 6.424
+     - 8.784
+     - 7.907
+   * - QP, QN
+     - 0.556 each
+     - 0.553
+     - 0.553
+     - 0.643
+     - 1.281
+     - 0.553
 
-At the seed and small points only TIP and TIN miss the goal. The largest couplings of TIP at the seed
-point are TIP-TAIL 1.48 fF (the straps of the input row), TIP-VSS 1.35 fF (substrate under the channel
-track, the lane and the TIP track) and TIP-TIN 1.22 fF (the channel tracks, the lanes and the twist),
-all in the input block. At the large point LP and LN also miss it, because their straps cover fingers of
-2 to 3 um.
+The committed column is that of ``make extract`` in the CI run of commit cd5e908, whose TIP lane
+starts 30 nm lower than at 7da1b7b; the others are of 7da1b7b. At the committed point only QP and QN
+keep their bounds. The Layout record ("Compact top cell")
+holds what each change of this generator gave and where the rest of each net's wiring lies.
 
 Pair balance
 ------------
 
 ``benchmarks/pair_balance.py`` sums every Cw line per pair of nets and compares each net X with its
 partner X', both the totals and each coupling X-Y with X'-Y'. A row is within tolerance when the two
-values differ by at most 0.002 fF or 0.05 % of the larger.
+values differ by at most 0.002 fF or 0.05 % of the larger. At the committed point 13 of 46 rows lie
+outside it.
 
 .. list-table::
    :header-rows: 1
 
    * - pair
-     - seed, X - X', fF
-     - committed, X - X', fF
-     - largest row outside tolerance at the seed point
+     - X - X', fF
    * - TIP / TIN
-     - -0.061
-     - -0.061
-     - TIP-VSS / TIN-VSS, -0.047 fF
+     - -0.022
    * - LP / LN
      - +0.001
-     - +0.001
-     - LP-VDD / LN-VDD, -0.018 fF
    * - QP / QN
      - 0.000
-     - 0.000
-     - none
    * - INP / INN
-     - +0.043
-     - +0.038
-     - INP-VSS / INN-VSS, +0.063 fF
+     - +0.064
    * - CALP / CALN
-     - 0.000
-     - 0.000
-     - none
+     - +0.069
 
-The twists of the input block put one net's bridge in li1 and the other's in met1, and this leaves
-most of the TIP/TIN and INP/INN difference, to VSS. The LP/LN twist is its own image under a half
-turn, not under the mirror, so TIP and TIN see its two nets from different sides (TIP-LP / TIN-LN
-+0.012 fF, TIP-VDD / TIN-VDD -0.014 fF). The totals of LP and LN agree within tolerance at the seed,
-committed and large points, and differ by 0.013 fF at the small point. 14 of 49 rows lie outside
-tolerance at the seed point and 14 of 48 at the committed point. Without mismatch the extracted top
-cell of the committed point reads -0.175 mV on the offset bench (Comparator design, "Offset"),
-three and a half times the 0.05 mV budget of the systematic offset.
+TIP and TIN are not balanced pair by pair: the stub of the TIN/TIP twist gives TIP some coupling to
+TAIL and the substrate that TIN's li1 bridge has to the substrate, tuned on the offset bench rather
+than on the sums. The input and calibration nets carry their own twists' li1/met1 difference, which
+no bench is sensitive to, since both inputs are driven.
 
 LVS
 ---
@@ -458,11 +553,14 @@ LVS
      - signoff drops a device only when its drain, gate and source are on one net.
    * - bodies
      - NMOS bodies reach VSS through the p+ ring, PMOS bodies VDD through the n+ tap column.
+   * - a source tied only through a tap
+     - signoff refuses a device terminal that reaches its net only through the substrate ("join them
+       with metal"), seen on M5's source tied to a local tap. The dummies, which LVS drops, may be
+       tied that way; M5's source has its met2 bar to the ring.
    * - planted fault tail_short
-     - The patch ties TAIL to VSS in met2. In a patched copy of commit 9933e7e lvs failed with 14 nets
-       in the layout and 15 in the schematic (``signoff run signoff/luslatch.toml --only lvs``,
-       2026-12-25), and ``signoff run signoff/luslatch.toml --only faults`` on an unpatched copy
-       counted the fault as caught.
+     - The patch puts a via on M5's TAIL strap under the VSS bar on the axis and runs the bar over it.
+       ``signoff run signoff/luslatch.toml --only faults`` at commit 7da1b7b with the patch of the next
+       commit caught it by lvs (14 nets in the layout, 15 in the schematic).
 
 Not drawn yet
 -------------
@@ -472,16 +570,12 @@ Not drawn yet
 
    * - item
      - state
-   * - wiring goal of 3 fF
-     - Missed by TIP and TIN at every point, and by LP and LN at the large point.
-       The input block still routes TIP and TIN through the axis channel.
-   * - pair balance
-     - TIP and TIN differ by about 0.06 fF (1.1 %) at every point drawn.
-   * - M1c/M2c at even nf, and their centroid
-     - Refused, and a mirror pair whose centroids do not coincide.
+   * - wiring bounds
+     - Missed by eight of ten nets at the committed point (Wiring capacitance per net).
    * - LEF, xschem symbol, Verilog model, own centroid and guard-ring checks
      - Not built.
    * - density and antenna rules
      - Not run by signoff on this cell.
    * - wire resistance
-     - Not extracted. The pex runs with parasitics "c".
+     - Not extracted. The pex runs with parasitics "c". The TIP and TIN straps are li1 only (about
+       12.5 ohm a square), which a resistive extraction would show.

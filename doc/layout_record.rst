@@ -371,10 +371,214 @@ Delay of the extracted cell, ``signoff sim signoff/luslatch.toml delay --corner 
      - 603.2 ps
      - 515.9 ps
 
+Compact top cell (2026-12-26)
+-----------------------------
+
+The second structure was drawn again to cut its wiring, with its sizes unchanged apart from M1c and
+M2c, which became four fingers of 0.42 um at L 0.505 um (the W/L of the earlier 0.5/0.15 um) so that
+they can stand ABBA. The input block became two stacked ABBA rows with dummies on VSS, the latch block
+and the clock drivers were trimmed, and each half is drawn at its own widths. The figures below are
+from ``signoff sim`` on the extracted top cell at tt (energy), ss_1v62 (delay) and tt without mismatch
+(``offset --samples 0``), and from ``luslatch wiring``; the offset bench resolves 0.05 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - build
+     - TIP, TIN, fF
+     - LP, LN, fF
+     - STR1, STR2, fF
+     - S1B + S2B, fF
+     - energy, fJ
+     - delay, ps
+     - offset, mV
+   * - 95aa9b5, the cell before
+     - 6.22, 6.29
+     - 2.55, 2.55
+     - 3.44, 2.97
+     - 2.39
+     - 342.4
+     - 434.9
+     - -0.175
+   * - f233a30, input block stacked (input row near the axis)
+     - 6.80, 6.87
+     - 2.62, 2.62
+     - 3.55, 3.21
+     - 2.38
+     - 343.7
+     - 487.5
+     - -0.425
+   * - 2d6fc75, calibration row near the axis, input row over the channel
+     - 6.22, 6.30
+     - 2.62, 2.62
+     - 3.57, 3.21
+     - 2.38
+     - 343.7
+     - 459.5
+     - -0.325
+   * - b7930ad, latch block alone (on 051951e)
+     - 6.21, 6.27
+     - 2.44, 2.44
+     - 3.44, 2.61
+     - 2.39
+     - 340.4
+     - 430.1
+     - not run
+   * - 02640cb, clock drivers alone (on 051951e)
+     - 6.22, 6.29
+     - 2.55, 2.55
+     - 3.35, 2.89
+     - 2.21
+     - 339.4
+     - 432.5
+     - not run
+   * - merge of the three
+     - 6.21, 6.28
+     - 2.50, 2.49
+     - 3.47, 2.81
+     - 2.20
+     - 338.7
+     - 450.0
+     - -0.325
+   * - 60a0dcf, TIN/TIP twist with TIP's stub (the layout of 7da1b7b, committed)
+     - 6.27, 6.30
+     - 2.50, 2.49
+     - 3.47, 2.81
+     - 2.20
+     - 338.5
+     - 440.1
+     - -0.025
+
+The delay rose with the systematic offset, not with the wiring: at f233a30 the decision after a
+negative one at -1 mV took 3.6514 ns against 3.5655 ns for the opposite history, since -0.425 mV of
+offset leaves 0.6 mV of the 1 mV input. Delay at every corner of 7da1b7b
+(``signoff sim signoff/luslatch.toml delay clock_order``): at most 440.2 ps (ss_1v62), and 491.7 ps at
+ss_1v62 and -40 C (the stretch row delay_temperature).
+
+Offset sensitivity
+~~~~~~~~~~~~~~~~~~
+
+A capacitor added to the extracted top cell of f233a30 moved the offset bench without mismatch by the
+amounts below (scratch copies of one run folder of ``signoff sim offset --samples 0``, 0.05 fF each
+unless stated; the base read -0.425 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - added between
+     - offset, mV
+     - per fF
+   * - TIP and VSS
+     - -0.075
+     - +7 mV
+   * - TIN and VSS
+     - -0.825
+     - -8 mV
+   * - TIP and STR1
+     - +0.225 (+2.275 with 0.2 fF)
+     - +13 mV
+   * - TIP and STR2
+     - +0.075
+     - +10 mV
+   * - TIP and TAIL
+     - -0.175
+     - +5 mV
+   * - TIP and VDD
+     - -0.075
+     - +7 mV
+   * - TIP and LN
+     - -0.475
+     - -1 mV
+   * - LP and VSS
+     - -0.675
+     - -5 mV
+   * - LP and VDD
+     - -0.675
+     - -5 mV
+   * - LP and STR2
+     - -1.075
+     - -13 mV
+
+So the 0.05 mV budget asks TIP and TIN to agree within about 0.007 fF to each quiet net and 0.004 fF
+to each strobe.
+
+The TIN/TIP twist
+~~~~~~~~~~~~~~~~~
+
+In the merged build every coupling of TIP and TIN agreed within 0.004 fF but that to VSS, where TIP
+carried 0.071 fF less. The twist alone, drawn with its lanes in a scratch layout and extracted by
+Magic, gave the li1 bridge's net 0.467 fF to the substrate and the met1 bridge's 0.389 fF. Attempts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - result
+     - kept
+   * - a second TIP/TIN crossing left of the rows, with the bridges the other way round
+     - offset +0.075 mV, but TIP 8.21 fF, energy 344.5 fJ and delay 512.5 ps (the same-sign history
+       slowed by the heavier precharge)
+     - no
+   * - the li1 bridge drawn in met2 over the met1 bar
+     - TIP-VSS still 0.049 fF under TIN-VSS, and TIP-TAIL, TIP-VDD apart by 0.01 fF
+     - no
+   * - B's bar along the axis with A's li1 only where it crosses (scratch layout)
+     - 0.462 against 0.372 fF to the substrate
+     - no
+   * - TIP's met1 bar run on left along the axis by 500, 600, 700, 800, 900, 1000, 1100 and 1200 nm
+     - offset -0.175, -0.075, -0.025, +0.025, +0.075, +0.125, +0.175, +0.225 mV
+     - 750 nm
+
+Other attempts of this round
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - attempt
+     - result
+   * - input block
+     - TIP and TIN tracks at 0.45 and 1.05 um beside the rows, with the rows side by side
+     - TIP 7.72 fF, TIP-TIN 2.59 fF: the tracks faced their mirror images across the axis
+   * - input block
+     - channel pitch 0.5, 0.6, 0.7 and 0.9 um
+     - TIP within 0.06 fF of 6.2 fF at each
+   * - input block
+     - the TAIL riser 0.8 um left of M5 instead of 0.4 um
+     - TIP 6.234 fF, STR1 3.516 fF
+   * - latch block
+     - PMOS row 0.135 um nearer the axis
+     - LP and LN -0.015 fF, QP and QN up to 0.568 fF, and DRC faults (licon.14) under QP
+   * - latch block
+     - LN line shortened at its left end
+     - LP and LN 0.014 fF apart
+   * - clock drivers
+     - channel edge 0.32 and 0.28 um
+     - DRC faults (li.3, licon.9) and CK pin load up to 6.932 fF
+   * - clock drivers
+     - the gate orders NAND, INV, NOR, INV; INV, NOR, NAND, INV; NOR, INV, INV, NAND and INV, NAND,
+       NOR, INV
+     - each raised STR1, STR2 or S1B + S2B above the order kept
+
+Where the wiring lies
+~~~~~~~~~~~~~~~~~~~~~
+
+TIP at 2d6fc75, split into pieces by leaving out vias and mcons in a scratch copy (pieces touch each
+other, so their sum exceeds the net by about 1 fF): the latch block's straps 1.52 fF, the TIP tracks
+2.01 fF, the lanes and twist 0.97 fF, the input row's straps 0.43, 0.43 and 0.75 fF, the calibration
+row's 0.31 and 0.37 fF. A lone wire of li1, met1 or met2 carries 0.08 to 0.09 fF a um in this
+extraction, so 3.1 fF allows about 35 um of TIP in all, straps included. In the latch block at
+b7930ad the largest parts of LN were the M6/M8 strap (0.70 fF), the lower gate polys and bar (0.69 fF),
+the LN line (0.63 fF), the inverter gate (0.40 fF), the M10 strap (0.25 fF) and the twist strip
+(0.24 fF). Of STR1 and STR2 outside the comparator, 1.17 and 1.21 fF at 02640cb, 0.46 and 0.58 fF are
+to VSS along the drops from the clock drivers to the comparator's pins, which stand near the axis
+while the clock drivers sit over the cell.
+
 Superseded statements
 ---------------------
 
-Statements of the earlier notes that no longer hold, or that name no run, are listed below.
+Statements of the earlier notes and manuals that no longer hold, or that name no run, are listed below.
 
 .. list-table::
    :header-rows: 1

@@ -11,33 +11,22 @@ tests.
    * - test
      - reason
      - since
-   * - ``tests/test_systematic_offset.py::test_extracted_top_cell_holds_the_systematic_offset_budget``
-     - The extracted top cell reads -0.175 mV without mismatch against the 0.05 mV budget, because
-       the input block's TIP/TIN twist leaves TIP with 0.061 fF less wiring than TIN (Design review
-       table, row P6).
-     - 2026-12-25
+   * - ``tests/test_systematic_offset.py::test_seed_point_holds_the_systematic_offset_budget``
+     - The stub of the TIN/TIP twist that evens out TIP and TIN is tuned on the offset bench at the
+       committed point (-0.025 mV). The seed point reads +0.275 mV and the small point +0.825 mV
+       without mismatch (``signoff sim signoff/luslatch.toml offset --corner tt --samples 0`` in
+       scratch copies of commit cd5e908 with those points, 2026-12-26), so a new design point needs
+       the stub tuned again (Design review table, row V3).
+     - 2026-12-26
+
+The test of the committed point, listed until the compact top cell, now gates.
 
 Planted faults
 --------------
 
 A planted fault is listed here when the check it was planted for cannot catch it. Signoff still
-runs it, with the check that does catch it.
-
-.. list-table::
-   :header-rows: 1
-
-   * - fault
-     - planted for
-     - reason
-     - since
-   * - m1_half_width
-     - spec:offset_3sigma
-     - The layout generator draws the lower half as the mirror of the upper half, so it refuses
-       M1 at 3.5 um beside M2 at 7 um with a message that names both devices, and no extracted cell
-       reaches the offset rows. Signoff runs the fault with ``make build`` as its command and
-       catches it by that message. On the schematic of the first structure's point with M1 halved
-       (7 um beside 14 um), the offset at tt is 43.7 mV without mismatch. Over 40 mismatch samples 33 read 29.2 to
-       49.9 mV and 7 found no flip inside +-51.2 mV, so both offset rows fail there
-       (``signoff sim signoff/luslatch.toml offset --corner tt --samples 40 --schematic`` and
-       ``--samples 0 --schematic``, with the built netlist as ``cells/comparator.spice``, 2026-12-25).
-     - 2026-12-25
+runs it, with the check that does catch it. None is listed at present: m1_half_width, listed until
+the compact top cell because the generator refused its design point, is drawn as written and fails
+spec:offset_3sigma, every one of its 40 samples lying past the offset bench's +-51.2 mV range
+(mismatch sample 1 read +79.3 mV with the range widened to +-204.8 mV in a scratch copy of the
+fault's deck, 2026-12-26).
