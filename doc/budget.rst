@@ -143,6 +143,12 @@ The whole CI was timed on 2 cores.
      - ``taskset -c 6,7 bash .ci/run`` on a clean clone of main at commit 7e5d6db, with an empty
        HOME, 2026-12-25: unit tests 445 s (251 passed, 1 expected failure), spec check 990 s, faults
        14 s, energy 342.4083 fJ and the other figures as in the run of 2f347ad, SIGNOFF OPEN with exit 0
+   * - the same, with the compact top cell and the fault m1_half_width on the offset rows
+     - 2,205
+     - ``taskset -c 6,7 .ci/run`` on a clean clone of main at commit a692959, with an empty HOME,
+       2026-12-26, while sizing runs held the machine's other six cores: unit tests 408 s (269
+       passed, 1 expected failure), spec check 1,668 s, faults 72 s, energy 338.5214 fJ, SIGNOFF OPEN
+       with exit 0
 
 The offset bench and its tests were timed on one core each on 2026-12-25, on the extracted netlist of
 l1 and with the deck of commit b667828.
@@ -170,8 +176,10 @@ l1 and with the deck of commit b667828.
        from 47.4 s.
 
 A faults-only run repeats every row of the specification on a clean copy, so the offset bench ran
-there as well. A whole run reuses the spec check's own results for the clean side, and the fault
-m1_half_width runs only ``make build``, so the 40 samples run once in CI.
+there as well. A whole run reuses the spec check's own results for the clean side. The fault
+m1_half_width builds its patched copy and runs the offset row alone, so the offset bench's 40
+samples run twice in CI, once on the committed point and once on the halved M1; the three faults
+took 72 s of the whole run of a692959.
 
 The noise bench and its parts were timed on one core each on 2026-12-25, on the extracted netlist of
 l1.
@@ -250,6 +258,10 @@ and calibration benches run. It is built from the measured times above and the p
      - 25.3 minutes: 7.4 of unit tests on one core and 16.5 of the spec check, the rest install, build
        and extraction
      - the CI run of 7e5d6db above
+   * - whole CI with the compact top cell, measured on 2 cores
+     - 36.8 minutes: 6.8 of unit tests and 27.8 of the spec check, in which the noise bench set the
+       length; the machine's other cores were busy, so this is an upper figure
+     - the CI run of a692959 above
    * - whole CI with the calibration bench, projected on 2 cores
      - about 25.3 + 760 / 60 = 38 minutes if the calibration bench's 1,520 s of one core are shared
        by both cores only after the noise bench ends, less where they run beside it
