@@ -11,7 +11,8 @@ All benches share the same surroundings. The top cell holds the comparator and i
 (Comparator design, "Clock drivers"), drawn side by side and extracted as one netlist, so the
 routes between them, the dSTR line and the drivers' own wiring are part of every run. The clock CK
 is a pulse from 0 to VDD with 20 ps edges and a period of 1/fclk, rising half a period in, and it
-is the only clock a deck drives. The clock drivers run from their own supply VCLK at VDD, and
+is the only clock a deck drives; the energy bench alone drives CK through a bench inverter
+("energy"). The clock drivers run from their own supply VCLK at VDD, and
 STR1 and STR2 are ports of the top cell, so a deck reads them where they reach the comparator.
 CALP and CALN are held at 0 V, so the calibration loads are off, and each output carries
 ``cload``. A node held at the period lets the control scripts read ``fclk``. No deck holds a device
@@ -60,6 +61,23 @@ wrong decision prints ``energy_fj = failed``. The clock-energy hand check has it
 the top cell holds no point between the drivers and the comparator where a current can be read
 (Comparator design, "Clock-energy hand check").
 
+CK comes from a bench inverter (nfet_01v8 1 um and pfet_01v8 2 um, L 0.15 um) on its own source
+VCKD, whose input is the pulse inverted. An equal inverter on a source of its own drives nothing.
+The bench also prints ``ck_energy_fj``: the charge from VCKD less that from the unloaded inverter's
+source over the same 8 cycles, times VDD, divided by 8. That is the switching energy of the CK pin,
+which by the usual convention belongs to the pin's driver and lies outside the energy row. A row of
+the project's own holds it at most 22.5 fJ at tt, the CK pin's 6.86 fF of the second structure at
+1.8 V (Design review table, V4 and T2). The test
+``tests/test_bench_logic.py::test_ck_energy_counts_a_load_on_ck`` puts 5 fF more on the stand-in's
+CK and expects 16.2 fJ more within 5 %, and
+``tests/test_clock_energy.py::test_ck_pin_energy_matches_hand_calculation`` compares the figure on
+the extracted top cell at tt with C VDD^2 of the CK net (the gates of MN1, MP1, MN5 and MP5 with
+their overlaps, and CK's wiring capacitors) within the window of the clock-energy hand check. On
+the compact top cell of commit a692959 the bench gave 21.42 fJ and the hand calculation 6.759 fF,
+21.90 fJ (``signoff sim signoff/luslatch.toml energy --corner tt`` and ``handcalc.load_file`` on
+``build/extracted/comparator_top.spice``, 2026-12-26). The energy row itself moved from 338.52 to
+338.28 fJ when the ideal CK source gave way to the inverter, whose edges are slower.
+
 clock_order
 -----------
 
@@ -69,6 +87,71 @@ It prints ``dstr_ps``, STR2's rise after STR1's at VDD/2, and ``str_fall_order_p
 after STR2's. Both are rows of the project's own configuration and must be positive at every
 corner: STR2 before STR1 leaves no phase 1, and STR1 low with STR2 high would recharge TIP and TIN
 under a live latch.
+
+memory
+------
+
+The memory bench finds the flip point of the cell after a positive and after a negative decision,
+without mismatch, at every corner. Two top cells run in one transient: XP decides +2 mV before
+each trial and XN decides -2 mV. Each trial takes two cycles, the decision of the chosen sign and
+then the trial itself, and the control script moves the inputs with ``alter`` a quarter period into
+each reset half and reads the last time point at 0.975 of a period after each cycle's start, as the
+offset bench does. Cycle 0 decides like a prior decision.
+
+The first two trials lie at both ends of the range, -2 mV and +2 mV, and must decide negative and
+positive with the outputs at least VDD/2 apart. Ten halvings follow for each cell on its own, so
+the last step is 4 mV / 2^10 = 3.9 uV, and each flip point is the midpoint of the last step. A
+trial near its flip point may not have decided by the read, at ss 1.62 V often so (QP - QN was
+0.01 to 1.3 V there), and its sign then says which way the latch is leaving; the prior decisions
+must decide with the chosen sign and the full swing. The bench prints ``flip_pos_mv`` (after a
+positive decision), ``flip_neg_mv`` and ``memory_mv``, the first less the second, and
+``memory_decisions``, always 48. It prints ``memory_mv = failed`` when a prior decision comes out
+with the wrong sign or undecided, or when either end of the range does.
+
+A positive ``memory_mv`` means the cell leans toward its previous decision: after a positive
+decision a larger input is needed to decide negative. TIP and TIN left short of VDD by the reset
+do that. A negative memory leans away from the previous decision, as LN and LP left short of VDD
+by weak M10 and M11 do (Comparator design, "Decision memory"). The row ``memory`` of the project's
+own configuration holds the figure within +-0.05 mV at every corner, the plan's budget of the
+systematic offset. The offset bench's ramp cannot replace it: it reads the difference in whole
+0.05 mV steps and only after negative decisions (Design review table, T3).
+
+The tests in ``tests/test_bench_logic.py`` give the stand-in comparator a memory: it keeps its last
+decision through the reset and moves its threshold by half of ``stub_memory`` toward it. The bench
+must read both flip points within 5 uV and the memory within 8 uV for a memory of +0.2 and -0.2 mV
+(both signs, so a swap of the two cells is caught) and 0.06 mV about an offset of -0.6 mV, read
+zero without memory, read a flip point at +-1.95 mV, and fail at +-2.05 mV, with a prior decision
+of the wrong sign, with the wrong sense, with an undecided prior and without ``vcm``.
+
+sampled
+-------
+
+The sampled bench decides + + + - - + at 1 mV with each input held on 20 fF after an ideal switch
+of 100 Ohm (a ngspice ``sw`` model, 1 TOhm open), as a SAR converter's sampled inputs are held.
+Each source moves a quarter period into the reset half while the switch is closed. The switch
+closes as CK falls and opens 250 ps before STR1 rises through VDD/2 at the cell's pins, which is 90
+to 150 ps before CK rises at the corners, where the reset must be complete (Comparator design,
+"Decision memory"). The time from CK's rise to STR1's is read in cycle 0, when the switch stays
+closed, and is the same in every cycle. A 100 Ohm switch on 20 fF settles in 2 ps, so the case
+judges the cell and not the fixture (Design review table, T5).
+
+The bench prints ``wrong_decisions``, the number of the six decisions that came out with the wrong
+sign or with the outputs less than VDD/2 apart, and ``worst_held_mv``, the largest difference
+between the held input difference and the source's at STR1's rise. The row ``sampled_input`` of
+the project's own configuration holds ``wrong_decisions`` at 0 at every corner.
+
+The lead was chosen before the sizes were searched again. On the compact top cell of commit a692959
+at ss 1.62 V a lead of 100 ps decided all six right with 0.38 mV on the held inputs, 150 ps gave
+three wrong with 0.79 mV, 200 ps three wrong with 1.50 mV, and 600 ps three wrong with 13.6 mV
+(ngspice on the deck that ``signoff sim signoff/luslatch.toml sampled --corner ss_1v62`` wrote,
+with the lead changed, 2026-12-26). The lead of 250 ps catches that cell's incomplete reset, and a
+shorter one would let it pass while its reset was still moving the inputs.
+
+The tests give the stand-in a threshold of 0, +-0.9 mV (no wrong decision), +1.1 mV (the four
+positive decisions wrong) and -1.1 mV (the two negative ones), an undecided output, which counts as
+wrong, and a leak of 1 MOhm from INP, which only an open switch lets through: the bench must count
+4 wrong decisions with 5 to 20 mV on the held inputs, and none with 1 GOhm. A deck without ``vcm``
+must fail.
 
 offset
 ------

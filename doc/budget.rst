@@ -28,7 +28,7 @@ Counts of each bench
      - benches/energy.sp
      - 1 (tt)
      - 1
-     - 10
+     - 10, with CK from a bench inverter and an equal unloaded inverter beside it
      - 8 (alternating sign, after 2 cycles of settling)
    * - clock_order
      - benches/clock_order.sp
@@ -43,6 +43,19 @@ Counts of each bench
      - at most 23: 1 settling cycle and at most 22 decisions
      - at most 22: 10 coarse (both ends of +-51.2 mV, then 8 halvings to a 0.4 mV step) and at
        most 12 on a ramp of 0.05 mV steps over the last coarse step and 4 steps past it
+   * - memory
+     - benches/memory.sp
+     - 9 (every corner at 27 C, no mismatch)
+     - 1, paused twice a cycle to read the decisions and move the inputs
+     - 25, two top cells: 1 settling cycle and 12 trials of two cycles each
+     - 48: in each cell 12 prior decisions at +2 mV (XP) or -2 mV (XN) and 12 trials (both ends of
+       +-2 mV, then 10 halvings to a 3.9 uV step)
+   * - sampled
+     - benches/sampled.sp
+     - 9 (every corner at 27 C)
+     - 1
+     - 7: 1 cycle that reads the time from CK to STR1, then 6 decisions
+     - 6 (+ + + - - + at 1 mV, each input held on 20 fF)
    * - calibration (not built)
      -
      - 40 (tt, one mismatch sample each)

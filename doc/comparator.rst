@@ -162,17 +162,23 @@ Devices
 -------
 
 The sizes come from an optuna search on the extracted top cell (``luslatch search``). Each trial
-builds its design point, extracts ``comparator_top`` and runs the energy bench at tt and the delay
-bench at ss, sf, fs and ff 1.62 V through signoff. The search minimises the energy at tt plus 4 fJ
-for every ps by which the worst of those delays passes 450 ps, and a corner without a decision of
-the right sign counts as 1 ns. A mirrored device takes its partner's width, and widths snap to
-0.01 um. The number of fingers follows the width. The input pair takes 2 fingers below 8 um and 4
-from there, M5, M14, M16 and the clock drivers take one, and the other devices take two wherever a
-finger keeps at least 0.42 um. M1c, M2c, MN2, MP4 and the number of line pairs are not searched.
-The search ran with M1c and M2c at 0.5/0.15 um in one finger. They are now four fingers of 0.42 um
-at L 0.505 um, the least that an ABBA row over its mirror can hold, at the same W/L; the schematic's
-delay at ss 1.62 V moved from 303.6 to 302.7 ps with that change (``signoff sim
-signoff/luslatch.toml delay --corner ss_1v62 --schematic``, 2026-12-26).
+builds its design point, extracts ``comparator_top`` and runs through signoff the energy bench at
+tt, the delay bench at ss, sf, fs and ff 1.62 V and the memory bench at every corner. The search
+minimises the energy at tt plus the CK pin's energy, with 4 fJ added for every ps by which the worst
+of those delays passes 450 ps (a corner without a decision of the right sign counts as 1 ns), 400 fJ
+for every mV by which the worst memory passes 0.05 mV, and 10 fJ for every fJ by which the CK pin's
+energy passes 22.5 fJ. Trial 0 is the design point, and chosen points given with ``--points`` follow
+it. A trial is marked accepted only where it meets the energy, delay, memory and CK rows and its sum
+of the two energies is no higher than trial 0's (Design review table, T2). The noise and offset
+benches are not in the loop; they ran on the chosen point in the signoff run. A mirrored device
+takes its partner's width, and widths snap to 0.01 um. The number of fingers follows the width. The
+input pair takes 2 fingers below 8 um and 4 from there, M5, M14, M16 and the clock drivers take one,
+and the other devices take two wherever a finger keeps at least 0.42 um. M1c, M2c, MN2, MP4 and the
+number of line pairs are not searched. The searches e1 and e2 ran with M1c and M2c at 0.5/0.15 um in
+one finger. They are now four fingers of 0.42 um at L 0.505 um, the least that an ABBA row over its
+mirror can hold, at the same W/L; the schematic's delay at ss 1.62 V moved from 303.6 to 302.7 ps
+with that change (``signoff sim signoff/luslatch.toml delay --corner ss_1v62 --schematic``,
+2026-12-26). The searches f1 to f4 of the repairs ran with the four fingers.
 
 The input pair is held at or above 0.75 um2 (5 um at L 0.15 um). That floor scales the first
 point's offset of 6.92 mV at 2.1 um2 as 1/sqrt(W L) to the sizing target of 11.6 mV sigma (Design
@@ -195,10 +201,10 @@ size are in the Sizing record ("Second structure").
      - 1.68 / 0.505 / 4
      - standard
    * - M3, M4
-     - 0.84 / 0.15 / 2
+     - 1.05 / 0.15 / 2
      - standard
    * - M5
-     - 4.5 / 0.15 / 1
+     - 3.5 / 0.15 / 1
      - standard
    * - M6, M7
      - 1.3 / 0.15 / 2
@@ -207,13 +213,13 @@ size are in the Sizing record ("Second structure").
      - 0.84 / 0.15 / 2
      - standard
    * - M10, M11
-     - 0.84 / 0.15 / 2
+     - 0.65 / 0.15 / 1
      - standard
    * - M12, M13
-     - 0.84 / 0.15 / 2
+     - 0.6 / 0.15 / 1
      - standard
    * - M14, M16
-     - 0.5 / 0.15 / 1
+     - 0.42 / 0.15 / 1
      - standard
    * - M15, M17
      - 1.5 / 0.15 / 2
@@ -250,6 +256,25 @@ The delay bench measures every decision after one of the same sign and after one
 sign, at every corner, and a wrong decision fails the run (Benches, "delay"). Because the search
 runs the same bench and counts such a corner as undecided, a point with memory ranks far behind
 one without.
+
+The delay bench reads only whether a decision at 1 mV comes out right. A reset that leaves TIP and
+TIN a few millivolts short of VDD, and apart, passes it and still moves the flip point. The second
+structure's compact top cell did that at ss 1.62 V: STR1 fell 271 ps after STR2, TIP and TIN began
+the next decision 17 to 34 mV low, and the flip point moved 0.49 mV with the previous decision
+(Design review table, V2). The memory bench therefore finds the flip point after a positive and
+after a negative decision, without mismatch, by bisection to 3.9 uV, and the row ``memory`` holds
+their difference within +-0.05 mV at every corner (Benches, "memory"). The sampled bench decides at
+1 mV with each input held on 20 fF after a sampling switch. There TIP and TIN, still rising when the
+switch opens, pull the held inputs through the input pair's gate-drain capacitance, and the row ``sampled_input`` counts its wrong
+decisions (Benches, "sampled").
+
+Three sizes complete the reset. MN3, the NMOS of STR1's inverter, went from 0.6 to 1.2 um, so STR1
+falls sooner after STR2 and M3 and M4 have more of the reset. M3 and M4 went from 0.84 to 1.05 um.
+M10 and M11 went from 0.84 um in two fingers to 0.65 um in one, which costs less and still clears
+LN and LP: at 0.6 um (trial 1 of search f1) the memory turned negative at -40 C, -0.051 mV at ss
+1.62 V and -0.070 mV at sf 1.62 V. At the committed point the memory lies within +-0.004 mV at every corner and at
+ss 1.62 V -40 C and ff 1.62 V 125 C, and no sampled decision comes out wrong (Sizing record,
+"Repairs of the second structure").
 
 The first structure showed memories of both signs. Its M3 and M4 at 0.7 um favoured the opposite
 of the previous decision (attempt m02), and weak output precharge (M10 and M11 at 1.0 or 1.2 um,
@@ -315,7 +340,9 @@ layout). The energy bench counts the charge from VDD and from VCLK.
      - connected to the comparator; VSS also serves the clock drivers
    * - CK
      - input
-     - system clock
+     - system clock; at the committed point the CK net carries 6.75 fF (gates with their overlaps
+       and wiring, by the clock-energy hand calculation), and the energy bench draws 21.4 fJ a
+       cycle at tt for it ("Figures")
    * - STR1, STR2
      - output
      - the clocks where they reach the comparator, brought out for the benches to read
@@ -385,7 +412,7 @@ Every clock device has L 0.15 um and one finger, with the widths of the design p
      - STR1
      - S1B
      - VSS
-     - 0.6
+     - 1.2
      - STR1 inverter
    * - MP3
      - PMOS
@@ -437,8 +464,10 @@ Every clock device has L 0.15 um and one finger, with the widths of the design p
      - 1.3
      - STR2 inverter
 
-CK is an ideal source in the benches, so gates on CK cost VCLK nothing and the devices that CK
-drives can be wide. Gates on STR1, STR2 and the inner nodes cost C VDD^2 a cycle each. The late
+CK's load is charged by whatever drives the pin, not by VCLK, so the energy row does not count it.
+The energy bench drives CK through a bench inverter and prints that energy beside the row, and a
+row of the project's own holds it at most 22.5 fJ at tt, so the devices on CK cannot grow for free
+(Benches, "energy"). Gates on STR1, STR2 and the inner nodes cost C VDD^2 a cycle each. The late
 input DP takes the NAND's NMOS next to the output, because the NMOS on CK has then already emptied
 X2.
 The NOR's PMOS and MN3 make STR1's fall, so they set the gap after STR2's fall. M3 and M4 stay off
@@ -581,21 +610,20 @@ run again.
 Energy
 ------
 
-The energy row is missed by 38.5 fJ. The sizes come from searches on the extracted top cell over
-three earlier layouts, and the least energy of any searched point that met the delay row was
-340.4 fJ (Sizing record, "Second structure"). The compact redraw of the layout took the committed
-point from 342.4 to 338.5 fJ without a new search (Layout record, "Compact top cell"). The searches traded about 1 fJ for each ps at ss 1.62 V near the
-committed point, so meeting both rows would need about 40 ps more at ss 1.62 V from a change that
-costs no energy.
+The energy row is missed by 18.65 fJ. The committed point comes from four searches on the
+extracted compact top cell, which also completed the reset ("Decision memory"); the least energy
+of any trial that met the delay row was 318.67 fJ, and 300 fJ would need 20 to 50 ps more at ss
+1.62 V from a change that costs no energy, where the point has 5.9 ps left (Sizing record,
+"Repairs of the second structure"). The CK pin's energy, 21.4 fJ, lies outside the row.
 
-The extraction adds most of what remains above the schematic. The seed point of the searches drew
-228.5 fJ on its schematic and 316.8 fJ on the extracted top cell. The signal nets that switch every
-cycle carry, on the committed layout, in the extracted top cell, TIP 6.3 fF, TIN 6.3 fF, TAIL 6.6
-fF, STR1 3.5 fF, STR2 2.8 fF, S1B and S2B 2.2 fF together, LP and LN 2.5 fF and QP and QN 0.6 fF of
+The extraction adds most of what remains above the schematic. The signal nets that switch every
+cycle carry, on the committed layout, in the extracted top cell, TIP 6.0 fF, TIN 6.1 fF, TAIL 6.4
+fF, STR1 3.6 fF, STR2 2.5 fF, S1B and S2B 2.2 fF together, LP and LN 2.5 fF and QP and QN 0.5 fF of
 wiring (``luslatch wiring`` in the CI run of "Figures"), against the bounds of the Comparator
-layout ("Wiring capacitance per net").
-About 40 % of the energy is the clock's: the gates of M3 to M5 and M10 to M13, the clock drivers'
-own nets, and their wiring.
+layout ("Wiring capacitance per net"). On the cell before the compact redraw every net's wiring
+halved, with TIP and TIN at 3 fF, took 38.6 fJ off (Design review table, V1), which would bring the
+committed point near 280 fJ. About 40 % of the energy is the clock's: the gates of M3 to M5 and M10
+to M13, the clock drivers' own nets, and their wiring.
 
 Offset
 ------

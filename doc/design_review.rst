@@ -473,21 +473,54 @@ that measured that cell before the repairs were filed.
        about 12 fJ.
      - high
      - The compact top cell redraws the input block, the latch block's LN and STR2 wiring and the
-       clock drivers: 338.5 fJ. Eight of ten wiring bounds stay missed (row T1), and the row stays
-       open for the repair that sizes on this cell.
+       clock drivers: 338.5 fJ. Eight of ten wiring bounds stay missed (row T1). The repair of the
+       reset sized on this cell again: 320.5 fJ, the best of three recorded searches (Sizing
+       record, "Repairs of the second structure"). Sizing trades 0.35 to 0.7 fJ a ps at ss 1.62 V
+       and the point has 18 ps left, so the rest must come from the wiring bounds.
      - the energy bench in ``signoff run signoff/luslatch.toml``; ``luslatch wiring`` in ``make
        extract``; the pending rows ``luslatch:spec:energy`` and ``unmet:plan:wiring``
      - open
+   * - V2
+     - The reset is incomplete at ss 1.62 V: STR1 falls 271 ps after STR2, so at the next CK rise
+       TIP and TIN are 17 to 34 mV short of VDD and about 16 mV apart, set by the last decision.
+       Without mismatch the cell shows 0.28 mV of memory (0.47 mV at -40 C, 0.054 mV at sf 1.62
+       V), and with each input held on 20 fF after a sampling switch, + + + - - + at 1 mV was
+       decided + - + - + -. The schematic does not show it; it comes from the extracted wiring.
+     - high
+     - MN3 at 1.2 um lets STR1 fall sooner after STR2, and M3/M4 at 1.05 um charge TIP and TIN
+       faster. M10/M11 at 0.65 um in one finger keep LN and LP from the opposite lean that M10 at
+       0.6 um showed at -40 C. M5 (3.5 um), M12/M13 (0.6 um in one finger) and M14/M16 (0.42 um)
+       then took back the energy. Memory within +-0.004 mV at every corner, and at ss 1.62 V -40 C
+       and ff 1.62 V 125 C; no wrong decision with sampled inputs at any corner.
+     - the rows ``memory`` and ``sampled_input`` in ``signoff run signoff/luslatch.toml`` at every
+       corner; their stand-in cases in ``tests/test_bench_logic.py``; the crossings run of the
+       Sizing record ("Repairs of the second structure")
+     - closed
    * - V3
      - The extracted top cell reads -0.165 mV without mismatch against the 0.05 mV budget, so every
        -0.1 mV decision comes out wrong and the slope row cannot pass.
      - high
      - A capacitor study showed the offset moves 7 mV a fF of TIP's coupling to VSS and 13 mV a fF
        to a strobe. The TIN/TIP twist's li1 bridge carries 0.07 fF more to the substrate than its
-       met1 bridge; TIP's met1 bar runs on 0.75 um along the axis, tuned on the bench: -0.025 mV.
+       met1 bridge; TIP's met1 bar runs on along the axis, tuned on the bench: 0.75 um gave
+       -0.025 mV at a692959, and at the repaired point 0.29 um gives -0.002 mV (memory bench at tt
+       without mismatch; 0.25 um gave -0.025 and 0.33 um +0.021 mV).
      - ``tests/test_systematic_offset.py::test_extracted_top_cell_holds_the_systematic_offset_budget``;
        the seed point, which reads +0.275 mV, is a listed miss (``::test_seed_point_holds_the_systematic_offset_budget``)
      - closed for the committed point; open for other points, whose stub must be tuned again
+   * - V4
+     - The CK pin carries 6.86 fF of extracted load, charged by the benches' ideal source, so no
+       figure counts it (about 22 fJ at 1.8 V), and a search can widen the devices on CK for free.
+     - medium
+     - The energy bench drives CK through a bench inverter on its own source and prints
+       ``ck_energy_fj``, the charge of that source less an unloaded inverter's; the row keeps its
+       definition. A row of the project's own, ``ck_energy``, holds it at most 22.5 fJ at tt, and
+       the search adds it to the objective. The committed point draws 21.41 fJ, and the hand
+       calculation of the CK net gives 21.90 fJ at a692959 (Benches, "energy").
+     - the row ``ck_energy`` in ``signoff run signoff/luslatch.toml``;
+       ``tests/test_bench_logic.py::test_ck_energy_counts_a_load_on_ck``;
+       ``tests/test_clock_energy.py::test_ck_pin_energy_matches_hand_calculation``
+     - closed
    * - V5
      - The input pair is drawn AABB over BBAA (a cross quad), while the specification, the layout
        manual, the pending list and row L2 say ABBA over BAAB.
@@ -514,19 +547,25 @@ that measured that cell before the repairs were filed.
      - Minimising energy with the CK pin's energy beside it does not stop cost moving onto CK, since
        the row and the acceptance rule read the row alone.
      - medium
-     - A row of the project's own on ``ck_energy_fj``, part of the next repair. The compact top cell
-       lowered the CK pin's extracted load from 6.862 to 6.762 fF (Clock drivers and top cell
-       layout).
-     - none yet
-     - open: the CK energy row is not built
+     - The row ``ck_energy`` (row V4), and ``luslatch search`` marks a trial accepted only where
+       it meets every searched row and the energy plus the CK pin's energy is no higher than trial
+       0's. The compact top cell lowered the CK pin's extracted load from 6.862 to 6.762 fF (Clock
+       drivers and top cell layout).
+     - ``tests/test_search.py::test_meets_only_where_the_sum_does_not_rise`` (the sum at the
+       reference and just above it), ``::test_the_first_enqueued_trial_sets_the_reference`` and
+       ``::test_objective_weighs_the_ck_energy_past_its_bound``; the row ``ck_energy``
+     - closed
    * - T3
      - The offset bench's ramp cannot resolve a 0.05 mV memory bound and finds the flip point only
        after negative decisions.
      - medium
-     - The memory bench of the next repair bisects each flip point to 0.005 mV after a decision of
-       the chosen sign.
-     - none yet
-     - open: the memory bench is not built
+     - The memory bench bisects each flip point over +-2 mV to 3.9 uV, after a decision of the
+       chosen sign before every trial, in two top cells of one transient, and prints both points
+       and their difference (Benches, "memory").
+     - the row ``memory``; ``tests/test_bench_logic.py::test_memory_reads_both_flip_points`` (a
+       memory of +0.2 and -0.2 mV, and 0.06 mV about an offset), and the cases past the range, with
+       a prior of the wrong sign, an undecided prior and the wrong sense
+     - closed
    * - T4
      - M1c/M2c in one 0.5 um finger cannot be common-centroid, and drawing them later adds 1 to 2 fF
        on TIP and TIN against a met energy row.
@@ -541,6 +580,10 @@ that measured that cell before the repairs were filed.
      - The sampled-input case at ss 1.62 V would judge the fixture switch's settling as much as the
        cell.
      - low
-     - An ideal switch of about 100 Ohm opened a fixed lead before STR1, in the next repair.
-     - none yet
-     - open: the sampled-input case is not built
+     - The sampled bench holds each input on 20 fF after a 100 Ohm ``sw`` switch, which settles
+       in 2 ps, opened 250 ps before STR1 rises through VDD/2 at the cell's pins (Benches,
+       "sampled").
+     - the row ``sampled_input``; ``tests/test_bench_logic.py::test_sampled_switch_opens_before_str1``,
+       ``::test_sampled_counts_decisions_past_the_threshold`` and the cases of a leak and of an
+       undecided output
+     - closed

@@ -1757,3 +1757,246 @@ point at 300 fJ would have to find about 40 ps there. The input block's wiring (
 and TIN together above the 3 fF goal, and TAIL) is the one lever left that costs no device; the
 clock energy (about 40 % of the total) is set by the clocked devices the structure needs (M3 to
 M5, M10 to M13) and the drivers' inner nets.
+
+Repairs of the second structure
+-------------------------------
+
+The compact top cell of commit a692959 (trial 0 of record e1) left its reset incomplete at ss 1.62
+V, with 0.49 mV of memory by the memory bench and three of the six sampled decisions wrong, and it
+charged its CK pin from the benches' ideal source (Design review table, V2 and V4). Four searches
+of 2026-12-26, f1 to f4, sized it again on the compact layout with ``luslatch search``. Each trial
+built its point in its own copy of the project and ran through signoff the energy bench at tt, with
+the CK pin's energy, the delay bench at ss, sf, fs and ff 1.62 V and the memory bench at all nine
+corners, on six cores, in about 2.5 minutes. The objective and the acceptance rule are those of the
+Comparator design ("Devices"). Trial 0 of each search is its design point, and every later trial is
+a point chosen from the figures of the trials before and given with ``--points``; optuna's own
+proposals were not run. No trial was marked accepted, because none meets the energy row. Noise and
+offset were run on no trial; the signoff run measured them on the committed point (Comparator
+design, "Figures").
+
+The table gives every trial, with its changes from the point of a692959 (widths in um). The delay
+is the slowest of the four searched corners, which was ss 1.62 V in every trial, and the memory is
+the largest in magnitude over the nine corners, with its corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - trial
+     - changes from a692959
+     - energy, fJ
+     - CK pin, fJ
+     - delay, ps
+     - memory, mV
+   * - f1 0
+     - none
+     - 338.28
+     - 21.42
+     - 440.2
+     - +0.488 (ss 1.62 V)
+   * - f1 1
+     - M3 1.05, M10 0.6, M14 0.42, MN3 1.2
+     - 330.95
+     - 21.41
+     - 428.3
+     - -0.031 (ss 1.62 V)
+   * - f1 2
+     - f1 1 with M5 4.0, M15 1.2
+     - 322.43
+     - 21.41
+     - 448.9
+     - -0.016 (ss 1.62 V)
+   * - f1 3
+     - f1 1 with M15 1.3
+     - 328.31
+     - 21.41
+     - 436.1
+     - -0.020 (ss 1.62 V)
+   * - f1 4
+     - f1 1 with M5 4.0, MP6 1.0
+     - 326.16
+     - 21.40
+     - 441.3
+     - -0.023 (ss 1.62 V)
+   * - f1 5
+     - f1 1 with M15 1.2, MN5 0.6
+     - 326.90
+     - 19.50
+     - 442.6
+     - -0.012 (ss 1.62 V)
+   * - f1 6
+     - f1 1 with M10 0.5
+     - 326.14
+     - 21.41
+     - 432.2
+     - -0.148 (ss 1.62 V)
+   * - f1 7
+     - f1 2 with MP3 1.2
+     - 319.39
+     - 21.27
+     - 455.9
+     - -0.012 (ss 1.62 V)
+   * - f2 0
+     - M5 LVT
+     - 341.62
+     - 21.42
+     - 428.6
+     - +0.473 (ss 1.62 V)
+   * - f2 1
+     - M3 1.05, M5 3.5 LVT, M10 0.7, M14 0.42, MN3 1.2
+     - 330.67
+     - 21.41
+     - 434.9
+     - +0.012 (ss 1.62 V)
+   * - f2 2
+     - f2 1 with M10 0.65
+     - 328.41
+     - 21.41
+     - 434.8
+     - -0.012 (sf 1.62 V)
+   * - f2 3
+     - f2 2 with M15 1.3
+     - 325.79
+     - 21.41
+     - 443.3
+     - -0.004 (sf 1.62 V)
+   * - f2 4
+     - f2 2 with M5 3.2 LVT
+     - 325.70
+     - 21.41
+     - 440.9
+     - -0.008 (sf 1.62 V)
+   * - f2 5
+     - f2 2 with MN5 0.6
+     - 328.94
+     - 19.50
+     - 436.8
+     - -0.012 (sf 1.62 V)
+   * - f2 6
+     - f2 2 with MP3 1.3
+     - 326.45
+     - 21.27
+     - 438.3
+     - -0.008 (sf 1.62 V)
+   * - f2 7
+     - f2 2 with M3 0.95, MN3 1.4
+     - 328.78
+     - 21.40
+     - 435.1
+     - +0.012 (ss 1.62 V)
+   * - f3 0
+     - M5 LVT (as f2 0)
+     - 341.62
+     - 21.42
+     - 428.6
+     - +0.473 (ss 1.62 V)
+   * - f3 1
+     - f2 2 with M12 0.6
+     - 320.68
+     - 21.41
+     - 443.7
+     - -0.008 (sf 1.62 V)
+   * - f3 2
+     - f2 2 with M12 0.7
+     - 322.46
+     - 21.41
+     - 443.3
+     - -0.008 (sf 1.62 V)
+   * - f3 3
+     - f3 1 with MP6 1.0
+     - 319.33
+     - 21.40
+     - 444.8
+     - -0.008 (sf 1.62 V)
+   * - f4 0
+     - f3 1 with M5 standard (the committed point, before the last tuning of TIP's stub)
+     - 318.67
+     - 21.41
+     - 446.5
+     - -0.008 (sf 1.62 V)
+   * - f4 1
+     - f4 0 with M5 4.0
+     - 322.55
+     - 21.41
+     - 436.5
+     - -0.008 (sf 1.62 V)
+   * - f4 2
+     - f4 0 with M5 4.5
+     - 326.15
+     - 21.41
+     - 425.9
+     - -0.008 (sf 1.62 V)
+   * - f4 3
+     - f4 0 with M5 5.0
+     - 330.37
+     - 21.41
+     - 420.2
+     - -0.008 (sf 1.62 V)
+
+f1 and f4 draw M1, M2, M6 and M7 as LVT, f2 and f3 M5 as well, so trial 0 of f2 and f3 is the
+point of a692959 with an LVT tail. Search f3 ended after trial 3 when the machine stopped, and its
+fourth chosen point (M12 0.5 um with M1 7.5 um) was not run. The layouts of f1 to f3 had TIP's stub
+(Design review table, V3) at 0.75 um, tuned for a692959, and f4 at 0.37 um, tuned for f3 1; a
+systematic offset makes one sign of the delay bench's input smaller, so the delays of f1 to f3 are
+up to 12 ps longer than those of the same point with its own stub. Single changes were also run on
+scratch copies before f2, to choose its points; their logs were not kept, and their figures are not
+given here.
+
+The reset came first. MN3 at 1.2 um lets STR1 fall sooner after STR2, and M3 and M4 at 1.05 um
+charge TIP and TIN faster; together they took the memory at ss 1.62 V from +0.49 to -0.031 mV (f1
+1). M10 and M11 at 0.6 um in one finger saved 7 fJ but left LN and LP low enough to turn the memory
+negative at -40 C (-0.051 mV at ss 1.62 V and -0.070 mV at sf 1.62 V, ``signoff sim`` of the memory
+bench with ``--at temp=-40`` on a build of f1 1, whose log was not kept), and at 0.5 um (f1 6)
+already at 27 C, so they stay at 0.65 um. M12 and M13 at 0.6 um in one finger saved 7.7 fJ for 9 ps (f3 1 against f2 2).
+
+The tail decided the flavour. With TIP's stub tuned for each, M5 at 3.5 um as LVT drew 320.51 fJ and
+took 432.1 ps at ss 1.62 V (``signoff run signoff/luslatch.toml -j 6`` on the working tree, stopped
+after the energy and delay benches), and as a standard device 318.67 fJ and 446.5 ps (f4 0). The
+LVT tail buys 14 ps for 1.9 fJ, a better trade than widening the standard tail (0.39 fJ a ps from
+3.5 to 4.0 um, f4 1), but the delay row is met without it, and the plan draws a device as LVT only
+where the delay row needs it (Comparator design, "Device flavours"). The committed point is f4 0 with
+TIP's stub at 0.29 um, which reads -0.002 mV at tt without mismatch.
+
+Crossings
+~~~~~~~~~
+
+The committed point was run at the crossings of the ranges, slow and cold and fast and hot at the low
+supply, outside CI: ``signoff sim signoff/luslatch.toml BENCH --corner ss_1v62 --at temp=-40``
+and the same at ff_1v62 with ``temp=125``, 2026-12-26, on the extracted top cell of the committed
+point. The delay at these temperatures is part of every signoff run (stretch row
+delay_temperature), and the figures below are from the CI run of "Figures" of the Comparator
+design. The cell has no passive device, so no crossing of passives against transistors applies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - ss 1.62 V, -40 C
+     - ff 1.62 V, 125 C
+   * - delay (stretch row delay_temperature)
+     - 477.7 ps, over 450 ps
+     - 255.4 ps
+   * - memory
+     - -0.004 mV (flip points +0.107 and +0.111 mV)
+     - 0.000 mV (flip points -0.018 mV)
+   * - sampled
+     - no wrong decision; 0.34 mV on the held inputs
+     - no wrong decision; 0.08 mV on the held inputs
+   * - clock_order
+     - dSTR 169.9 ps; STR1 falls 239.4 ps after STR2
+     - dSTR 112.9 ps; STR1 falls 144.4 ps after STR2
+
+The energy row
+~~~~~~~~~~~~~~
+
+The energy row stays out of reach by sizing on the compact layout. The least energy of a trial that
+met the delay row at the searched corners was 322.43 fJ in f1 (trial 2), 325.70 fJ in f2 (trial
+4), 319.33 fJ in f3 (trial 3) and 318.67 fJ in f4 (trial 0); the committed point draws 318.65 fJ
+in CI. Near the committed point the searches traded 0.39 to 0.87 fJ for each ps at ss 1.62 V (the
+tail from 3.5 to 4.0 um 0.39 fJ a ps, M12 from 0.6 um to 0.84 um in two fingers 0.87 fJ a ps), and
+the point has 5.9 ps left there, so 300 fJ would need 20 to 50 ps from a change that costs
+no energy. The wiring is that change. The committed point's extracted wiring is TIP and TIN 6.0 fF
+each against a bound of 3.1 fF, LP and LN 2.5 against 1.3, STR1 3.6 against 1.7, STR2 2.5 against
+1.5, S1B and S2B 2.2 against 1.2 and TAIL 6.4 against 5.3 fF (``luslatch wiring``), and on the
+cell before the compact redraw every net's wiring halved, with TIP and TIN at 3 fF, took 38.6 fJ
+off (Design review table, V1). At that rate the committed point would draw about 280 fJ with the
+wiring bounds met, so the row stays open on them (pending row ``unmet:plan:wiring``).

@@ -41,7 +41,7 @@ def main(argv=None):
     sources.add_argument("--out", default="build")
     record = commands.add_parser("dstr", help="record the extracted top cell's dSTR at every corner in the design point")
     record.add_argument("design", nargs="?", default="designs/comparator.toml")
-    sizing = commands.add_parser("search", help="optuna search of the widths on the extracted top cell")
+    sizing = commands.add_parser("search", help="optuna search of the widths on the extracted top cell, from the design point as trial 0")
     sizing.add_argument("design", nargs="?", default="designs/comparator.toml")
     sizing.add_argument("--trials", type=int, required=True)
     sizing.add_argument("--seed", type=int, required=True)
@@ -49,7 +49,7 @@ def main(argv=None):
     sizing.add_argument("--cores", default="0", help="cores for the bench runs of a trial, e.g. 0,1")
     sizing.add_argument("--record", required=True, help="JSON-lines file that every trial is appended to")
     sizing.add_argument("--work", default="build/search")
-    sizing.add_argument("--start", action="store_true", help="the first trial takes the design point's own widths")
+    sizing.add_argument("--points", help="JSON-lines file of chosen points, each the widths that differ from the design point, tried after it")
     wires = commands.add_parser("wiring", help="print each bounded net's wiring capacitance in the extracted top cell")
     wires.add_argument("netlist", help="the extracted comparator_top, such as build/extracted/comparator_top.spice")
     wires.add_argument("--prefix", default="xc_", help="prefix of the comparator's inner nets (default xc_)")
@@ -108,7 +108,18 @@ def _search(args):
     def evaluator(text, number):
         return search.evaluate(text, Path(args.work) / f"trial_{number:04d}", root, cores, python=sys.executable)
 
-    enqueue = [search.widths_of(base)] if args.start else []
+    # the design point is always trial 0: its sum of energy and CK energy is the one no accepted trial may raise
+    enqueue = [search.widths_of(base)]
+    if args.points:
+        try:
+            enqueue += search.read_points(Path(args.points).read_text(), enqueue[0])
+        except (OSError, search.SearchError) as error:
+            print(f"luslatch: search: {error}", file=sys.stderr)
+            return 2
+    if args.trials < len(enqueue):
+        print(f"luslatch: search: --trials {args.trials} is fewer than the design point and its {len(enqueue) - 1} chosen points",
+              file=sys.stderr)
+        return 2
     study = search.run(base, args.trials, args.seed, evaluator, args.record, lvt, enqueue)
     best = study.best_trial
     print(f"best trial {best.number}: objective {best.value:.1f}")

@@ -8,9 +8,10 @@ ROOT = Path(__file__).resolve().parent.parent
 STUB = ROOT / "tests" / "cases" / "stub_comparator.spice"
 
 
-def stub_deck(bench, tdp, tdn, sense=1, offset=0.0, rest=0, noise=0.0):
+def stub_deck(bench, tdp, tdn, sense=1, offset=0.0, rest=0, noise=0.0, memory=0.0, leak=1e15, cck=1e-18):
     params = {"stub_tdp": tdp, "stub_tdn": tdn, "stub_sense": sense, "stub_offset": offset,
-              "stub_rest": rest, "stub_noise": noise}
+              "stub_rest": rest, "stub_noise": noise, "stub_memory": memory, "stub_leak": leak,
+              "stub_cck": cck}
     deck = f"* {bench} on the stand-in comparator\n" + spice.header("tt", 1.8, params=params)
     deck += ".option seed=1\n"
     deck += (ROOT / "cells" / "clockgen.spice").read_text()
@@ -158,3 +159,102 @@ def test_noise_with_wrong_sense_gives_no_figure(tmp_path):
 def test_noise_with_an_undecided_output_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         run_noise(tmp_path, tdp=1.1e-9, noise=0.5e-3)
+
+
+# memory bench
+
+@pytest.mark.parametrize("offset_mv, memory_mv", [(0.3, 0.2), (0.3, -0.2), (-0.6, 0.06)])
+def test_memory_reads_both_flip_points(tmp_path, offset_mv, memory_mv):
+    values = run_bench("memory", tmp_path, 150e-12, 150e-12, offset=offset_mv * 1e-3, memory=memory_mv * 1e-3)
+    assert values["flip_pos_mv"] == pytest.approx(offset_mv + memory_mv / 2, abs=0.005)
+    assert values["flip_neg_mv"] == pytest.approx(offset_mv - memory_mv / 2, abs=0.005)
+    assert values["memory_mv"] == pytest.approx(memory_mv, abs=0.008)
+    assert values["memory_decisions"] == 48
+
+
+def test_memory_without_memory_reads_zero(tmp_path):
+    values = run_bench("memory", tmp_path, 150e-12, 150e-12, offset=0.5e-3)
+    assert values["memory_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("offset_mv", [1.95, -1.95])
+def test_memory_flip_point_just_inside_the_range_is_read(tmp_path, offset_mv):
+    values = run_bench("memory", tmp_path, 150e-12, 150e-12, offset=offset_mv * 1e-3)
+    assert values["flip_pos_mv"] == pytest.approx(offset_mv, abs=0.005)
+
+
+@pytest.mark.parametrize("offset_mv", [2.05, -2.05])
+def test_memory_flip_point_past_the_range_fails(tmp_path, offset_mv):
+    with pytest.raises(spice.SimulationError):
+        run_bench("memory", tmp_path, 150e-12, 150e-12, offset=offset_mv * 1e-3)
+
+
+def test_memory_with_a_prior_decision_of_the_wrong_sign_fails(tmp_path):
+    # after a positive decision the threshold stands at 1.9 + 0.2 mV, past the +2 mV prior, so the
+    # second positive prior decides negative
+    with pytest.raises(spice.SimulationError):
+        run_bench("memory", tmp_path, 150e-12, 150e-12, offset=1.9e-3, memory=0.4e-3)
+
+
+def test_memory_with_wrong_sense_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        run_bench("memory", tmp_path, 150e-12, 150e-12, sense=-1)
+
+
+def test_memory_with_an_undecided_prior_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        run_bench("memory", tmp_path, 1.1e-9, 150e-12)
+
+
+def test_memory_without_vcm_fails(tmp_path):
+    deck = stub_deck("memory", 150e-12, 150e-12)
+    lines = [line for line in deck.split("\n") if not line.startswith(".param vcm=")]
+    assert len(lines) == deck.count("\n")
+    with pytest.raises(spice.SimulationError):
+        spice.run("\n".join(lines), tmp_path)
+
+
+# sampled-input bench
+
+@pytest.mark.parametrize("offset_mv, wrong", [(0.0, 0), (0.9, 0), (-0.9, 0), (1.1, 4), (-1.1, 2)])
+def test_sampled_counts_decisions_past_the_threshold(tmp_path, offset_mv, wrong):
+    # + + + - - + at 1 mV: a threshold past +1 mV turns the four positive decisions, past -1 mV the two negative
+    values = run_bench("sampled", tmp_path, 150e-12, 150e-12, offset=offset_mv * 1e-3)
+    assert values["wrong_decisions"] == wrong
+
+
+def test_sampled_counts_an_undecided_output_as_wrong(tmp_path):
+    values = run_bench("sampled", tmp_path, 1.1e-9, 150e-12)
+    assert values["wrong_decisions"] == 4
+
+
+def test_sampled_switch_opens_before_str1(tmp_path):
+    # 1 MOhm from INP drains 20 fF by about 10 mV in the 250 ps that the switch stands open, which only an
+    # open switch lets through; 100 Ohm would hold INP within microvolts
+    values = run_bench("sampled", tmp_path, 150e-12, 150e-12, leak=1e6)
+    assert values["wrong_decisions"] == 4
+    assert 5 < values["worst_held_mv"] < 20
+
+
+def test_sampled_with_a_leak_too_small_to_matter_decides_right(tmp_path):
+    values = run_bench("sampled", tmp_path, 150e-12, 150e-12, leak=1e9)
+    assert values["wrong_decisions"] == 0
+    assert values["worst_held_mv"] < 0.1
+
+
+def test_sampled_without_vcm_fails(tmp_path):
+    deck = stub_deck("sampled", 150e-12, 150e-12)
+    lines = [line for line in deck.split("\n") if not line.startswith(".param vcm=")]
+    assert len(lines) == deck.count("\n")
+    with pytest.raises(spice.SimulationError):
+        spice.run("\n".join(lines), tmp_path)
+
+
+# the CK pin's energy
+
+def test_ck_energy_counts_a_load_on_ck(tmp_path):
+    # 5 fF more on CK is 5 fF * (1.8 V)^2 = 16.2 fJ a cycle, within the bench inverter's own part
+    bare = run_bench("energy", tmp_path / "bare", 150e-12, 150e-12)
+    loaded = run_bench("energy", tmp_path / "loaded", 150e-12, 150e-12, cck=5e-15)
+    assert loaded["ck_energy_fj"] - bare["ck_energy_fj"] == pytest.approx(16.2, rel=0.05)
+    assert loaded["energy_fj"] == pytest.approx(bare["energy_fj"], rel=0.02)

@@ -97,3 +97,18 @@ def test_extracted_clock_energy_matches_hand_calculation(tmp_path):
     values = spice.run(deck, tmp_path)
     simulated = values["energy_str_load_fj"] * 1e-15
     assert handcalc.agrees(simulated, hand), f"simulated {simulated * 1e15:.1f} fJ, hand {hand * 1e15:.1f} fJ"
+
+
+TOP = ROOT / "build" / "extracted" / "comparator_top.spice"
+
+
+def test_ck_pin_energy_matches_hand_calculation(tmp_path):
+    """The energy bench's ck_energy_fj on the extracted top cell at tt against C * VDD^2 of the CK
+    net: the gates of MN1, MP1, MN5 and MP5 with their overlaps, and CK's wiring capacitors."""
+    assert TOP.is_file(), f"{TOP} is missing: run `make extract` first"
+    vdd = 1.8
+    _, hand = handcalc.load_file(TOP, ["CK"], vdd)
+    deck = "* CK pin energy of the extracted top cell\n" + spice.header("tt", vdd) + TOP.read_text()
+    values = spice.run(deck + spice.bench_body(ROOT / "benches" / "energy.sp"), tmp_path)
+    simulated = values["ck_energy_fj"] * 1e-15
+    assert handcalc.agrees(simulated, hand), f"simulated {simulated * 1e15:.2f} fJ, hand {hand * 1e15:.2f} fJ"

@@ -93,36 +93,80 @@ def test_worst_delay_either_order(first, second):
 
 
 def test_an_undecided_corner_counts_past_the_half_period():
-    outcome = Outcome(energy_fj=250.0, delay_ps={"ss_1v62": 400.0, "fs_1v62": None},
-                      reason="delay at fs_1v62: no decision of the right sign")
-    assert outcome.worst_delay() is None and not outcome.feasible() and not outcome.meets()
-    assert search.objective(outcome) == pytest.approx(250.0 + search.PS_WEIGHT * (search.UNDECIDED_PS - 450.0))
+    found = Outcome(energy_fj=250.0, delay_ps={"ss_1v62": 400.0, "fs_1v62": None}, ck_energy_fj=20.0,
+                    memory_mv={"tt": 0.0}, reason="delay at fs_1v62: no decision of the right sign")
+    assert found.worst_delay() is None and not found.feasible() and not found.meets()
+    assert search.objective(found) == pytest.approx(270.0 + search.PS_WEIGHT * (search.UNDECIDED_PS - 450.0))
 
 
-@pytest.mark.parametrize("reason", ["build: refused", "design point: M6 at 9 um", "energy at tt: no figure"])
-def test_a_failed_build_or_energy_is_infeasible(reason):
-    assert search.objective(Outcome(energy_fj=250.0, delay_ps={"tt": 300.0}, reason=reason)) == search.INFEASIBLE
+@pytest.mark.parametrize("reason", ["build: refused", "design point: M6 at 9 um", "energy at tt: no figure",
+                                    "memory at tt: no figure"])
+def test_a_failed_build_energy_or_memory_is_infeasible(reason):
+    assert search.objective(outcome(reason=reason)) == search.INFEASIBLE
 
 
 def test_no_energy_is_infeasible():
     assert search.objective(Outcome(delay_ps={"tt": 300.0})) == search.INFEASIBLE
 
 
-@pytest.mark.parametrize("delay, value", [(450.0, 250.0), (450.5, 252.0), (400.0, 250.0)])
+def outcome(energy=250.0, delay=400.0, ck=20.0, memory=0.0, **more):
+    return Outcome(energy_fj=energy, delay_ps={"ss_1v62": delay}, ck_energy_fj=ck,
+                   memory_mv={"ss_1v62": memory, "tt": 0.0}, **more)
+
+
+@pytest.mark.parametrize("delay, value", [(450.0, 270.0), (450.5, 272.0), (400.0, 270.0)])
 def test_objective_weighs_the_delay_past_its_row(delay, value):
-    assert search.objective(Outcome(energy_fj=250.0, delay_ps={"ss_1v62": delay})) == pytest.approx(value)
+    assert search.objective(outcome(delay=delay)) == pytest.approx(value)
 
 
-@pytest.mark.parametrize("energy, delay, meets", [(300.0, 450.0, True), (300.01, 450.0, False),
-                                                  (300.0, 450.01, False)])
-def test_meets_at_the_rows(energy, delay, meets):
-    assert Outcome(energy_fj=energy, delay_ps={"ss_1v62": delay}).meets() is meets
+@pytest.mark.parametrize("memory, value", [(0.05, 270.0), (-0.05, 270.0), (0.06, 274.0), (-0.06, 274.0)])
+def test_objective_weighs_the_memory_past_its_bound_either_sign(memory, value):
+    assert search.objective(outcome(memory=memory)) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("ck, value", [(22.5, 272.5), (23.0, 278.0)])
+def test_objective_weighs_the_ck_energy_past_its_bound(ck, value):
+    assert search.objective(outcome(ck=ck)) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("first, second", [(0.02, -0.07), (-0.07, 0.02)])
+def test_worst_memory_either_order(first, second):
+    found = Outcome(energy_fj=250.0, delay_ps={"ss_1v62": 400.0}, ck_energy_fj=20.0,
+                    memory_mv={"ss_1v62": first, "sf_1v62": second})
+    assert found.worst_memory() == pytest.approx(0.07)
+    assert not found.meets()
+
+
+def test_a_corner_without_memory_is_infeasible():
+    found = Outcome(energy_fj=250.0, delay_ps={"ss_1v62": 400.0}, ck_energy_fj=20.0,
+                    memory_mv={"ss_1v62": 0.01, "sf_1v62": None}, reason="memory at sf_1v62: no figure")
+    assert found.worst_memory() is None and not found.meets()
+    assert search.objective(found) == search.INFEASIBLE
+
+
+def test_no_ck_energy_is_infeasible():
+    assert search.objective(outcome(ck=None)) == search.INFEASIBLE
+
+
+@pytest.mark.parametrize("energy, delay, memory, ck, meets", [
+    (300.0, 450.0, 0.05, 22.5, True), (300.01, 450.0, 0.0, 20.0, False), (300.0, 450.01, 0.0, 20.0, False),
+    (300.0, 450.0, 0.051, 20.0, False), (300.0, 450.0, -0.051, 20.0, False), (280.0, 450.0, 0.0, 22.51, False)])
+def test_meets_at_the_rows(energy, delay, memory, ck, meets):
+    assert outcome(energy=energy, delay=delay, memory=memory, ck=ck).meets() is meets
+
+
+@pytest.mark.parametrize("energy, ck, reference, meets", [(290.0, 20.0, 310.0, True), (290.0, 20.01, 310.0, False),
+                                                          (289.99, 20.01, 310.0, True)])
+def test_meets_only_where_the_sum_does_not_rise(energy, ck, reference, meets):
+    # a point that moves 1 fJ from the row onto CK keeps its sum, and one whose sum rises fails (T2)
+    assert outcome(energy=energy, ck=ck).meets(reference) is meets
 
 
 def fake(text, number):
     point = design.parse(text)
     energy = 20 * point.device("M1").w_um + 10 * point.device("M6").w_um
-    return Outcome(energy_fj=energy, delay_ps={"ss_1v62": 900.0 / point.device("M6").w_um})
+    return Outcome(energy_fj=energy, delay_ps={"ss_1v62": 900.0 / point.device("M6").w_um}, ck_energy_fj=20.0,
+                   memory_mv={"ss_1v62": 0.01})
 
 
 def test_search_is_repeatable_with_its_seed(tmp_path):
@@ -150,3 +194,48 @@ def test_start_takes_the_design_points_widths(tmp_path):
     start = search.widths_of(search.point_text(BASE, middle()))
     study = search.run(BASE, 2, 3, fake, tmp_path / "s.jsonl", enqueue=[start])
     assert study.trials[0].params == pytest.approx(middle(), abs=0.006)
+
+
+def test_the_first_enqueued_trial_sets_the_reference(tmp_path):
+    start = search.widths_of(BASE)
+    search.run(BASE, 3, 3, fake, tmp_path / "s.jsonl", enqueue=[start])
+    lines = [json.loads(line) for line in (tmp_path / "s.jsonl").read_text().splitlines()]
+    reference = lines[0]["energy_fj"] + lines[0]["ck_energy_fj"]
+    assert all(line["reference_fj"] == pytest.approx(reference) for line in lines)
+    for line in lines:
+        assert line["accepted"] is (line["energy_fj"] <= 300 and max(line["delay_ps"].values()) <= 450
+                                    and line["energy_fj"] + 20.0 <= reference)
+
+
+def test_points_take_the_rest_from_the_start():
+    start = search.widths_of(BASE)
+    points = search.read_points('{"M3": 1.05, "MN3": 1.2}\n\n{"M10": 0.6}\n', start)
+    assert len(points) == 2
+    assert points[0]["M3"] == 1.05 and points[0]["M1"] == start["M1"] and points[1]["M10"] == 0.6
+
+
+@pytest.mark.parametrize("text, message", [("", "holds no point"), ("{\"M3\": 1.05\n", "line 1"),
+                                           ("[1, 2]", "not a mapping"), ('{"M2": 7}', "M2 is not a searched device"),
+                                           ('{"M3": "wide"}', "M3 has no width")])
+def test_garbled_points_fail(text, message):
+    with pytest.raises(search.SearchError, match=message):
+        search.read_points(text, search.widths_of(BASE))
+
+
+def test_command_line_refuses_fewer_trials_than_points(tmp_path, capsys):
+    from luslatch import cli
+
+    points = tmp_path / "points.jsonl"
+    points.write_text('{"M3": 1.05}\n{"M3": 1.1}\n')
+    code = cli.main(["search", str(ROOT / "designs" / "comparator.toml"), "--trials", "2", "--seed", "1",
+                     "--record", str(tmp_path / "r.jsonl"), "--points", str(points)])
+    assert code == 2 and "fewer than the design point and its 2 chosen points" in capsys.readouterr().err
+    assert not (tmp_path / "r.jsonl").exists()
+
+
+def test_command_line_refuses_a_missing_points_file(tmp_path, capsys):
+    from luslatch import cli
+
+    code = cli.main(["search", str(ROOT / "designs" / "comparator.toml"), "--trials", "5", "--seed", "1",
+                     "--record", str(tmp_path / "r.jsonl"), "--points", str(tmp_path / "none.jsonl")])
+    assert code == 2 and "none.jsonl" in capsys.readouterr().err

@@ -149,7 +149,7 @@ TWIST_REACH = LANE_END + R.MET1_WIDTH                      # 470: reach of the t
 # A twist's li1 bridge carries about 0.07 fF more to the substrate than its met1 bridge. In the TIN/TIP
 # twist TIP's met1 bar runs on along the axis past the pair by this much, which evens out what the
 # two nets couple to, so that the extracted cell decides at 0 V without mismatch.
-TWIST_STUB = 750
+TWIST_STUB = 290
 NMOS_TO_NWELL = 340               # difftap.9
 NWELL_TO_RING = 300               # the ring's p+ tap clear of the n-well
 # each device and the one drawn in its place in the lower half

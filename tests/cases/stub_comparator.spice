@@ -14,8 +14,17 @@ CDN SN VSS 1f
 * away from the quarter period at which benches move their inputs, because a source breakpoint on a
 * paused and resumed time point stops the transient with "timestep too small".
 VNZ NZ VSS dc 0 trrandom(2 {1/fclk} {0.1/fclk} {stub_noise} 0)
-* SG is 1 for a positive decision: INP - INN above stub_offset, or below it with stub_sense = -1
-BSG SGI VSS V = ((V(INP) - V(INN) + V(NZ) - stub_offset) * stub_sense > 0) ? 1 : 0
+* the last decision: L1 follows SG while S1 is high, L2 takes L1 while S1 is low and holds it through
+* the next decision, which moves the threshold by +stub_memory/2 after a positive decision and by
+* -stub_memory/2 after a negative one
+BL1 VSS L1 I = (V(S1) > 0.5) ? 1e-3 * (V(SG) - V(L1)) : 0
+CL1 L1 VSS 1f
+RL1 L1 VSS 1e12
+BL2 VSS L2 I = (V(S1) < 0.5) ? 1e-3 * (V(L1) - V(L2)) : 0
+CL2 L2 VSS 1f
+RL2 L2 VSS 1e12
+* SG is 1 for a positive decision: INP - INN above the threshold, or below it with stub_sense = -1
+BSG SGI VSS V = ((V(INP) - V(INN) + V(NZ) - stub_offset - stub_memory * (V(L2) - 0.5)) * stub_sense > 0) ? 1 : 0
 RSG SGI SG 1k
 CSG SG VSS 1f
 * outputs reset while STR1 is low, as a real cell's do. With stub_rest = 0 they rest at VDD and the
@@ -42,4 +51,7 @@ RTIN xc_tin VSS 1g
 RTAIL xc_tail VSS 1g
 RLP xc_lp VSS 1g
 RLN xc_ln VSS 1g
+* a leak from INP, which a held input shows, and a load on CK
+RLEAK INP VSS {stub_leak}
+CCK CK VSS {stub_cck}
 .ends comparator_top
