@@ -35,11 +35,14 @@ extract: build
 dstr: build
 	$(PY) -m luslatch.cli dstr $(DESIGN)
 
-# unit tests, then the whole signoff run
-test: build noise extract unit signoff
+# the build, then the unit tests and the whole signoff run side by side; each target's output comes out
+# whole. The unit tests run at the lowest priority, so that the noise bench, the longest run, keeps a
+# core to itself and the unit tests share the other with the rest of the benches (Budget).
+test:
+	$(MAKE) --no-print-directory -j2 --output-sync=target unit signoff UNIT_NICE="nice -n 19"
 
 unit: venv noise extract
-	$(PY) -m pytest -q
+	$(UNIT_NICE) $(PY) -m pytest -q
 
 signoff: build noise
 	signoff run signoff/luslatch.toml

@@ -146,6 +146,8 @@ three wrong with 0.79 mV, 200 ps three wrong with 1.50 mV, and 600 ps three wron
 (ngspice on the deck that ``signoff sim signoff/luslatch.toml sampled --corner ss_1v62`` wrote,
 with the lead changed, 2026-12-26). The lead of 250 ps catches that cell's incomplete reset, and a
 shorter one would let it pass while its reset was still moving the inputs.
+The committed point decides all six right at every corner, with at most 0.18 mV on the held
+inputs, at ss 1.62 V (the signoff run of "Figures" in the Comparator design).
 
 The tests give the stand-in a threshold of 0, +-0.9 mV (no wrong decision), +1.1 mV (the four
 positive decisions wrong) and -1.1 mV (the two negative ones), an undecided output, which counts as

@@ -162,6 +162,15 @@ The whole CI was timed on 2 cores.
        2026-12-26, while sizing runs held the machine's other six cores: unit tests 408 s (269
        passed, 1 expected failure), spec check 1,668 s, faults 72 s, energy 338.5214 fJ, SIGNOFF OPEN
        with exit 0
+   * - the same, with the repairs of the second structure (memory and sampled benches), unit tests
+       before the signoff run
+     - 4,329
+     - ``taskset -c 6,7 .ci/run`` on a clean clone of main at commit 53d9c1e, with an empty HOME,
+       2026-12-26, while a signoff run, a unit-test run and scratch noise decks held up to four other
+       cores: unit tests 1,080 s (318 passed, 1 expected failure), spec check 3,001 s, in which the
+       noise bench took about 50 minutes from the start and the other benches 22 minutes on the
+       other core, faults 127 s, energy 318.6532 fJ, SIGNOFF OPEN with exit 0. Over the 60-minute
+       bound, so ``make test`` now runs the unit tests beside the signoff run (below).
 
 The offset bench and its tests were timed on one core each on 2026-12-25, on the extracted netlist of
 l1 and with the deck of commit b667828.
@@ -230,6 +239,28 @@ The benches now instantiate the extracted top cell, whose clock drivers were tra
 decks before, so an instance-cycle holds the same devices as before, and the counts did not change.
 Its noise bench (nine top cells, LVT tables for M1, M2, M6 and M7) set the length of the run, as
 before. ``luslatch noise`` now characterises nine tables, M14 and M15 added.
+
+The benches of the repairs of the second structure were timed on 2026-12-26 on the extracted top
+cell of the committed point (commit 53d9c1e), each by ``taskset -c 3 signoff sim
+signoff/luslatch.toml BENCH --corner CORNER`` on a core of its own, from the command's start to its
+end, while CI ran on two other cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - seconds
+   * - signoff sim memory --corner tt: two top cells, 25 cycles, 48 decisions
+     - 38.5
+   * - signoff sim memory --corner ss_1v62
+     - 44.5
+   * - signoff sim sampled --corner ss_1v62: 7 cycles, 6 decisions
+     - 7.6
+   * - signoff sim energy --corner tt: 10 cycles with the CK inverters
+     - 12.3
+
+The memory bench adds about 9 x 41 = 370 s of one core to a whole run and the sampled bench about
+70 s, together about 3.7 minutes on 2 cores, which run beside the noise bench.
 
 Projection
 ----------

@@ -265,15 +265,15 @@ the next decision 17 to 34 mV low, and the flip point moved 0.49 mV with the pre
 after a negative decision, without mismatch, by bisection to 3.9 uV, and the row ``memory`` holds
 their difference within +-0.05 mV at every corner (Benches, "memory"). The sampled bench decides at
 1 mV with each input held on 20 fF after a sampling switch. There TIP and TIN, still rising when the
-switch opens, pull the held inputs through the input pair's gate-drain capacitance, and the row ``sampled_input`` counts its wrong
-decisions (Benches, "sampled").
+switch opens, pull the held inputs through the input pair's gate-drain capacitance, and the row
+``sampled_input`` counts its wrong decisions (Benches, "sampled").
 
 Three sizes complete the reset. MN3, the NMOS of STR1's inverter, went from 0.6 to 1.2 um, so STR1
 falls sooner after STR2 and M3 and M4 have more of the reset. M3 and M4 went from 0.84 to 1.05 um.
-M10 and M11 went from 0.84 um in two fingers to 0.65 um in one, which costs less and still clears
-LN and LP: at 0.6 um (trial 1 of search f1) the memory turned negative at -40 C, -0.051 mV at ss
-1.62 V and -0.070 mV at sf 1.62 V. At the committed point the memory lies within +-0.004 mV at every corner and at
-ss 1.62 V -40 C and ff 1.62 V 125 C, and no sampled decision comes out wrong (Sizing record,
+M10 and M11 went from 0.84 um in two fingers to 0.65 um in one, which costs less and still clears LN
+and LP: at 0.6 um (trial 1 of search f1) the memory turned negative at -40 C, -0.051 mV at ss 1.62 V
+and -0.070 mV at sf 1.62 V. At the committed point the memory lies within +-0.004 mV at every corner
+and at ss 1.62 V -40 C and ff 1.62 V 125 C, and no sampled decision comes out wrong (Sizing record,
 "Repairs of the second structure").
 
 The first structure showed memories of both signs. Its M3 and M4 at 0.7 um favoured the opposite
@@ -487,12 +487,17 @@ Figures
 -------
 
 All figures below come from ``signoff run signoff/luslatch.toml`` in ``.ci/run`` on a clean clone of
-commit cd5e908 (2026-12-26), on the extracted top cell of the compact layout (``build/signoff/luslatch/spec/values.csv`` and each run's
-log), for the committed design point at 27 C unless a temperature is given. dSTR and STR1's fall
-after STR2's are the clock_order bench's, the same as the design point's record.
+commit 53d9c1e (2026-12-26), on the extracted top cell of the repaired point
+(``build/signoff/luslatch/spec/values.csv`` and each run's log), at 27 C unless a temperature is
+given. dSTR and STR1's fall after STR2's are the clock_order bench's, the same as the design point's
+record.
 
 .. list-table::
    :header-rows: 1
+
+The memory and sampled benches ran without mismatch at every corner. The flip points are those of
+the memory bench after a positive and after a negative decision, and the sampled column gives the
+largest difference between the held input difference and the source's at STR1's rise.
 
    * - corner
      - delay, ps
@@ -501,59 +506,59 @@ after STR2's are the clock_order bench's, the same as the design point's record.
      - delay at -40 C, ps
      - delay at 125 C, ps
    * - tt 1.80 V
-     - 246.5
-     - 119.4
-     - 178.1
-     - 245.5
-     - 253.5
+     - 251.1
+     - 111.0
+     - 147.6
+     - 250.0
+     - 259.0
    * - ss 1.62 V
-     - 440.2
-     - 175.4
-     - 267.7
-     - 491.7
-     - 409.0
+     - 444.1
+     - 164.5
+     - 226.2
+     - 477.7
+     - 418.8
    * - ss 1.98 V
-     - 251.8
-     - 119.3
-     - 184.6
-     - 246.2
-     - 263.8
+     - 256.6
+     - 111.2
+     - 151.0
+     - 249.9
+     - 270.9
    * - ff 1.62 V
-     - 248.3
-     - 124.1
-     - 175.5
-     - 249.2
-     - 254.0
+     - 253.3
+     - 114.9
+     - 150.6
+     - 258.5
+     - 255.4
    * - ff 1.98 V
-     - 173.6
-     - 88.4
-     - 129.4
-     - 161.8
-     - 191.5
+     - 177.3
+     - 81.6
+     - 107.9
+     - 169.2
+     - 192.3
    * - sf 1.62 V
-     - 305.5
-     - 148.9
-     - 216.3
-     - 324.9
-     - 294.2
+     - 311.2
+     - 137.5
+     - 190.2
+     - 326.7
+     - 301.1
    * - sf 1.98 V
-     - 201.0
-     - 101.7
-     - 153.5
-     - 195.0
-     - 213.8
+     - 206.9
+     - 93.7
+     - 129.6
+     - 201.7
+     - 219.0
    * - fs 1.62 V
-     - 356.5
-     - 147.2
-     - 223.3
-     - 380.7
-     - 344.2
+     - 371.4
+     - 138.9
+     - 179.9
+     - 397.1
+     - 358.1
    * - fs 1.98 V
-     - 217.1
-     - 103.0
-     - 157.3
-     - 208.4
-     - 232.4
+     - 221.0
+     - 96.4
+     - 124.3
+     - 212.2
+     - 237.4
 
 .. list-table::
    :header-rows: 1
@@ -563,49 +568,58 @@ after STR2's are the clock_order bench's, the same as the design point's record.
      - bound
      - state
    * - delay
-     - 440.2 ps at ss 1.62 V; 173.6 to 356.5 ps at the other corners
+     - 444.1 ps at ss 1.62 V; 177.3 to 371.4 ps at the other corners
      - at most 450 ps
      - met
    * - energy
-     - 338.5 fJ at tt: 211.6 fJ from VDD and 126.9 fJ from VCLK
+     - 318.65 fJ at tt: 193.82 fJ from VDD and 124.83 fJ from VCLK
      - at most 300 fJ
      - missed, pending ("Energy")
    * - area
-     - 322.80 um2 (19.70 um x 16.39 um, the comparator cell; the top cell with the clock
-       drivers is 428.8 um2)
+     - 327.65 um2 (19.75 um x 16.59 um, the comparator cell; the top cell with the clock
+       drivers is 437.86 um2)
      - at most 600 um2
      - met
    * - offset_sigma
-     - 10.58 mV over 40 samples at tt ("Offset")
+     - 6.37 mV over 40 samples at tt ("Offset")
      - at most 15 mV
      - met
    * - offset_3sigma
-     - -30.44 to 33.06 mV
+     - -18.15 to 20.09 mV
      - -45 to 45 mV
      - met
    * - noise_sigma
-     - 0.440 mV ("Noise")
+     - 0.393 mV ("Noise")
      - at most 1.0 mV
      - met
    * - delay_temperature (stretch)
-     - 491.7 ps at ss 1.62 V, -40 C; met at every other corner and temperature
+     - 477.7 ps at ss 1.62 V, -40 C; met at every other corner and temperature
      - at most 450 ps
      - missed, listed as unmet
    * - clock_dstr_positive (project row)
-     - 88.4 to 175.4 ps
+     - 81.6 to 164.5 ps
      - at least 0 ps
      - met
    * - clock_fall_order (project row)
-     - 129.4 to 267.7 ps
+     - 107.9 to 226.2 ps
      - at least 0 ps
      - met
+   * - memory (project row)
+     - -0.004 to 0.000 mV
+     - -0.05 to 0.05 mV
+     - met
+   * - sampled_input (project row)
+     - no wrong decision at any corner
+     - at most 0
+     - met
+   * - ck_energy (project row)
+     - 21.41 fJ at tt
+     - at most 22.5 fJ
+     - met
 
-The calibration residual has no bench yet. Every corner decides all four histories with the right
-sign at -40, 27 and 125 C. At the crossings of the ranges the clock_order bench gave dSTR 184.7 ps
-and STR1's fall 279.3 ps after STR2's at ss 1.62 V, -40 C, and 123.2 ps and 175.1 ps at ff 1.62 V,
-125 C on the layout before the compact redraw (``signoff sim signoff/luslatch.toml clock_order
---corner ss_1v62 --at temp=-40``, and the same at ff_1v62 with temp=125, 2026-12-25); they were not
-run again.
+The calibration residual has no bench yet. Every corner decides all four histories of the delay
+bench with the right sign at -40, 27 and 125 C. The crossings of the ranges (ss 1.62 V at -40 C,
+ff 1.62 V at 125 C) are in the Sizing record ("Repairs of the second structure", "Crossings").
 
 Energy
 ------
@@ -638,34 +652,40 @@ The offset bench (Benches, "offset") measured 40 mismatch samples of the extract
      - value
      - bound
    * - sigma (row offset_sigma)
-     - 10.58 mV
+     - 6.37 mV
      - at most 15 mV, met; sizing target 11.6 mV
    * - mean - 3 sigma to mean + 3 sigma (row offset_3sigma)
-     - -30.44 to 33.06 mV
+     - -18.15 to 20.09 mV
      - -45 to 45 mV, met
    * - mean
-     - 1.31 mV
+     - 0.97 mV
      -
    * - least and greatest sample
-     - -19.03 mV and 24.18 mV
+     - -16.77 mV and 14.93 mV
      -
 
-The mean lies 0.8 standard errors (1.67 mV) from zero. The same 40 samples of the layout before the
+The mean lies 0.96 standard errors from zero (a standard error is 1.01 mV). At commit a692959 the
+same seed gave 10.58 mV; the repaired point has fewer instances (M10 to M13 in one finger each), so
+each sample draws other numbers for the devices. The same 40 samples of the layout before the
 compact redraw gave 7.80 mV, and so did a run of that layout now (7.80 mV). With ``--seed 2`` the
 compact layout gave 5.99 mV and the earlier layout 7.66 mV (``signoff sim signoff/luslatch.toml
 offset --corner tt --seed 2`` in scratch copies of commits cd5e908 and 95aa9b5, 2026-12-26). The
 spread between two seeds on the compact layout is wider than 40 samples make likely, and its cause
 was not found; the devices that set the offset have the sizes and finger counts of the earlier
 layout, while the extracted netlist holds more instances (the calibration loads in four fingers and
-the dummies), so each seed draws other numbers for the same devices. The LVT input pair at 1.05 um2
-gives a larger sigma than the first structure's standard pair at 2.1 um2 (6.92 mV), and the search
-held the pair at or above 0.75 um2.
+the dummies), so each seed draws other numbers for the same devices. Against the first structure's
+standard pair at 2.1 um2 (6.92 mV), the LVT input pair at 1.05 um2 gave a larger sigma at a692959
+and a smaller one at the repaired point, so the 40 samples do not settle which pair matches better.
+The search held the pair at or above 0.75 um2.
 
 The extracted layout's systematic offset is budgeted at 0.05 mV. Without mismatch the extracted top
-cell reads -0.025 mV (``signoff sim signoff/luslatch.toml offset --corner tt --samples 0``,
-2026-12-26), held by ``tests/test_systematic_offset.py``. The TIN/TIP twist is evened out by a stub
-of TIP's bridge tuned on this bench (Comparator layout, "Crossings"); the seed point reads
-+0.275 mV with the same stub, a listed miss.
+cell reads -0.025 mV, the midpoint of the ramp's step from -0.05 to 0 mV (``signoff sim
+signoff/luslatch.toml offset --corner tt --samples 0`` on commit 53d9c1e, 2026-12-26), held by
+``tests/test_systematic_offset.py``. The memory bench, a second simulation with its own search,
+places the flip point at -0.002 mV inside that step (the run of "Figures"). The TIN/TIP twist is
+evened out by a stub of TIP's bridge, 0.29 um long, tuned on the memory bench at tt (Comparator
+layout, "Crossings"; Design review table, V3); the seed point reads -0.075 mV with the same stub, a
+listed miss.
 
 Noise
 -----
@@ -679,14 +699,14 @@ The noise bench (Benches, "noise") measured the extracted top cell at tt in the 
      - value
      - bound
    * - sigma (row noise_sigma)
-     - 0.440 mV, standard error 0.026 mV
+     - 0.393 mV, standard error 0.024 mV
      - at most 1.0 mV, met; sizing target 0.85 mV
    * - mu, the systematic offset of the fit
-     - -0.023 mV, near the -0.025 mV that the offset bench reads without mismatch
+     - -0.005 mV, near the -0.002 mV that the memory bench reads without mismatch
      -
 
 The counts of positive decisions out of 117 at -1.4, -0.9, -0.5, -0.2, 0, 0.2, 0.5, 0.9 and 1.4 mV
-were 0, 1, 21, 39, 57, 80, 110, 112 and 117, so seven of the nine points lie on the slope. The first
+were 0, 0, 12, 42, 57, 79, 109, 114 and 117, so six of the nine points lie on the slope. The first
 structure gave 0.290 mV with a standard pair of 2.1 um2 and a first-stage gain near 5; the smaller
 input pair and node capacitances of the second structure raise the figure, which stays well inside
 the row and the 0.85 mV sizing target. The white part of the sources' density is modelled and the
@@ -716,24 +736,25 @@ to hand sigma must lie within 0.6 to 1.3.
    * - part
      - value
    * - C_T (TIP at the onset point)
-     - 8.33 fF
+     - 9.31 fF
    * - C_L (LN at the onset point)
-     - 8.05 fF
+     - 7.84 fF
    * - A1 at its peak in phase 1
-     - 8.59
+     - 7.73
    * - dV at that peak
-     - 0.852 V
+     - 0.795 V
    * - gm/Id of M1 at the evaluation point
-     - 10.3 /V
+     - 10.8 /V
    * - hand sigma
-     - 0.414 mV
+     - 0.434 mV
    * - fitted sigma
-     - 0.425 mV
+     - 0.393 mV
    * - ratio
-     - 1.03
+     - 0.90
 
-These figures come from ``.venv/bin/python benchmarks/noise_hand.py --simulated-mv 0.42476`` on
-2026-12-25, after the run of "Figures", on the committed point's extracted comparator. Read at
+These figures come from ``.venv/bin/python benchmarks/noise_hand.py`` on 2026-12-26, after a signoff
+run of commit 53d9c1e whose noise figure equals that of "Figures", on the committed point's
+extracted comparator. Read at
 STR2's rise, as for the first structure, the gain is negative and the check cannot be made.
 
 Clock-energy hand check
@@ -749,9 +770,16 @@ VDD^2 would give, falls outside. The simulated figure comes from its own deck
 two 0 V sources on its clock pins, whose current is integrated over rising edges, because the top
 cell holds no such point.
 
-On the committed point the hand figure is 61.8 fJ (19.1 fF: STR1 12.2 fF, STR2 6.8 fF, from the
-netlist of ``signoff extract signoff/luslatch.toml comparator``) and the deck gives 58.4 fJ, a ratio
-of 0.94 (both 2026-12-25, on the committed point).
+On the committed point the hand figure is 50.7 fJ (15.6 fF: STR1 10.9 fF, STR2 4.7 fF, from the
+netlist of ``signoff extract signoff/luslatch.toml comparator``) and the deck gives 49.0 fJ, a ratio
+of 0.97 (both 2026-12-26, on commit 53d9c1e, by the functions of
+``tests/test_clock_energy.py::test_extracted_clock_energy_matches_hand_calculation``).
+
+The CK pin's energy is checked the same way on the extracted top cell:
+``tests/test_clock_energy.py::test_ck_pin_energy_matches_hand_calculation`` compares the energy
+bench's ``ck_energy_fj`` with C VDD^2 of the CK net (the gates of MN1, MP1, MN5 and MP5 with their
+overlaps, and CK's wiring capacitors). On commit 53d9c1e the net holds 6.75 fF, 21.88 fJ, and the
+bench gives 21.41 fJ, a ratio of 0.98 (2026-12-26).
 
 Views
 -----

@@ -506,7 +506,7 @@ that measured that cell before the repairs were filed.
        -0.025 mV at a692959, and at the repaired point 0.29 um gives -0.002 mV (memory bench at tt
        without mismatch; 0.25 um gave -0.025 and 0.33 um +0.021 mV).
      - ``tests/test_systematic_offset.py::test_extracted_top_cell_holds_the_systematic_offset_budget``;
-       the seed point, which reads +0.275 mV, is a listed miss (``::test_seed_point_holds_the_systematic_offset_budget``)
+       the seed point, which reads -0.075 mV, is a listed miss (``::test_seed_point_holds_the_systematic_offset_budget``)
      - closed for the committed point; open for other points, whose stub must be tuned again
    * - V4
      - The CK pin carries 6.86 fF of extracted load, charged by the benches' ideal source, so no

@@ -318,8 +318,11 @@ by a twist near the axis. The twist carries the left net's bridge in li1 under t
 
 A li1 bridge carries about 0.07 fF more to the substrate than a met1 one, and an offset bench run
 without mismatch moves by about 7 mV a fF of imbalance of TIP to VSS (Layout record, "Compact top
-cell"). TIP's met1 bar in the TIN/TIP twist therefore runs on along the axis 0.75 um past the pair
-(``TWIST_STUB``), which brings the offset of the extracted top cell without mismatch to -0.025 mV.
+cell"). TIP's met1 bar in the TIN/TIP twist therefore runs on along the axis past the pair
+(``TWIST_STUB``), 0.29 um at the committed point, which brings the flip point of the extracted top
+cell without mismatch to -0.002 mV on the memory bench at tt (-0.025 mV, the midpoint of a 0.05 mV
+step, on the offset bench). The stub moves the flip point about 0.6 uV a nm and is tuned again
+for each design point (Design review table, V3).
 
 Ports
 -----
@@ -442,70 +445,71 @@ clock drivers' nets and share one bound.
      - M1 at half width, fF
    * - TIP
      - 3.1
-     - 6.272
+     - 6.013
      - 6.039
      - 5.938
      - 9.515
      - 7.011
    * - TIN
      - 3.1
-     - 6.299
+     - 6.068
      - 6.061
      - 5.942
      - 9.511
      - 7.505
    * - LP
      - 1.3
-     - 2.495
+     - 2.527
      - 2.495
      - 2.695
      - 4.484
      - 2.495
    * - LN
      - 1.3
-     - 2.493
+     - 2.527
      - 2.493
      - 2.711
      - 4.481
      - 2.493
    * - STR1
      - 1.7
-     - 3.473
+     - 3.576
      - 3.808
      - 3.547
      - 4.250
      - 3.473
    * - STR2
      - 1.5
-     - 2.813
+     - 2.497
      - 2.935
      - 2.869
      - 3.788
      - 2.813
    * - S1B + S2B
      - 1.2
-     - 2.199
+     - 2.194
      - 2.236
      - 2.456
      - 2.459
      - 2.199
    * - TAIL
      - 5.3
-     - 6.567
+     - 6.372
      - 5.701
      - 6.424
      - 8.784
      - 7.907
    * - QP, QN
      - 0.556 each
-     - 0.553
+     - 0.542
      - 0.553
      - 0.643
      - 1.281
      - 0.553
 
-The committed column is that of ``make extract`` in the CI run of commit cd5e908, whose TIP lane
-starts 30 nm lower than at 7da1b7b; the others are of 7da1b7b. At the committed point only QP and QN
+The committed column is that of ``make extract`` in the CI run of the repaired point (Comparator
+design, "Figures"), whose sizes and TIP stub differ from those of the other columns; the others are
+of 7da1b7b. At the committed point only QP and QN
 keep their bounds. The Layout record ("Compact top cell")
 holds what each change of this generator gave and where the rest of each net's wiring lies.
 
@@ -514,8 +518,9 @@ Pair balance
 
 ``benchmarks/pair_balance.py`` sums every Cw line per pair of nets and compares each net X with its
 partner X', both the totals and each coupling X-Y with X'-Y'. A row is within tolerance when the two
-values differ by at most 0.002 fF or 0.05 % of the larger. At the committed point 13 of 46 rows lie
-outside it.
+values differ by at most 0.002 fF or 0.05 % of the larger. At the committed point 12 of 46 rows lie
+outside it (``python benchmarks/pair_balance.py build/extracted/comparator.spice`` after ``make
+extract`` of commit 53d9c1e, 2026-12-26).
 
 .. list-table::
    :header-rows: 1
@@ -523,9 +528,9 @@ outside it.
    * - pair
      - X - X', fF
    * - TIP / TIN
-     - -0.022
+     - -0.053
    * - LP / LN
-     - +0.001
+     - -0.001
    * - QP / QN
      - 0.000
    * - INP / INN
@@ -534,8 +539,8 @@ outside it.
      - +0.069
 
 TIP and TIN are not balanced pair by pair: the stub of the TIN/TIP twist gives TIP some coupling to
-TAIL and the substrate that TIN's li1 bridge has to the substrate, tuned on the offset bench rather
-than on the sums. The input and calibration nets carry their own twists' li1/met1 difference, which
+TAIL and the substrate that TIN's li1 bridge has to the substrate, tuned on a bench rather than on
+the sums. The input and calibration nets carry their own twists' li1/met1 difference, which
 no bench is sensitive to, since both inputs are driven.
 
 LVS

@@ -448,6 +448,15 @@ from ``signoff sim`` on the extracted top cell at tt (energy), ss_1v62 (delay) a
      - 338.5
      - 440.1
      - -0.025
+   * - 53d9c1e, the repaired sizes with TIP's stub at 0.29 um (committed; Sizing record, "Repairs of
+       the second structure")
+     - 6.01, 6.07
+     - 2.53, 2.53
+     - 3.58, 2.50
+     - 2.19
+     - 318.7
+     - 444.1
+     - -0.025
 
 The delay rose with the systematic offset, not with the wiring: at f233a30 the decision after a
 negative one at -1 mV took 3.6514 ns against 3.5655 ns for the opposite history, since -0.425 mV of

@@ -12,11 +12,12 @@ tests.
      - reason
      - since
    * - ``tests/test_systematic_offset.py::test_seed_point_holds_the_systematic_offset_budget``
-     - The stub of the TIN/TIP twist that evens out TIP and TIN is tuned on the offset bench at the
-       committed point (-0.025 mV). The seed point reads +0.275 mV and the small point +0.825 mV
-       without mismatch (``signoff sim signoff/luslatch.toml offset --corner tt --samples 0`` in
-       scratch copies of commit cd5e908 with those points, 2026-12-26), so a new design point needs
-       the stub tuned again (Design review table, row V3).
+     - The stub of the TIN/TIP twist that evens out TIP and TIN is tuned at the committed point,
+       which reads -0.025 mV on the offset bench without mismatch. With the repaired point's stub
+       of 0.29 um the seed point reads -0.075 mV (``signoff sim signoff/luslatch.toml offset
+       --corner tt --samples 0`` in a scratch copy of commit 53d9c1e with the seed point,
+       2026-12-26); with a692959's stub of 0.75 um it read +0.275 mV, and the small point +0.825
+       mV. A new design point needs the stub tuned again (Design review table, row V3).
      - 2026-12-26
 
 The test of the committed point, listed until the compact top cell, now gates.

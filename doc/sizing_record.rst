@@ -1943,10 +1943,11 @@ given here.
 
 The reset came first. MN3 at 1.2 um lets STR1 fall sooner after STR2, and M3 and M4 at 1.05 um
 charge TIP and TIN faster; together they took the memory at ss 1.62 V from +0.49 to -0.031 mV (f1
-1). M10 and M11 at 0.6 um in one finger saved 7 fJ but left LN and LP low enough to turn the memory
-negative at -40 C (-0.051 mV at ss 1.62 V and -0.070 mV at sf 1.62 V, ``signoff sim`` of the memory
-bench with ``--at temp=-40`` on a build of f1 1, whose log was not kept), and at 0.5 um (f1 6)
-already at 27 C, so they stay at 0.65 um. M12 and M13 at 0.6 um in one finger saved 7.7 fJ for 9 ps (f3 1 against f2 2).
+1). M10 and M11 at 0.6 um in one finger cost less than at 0.84 um in two, but left LN and LP low
+enough to turn the memory negative at -40 C (-0.051 mV at ss 1.62 V and -0.070 mV at sf 1.62 V,
+``signoff sim`` of the memory bench with ``--at temp=-40`` on a build of f1 1, whose log was not
+kept), and at 0.5 um (f1 6) already at 27 C, so they stay at 0.65 um. M12 and M13 at 0.6 um in one
+finger saved 7.7 fJ for 9 ps (f3 1 against f2 2).
 
 The tail decided the flavour. With TIP's stub tuned for each, M5 at 3.5 um as LVT drew 320.51 fJ and
 took 432.1 ps at ss 1.62 V (``signoff run signoff/luslatch.toml -j 6`` on the working tree, stopped

@@ -30,7 +30,7 @@ def test_extracted_top_cell_holds_the_systematic_offset_budget():
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="listed miss: the TIN/TIP twist's stub is tuned at the committed point; the seed point "
-                          "reads +0.275 mV")
+                          "reads -0.075 mV")
 def test_seed_point_holds_the_systematic_offset_budget(tmp_path):
     # a scratch project whose design point is the seed point, built and run as the committed one is
     for name in ("signoff", "benches"):

@@ -11,7 +11,7 @@ Offset Calibration in 90nm CMOS" (Fig. 1(b), Sections II and III).
 | command | what it does |
 |---|---|
 | `make` | makes the virtual environment, then `luslatch build`: the netlists and layouts of the comparator, its clock drivers (`clockgen`, with the dSTR line) and the top cell that holds both (`comparator_top`), from `designs/comparator.toml`, and `luslatch noise`: the noise bench's sources from the kit's `.noise` of every device (about a minute); prints what was built |
-| `make test` | what CI runs: the build and the noise sources, the unit tests, then `signoff run signoff/luslatch.toml` whole (about 25 minutes on 2 cores, most of it the unit tests and the noise bench) |
+| `make test` | what CI runs: the build, the noise sources and the extraction, then the unit tests and `signoff run signoff/luslatch.toml` whole side by side, each printing its output when it ends; on 2 cores the noise bench, which runs on one core from the start, sets the length (Budget: measured times) |
 
 | `make cells` | writes the committed schematics in `cells/` again from the design point |
 | `make dstr` | runs the clock_order bench at every corner on the extracted top cell and records its dSTR in the design point's `[dstr_ps]` table |
