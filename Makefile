@@ -35,14 +35,13 @@ extract: build
 dstr: build
 	$(PY) -m luslatch.cli dstr $(DESIGN)
 
-# the build, then the unit tests and the whole signoff run side by side; each target's output comes out
-# whole. The unit tests run at the lowest priority, so that the noise bench, the longest run, keeps a
-# core to itself and the unit tests share the other with the rest of the benches (Budget).
+# the build, then the unit tests and the whole signoff run side by side, so that the unit tests run
+# beside the noise bench, the longest run; each target's output comes out whole (Budget)
 test:
-	$(MAKE) --no-print-directory -j2 --output-sync=target unit signoff UNIT_NICE="nice -n 19"
+	$(MAKE) --no-print-directory -j2 --output-sync=target unit signoff
 
 unit: venv noise extract
-	$(UNIT_NICE) $(PY) -m pytest -q
+	$(PY) -m pytest -q
 
 signoff: build noise
 	signoff run signoff/luslatch.toml

@@ -3,8 +3,8 @@
 .param dvin = 1m
 .param tedge = 20p
 .param csample = 20f
-* the switch opens this long before STR1 rises through VDD/2 at the cell's pins: 90 to 150 ps before CK
-* rises, where the reset must be complete
+* the switch opens this long before STR1 rises through VDD/2 at the cell's pins: about 80 to 150 ps
+* before CK rises, where the reset must be complete
 .param tlead = 250p
 
 VDDA vdd 0 {vdd}

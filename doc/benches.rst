@@ -129,10 +129,10 @@ sampled
 The sampled bench decides + + + - - + at 1 mV with each input held on 20 fF after an ideal switch
 of 100 Ohm (a ngspice ``sw`` model, 1 TOhm open), as a SAR converter's sampled inputs are held.
 Each source moves a quarter period into the reset half while the switch is closed. The switch
-closes as CK falls and opens 250 ps before STR1 rises through VDD/2 at the cell's pins, which is 90
-to 150 ps before CK rises at the corners, where the reset must be complete (Comparator design,
-"Decision memory"). The time from CK's rise to STR1's is read in cycle 0, when the switch stays
-closed, and is the same in every cycle. A 100 Ohm switch on 20 fF settles in 2 ps, so the case
+closes as CK falls and opens 250 ps before STR1 rises through VDD/2 at the cell's pins, which at the
+committed point is 78 (ss 1.62 V) to 149 ps (ff 1.98 V) before CK begins to rise, where the reset
+must be complete (Comparator design, "Decision memory"). The time from CK's rise to STR1's is read
+in cycle 0, when the switch stays closed, and is the same in every cycle. A 100 Ohm switch on 20 fF settles in 2 ps, so the case
 judges the cell and not the fixture (Design review table, T5).
 
 The bench prints ``wrong_decisions``, the number of the six decisions that came out with the wrong

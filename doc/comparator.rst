@@ -249,8 +249,10 @@ decision LN is at 0 V and LP at VDD, so M6 conducts through the reset and ties L
 M3 must charge both nodes back to VDD before STR1 rises again, and any charge they leave undone
 favours the previous decision. In a schematic case of the design review, with M3, M4, M10 and
 M11 at 0.42 um and no line pair, the alternating history decided every negative cycle wrong at ss
-and sf 1.62 V while a constant history decided right (Design review table, row D1). The search
-therefore starts M3, M4, M10 and M11 at 0.84 um.
+and sf 1.62 V while a constant history decided right (Design review table, row D1). The searches
+of the second structure therefore started M3, M4, M10 and M11 at 0.84 um. The searches of the
+repairs let M10 and M11 go down to 0.42 um, because the memory bench now reads what a narrower
+device leaves behind.
 
 The delay bench measures every decision after one of the same sign and after one of the opposite
 sign, at every corner, and a wrong decision fails the run (Benches, "delay"). Because the search

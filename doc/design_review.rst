@@ -474,9 +474,10 @@ that measured that cell before the repairs were filed.
      - high
      - The compact top cell redraws the input block, the latch block's LN and STR2 wiring and the
        clock drivers: 338.5 fJ. Eight of ten wiring bounds stay missed (row T1). The repair of the
-       reset sized on this cell again: 320.5 fJ, the best of three recorded searches (Sizing
-       record, "Repairs of the second structure"). Sizing trades 0.35 to 0.7 fJ a ps at ss 1.62 V
-       and the point has 18 ps left, so the rest must come from the wiring bounds.
+       reset sized on this cell again in four recorded searches: 318.65 fJ (Sizing record,
+       "Repairs of the second structure"). Sizing trades 0.39 to 0.87 fJ a ps at ss 1.62 V and the
+       point has 5.9 ps left, so the rest must come from the wiring bounds, which would bring it
+       near 280 fJ.
      - the energy bench in ``signoff run signoff/luslatch.toml``; ``luslatch wiring`` in ``make
        extract``; the pending rows ``luslatch:spec:energy`` and ``unmet:plan:wiring``
      - open
