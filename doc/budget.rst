@@ -171,6 +171,22 @@ The whole CI was timed on 2 cores.
        noise bench took about 50 minutes from the start and the other benches 22 minutes on the
        other core, faults 127 s, energy 318.6532 fJ, SIGNOFF OPEN with exit 0. Over the 60-minute
        bound, so ``make test`` now runs the unit tests beside the signoff run (below).
+   * - the same, with the unit tests beside the signoff run at nice 19
+     - stopped after about 2,900
+     - ``taskset -c 6,7 .ci/run`` on a clean clone of main at commit f236ae3, with an empty HOME,
+       2026-12-26, on an otherwise idle machine: the noise bench ran on one core from the start and
+       took about 45 minutes, and the other benches took about 29 minutes on the other core. The
+       unit tests, starved by the benches, took 2,270 s, and one stub deck of
+       ``tests/test_bench_logic.py::test_delay_is_the_slower_decision_in_either_order`` passed its
+       10-minute time-out without running, so the unit tests failed. The run was stopped in the
+       faults stage, and the unit tests went back to the same priority as the benches.
+   * - the same, with the unit tests beside the signoff run at the same priority
+     - 2,361
+     - ``taskset -c 6,7 .ci/run`` on a clean clone of main at commit b5b9a2f, with an empty HOME,
+       2026-12-26, on an otherwise idle machine: unit tests 1,857 s beside the signoff run (318
+       passed, 1 expected failure), spec check 2,152 s, in which the noise bench took 35.8 minutes
+       on one core from the start, faults 88 s, every figure equal to that of 53d9c1e, SIGNOFF OPEN
+       with exit 0
 
 The offset bench and its tests were timed on one core each on 2026-12-25, on the extracted netlist of
 l1 and with the deck of commit b667828.
@@ -306,7 +322,13 @@ and calibration benches run. It is built from the measured times above and the p
      - 36.8 minutes: 6.8 of unit tests and 27.8 of the spec check, in which the noise bench set the
        length; the machine's other cores were busy, so this is an upper figure
      - the CI run of a692959 above
+   * - whole CI with the repairs of the second structure, measured on 2 cores
+     - 39.4 minutes: the noise bench's 35.8 minutes on one core set the length, while the unit tests
+       (about 18 minutes of a core) and the other benches (about 22) shared the other core
+     - the CI run of b5b9a2f above; run one after the other, as at 53d9c1e, they took 72 minutes
+       on a loaded machine
    * - whole CI with the calibration bench, projected on 2 cores
-     - about 25.3 + 760 / 60 = 38 minutes if the calibration bench's 1,520 s of one core are shared
-       by both cores only after the noise bench ends, less where they run beside it
-     - Under the 60-minute bound. The unit tests run on one core and are the next to watch.
+     - about 39.4 + 760 / 60 = 52 minutes if the calibration bench's 1,520 s of one core fall
+       after the noise bench ends, less where they share the second core beside it
+     - Under the 60-minute bound, but the second core already carries about 40 minutes beside the
+       noise bench, so the calibration bench must be counted against it before it is written.
