@@ -144,9 +144,9 @@ The lead was chosen before the sizes were searched again. On the compact top cel
 at ss 1.62 V a lead of 100 ps decided all six right with 0.38 mV on the held inputs, 150 ps gave
 three wrong with 0.79 mV, 200 ps three wrong with 1.50 mV, and 600 ps three wrong with 13.6 mV
 (ngspice on the deck that ``signoff sim signoff/luslatch.toml sampled --corner ss_1v62`` wrote,
-with the lead changed, 2026-12-26). The lead of 250 ps catches that cell's incomplete reset, and a
-shorter one would let it pass while its reset was still moving the inputs.
-The committed point decides all six right at every corner, with at most 0.18 mV on the held
+with the lead changed, 2026-12-26). Every lead from 150 ps up caught that cell's incomplete reset;
+the lead of 250 ps keeps a margin over 150 ps, and a lead of 100 ps let the cell pass while its
+reset was still moving the inputs. The committed point decides all six right at every corner, with at most 0.18 mV on the held
 inputs, at ss 1.62 V (the signoff run of "Figures" in the Comparator design).
 
 The tests give the stand-in a threshold of 0, +-0.9 mV (no wrong decision), +1.1 mV (the four
