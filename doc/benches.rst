@@ -31,22 +31,31 @@ way the outputs rest. The counts of each deck are fixed in the deck and stated i
 delay
 -----
 
-The delay bench runs four instances of the top cell, each with its own clock drivers and one history
-of the measured decision: np (-1 mV, then +1 mV), pn (+1 mV, then -1 mV), pp and nn (the same sign
-twice). The inputs step during the reset half of cycle 2, a quarter period before STR1 rises, and
-cycle 2 is measured. The last decision can leave an imbalance either way (Comparator design,
-"Decision memory"), so the two histories of each sign are both needed.
+The delay bench runs six instances of the top cell, each with its own clock drivers. Four of them
+carry one history of the measured decision each: np (-1 mV, then +1 mV), pn (+1 mV, then -1 mV),
+pp and nn (the same sign twice). Their inputs step during the reset half of cycle 2, a quarter
+period before STR1 rises, and cycle 2 is measured. The last decision can leave an imbalance either
+way (Comparator design, "Decision memory"), so the two histories of each sign are both needed.
+
+The other two, fp (+1 mV) and fn (-1 mV), take the first decision after a settled reset. The
+transient starts from the operating point with CK low, as a comparator does whose clock was stopped,
+and cycle 1 of these two is measured. Each of their inputs comes from its source through 100 ohm
+with 20 fF at the pin. While STR1 is low M5 is off and TAIL drifts up through the input pair in weak
+inversion, so after a long reset M5 has more charge to remove before the pair integrates, and this
+decision is the slowest that the clock allows.
 
 Each delay runs from STR1 rising through VDD/2 until the outputs differ by VDD/2 in the right
-sense. STR1 of instance np times all four, because the four drivers are equal and share CK. The
-sign is read again at 0.975 of a period after cycle 2's clock edge, since a latch does not turn
-back once decided. The bench prints ``delay_ps``, the slowest of the four, together with
+sense. STR1 of instance np times the four periodic histories, because their drivers are equal and
+share CK, and fp and fn are timed from their own STR1. The sign is read again at 0.975 of a period
+after the measured cycle's clock edge, since a latch does not turn back once decided. The bench
+prints ``delay_ps``, the slowest of the six, ``first_delay_ps``, the slower of fp and fn, and
 ``dstr_ps`` (STR2's rise after STR1's) and ``str_fall_order_ps`` (STR1's fall after STR2's, both
 read in cycle 1 from CK's fall on, because at ss 1.62 V STR1 can fall later than a quarter period
-after CK). It
-prints ``delay_ps = failed`` when any history decides the wrong sign, decides after the evaluation
-half-period, or when either clock figure is negative, because the bench's conditions then do not
-hold (the planted fault str1_falls_first is such a case).
+after CK). It prints ``delay_ps = failed`` when any instance decides the wrong sign, decides after
+the evaluation half-period, or when either clock figure is negative, because the bench's conditions
+then do not hold (the planted fault str1_falls_first is such a case). The stand-in comparator of
+``tests/test_bench_logic.py`` can slow its first decision after the operating point, and the tests
+there check that the slower of the first and the periodic decisions is printed, in either order.
 
 energy
 ------

@@ -22,8 +22,9 @@ Counts of each bench
      - benches/delay.sp
      - 27: 9 corners at 27 C (row delay) and 18 at -40 C and 125 C (stretch row delay_temperature)
      - 1
-     - 2.25, four top cells
-     - 4 (+1 mV and -1 mV, each after a decision of the same and of the opposite sign)
+     - 2.25, six top cells
+     - 6: +1 mV and -1 mV, each after a decision of the same and of the opposite sign, and the first
+       decision after the operating point at +1 mV and -1 mV
    * - energy
      - benches/energy.sp
      - 1 (tt)

@@ -8,10 +8,11 @@ ROOT = Path(__file__).resolve().parent.parent
 STUB = ROOT / "tests" / "cases" / "stub_comparator.spice"
 
 
-def stub_deck(bench, tdp, tdn, sense=1, offset=0.0, rest=0, noise=0.0, memory=0.0, leak=1e15, cck=1e-18):
+def stub_deck(bench, tdp, tdn, sense=1, offset=0.0, rest=0, noise=0.0, memory=0.0, leak=1e15, cck=1e-18,
+              first=0.0):
     params = {"stub_tdp": tdp, "stub_tdn": tdn, "stub_sense": sense, "stub_offset": offset,
               "stub_rest": rest, "stub_noise": noise, "stub_memory": memory, "stub_leak": leak,
-              "stub_cck": cck}
+              "stub_cck": cck, "stub_first": first}
     deck = f"* {bench} on the stand-in comparator\n" + spice.header("tt", 1.8, params=params)
     deck += ".option seed=1\n"
     deck += (ROOT / "cells" / "clockgen.spice").read_text()
@@ -42,6 +43,30 @@ def test_decision_past_the_half_period_fails(tmp_path):
 def test_decision_just_inside_the_half_period_is_measured(tmp_path):
     # the sign is read 0.975/fclk after the clock edge, about 0.8 ns after STR1 crosses VDD/2
     values = run_bench("delay", tmp_path, 100e-12, 0.7e-9)
+    assert values["delay_ps"] == pytest.approx(700, abs=5)
+
+
+# first decision after the operating point
+
+@pytest.mark.parametrize("tdp, tdn, first, delay_ps, first_ps", [
+    (100e-12, 100e-12, 150e-12, 250, 250),
+    (200e-12, 200e-12, -80e-12, 200, 120),
+    (120e-12, 260e-12, 60e-12, 320, 320),
+])
+def test_delay_counts_the_first_decision_in_either_order(tmp_path, tdp, tdn, first, delay_ps, first_ps):
+    values = run_bench("delay", tmp_path, tdp, tdn, first=first)
+    assert values["delay_ps"] == pytest.approx(delay_ps, abs=5)
+    assert values["first_delay_ps"] == pytest.approx(first_ps, abs=5)
+
+
+def test_first_decision_past_the_half_period_fails(tmp_path):
+    # the periodic decisions take 100 ps, the first 1.1 ns, past cycle 1's evaluation half
+    with pytest.raises(spice.SimulationError):
+        run_bench("delay", tmp_path, 100e-12, 100e-12, first=1.0e-9)
+
+
+def test_first_decision_just_inside_the_half_period_is_measured(tmp_path):
+    values = run_bench("delay", tmp_path, 100e-12, 100e-12, first=0.6e-9)
     assert values["delay_ps"] == pytest.approx(700, abs=5)
 
 
@@ -99,7 +124,7 @@ def test_offset_without_vcm_fails(tmp_path):
 # outputs resting at 0 V, as in the later structure
 
 @pytest.mark.parametrize("bench, offset, figures, tolerance", [
-    ("delay", 0.0, ["delay_ps", "dstr_ps", "str_fall_order_ps"], 0.5),
+    ("delay", 0.0, ["delay_ps", "first_delay_ps", "dstr_ps", "str_fall_order_ps"], 0.5),
     ("energy", 0.0, ["energy_fj", "energy_vdd_fj", "energy_clk_fj"], 0.1),
     ("offset", 4.1e-3, ["offset_mv", "offset_decisions"], 1e-3),
 ])

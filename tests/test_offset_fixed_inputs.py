@@ -14,7 +14,8 @@ _spec.loader.exec_module(offset_fixed_inputs)
 
 def stub_run_folder(folder, offset, sense=1):
     params = {"stub_tdp": 150e-12, "stub_tdn": 150e-12, "stub_sense": sense, "stub_offset": offset,
-              "stub_rest": 0, "stub_noise": 0, "stub_memory": 0, "stub_leak": 1e15, "stub_cck": 1e-18}
+              "stub_rest": 0, "stub_noise": 0, "stub_memory": 0, "stub_leak": 1e15, "stub_cck": 1e-18,
+              "stub_first": 0}
     deck = "* offset on the stand-in comparator\n" + spice.header("tt", 1.8, params=params)
     deck += (ROOT / "cells" / "clockgen.spice").read_text()
     deck += STUB.read_text() + spice.bench_body(ROOT / "benches" / "offset.sp")

@@ -6,10 +6,17 @@ RS1 S1I S1 1k
 CS1I S1 VSS 1f
 * stub_tdp and stub_tdn delay a positive and a negative decision. Each is a ramp that reaches 0.5 that
 * long after S1 steps up and is reset within picoseconds while S1 is low, so that no cycle leaves a memory.
-BDP VSS SP I = (V(S1) > 0.5) ? 0.5e-15 / stub_tdp : -1e-3 * V(SP)
+* The first decision after the operating point takes stub_first longer (FD is 0 until S1 first falls).
+BDP VSS SP I = (V(S1) > 0.5) ? 0.5e-15 / (stub_tdp + stub_first * (1 - V(FD))) : -1e-3 * V(SP)
 CDP SP VSS 1f
-BDN VSS SN I = (V(S1) > 0.5) ? 0.5e-15 / stub_tdn : -1e-3 * V(SN)
+BDN VSS SN I = (V(S1) > 0.5) ? 0.5e-15 / (stub_tdn + stub_first * (1 - V(FD))) : -1e-3 * V(SN)
 CDN SN VSS 1f
+BFA VSS FA I = (V(S1) > 0.5) ? 1e-3 * (1 - V(FA)) : 0
+CFA FA VSS 1f
+RFA FA VSS 1e12
+BFD VSS FD I = (V(S1) < 0.5) ? 1e-3 * (V(FA) - V(FD)) : 0
+CFD FD VSS 1f
+RFD FD VSS 1e12
 * input noise, one Gaussian value of stub_noise sigma a cycle. It changes 0.1 period into the reset half,
 * away from the quarter period at which benches move their inputs, because a source breakpoint on a
 * paused and resumed time point stops the transient with "timestep too small".
