@@ -24,11 +24,13 @@ def test_device_line_carries_sizes_and_model():
     point = design.load(ROOT / "designs" / "comparator.toml")
     m1 = point.device("M1")
     words = netlist.device_line(m1).split()
-    # the committed point draws the input pair as LVT and the tail as a standard device
+    # the committed point draws the input pair and the tail as LVT and the precharge as standard
     assert words[1:6] == ["TIP", "INP", "TAIL", "VSS", "sky130_fd_pr__nfet_01v8_lvt"]
     assert f"W={m1.w_um:.6g}" in words and f"nf={m1.nf}" in words
     m5 = netlist.device_line(point.device("M5")).split()
-    assert m5[1:6] == ["TAIL", "STR1", "VSS", "VSS", "sky130_fd_pr__nfet_01v8"]
+    assert m5[1:6] == ["TAIL", "STR1", "VSS", "VSS", "sky130_fd_pr__nfet_01v8_lvt"]
+    m3 = netlist.device_line(point.device("M3")).split()
+    assert m3[1:6] == ["TIP", "STR1", "VDD", "VDD", "sky130_fd_pr__pfet_01v8"]
 
 
 def test_committed_netlist_says_it_is_generated():
