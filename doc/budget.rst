@@ -81,7 +81,8 @@ Measured time of each stage
 The stage times were measured by ``taskset -c 0-3 .venv/bin/python benchmarks/budget.py`` on
 2026-12-25, on 4 cores of this machine, on the extracted netlist of the committed point l1 (264.4 um2,
 mirror-exact layout). Each ``signoff sim`` ran on one core (taskset -c 0). A delay run at a corner
-holds three ngspice runs (27 C, -40 C and 125 C), each of four instances. The clock_order bench has no
+holds three ngspice runs (27 C, -40 C and 125 C), each of four instances then and of six since the
+first-decision case (Benches, "delay"). The clock_order bench has no
 row of the specification, so the script does not time it alone. It runs inside the whole signoff run.
 
 .. list-table::
@@ -292,9 +293,11 @@ and calibration benches run. It is built from the measured times above and the p
    * - figure
      - value
      - source
-   * - one ngspice run of the delay deck (2.25 cycles, four instances), one core
-     - about 6.2 s
-     - 18.5 s for the three runs of ``signoff sim delay --corner`` at a corner
+   * - one ngspice run of the delay deck (2.25 cycles, six instances), one core
+     - about 11.8 s
+     - 35.4 s for the three runs of ``taskset -c 5 signoff sim signoff/luslatch.toml delay --corner
+       tt -j 1`` on the build of commit 6ae125c (2026-12-26); with four instances the three runs took
+       18.5 s
    * - one ngspice run of the energy deck (10 cycles, one instance), one core
      - 5.9 s
      - ``signoff sim energy --corner tt``

@@ -205,7 +205,7 @@ size are in the Sizing record ("Second structure").
      - standard
    * - M5
      - 3.5 / 0.15 / 1
-     - standard
+     - LVT
    * - M6, M7
      - 1.3 / 0.15 / 2
      - LVT
@@ -282,6 +282,24 @@ The first structure showed memories of both signs. Its M3 and M4 at 0.7 um favou
 of the previous decision (attempt m02), and weak output precharge (M10 and M11 at 1.0 or 1.2 um,
 attempts q07 and r04) favoured the same one (Sizing record, "Decision memory of m02").
 
+Tail
+----
+
+While STR1 is low, M5 is off and M3 and M4 hold the drains of the input pair at VDD, so TAIL drifts
+up through M1 and M2 in weak inversion. At ss 1.62 V it stands at 0.385 V when STR1 rises after the
+1 ns reset of a 500 MHz clock, and at 0.699 V after a reset long enough to settle. M5 must take that
+charge off TAIL before the pair integrates, so the longer the reset, the slower the next decision.
+A SAR converter holds its comparator in reset while it samples and between conversions, and the
+first decision of each conversion takes this path. The requirements set no bound on the length of
+the reset, so the delay bench measures the first decision after the operating point (Benches,
+"delay").
+
+M5 is drawn as nfet_01v8_lvt for this reason. At the same width it carries more current once STR1
+rises and empties TAIL sooner. At ss 1.62 V the first decision
+then takes 440.0 ps and the periodic decisions 429.9 ps. The TAIL figures come from a copy of the
+delay bench that reads TAIL where STR1 crosses VDD/2, and the choice of flavour and its cost are in
+the Sizing record ("First decision after a settled reset").
+
 Output inverters
 ----------------
 
@@ -311,11 +329,12 @@ Every device is a standard nfet_01v8 or pfet_01v8 unless its table in the design
 as sky130_fd_pr__nfet_01v8_lvt and drawn with lvtn over its gates, and the reader refuses an LVT
 device in the clock drivers. The search draws the devices named by ``--lvt`` as LVT in every trial.
 
-The committed point draws M1, M2, M6 and M7 as LVT. With standard devices no searched point met the
-delay row at ss 1.62 V. The best took about 500 ps at more than 520 fJ on the compact layout, and
-600 ps on the first layout. With M1, M2, M6 and M7 as LVT, searched points met it (Sizing record,
-"Second structure"). A schematic study put the LVT input pair at about 46 ps faster at ss 1.62 V
-for 6 fJ more, and the LVT latch at 90 to 170 ps faster.
+The committed point draws M1, M2, M5, M6 and M7 as LVT. With standard devices no searched point met
+the delay row at ss 1.62 V. The best took about 500 ps at more than 520 fJ on the compact layout,
+and 600 ps on the first layout. With M1, M2, M6 and M7 as LVT, searched points met it for the
+periodic decisions (Sizing record, "Second structure"). A schematic study put the LVT input pair at
+about 46 ps faster at ss 1.62 V for 6 fJ more, and the LVT latch at 90 to 170 ps faster. M5 is LVT
+for the first decision after a long reset ("Tail").
 
 An LVT latch NMOS conducts before STR2 rises, so its noise enters during phase 1. The noise
 bench settles the noise row, because its sources follow each device's conduction at every moment
@@ -489,17 +508,14 @@ Figures
 -------
 
 All figures below come from ``signoff run signoff/luslatch.toml`` in ``.ci/run`` on a clean clone of
-commit 53d9c1e (2026-12-26), on the extracted top cell of the repaired point
+commit 6ae125c (2026-12-26), on the extracted top cell of the committed point
 (``build/signoff/luslatch/spec/values.csv`` and each run's log), at 27 C unless a temperature is
-given. dSTR and STR1's fall after STR2's are the clock_order bench's, the same as the design point's
-record.
+given. The delay is the slowest of the delay bench's six instances, which at every corner and
+temperature is the first decision after the operating point (Benches, "delay"). dSTR and STR1's fall
+after STR2's are the clock_order bench's, the same as the design point's record.
 
 .. list-table::
    :header-rows: 1
-
-The memory and sampled benches ran without mismatch at every corner. The flip points are those of
-the memory bench after a positive and after a negative decision, and the sampled column gives the
-largest difference between the held input difference and the source's at STR1's rise.
 
    * - corner
      - delay, ps
@@ -508,59 +524,118 @@ largest difference between the held input difference and the source's at STR1's 
      - delay at -40 C, ps
      - delay at 125 C, ps
    * - tt 1.80 V
-     - 251.1
-     - 111.0
-     - 147.6
-     - 250.0
-     - 259.0
-   * - ss 1.62 V
-     - 444.1
-     - 164.5
-     - 226.2
-     - 477.7
-     - 418.8
-   * - ss 1.98 V
-     - 256.6
-     - 111.2
-     - 151.0
-     - 249.9
-     - 270.9
-   * - ff 1.62 V
-     - 253.3
-     - 114.9
-     - 150.6
+     - 249.4
+     - 111.5
+     - 147.3
+     - 246.6
      - 258.5
-     - 255.4
+   * - ss 1.62 V
+     - 440.0
+     - 165.4
+     - 225.8
+     - 467.0
+     - 419.7
+   * - ss 1.98 V
+     - 256.0
+     - 111.5
+     - 150.7
+     - 247.7
+     - 271.7
+   * - ff 1.62 V
+     - 249.4
+     - 115.6
+     - 150.4
+     - 253.3
+     - 252.8
    * - ff 1.98 V
-     - 177.3
-     - 81.6
-     - 107.9
-     - 169.2
-     - 192.3
+     - 174.9
+     - 81.7
+     - 107.6
+     - 165.8
+     - 190.5
    * - sf 1.62 V
-     - 311.2
-     - 137.5
-     - 190.2
-     - 326.7
-     - 301.1
+     - 306.5
+     - 138.3
+     - 189.9
+     - 318.6
+     - 298.8
    * - sf 1.98 V
-     - 206.9
+     - 204.2
      - 93.7
-     - 129.6
-     - 201.7
-     - 219.0
+     - 129.3
+     - 197.1
+     - 217.5
    * - fs 1.62 V
-     - 371.4
-     - 138.9
-     - 179.9
-     - 397.1
-     - 358.1
+     - 370.3
+     - 139.5
+     - 179.6
+     - 394.1
+     - 359.9
    * - fs 1.98 V
      - 221.0
-     - 96.4
-     - 124.3
-     - 212.2
-     - 237.4
+     - 96.6
+     - 124.1
+     - 210.5
+     - 238.7
+
+The memory and sampled benches ran without mismatch at every corner. The flip points are those of
+the memory bench after a positive and after a negative decision, and the last column gives the
+sampled bench's largest difference between the held input difference and the source's at STR1's
+rise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - flip point after +, mV
+     - flip point after -, mV
+     - memory, mV
+     - sampled, held difference, mV
+   * - tt 1.80 V
+     - -0.041
+     - -0.041
+     - 0.000
+     - 0.107
+   * - ss 1.62 V
+     - +0.092
+     - +0.100
+     - -0.008
+     - 0.180
+   * - ss 1.98 V
+     - -0.033
+     - -0.033
+     - 0.000
+     - 0.121
+   * - ff 1.62 V
+     - -0.064
+     - -0.064
+     - 0.000
+     - 0.096
+   * - ff 1.98 V
+     - -0.174
+     - -0.174
+     - 0.000
+     - 0.167
+   * - sf 1.62 V
+     - -0.084
+     - -0.076
+     - -0.008
+     - 0.115
+   * - sf 1.98 V
+     - -0.189
+     - -0.189
+     - 0.000
+     - 0.191
+   * - fs 1.62 V
+     - +0.111
+     - +0.111
+     - 0.000
+     - 0.086
+   * - fs 1.98 V
+     - -0.006
+     - -0.006
+     - 0.000
+     - 0.105
 
 .. list-table::
    :header-rows: 1
@@ -570,11 +645,11 @@ largest difference between the held input difference and the source's at STR1's 
      - bound
      - state
    * - delay
-     - 444.1 ps at ss 1.62 V; 177.3 to 371.4 ps at the other corners
+     - 440.0 ps at ss 1.62 V; 174.9 to 370.3 ps at the other corners
      - at most 450 ps
      - met
    * - energy
-     - 318.65 fJ at tt: 193.82 fJ from VDD and 124.83 fJ from VCLK
+     - 320.50 fJ at tt: 195.72 fJ from VDD and 124.78 fJ from VCLK
      - at most 300 fJ
      - missed, pending ("Energy")
    * - area
@@ -583,31 +658,31 @@ largest difference between the held input difference and the source's at STR1's 
      - at most 600 um2
      - met
    * - offset_sigma
-     - 6.37 mV over 40 samples at tt ("Offset")
+     - 8.92 mV over 40 samples at tt ("Offset")
      - at most 15 mV
      - met
    * - offset_3sigma
-     - -18.15 to 20.09 mV
+     - -26.16 to 27.35 mV
      - -45 to 45 mV
      - met
    * - noise_sigma
-     - 0.393 mV ("Noise")
+     - 0.449 mV ("Noise")
      - at most 1.0 mV
      - met
    * - delay_temperature (stretch)
-     - 477.7 ps at ss 1.62 V, -40 C; met at every other corner and temperature
+     - 467.0 ps at ss 1.62 V, -40 C; met at every other corner and temperature
      - at most 450 ps
      - missed, listed as unmet
    * - clock_dstr_positive (project row)
-     - 81.6 to 164.5 ps
+     - 81.7 to 165.4 ps
      - at least 0 ps
      - met
    * - clock_fall_order (project row)
-     - 107.9 to 226.2 ps
+     - 107.6 to 225.8 ps
      - at least 0 ps
      - met
    * - memory (project row)
-     - -0.004 to 0.000 mV
+     - -0.008 to 0.000 mV
      - -0.05 to 0.05 mV
      - met
    * - sampled_input (project row)
@@ -619,18 +694,21 @@ largest difference between the held input difference and the source's at STR1's 
      - at most 22.5 fJ
      - met
 
-The calibration residual has no bench yet. Every corner decides all four histories of the delay
+The calibration residual has no bench yet. Every corner decides all six instances of the delay
 bench with the right sign at -40, 27 and 125 C. The crossings of the ranges (ss 1.62 V at -40 C,
-ff 1.62 V at 125 C) are in the Sizing record ("Repairs of the second structure", "Crossings").
+ff 1.62 V at 125 C) are in the Sizing record ("First decision after a settled reset").
 
 Energy
 ------
 
-The energy row is missed by 18.65 fJ. The committed point comes from four searches on the
-extracted compact top cell, which also completed the reset ("Decision memory"); the least energy
-of any trial that met the delay row was 318.67 fJ, and 300 fJ would need 20 to 50 ps more at ss
-1.62 V from a change that costs no energy, where the point has 5.9 ps left (Sizing record,
-"Repairs of the second structure"). The CK pin's energy, 21.4 fJ, lies outside the row.
+The energy row is missed by 20.50 fJ. The committed point comes from four searches on the
+extracted compact top cell, which also completed the reset ("Decision memory"), and its tail was
+then drawn as LVT for the first decision after a long reset ("Tail"), for 1.85 fJ. The least energy
+of any searched trial that met the delay row for the periodic decisions was 318.67 fJ. Near the
+point the searches traded 0.39 to 0.87 fJ for each ps at ss 1.62 V, so 300 fJ would need 24 to 53 ps
+more there from a change that costs no energy, where the point has 10.0 ps left (Sizing record,
+"Repairs of the second structure" and "First decision after a settled reset"). The CK pin's energy,
+21.4 fJ, lies outside the row.
 
 The extraction adds most of what remains above the schematic. The signal nets that switch every
 cycle carry, on the committed layout, in the extracted top cell, TIP 6.0 fF, TIN 6.1 fF, TAIL 6.4
@@ -654,21 +732,23 @@ The offset bench (Benches, "offset") measured 40 mismatch samples of the extract
      - value
      - bound
    * - sigma (row offset_sigma)
-     - 6.37 mV
+     - 8.92 mV
      - at most 15 mV, met; sizing target 11.6 mV
    * - mean - 3 sigma to mean + 3 sigma (row offset_3sigma)
-     - -18.15 to 20.09 mV
+     - -26.16 to 27.35 mV
      - -45 to 45 mV, met
    * - mean
-     - 0.97 mV
+     - 0.60 mV
      -
    * - least and greatest sample
-     - -16.77 mV and 14.93 mV
+     - -16.07 mV and 19.77 mV
      -
 
-The mean lies 0.96 standard errors from zero (a standard error is 1.01 mV). At commit a692959 the
-same seed gave 10.58 mV; the repaired point has fewer instances (M10 to M13 in one finger each), so
-each sample draws other numbers for the devices. The same 40 samples of the layout before the
+The mean lies 0.42 standard errors from zero (a standard error is 1.41 mV). The same seed gave
+10.58 mV at commit a692959 and 6.37 mV at commit 53d9c1e, whose point differs from the committed one
+only in the tail's flavour. The point of 53d9c1e has fewer instances than that of a692959 (M10 to M13
+in one finger each), and an LVT tail takes another model, so a sample of one point need not draw the
+same numbers for its devices as the same sample of the other. The same 40 samples of the layout before the
 compact redraw gave 7.80 mV, and so did a run of that layout now (7.80 mV). With ``--seed 2`` the
 compact layout gave 5.99 mV and the earlier layout 7.66 mV (``signoff sim signoff/luslatch.toml
 offset --corner tt --seed 2`` in scratch copies of commits cd5e908 and 95aa9b5, 2026-12-26). The
@@ -682,12 +762,12 @@ The search held the pair at or above 0.75 um2.
 
 The extracted layout's systematic offset is budgeted at 0.05 mV. Without mismatch the extracted top
 cell reads -0.025 mV, the midpoint of the ramp's step from -0.05 to 0 mV (``signoff sim
-signoff/luslatch.toml offset --corner tt --samples 0`` on commit 53d9c1e, 2026-12-26), held by
-``tests/test_systematic_offset.py``. The memory bench, a second simulation with its own search,
-places the flip point at -0.002 mV inside that step (the run of "Figures"). The TIN/TIP twist is
-evened out by a stub of TIP's bridge, 0.29 um long, tuned on the memory bench at tt (Comparator
-layout, "Crossings"; Design review table, V3); the seed point reads -0.075 mV with the same stub, a
-listed miss.
+signoff/luslatch.toml offset --corner tt --samples 0`` on the build of commit 6ae125c, 2026-12-26),
+held by ``tests/test_systematic_offset.py``. The memory bench, a second simulation with its own
+search, places the flip point at -0.041 mV inside that step (the run of "Figures"). The TIN/TIP
+twist is evened out by a stub of TIP's bridge, 0.29 um long, tuned on the memory bench at tt with the
+standard tail of commit 53d9c1e, where it read -0.002 mV (Comparator layout, "Crossings"; Design
+review table, V3); the seed point reads -0.075 mV with the same stub, a listed miss.
 
 Noise
 -----
@@ -701,14 +781,17 @@ The noise bench (Benches, "noise") measured the extracted top cell at tt in the 
      - value
      - bound
    * - sigma (row noise_sigma)
-     - 0.393 mV, standard error 0.024 mV
+     - 0.449 mV, standard error 0.026 mV
      - at most 1.0 mV, met; sizing target 0.85 mV
    * - mu, the systematic offset of the fit
-     - -0.005 mV, near the -0.002 mV that the memory bench reads without mismatch
+     - -0.031 mV, near the -0.041 mV that the memory bench reads without mismatch
      -
 
 The counts of positive decisions out of 117 at -1.4, -0.9, -0.5, -0.2, 0, 0.2, 0.5, 0.9 and 1.4 mV
-were 0, 0, 12, 42, 57, 79, 109, 114 and 117, so six of the nine points lie on the slope. The first
+were 0, 2, 21, 42, 55, 81, 110, 112 and 117, so seven of the nine points lie on the slope. With the
+standard tail of commit 53d9c1e the same bench gave 0.393 mV, 2.2 standard errors lower. The tail's
+own noise source changes with its flavour, and the two causes that remain, that source and the
+chance of 1,053 decisions, were not separated. The first
 structure gave 0.290 mV with a standard pair of 2.1 um2 and a first-stage gain near 5; the smaller
 input pair and node capacitances of the second structure raise the figure, which stays well inside
 the row and the 0.85 mV sizing target. The white part of the sources' density is modelled and the
@@ -742,21 +825,20 @@ to hand sigma must lie within 0.6 to 1.3.
    * - C_L (LN at the onset point)
      - 7.84 fF
    * - A1 at its peak in phase 1
-     - 7.73
+     - 7.99
    * - dV at that peak
-     - 0.795 V
+     - 0.808 V
    * - gm/Id of M1 at the evaluation point
-     - 10.8 /V
+     - 10.6 /V
    * - hand sigma
-     - 0.434 mV
+     - 0.419 mV
    * - fitted sigma
-     - 0.393 mV
+     - 0.449 mV
    * - ratio
-     - 0.90
+     - 1.07
 
-These figures come from ``.venv/bin/python benchmarks/noise_hand.py`` on 2026-12-26, after a signoff
-run of commit 53d9c1e whose noise figure equals that of "Figures", on the committed point's
-extracted comparator. Read at
+These figures come from ``.venv/bin/python benchmarks/noise_hand.py --values`` with the values of
+the run of "Figures", on 2026-12-26, on the committed point's extracted comparator. Read at
 STR2's rise, as for the first structure, the gain is negative and the check cannot be made.
 
 Clock-energy hand check
@@ -764,24 +846,24 @@ Clock-energy hand check
 
 The energy that VCLK spends charging the comparator's STR1 and STR2 nets is compared with C VDD^2 of
 the same nets in the extracted comparator. C adds up every gate on the nets as W L Cox plus both
-overlaps W (CGSO + CGDO), with the oxide thickness and overlaps of the kit's typical 1.8 V device
-models, and every wiring capacitor that touches the nets. The two must agree within a ratio of 0.6
+overlaps W (CGSO + CGDO), with the oxide thickness and overlaps of the kit's typical models of
+nfet_01v8, nfet_01v8_lvt and pfet_01v8, and every wiring capacitor that touches the nets. The two must agree within a ratio of 0.6
 to 1.3. A factor of 2 either way, which a lost net, a doubled width, a lost edge or VDD in place of
 VDD^2 would give, falls outside. The simulated figure comes from its own deck
 (``tests/test_clock_energy.py``): the extracted comparator between the clock drivers' schematic and
 two 0 V sources on its clock pins, whose current is integrated over rising edges, because the top
 cell holds no such point.
 
-On the committed point the hand figure is 50.7 fJ (15.6 fF: STR1 10.9 fF, STR2 4.7 fF, from the
-netlist of ``signoff extract signoff/luslatch.toml comparator``) and the deck gives 49.0 fJ, a ratio
-of 0.97 (both 2026-12-26, on commit 53d9c1e, by the functions of
+On the committed point the hand figure is 50.6 fJ (15.6 fF: STR1 10.9 fF, STR2 4.7 fF, from the
+netlist of ``signoff extract signoff/luslatch.toml comparator``) and the deck gives 48.9 fJ, a ratio
+of 0.97 (both 2026-12-26, on the build of commit 6ae125c, by the functions of
 ``tests/test_clock_energy.py::test_extracted_clock_energy_matches_hand_calculation``).
 
 The CK pin's energy is checked the same way on the extracted top cell:
 ``tests/test_clock_energy.py::test_ck_pin_energy_matches_hand_calculation`` compares the energy
 bench's ``ck_energy_fj`` with C VDD^2 of the CK net (the gates of MN1, MP1, MN5 and MP5 with their
-overlaps, and CK's wiring capacitors). On commit 53d9c1e the net holds 6.75 fF, 21.88 fJ, and the
-bench gives 21.41 fJ, a ratio of 0.98 (2026-12-26).
+overlaps, and CK's wiring capacitors). On the build of commit 6ae125c the net holds 6.75 fF, 21.88
+fJ, and the bench gives 21.41 fJ, a ratio of 0.98 (2026-12-26).
 
 Views
 -----

@@ -295,6 +295,13 @@ Findings of the project's own runs
      - ``tests/test_systematic_offset.py::test_extracted_top_cell_holds_the_systematic_offset_budget``
        (the offset bench at tt without mismatch, within 0.05 mV)
      - closed
+   * - P7
+     - The first decision after a settled reset took 456.3 ps at ss 1.62 V, because TAIL drifts up
+       while M5 is off.
+     - high
+     - M5 drawn as nfet_01v8_lvt (Comparator design, "Tail").
+     - delay bench, instances fp and fn
+     - closed
 
 Review of the plan's second structure
 -------------------------------------
@@ -475,9 +482,9 @@ that measured that cell before the repairs were filed.
      - The compact top cell redraws the input block, the latch block's LN and STR2 wiring and the
        clock drivers: 338.5 fJ. Eight of ten wiring bounds stay missed (row T1). The repair of the
        reset sized on this cell again in four recorded searches: 318.65 fJ (Sizing record,
-       "Repairs of the second structure"). Sizing trades 0.39 to 0.87 fJ a ps at ss 1.62 V and the
-       point has 5.9 ps left, so the rest must come from the wiring bounds, which would bring it
-       near 280 fJ.
+       "Repairs of the second structure"), and the LVT tail of row P7 320.50 fJ. Sizing trades 0.39
+       to 0.87 fJ a ps at ss 1.62 V and the point has 10.0 ps left, so the rest must come from the
+       wiring bounds, which would bring it near 280 fJ.
      - the energy bench in ``signoff run signoff/luslatch.toml``; ``luslatch wiring`` in ``make
        extract``; the pending rows ``luslatch:spec:energy`` and ``unmet:plan:wiring``
      - open
@@ -491,11 +498,11 @@ that measured that cell before the repairs were filed.
      - MN3 at 1.2 um lets STR1 fall sooner after STR2, and M3/M4 at 1.05 um charge TIP and TIN
        faster. M10/M11 at 0.65 um in one finger keep LN and LP from the opposite lean that M10 at
        0.6 um showed at -40 C. M5 (3.5 um), M12/M13 (0.6 um in one finger) and M14/M16 (0.42 um)
-       then took back the energy. Memory within +-0.004 mV at every corner, and at ss 1.62 V -40 C
-       and ff 1.62 V 125 C; no wrong decision with sampled inputs at any corner.
+       then took back the energy. Memory within +-0.008 mV at every corner, and within +-0.004 mV
+       at ss 1.62 V -40 C and ff 1.62 V 125 C; no wrong decision with sampled inputs at any corner.
      - the rows ``memory`` and ``sampled_input`` in ``signoff run signoff/luslatch.toml`` at every
        corner; their stand-in cases in ``tests/test_bench_logic.py``; the crossings run of the
-       Sizing record ("Repairs of the second structure")
+       Sizing record ("First decision after a settled reset")
      - closed
    * - V3
      - The extracted top cell reads -0.165 mV without mismatch against the 0.05 mV budget, so every

@@ -1954,18 +1954,19 @@ took 432.1 ps at ss 1.62 V (``signoff run signoff/luslatch.toml -j 6`` on the wo
 after the energy and delay benches), and as a standard device 318.67 fJ and 446.5 ps (f4 0). The
 LVT tail buys 14 ps for 1.9 fJ, a better trade than widening the standard tail (0.39 fJ a ps from
 3.5 to 4.0 um, f4 1), but the delay row is met without it, and the plan draws a device as LVT only
-where the delay row needs it (Comparator design, "Device flavours"). The committed point is f4 0 with
-TIP's stub at 0.29 um, which reads -0.002 mV at tt without mismatch.
+where the delay row needs it (Comparator design, "Device flavours"). The point committed then was
+f4 0 with TIP's stub at 0.29 um, which read -0.002 mV at tt without mismatch. The first decision
+after a settled reset later needed the LVT tail ("First decision after a settled reset").
 
 Crossings
 ~~~~~~~~~
 
-The committed point was run at the crossings of the ranges, slow and cold and fast and hot at the low
-supply, outside CI: ``signoff sim signoff/luslatch.toml BENCH --corner ss_1v62 --at temp=-40``
-and the same at ff_1v62 with ``temp=125``, 2026-12-26, on the extracted top cell of the committed
-point. The delay at these temperatures is part of every signoff run (stretch row
-delay_temperature), and the figures below are from the CI run of "Figures" of the Comparator
-design. The cell has no passive device, so no crossing of passives against transistors applies.
+The point f4 0, committed until the tail became LVT ("First decision after a settled reset"), was
+run at the crossings of the ranges, slow and cold and fast and hot at the low supply, outside CI:
+``signoff sim signoff/luslatch.toml BENCH --corner ss_1v62 --at temp=-40`` and the same at ff_1v62
+with ``temp=125``, 2026-12-26, on its extracted top cell. The delay at these temperatures is part
+of every signoff run (stretch row delay_temperature), and the figures below are from the CI run of
+53d9c1e, whose delay bench had no first-decision case. The cell has no passive device, so no crossing of passives against transistors applies.
 
 .. list-table::
    :header-rows: 1
@@ -1991,13 +1992,105 @@ The energy row
 
 The energy row stays out of reach by sizing on the compact layout. The least energy of a trial that
 met the delay row at the searched corners was 322.43 fJ in f1 (trial 2), 325.70 fJ in f2 (trial
-4), 319.33 fJ in f3 (trial 3) and 318.67 fJ in f4 (trial 0); the committed point draws 318.65 fJ
-in CI. Near the committed point the searches traded 0.39 to 0.87 fJ for each ps at ss 1.62 V (the
-tail from 3.5 to 4.0 um 0.39 fJ a ps, M12 from 0.6 um to 0.84 um in two fingers 0.87 fJ a ps), and
-the point has 5.9 ps left there, so 300 fJ would need 20 to 50 ps from a change that costs
-no energy. The wiring is that change. The committed point's extracted wiring is TIP and TIN 6.0 fF
+4), 319.33 fJ in f3 (trial 3) and 318.67 fJ in f4 (trial 0); f4 0 drew 318.65 fJ in the CI run of
+53d9c1e. Near that point the searches traded 0.39 to 0.87 fJ for each ps at ss 1.62 V (the tail
+from 3.5 to 4.0 um 0.39 fJ a ps, M12 from 0.6 um to 0.84 um in two fingers 0.87 fJ a ps), and the
+point had 5.9 ps left there, so 300 fJ would have needed 20 to 50 ps from a change that costs no
+energy. The wiring is that change. The committed point's extracted wiring is TIP and TIN 6.0 fF
 each against a bound of 3.1 fF, LP and LN 2.5 against 1.3, STR1 3.6 against 1.7, STR2 2.5 against
 1.5, S1B and S2B 2.2 against 1.2 and TAIL 6.4 against 5.3 fF (``luslatch wiring``), and on the
 cell before the compact redraw every net's wiring halved, with TIP and TIN at 3 fF, took 38.6 fJ
 off (Design review table, V1). At that rate the committed point would draw about 280 fJ with the
 wiring bounds met, so the row stays open on them (pending row ``unmet:plan:wiring``).
+
+First decision after a settled reset
+------------------------------------
+
+The delay bench gained two instances that take the first decision after the operating point, with
+CK low from the start and each input through 100 ohm with 20 fF at the pin (Benches, "delay"). On
+the committed point of c2e4189, with a standard M5, that decision took 456.29 ps at ss 1.62 V and
+487.59 ps at -40 C, while the four periodic histories took at most 444.1 ps (``signoff sim
+signoff/luslatch.toml delay --corner ss_1v62`` on the extracted top cell, 2026-12-26). The row
+``delay`` stood in the pending list with that figure.
+
+Attempt 1 drew M5 as nfet_01v8_lvt at the same width and finger count, the trade that f2 and f4
+had measured for the periodic decisions (14 ps for 1.9 fJ). Every other size, the layout and
+TIP's stub stayed as they were. On the extracted top cell (``signoff sim`` of each bench at every
+corner on commit 6ae125c, 2026-12-26):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - standard M5 (c2e4189)
+     - LVT M5 (attempt 1)
+   * - first decision at ss 1.62 V, 27 C
+     - 456.29 ps
+     - 440.02 ps
+   * - periodic decisions at ss 1.62 V, 27 C
+     - 444.1 ps
+     - 429.9 ps
+   * - first decision at ss 1.62 V, -40 C (stretch row delay_temperature)
+     - 487.59 ps
+     - 467.02 ps
+   * - energy at tt
+     - 318.65 fJ
+     - 320.50 fJ
+   * - CK pin at tt
+     - 21.41 fJ
+     - 21.41 fJ
+   * - memory, every corner
+     - -0.004 to 0.000 mV
+     - -0.008 to 0.000 mV
+   * - sampled decisions, every corner
+     - none wrong
+     - none wrong
+   * - offset without mismatch at tt
+     - -0.025 mV
+     - -0.025 mV
+
+Attempt 1 met the delay row with 10 ps to spare and worsened neither listed miss, so it is the
+committed point, and no second attempt was needed. The signoff run in the CI run of 6ae125c gave the
+same figures, and measured the rest on it: noise 0.449 mV (0.393 mV before), offset sigma 8.92 mV
+over 40 samples (6.37 mV) with mean - 3 sigma to mean + 3 sigma of -26.16 to 27.35 mV, area
+unchanged at 327.65 um2, and DRC, LVS and the planted faults passing. Every row that held with the
+standard tail holds with the LVT tail at each corner (Comparator design, "Figures").
+
+TAIL's charge sets the first decision's delay. A copy of the delay bench that reads TAIL of
+instances fp and np where STR1 crosses VDD/2 gave 0.699 V for the first decision and 0.385 V for
+a periodic one at ss 1.62 V, and 0.668 V at 0.1 ns, before the clock (``signoff sim`` of the copy
+on commit 6ae125c, 2026-12-26). A second scratch deck ran two periodic cycles, held CK low for a
+reset of length treset and then decided at +1 mV and -1 mV after a decision of the opposite sign,
+each input through 100 ohm with 20 fF. At ss 1.62 V the decision at +1 mV took 431.6, 431.8,
+432.4, 433.1, 434.1 and 435.3 ps after resets of 1, 2, 5, 10, 30 and 100 ns, with TAIL at 0.347 to
+0.466 V at CK's rise, so the delay grows with the reset toward the settled case that the bench
+measures (``signoff sim ... --corner ss_1v62 --at treset=...`` on commit 6ae125c, 2026-12-26).
+Neither scratch deck is kept.
+
+The crossings of the ranges were run again on the LVT tail, outside CI (``signoff sim
+signoff/luslatch.toml BENCH --corner ss_1v62 --at temp=-40`` and the same at ff_1v62 with
+``temp=125``, on commit 6ae125c, 2026-12-26):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - ss 1.62 V, -40 C
+     - ff 1.62 V, 125 C
+   * - delay (stretch row delay_temperature)
+     - 467.02 ps, over 450 ps
+     - 252.84 ps
+   * - memory
+     - -0.004 mV (flip points +0.100 and +0.104 mV)
+     - 0.000 mV (flip points -0.049 mV)
+   * - sampled
+     - no wrong decision; 0.33 mV on the held inputs
+     - no wrong decision; 0.10 mV on the held inputs
+   * - clock_order
+     - dSTR 170.9 ps; STR1 falls 239.1 ps after STR2
+     - dSTR 113.4 ps; STR1 falls 144.2 ps after STR2
+
+With the LVT tail the committed point draws 320.50 fJ at tt and has 10.0 ps left at ss 1.62 V (the
+CI run of 6ae125c, Comparator design, "Figures"). At the same trade 300 fJ would need 24 to 53 ps
+from a change that costs no energy, so the conclusion of "The energy row" of the repairs stands,
+and the row stays open on the wiring bounds.

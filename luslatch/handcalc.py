@@ -2,9 +2,12 @@ import re
 from pathlib import Path
 
 EPS_OX = 3.9 * 8.854e-12  # F/m
-# tox and overlaps from the kit's sky130_fd_pr__{n,p}fet_01v8__tt.pm3.spice
+# tox and overlaps from the kit's sky130_fd_pr__{n,p}fet_01v8__tt.pm3.spice and
+# sky130_fd_pr__nfet_01v8_lvt__tt.pm3.spice
 GATE = {
     "sky130_fd_pr__nfet_01v8": {"tox_m": 4.148e-9, "cgso_f_per_m": 2.449068e-10, "cgdo_f_per_m": 2.449068e-10},
+    "sky130_fd_pr__nfet_01v8_lvt": {"tox_m": 4.148e-9, "cgso_f_per_m": 2.392894381e-10,
+                                    "cgdo_f_per_m": 2.392894381e-10},
     "sky130_fd_pr__pfet_01v8": {"tox_m": 4.23e-9, "cgso_f_per_m": 5.248925e-11, "cgdo_f_per_m": 5.248925e-11},
 }
 # window of simulated over hand clock-load energy. A factor of 2 either way (a lost net, a doubled

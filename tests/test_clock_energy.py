@@ -52,8 +52,16 @@ def test_agreement_refuses_a_zero_figure():
 
 
 def test_gate_of_an_unknown_model_fails():
-    with pytest.raises(handcalc.HandCalcError, match="no gate data of sky130_fd_pr__nfet_01v8_lvt"):
-        handcalc.load_file(CASES / "clock_nets_lvt_gate.spice", ["STR1"], 1.8)
+    with pytest.raises(handcalc.HandCalcError, match="no gate data of sky130_fd_pr__nfet_g5v0d10v5"):
+        handcalc.load_file(CASES / "clock_nets_5v_gate.spice", ["STR1"], 1.8)
+
+
+def test_lvt_gate_takes_its_own_overlaps():
+    # M5 on STR1 is LVT; its overlaps are 2.3 % below the standard device's
+    farads, _ = handcalc.load_file(CASES / "clock_nets_lvt_gate.spice", ["STR1"], 1.8)
+    lvt = 1e-6 * 0.15e-6 * COX_N + 1e-6 * 2 * 2.392894381e-10
+    standard = 1e-6 * 0.15e-6 * COX_N + 1e-6 * 2 * 2.449068e-10
+    assert farads == pytest.approx(lvt + standard, rel=1e-9)
 
 
 # the extracted comparator between the clock drivers' schematic and ammeters on its clock pins, at tt
