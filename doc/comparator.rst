@@ -31,7 +31,9 @@ Circuit
      - function
    * - INP, INN
      - input
-     - differential input, gates of M1 and M2
+     - differential input, gates of M1 and M2, driven from sources of at most 100 ohm (the delay
+       bench's first-decision case); a higher source resistance slows the decision, and the delay
+       row is not claimed for it
    * - STR1
      - input
      - first-stage clock, gates of M3, M4 and M5
@@ -363,7 +365,8 @@ layout). The energy bench counts the charge from VDD and from VCLK.
      - input
      - system clock; at the committed point the CK net carries 6.75 fF (gates with their overlaps
        and wiring, by the clock-energy hand calculation), and the energy bench draws 21.4 fJ a
-       cycle at tt for it ("Figures")
+       cycle at tt for it ("Figures"); the delay row is counted from STR1, so the clock drivers'
+       delay from CK adds to it
    * - STR1, STR2
      - output
      - the clocks where they reach the comparator, brought out for the benches to read
@@ -510,19 +513,22 @@ Figures
 All figures below come from ``signoff run signoff/luslatch.toml`` in ``.ci/run`` on a clean clone of
 commit 6ae125c (2026-12-26), on the extracted top cell of the committed point
 (``build/signoff/luslatch/spec/values.csv`` and each run's log), at 27 C unless a temperature is
-given. The delay is the slowest of the delay bench's six instances, which at every corner and
-temperature is the first decision after the operating point (Benches, "delay"). dSTR and STR1's fall
-after STR2's are the clock_order bench's, the same as the design point's record.
+given. INP and INN are driven from sources of at most 100 ohm (the delay bench's first-decision
+case); a higher source resistance slows the decision, and the delay row is not claimed for it. The
+delay is counted from STR1 at the comparator's pins and is the slowest of the delay bench's six
+instances, which at every corner and temperature is the first decision after the operating point
+(Benches, "delay"). dSTR and STR1's fall after STR2's are the clock_order bench's, the same as the
+design point's record.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - delay, ps
+     - delay from STR1, ps
      - dSTR, ps
      - STR1's fall after STR2's, ps
-     - delay at -40 C, ps
-     - delay at 125 C, ps
+     - delay from STR1 at -40 C, ps
+     - delay from STR1 at 125 C, ps
    * - tt 1.80 V
      - 249.4
      - 111.5
@@ -645,7 +651,8 @@ rise.
      - bound
      - state
    * - delay
-     - 440.0 ps at ss 1.62 V; 174.9 to 370.3 ps at the other corners
+     - from STR1 at the comparator's pins: 440.0 ps at ss 1.62 V, 174.9 to 370.3 ps at the other
+       corners
      - at most 450 ps
      - met
    * - energy
@@ -670,7 +677,8 @@ rise.
      - at most 1.0 mV
      - met
    * - delay_temperature (stretch)
-     - 467.0 ps at ss 1.62 V, -40 C; met at every other corner and temperature
+     - from STR1 at the comparator's pins: 467.0 ps at ss 1.62 V, -40 C; met at every other corner
+       and temperature
      - at most 450 ps
      - missed, listed as unmet
    * - clock_dstr_positive (project row)

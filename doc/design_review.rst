@@ -302,6 +302,13 @@ Findings of the project's own runs
      - M5 drawn as nfet_01v8_lvt (Comparator design, "Tail").
      - delay bench, instances fp and fn
      - closed
+   * - P8
+     - The documents named neither the input source, whose resistance slows the decision, nor the
+       delay's reference point, STR1 rather than CK.
+     - low
+     - The Comparator design states both ("Figures" and the port tables).
+     - none, documents only
+     - closed
 
 Review of the plan's second structure
 -------------------------------------
