@@ -297,10 +297,10 @@ the reset, so the delay bench measures the first decision after the operating po
 "delay").
 
 M5 is drawn as nfet_01v8_lvt for this reason. At the same width it carries more current once STR1
-rises and empties TAIL sooner. At ss 1.62 V the first decision
-then takes 440.0 ps and the periodic decisions 429.9 ps. The TAIL figures come from a copy of the
-delay bench that reads TAIL where STR1 crosses VDD/2, and the choice of flavour and its cost are in
-the Sizing record ("First decision after a settled reset").
+rises and empties TAIL sooner. At ss 1.62 V the first decision then takes 440.0 ps and the periodic
+decisions at most 430.0 ps (the run of "Figures"). The TAIL figures come from a copy of the delay
+bench that reads TAIL where STR1 crosses VDD/2, and the choice of flavour and its cost are in the
+Sizing record ("First decision after a settled reset").
 
 Output inverters
 ----------------

@@ -2029,7 +2029,7 @@ corner on commit 6ae125c, 2026-12-26):
      - 440.02 ps
    * - periodic decisions at ss 1.62 V, 27 C
      - 444.1 ps
-     - 429.9 ps
+     - 430.0 ps
    * - first decision at ss 1.62 V, -40 C (stretch row delay_temperature)
      - 487.59 ps
      - 467.02 ps
