@@ -331,6 +331,12 @@ and calibration benches run. It is built from the measured times above and the p
        (about 18 minutes of a core) and the other benches (about 22) shared the other core
      - the CI run of b5b9a2f above; run one after the other, as at 53d9c1e, they took 72 minutes
        on a loaded machine
+   * - whole CI with the LVT tail and the delay bench's six instances, measured on 2 cores
+     - 38.6 minutes: the spec check took 35.4 minutes beside the unit tests' 34.0, and the planted
+       faults 1.8
+     - ``taskset -c 6,7 .ci/run`` on a clean clone of main at commit adeb63a with an empty HOME and
+       the shared folder beside it, 2026-12-26: 324 passed and 1 listed miss, SIGNOFF OPEN with exit
+       0, every figure equal to that of the CI run of 6ae125c
    * - whole CI with the calibration bench, projected on 2 cores
      - about 39.4 + 760 / 60 = 52 minutes if the calibration bench's 1,520 s of one core fall
        after the noise bench ends, less where they share the second core beside it
